@@ -1,0 +1,90 @@
+Design review
+=============
+
+This table carries each finding of the plan's design review and of its second review into the project. For each finding you see the case that fails, how serious it is, what the project does about it and which test or run shows it. Where that test or run is not built yet, the row says so and ``signoff/pending`` holds the open item under the key given.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - At ff, 125 C and no load, a pass device at L = 0.13 um leaks more than the divider draws, so VOUT rises to about 1.08 V and fails vout_high.
+     - serious
+     - MP is drawn at L = 0.2 um. The sizing refuses a design whose minimum load at VOUT is less than three times the off current of MP at ff, 125 C.
+     - Not built yet. The regulation bench at ff, 125 C and no load (``ldo:spec:vout_high*``) and a sizing test just past the one-third limit (``ladex:size``).
+   * - 2
+     - The paper's Eq. (4) gives no supply coupling at DC, and its Eq. (5) leaves out the output resistance of MP and the ESR, so the sizing cannot see the hardest row.
+     - serious
+     - The tool prints both equations as the paper gives them and sizes with an extended form that adds the gds of MP, the ESR, the divider, the conductance at vg, the tracking error of v1 and the split capacitances.
+     - Not built yet. Tests of ``ladex predict`` against a hand calculation, and the error table of ``ladex check`` (``ladex:predict``, ``ladex:check``).
+   * - 3
+     - Loop gain alone does not give rejection. With an open-loop supply gain of +16 dB at ss, 125 C, 50 dB of loop gain gives only 34 dB of rejection.
+     - serious
+     - The rejection at 10 mA is budgeted as T minus G_ol, at least 43 dB at ss, 125 C, both predicted. The sizing refuses on predicted rejection, not on loop gain.
+     - Not built yet. ``ladex check`` printing T and G_ol per corner (``ladex:check``), and the psr_1m row (``ldo:spec:psr_1m*``).
+   * - 4
+     - The pole at vg does not follow the crossover. gm8 falls with the load while the crossover keeps a floor, and a small-signal model gave 35 to 46 degrees at 100 uA.
+     - serious
+     - The sizing places the vg pole, with the conductance at vg, at least twice above the crossover at no load, 100 uA, 1 mA and 10 mA. N is a sizing variable.
+     - Not built yet. The pm row at its four loads (``ldo:spec:pm*``) and ``ladex predict`` at the same loads (``ladex:predict``).
+   * - 5
+     - The loop gain spreads by about 15 dB over the corners. More gain at ss, 125 C pushes the crossover at ff, -40 C among the amplifier poles, and at 100 mOhm the ESR zero flattens the gain.
+     - serious
+     - Gain at ss, 125 C and phase at ff, -40 C are sized in one pass at both ESR values, with stage gains set by device ratios where possible.
+     - Not built yet. The pm row at both ESR values and every corner (``ldo:spec:pm*``), and the sizing report per corner (``ladex:size``).
+   * - 6
+     - The diode_half fault raises psr_1m instead of failing it, because halving M8 doubles N and the loop gain.
+     - serious
+     - Entries on psr_1m, psr_10m and pm, run on the schematic once the sizing exists. An entry that does not catch stays listed with its figures. M8 has an even number of fingers.
+     - Not built yet (``fault:diode_half``).
+   * - 7
+     - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
+     - serious
+     - The sizing places the zero at the crossover of the item with the least margin and predicts pm with CZ removed. An entry that does not catch stays listed.
+     - Not built yet (``fault:cz_open``, ``ladex:predict``).
+   * - 8
+     - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
+     - serious
+     - A bias-loss clamp holds vg at VDD while no bias flows.
+     - Not built yet. The start-up bench with the bias on time and 50 us late (``stretch:startup_peak``).
+   * - 9
+     - The operating-point capacitances of PSP leave out overlap, so the pole at vg would be placed three times too high.
+     - serious
+     - The device tables carry the capacitances with their overlap parts.
+     - Not built yet. A table test of cgg against an .ac gate-current measurement (``ladex:gmid``).
+   * - 10
+     - CI would not finish within 60 minutes with one PSP device per finger of a 740-finger pass device and the full matrix of runs.
+     - serious
+     - Fingers of 5 to 10 um, at most 300 of them, transient windows of 50 us or less, the two ADC-rail stretch rows at each corner's own temperature, a short load list, and step times printed by CI. The leaf cell ``pass_finger`` is 10 um wide.
+     - CI prints the time of each step on every run. The whole regulator is not in CI yet (``ldo:spec:*``).
+   * - 11
+     - A table with one device per length cannot hold a VSB axis, and M1 and M2 sit at 0.27 to 0.50 V of VSB.
+     - minor
+     - One device per length and VSB in the same ngspice run.
+     - Not built yet. A lookup test at VSB = 0.3 V against a direct operating point (``ladex:gmid``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - With at most 300 pass fingers and an M8 of at least two of the same fingers, N cannot exceed 150, yet the plan asks for 250 to 1000.
+     - serious
+     - Not built yet.
+     - Not built yet (``ladex:size``).

@@ -1,0 +1,74 @@
+# Ladex
+
+Ladex sizes low-dropout regulators on the IHP SG13G2 process. Its first design is a supply-noise-cancelling regulator that makes a quiet 1.0 V rail for a SAR ADC from a 1.2 V digital supply. The regulator follows Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*: a three-stage error amplifier with a diode-loaded third stage and bleed currents, a pMOS pass device, an rppd feedback divider and a cap_cmim zero capacitor.
+
+The tool is a tclsh program. It builds device tables, sizes the regulator, writes its netlists and tiles its layout from four leaf cells drawn in Magic. The project's sign-off command, `signoff`, then judges what was built.
+
+## What you need
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch |
+| ngspice 45 | device tables and benches, with the kit's PSP models |
+| Magic 8.3 | leaf cells, tiling, GDS and extraction |
+| KLayout | the kit's DRC deck, and small GDS steps through `$PYTHON_EXE` |
+| Netgen | LVS, called by `signoff` |
+| tclsh 8.6 with tcllib | the tool and its tests |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+
+Set `PDK_ROOT` to the folder that holds the kit (the Makefile takes `/opt/pdk` when it is unset) and `PDK=ihp-sg13g2`.
+
+## Running
+
+You run the whole job from the project's root with
+
+    make all
+
+It builds what the sign-off reads and then runs `signoff run signoff/ldo.toml`. Each step is also a target of its own, so you can rerun one alone.
+
+| target | step |
+|---|---|
+| `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
+| `make -C layout draw` | redraws the committed leaf cells after you change a script |
+| `make signoff` | runs `signoff run signoff/ldo.toml` |
+| `make test` | runs the project's own tests |
+| `make pending` | prints the open items |
+
+You run the project's own tests with
+
+    make test
+
+On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch), runs both commands, prints the open items and the time of each step.
+
+## Sign-off
+
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`.
+
+`signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not met yet, and every cell, view, fault and study of the plan that is not built yet, each with its reason. A row leaves the list only when nothing under it fails.
+
+## Leaf cells
+
+The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit's tech file. Each `.mag` file is written by the hand-written Magic Tcl script beside it (`layout/leaf/draw_*.tcl`), which paints every rectangle itself and calls no kit generator. The schematics in `cells/` are hand-written.
+
+| cell | contents | ports |
+|---|---|---|
+| `pass_finger` | one sg13_lv_pmos finger of the pass device, W = 10 um, L = 0.2 um, with its n-well tie on the source | D, G, S |
+| `mirror_pair_p`, `mirror_pair_n` | two matched devices A and B, W = 2 um, L = 1 um each, with a dummy at each end and a well or substrate tie | DA, GA, DB, GB, S, B |
+| `cmim_unit` | one 20 um by 20 um cap_cmim plate | PLUS (top plate), MINUS |
+| `rppd_unit` | one rppd segment, 1 um wide and 20 um long, about 5.2 kOhm | A, B, BULK |
+
+The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) between two end dummies (`mirror_dummy_p`, `mirror_dummy_n`), so that a tiling script can repeat the core and keep one dummy at each end.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `layout/leaf/` | the leaf cells and the Magic Tcl scripts that draw them |
+| `cells/` | their schematics, written apart from the layouts |
+| `signoff/` | the sign-off configuration, the specification and the open items |
+| `doc/` | the design review table |
+| `tests/` | the project's own tests |
