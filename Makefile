@@ -12,9 +12,11 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf signoff pending times clean
+.PHONY: all test leaf gmid signoff pending times clean
 
-all: leaf signoff
+GMID := $(BUILD)/gmid/done
+
+all: leaf gmid signoff
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -23,12 +25,18 @@ $(BUILD):
 leaf: | $(BUILD)
 	@$(call timed,leaf,$(MAKE) -C layout leaf)
 
+# gm/ID tables
+gmid: $(GMID)
+
+$(GMID): ladex/gmidbuild.tcl | $(BUILD)
+	@$(call timed,gmid,$(TCLSH) ladex/ladex gmid && touch $@)
+
 # Sign-off
 signoff: | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
 
 # Own tests
-test: | $(BUILD)
+test: $(GMID) | $(BUILD)
 	@$(call timed,test,$(TCLSH) tests/all.tcl)
 
 pending:

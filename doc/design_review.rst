@@ -59,7 +59,7 @@ Findings of the first review
      - The operating-point capacitances of PSP leave out overlap, so the pole at vg would be placed three times too high.
      - serious
      - The device tables carry the capacitances with their overlap parts.
-     - Not built yet. A table test of cgg against an .ac gate-current measurement (``ladex:gmid``).
+     - Test gmid-2.1 compares the table's cgg of a 1 mm pMOS at L = 0.2 um, built of 10 um fingers, with the gate current of an .ac run, within 10%. Test gmid-2.2 does the same for one device of 100 fingers.
    * - 10
      - CI would not finish within 60 minutes with one PSP device per finger of a 740-finger pass device and the full matrix of runs.
      - serious
@@ -69,7 +69,7 @@ Findings of the first review
      - A table with one device per length cannot hold a VSB axis, and M1 and M2 sit at 0.27 to 0.50 V of VSB.
      - minor
      - One device per length and VSB in the same ngspice run.
-     - Not built yet. A lookup test at VSB = 0.3 V against a direct operating point (``ladex:gmid``).
+     - Tests gmid-1.1 and gmid-1.4 compare lookups at VSB = 0.3 V with a direct operating point, and gmid-1.2, 1.3, 1.5 and 1.6 do so between grid values of VSB, within 2% on id and gm.
 
 Cases of the second review
 --------------------------

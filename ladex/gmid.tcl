@@ -1,0 +1,238 @@
+# gm/ID table lookup
+
+package provide ladex::gmid 1.0
+
+namespace eval ::ladex::gmid {
+    variable columns {l_um vsb vgs vds id gm gds gmb vth cgg cgs cgd cdd}
+    variable quantities {id gm gds gmb vth cgg cgs cgd cdd}
+    variable axisNames {l_um {L um} vsb {VSB V} vgs {VGS V} vds {VDS V}}
+    variable count 0
+}
+
+# Find the table of one corner set and polarity
+proc ::ladex::gmid::path {corner device {folder ""}} {
+    if {$folder eq ""} {set folder [file join $::ladex::root build gmid]}
+    if {$device ni {nmos pmos}} {
+        error "device must be nmos or pmos, not '$device'"
+    }
+    set cornerFolder [file join $folder $corner]
+    if {![file isdirectory $cornerFolder]} {
+        set known [lmap entry [glob -nocomplain -types d -directory $folder *] {file tail $entry}]
+        error "no tables for corner set '$corner' in $folder (found: [expr {[llength $known] ? [join [lsort $known] {, }] : {none}}])"
+    }
+    set file [file join $cornerFolder $device.tsv]
+    if {![file exists $file]} {
+        error "no $device table for corner set '$corner': $file is missing"
+    }
+    return $file
+}
+
+# Load a table of one corner set and polarity
+proc ::ladex::gmid::open {corner device {folder ""}} {
+    return [load [path $corner $device $folder]]
+}
+
+# Read a table file into a handle
+proc ::ladex::gmid::load {file} {
+    variable columns
+    variable quantities
+    variable count
+    if {[catch {::open $file} channel]} {
+        error "cannot read table $file: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set handle ::ladex::gmid::table[incr count]
+    upvar #0 $handle table
+    array unset table
+    set table(file) $file
+    set number 0
+    set header 0
+    foreach line [split $text \n] {
+        incr number
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "#"} {
+            if {[regexp {^# (device|corner|temp|width_um) (\S+)$} $line -> key value]} {
+                set table($key) $value
+            }
+            continue
+        }
+        set fields [split $line \t]
+        if {!$header} {
+            if {$fields ne $columns} {
+                error "$file line $number: the column line is '$line', not '[join $columns { }]'"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$file line $number: [llength $fields] fields, not [llength $columns] (truncated or garbled line)"
+        }
+        foreach field $fields name $columns {
+            if {![string is double -strict $field]} {
+                error "$file line $number: $name is '$field', not a number"
+            }
+        }
+        set values [lassign $fields l vsb vgs vds]
+        foreach axis {l vsb vgs vds} {
+            set seen($axis,[set $axis]) 1
+        }
+        set key [list $l $vsb $vgs $vds]
+        if {[info exists rows($key)]} {
+            error "$file line $number: a second row for L = $l, VSB = $vsb, VGS = $vgs, VDS = $vds"
+        }
+        set rows($key) $values
+    }
+    if {!$header} {
+        error "$file holds no column line: not a gm/ID table"
+    }
+    if {[array size rows] == 0} {
+        error "$file holds no rows"
+    }
+
+    # Sort each axis and check that the grid is whole
+    set size 1
+    foreach axis {l vsb vgs vds} {
+        set values {}
+        foreach entry [array names seen $axis,*] {
+            lappend values [lindex [split $entry ,] 1]
+        }
+        set table(axis,$axis) [lsort -real -unique $values]
+        set size [expr {$size * [llength $table(axis,$axis)]}]
+    }
+    if {$size != [array size rows]} {
+        error "$file holds [array size rows] rows, but its axes span $size points: the grid has holes"
+    }
+    foreach {key values} [array get rows] {
+        lassign $key l vsb vgs vds
+        set table(point,[index $handle l $l],[index $handle vsb $vsb],[index $handle vgs $vgs],[index $handle vds $vds]) $values
+    }
+    return $handle
+}
+
+# Give the position of a grid value on its axis
+proc ::ladex::gmid::index {handle axis value} {
+    upvar #0 $handle table
+    return [lsearch -real -sorted -exact $table(axis,$axis) $value]
+}
+
+# Find the two grid points around a value and the weight of the upper one
+proc ::ladex::gmid::bracket {handle axis value} {
+    variable axisNames
+    upvar #0 $handle table
+    set grid $table(axis,$axis)
+    set last [expr {[llength $grid] - 1}]
+    set low [lindex $grid 0]
+    set high [lindex $grid end]
+    set tolerance 1e-9
+    if {![string is double -strict $value]} {
+        error "[lindex [dict get $axisNames [axisKey $axis]] 0] must be a number, not '$value'"
+    }
+    if {$value < $low - $tolerance || $value > $high + $tolerance} {
+        lassign [dict get $axisNames [axisKey $axis]] label unit
+        error "$label = $value $unit is outside the table ($low to $high $unit) in $table(file)"
+    }
+    if {$last == 0} {return [list 0 0 0.0]}
+    for {set i 0} {$i < $last} {incr i} {
+        if {$value <= [lindex $grid $i+1] + $tolerance} break
+    }
+    if {$i == $last} {set i [expr {$last - 1}]}
+    set x0 [lindex $grid $i]
+    set x1 [lindex $grid $i+1]
+    set weight [expr {($value - $x0) / double($x1 - $x0)}]
+    set weight [expr {min(1.0, max(0.0, $weight))}]
+    return [list $i [expr {$i + 1}] $weight]
+}
+
+proc ::ladex::gmid::axisKey {axis} {
+    return [expr {$axis eq "l" ? "l_um" : $axis}]
+}
+
+# Interpolate one or more quantities at a point
+proc ::ladex::gmid::lookup {handle quantity l vgs vds vsb} {
+    variable quantities
+    upvar #0 $handle table
+    if {![info exists table(file)]} {
+        error "no table is loaded under '$handle'"
+    }
+    set positions {}
+    foreach name $quantity {
+        set position [lsearch -exact $quantities $name]
+        if {$position < 0} {
+            error "unknown quantity '$name' (known: [join $quantities {, }])"
+        }
+        lappend positions $position
+    }
+    lassign [bracket $handle l $l] l0 l1 wl
+    lassign [bracket $handle vsb $vsb] b0 b1 wb
+    lassign [bracket $handle vgs $vgs] g0 g1 wg
+    lassign [bracket $handle vds $vds] d0 d1 wd
+    set sums [lrepeat [llength $positions] 0.0]
+    foreach il [list $l0 $l1] fl [list [expr {1 - $wl}] $wl] {
+        if {$fl == 0} continue
+        foreach ib [list $b0 $b1] fb [list [expr {1 - $wb}] $wb] {
+            if {$fb == 0} continue
+            foreach ig [list $g0 $g1] fg [list [expr {1 - $wg}] $wg] {
+                if {$fg == 0} continue
+                foreach id [list $d0 $d1] fd [list [expr {1 - $wd}] $wd] {
+                    if {$fd == 0} continue
+                    set values $table(point,$il,$ib,$ig,$id)
+                    set weight [expr {$fl * $fb * $fg * $fd}]
+                    set next {}
+                    foreach sum $sums position $positions {
+                        lappend next [expr {$sum + $weight * [lindex $values $position]}]
+                    }
+                    set sums $next
+                }
+            }
+        }
+    }
+    if {[llength $quantity] == 1} {return [lindex $sums 0]}
+    return $sums
+}
+
+# Find VGS and the current density for a gm/ID at L, VDS and VSB
+proc ::ladex::gmid::invert {handle target l vds vsb} {
+    upvar #0 $handle table
+    if {![string is double -strict $target] || $target <= 0} {
+        error "gm/ID must be a positive number, not '$target'"
+    }
+    set points {}
+    foreach vgs $table(axis,vgs) {
+        lassign [lookup $handle {id gm} $l $vgs $vds $vsb] id gm
+        if {$id > 0 && $gm > 0} {
+            lappend points [list $vgs [expr {$gm / $id}]]
+        }
+    }
+    if {[llength $points] < 2} {
+        error "the table has fewer than two conducting points at L = $l um, VDS = $vds V, VSB = $vsb V"
+    }
+
+    # Walk down from the highest VGS to the first point at or above the target
+    lassign [lindex $points end] vgsTop ratioTop
+    if {$ratioTop > $target} {
+        error "gm/ID = $target is below what the table reaches ([format %.3g $ratioTop] at VGS = $vgsTop V, L = $l um)"
+    }
+    set best ""
+    for {set i [expr {[llength $points] - 2}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $points $i] vgsLow ratioLow
+        lassign [lindex $points $i+1] vgsHigh ratioHigh
+        if {$ratioLow >= $target} {
+            set fraction [expr {($ratioLow - $target) / double($ratioLow - $ratioHigh)}]
+            set best [expr {$vgsLow + $fraction * ($vgsHigh - $vgsLow)}]
+            break
+        }
+    }
+    if {$best eq ""} {
+        set largest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+        error "gm/ID = $target is above what the table reaches ([format %.3g $largest] at L = $l um)"
+    }
+    lassign [lookup $handle {id gm} $l $best $vds $vsb] id gm
+    return [dict create vgs $best id $id gm $gm]
+}
+
+# Drop a loaded table
+proc ::ladex::gmid::close {handle} {
+    upvar #0 $handle table
+    array unset table
+}

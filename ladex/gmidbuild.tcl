@@ -1,0 +1,275 @@
+# gm/ID table builder
+
+package provide ladex::gmidbuild 1.0
+
+namespace eval ::ladex::gmidbuild {
+    # Corner and temperature sets
+    variable sets {
+        tt_27  {tt 27}
+        ss_125 {ss 125}
+        ss_m40 {ss -40}
+        ff_m40 {ff -40}
+        ff_125 {ff 125}
+    }
+    variable devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable lengths {0.13 0.2 0.3 0.5 1 2}
+    variable bulks {0 0.1 0.2 0.3 0.4 0.5 0.6}
+    variable width 10
+    variable vgsStep 0.02
+    variable vdsStep 0.05
+    variable vmax 1.2
+    variable operating {ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd}
+    variable columns {l_um vsb vgs vds id gm gds gmb vth cgg cgs cgd cdd}
+}
+
+# Parse the options
+proc ::ladex::gmidbuild::main {options} {
+    variable sets
+    set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "ihp-sg13g2"}]
+    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set out [file join $::ladex::root build gmid]
+    set jobs [expr {[info exists ::env(LADEX_JOBS)] ? $::env(LADEX_JOBS) : [processors]}]
+    set chosen [dict keys $sets]
+    foreach {key value} $options {
+        switch -- $key {
+            -kit {set kit $value}
+            -out {set out [file normalize $value]}
+            -jobs {set jobs $value}
+            -sets {set chosen $value}
+            default {error "unknown option $key (use -kit, -out, -jobs, -sets)"}
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a whole number of at least 1, not '$jobs'"
+    }
+    foreach name $chosen {
+        if {![dict exists $sets $name]} {
+            error "unknown corner set $name (known: [dict keys $sets])"
+        }
+    }
+    set models [file join $pdkRoot $kit libs.tech ngspice models]
+    if {![file exists [file join $models cornerMOSlv.lib]]} {
+        error "kit $kit has no cornerMOSlv.lib under $pdkRoot/$kit/libs.tech/ngspice/models"
+    }
+    run $chosen $kit $pdkRoot $out $jobs
+}
+
+# Count the processors
+proc ::ladex::gmidbuild::processors {} {
+    if {[catch {exec nproc} count]} {return 2}
+    return $count
+}
+
+# Write the deck of one set
+proc ::ladex::gmidbuild::deck {name process temp} {
+    variable devices
+    variable lengths
+    variable bulks
+    variable width
+    variable vgsStep
+    variable vdsStep
+    variable vmax
+    variable operating
+    set lines [list "gm/ID table $name" ".lib cornerMOSlv.lib mos_$process" ".temp $temp" ""]
+
+    # Drive the gates and drains of both polarities from two sweeps
+    lappend lines "vgs gn 0 0" "vds dn 0 0" "egp gp 0 gn 0 -1" "edp dp 0 dn 0 -1"
+    set saves {}
+    set index 0
+    foreach bulk $bulks {
+        lappend lines "vbn$index bn$index 0 [expr {-$bulk}]" "vbp$index bp$index 0 $bulk"
+        incr index
+    }
+
+    # Place one device per length and source-bulk voltage
+    set files {}
+    foreach {kind model} $devices {
+        set pin [string index $kind 0]
+        foreach length $lengths {
+            set index 0
+            foreach bulk $bulks {
+                set instance x${kind}_[string map {. p} $length]_$index
+                lappend lines "$instance d$pin g$pin 0 b$pin$index $model w=${width}u l=${length}u ng=1"
+                set vectors {}
+                foreach quantity $operating {
+                    lappend vectors "@n.$instance.n$model\[$quantity\]"
+                }
+                lappend saves {*}$vectors
+                lappend files [list $kind $length $bulk $instance.dat $vectors]
+                incr index
+            }
+        }
+    }
+    lappend lines "" ".save v(gn) v(dn) [join $saves]" ".control" "set num_threads=1" \
+        "dc vgs 0 $vmax $vgsStep vds 0 $vmax $vdsStep" "set wr_singlescale" "set wr_vecnames" \
+        "option numdgt=7"
+    foreach entry $files {
+        lassign $entry kind length bulk file vectors
+        lappend lines "wrdata $file v(gn) v(dn) [join $vectors]"
+    }
+    lappend lines "echo gmid deck finished" ".endc" ".end"
+    return [list [join $lines \n] $files]
+}
+
+# Run every set, a few at a time
+proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
+    variable sets
+    variable pending
+    variable running
+    variable done
+    set start [clock milliseconds]
+    set pending {}
+    set running {}
+    set done {}
+    foreach name $chosen {
+        lassign [dict get $sets $name] process temp
+        set folder [file join $out $name run]
+        file delete -force $folder
+        file mkdir $folder
+        lassign [deck $name $process $temp] text files
+        write [file join $folder gmid.sp] $text
+        write [file join $folder .spiceinit] [spiceinit $kit $pdkRoot]
+        lappend pending [list $name $folder $files]
+    }
+    puts "gmid: [llength $chosen] sets on $jobs jobs, tables in $out"
+    set failures {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            set pending [lassign $pending entry]
+            launch $entry $kit $pdkRoot
+        }
+        vwait ::ladex::gmidbuild::finished
+        set entry $::ladex::gmidbuild::finished
+        lassign $entry name status seconds
+        if {$status ne "ok"} {
+            lappend failures "$name: $status"
+            puts "gmid: $name FAILED after $seconds s: $status"
+        } else {
+            puts "gmid: $name done in $seconds s"
+        }
+    }
+    set total [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "gmid: all sets in %.1f s" $total]
+    if {[llength $failures]} {
+        error "[llength $failures] of [llength $chosen] sets failed: [join $failures {; }]"
+    }
+}
+
+# Start one ngspice run in its folder
+proc ::ladex::gmidbuild::launch {entry kit pdkRoot} {
+    variable running
+    lassign $entry name folder files
+    set here [pwd]
+    cd $folder
+    set channel [open [list | env PDK=$kit PDK_ROOT=$pdkRoot OMP_NUM_THREADS=1 ngspice -b gmid.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set log [open [file join $folder ngspice.out] w]
+    dict set running $name [list $channel $log [clock milliseconds] $folder $files]
+    fileevent $channel readable [list ::ladex::gmidbuild::collect $name]
+    puts "gmid: $name started"
+}
+
+# Gather output and finish a run at its end
+proc ::ladex::gmidbuild::collect {name} {
+    variable running
+    lassign [dict get $running $name] channel log started folder files
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "ngspice exited with an error, see [file join $folder ngspice.out]"
+    }
+    close $log
+    if {$status eq "ok"} {
+        set status [convert $name $folder $files]
+    }
+    dict unset running $name
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ::ladex::gmidbuild::finished [list $name $status $seconds]
+}
+
+# Turn the run's columns into one table per polarity
+proc ::ladex::gmidbuild::convert {name folder files} {
+    variable width
+    variable columns
+    variable sets
+    lassign [dict get $sets $name] process temp
+    set log [read [set channel [open [file join $folder ngspice.out]]]]
+    close $channel
+    if {![string match "*gmid deck finished*" $log]} {
+        return "ngspice did not finish the deck, see [file join $folder ngspice.out]"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        return "ngspice reported '[string trim $line]'"
+    }
+    foreach kind {nmos pmos} {
+        set rows($kind) {}
+    }
+    foreach entry $files {
+        lassign $entry kind length bulk file vectors
+        set path [file join $folder $file]
+        if {![file exists $path]} {
+            return "ngspice wrote no $file"
+        }
+        set channel [open $path]
+        gets $channel
+        set count 0
+        while {[gets $channel line] >= 0} {
+            set values [regexp -all -inline {\S+} $line]
+            if {[llength $values] != 15} {
+                close $channel
+                return "$file line [expr {$count + 2}] has [llength $values] columns, not 15"
+            }
+            lassign $values - vgs vds ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd
+            set vgs [format %.4g $vgs]
+            set vds [format %.4g $vds]
+            set scaled {}
+            foreach value [list $ids $gm $gds $gmb] {
+                lappend scaled [format %.6e [expr {$value / $width}]]
+            }
+            lappend scaled [format %.6f $vth]
+            foreach value [list [expr {$cgg + $cgsol + $cgdol}] [expr {$cgs + $cgsol}] \
+                               [expr {$cgd + $cgdol}] [expr {$cdd + $cgdol + $cjd}]] {
+                lappend scaled [format %.6e [expr {$value / $width}]]
+            }
+            lappend rows($kind) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
+            incr count
+        }
+        close $channel
+        file delete $path
+    }
+    foreach {kind model} {nmos sg13_lv_nmos pmos sg13_lv_pmos} {
+        set header [list \
+            "# ladex gmid table" \
+            "# device $model" \
+            "# corner $process" \
+            "# temp $temp" \
+            "# width_um $width" \
+            "# Values per um of width. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
+            "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction." \
+            [join $columns \t]]
+        write [file join [file dirname $folder] $kind.tsv] "[join $header \n]\n[join $rows($kind) \n]\n"
+    }
+    return ok
+}
+
+# Write a file at once
+proc ::ladex::gmidbuild::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy the kit's ngspice start-up with one thread
+proc ::ladex::gmidbuild::spiceinit {kit pdkRoot} {
+    set source [file join $pdkRoot $kit libs.tech ngspice .spiceinit]
+    if {![file exists $source]} {
+        error "kit $kit has no ngspice .spiceinit under $pdkRoot/$kit/libs.tech/ngspice"
+    }
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+    return "$text\nset num_threads=1\n"
+}

@@ -1,0 +1,170 @@
+# gm/ID tables and lookups
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+package require ladex::gmid
+
+set excerpt [file join $::ladex::root tests cases gmid]
+set built [file join $::ladex::root build gmid]
+
+# Operating point of one device, per um of width
+proc directPoint {corner device l vgs vds vsb} {
+    lassign [dict get {tt_27 {tt 27} ss_125 {ss 125} ss_m40 {ss -40} ff_m40 {ff -40} ff_125 {ff 125}} $corner] process temp
+    if {$device eq "nmos"} {
+        set nets "vs s 0 0.3\nvg g 0 [expr {0.3 + $vgs}]\nvd d 0 [expr {0.3 + $vds}]\nvb b 0 [expr {0.3 - $vsb}]"
+    } else {
+        set nets "vs s 0 0.9\nvg g 0 [expr {0.9 - $vgs}]\nvd d 0 [expr {0.9 - $vds}]\nvb b 0 [expr {0.9 + $vsb}]"
+    }
+    set name n.xm1.nsg13_lv_$device
+    set figures [spiceFigures "direct point" [join [list \
+        ".lib cornerMOSlv.lib mos_$process" ".temp $temp" $nets \
+        "xm1 d g s b sg13_lv_$device w=10u l=${l}u ng=1" \
+        ".control" "op" "print @$name\[ids\]/10 @$name\[gm\]/10" ".endc"] \n]]
+    return [list [dict get $figures @$name\[ids\]/10] [dict get $figures @$name\[gm\]/10]]
+}
+
+# Lookups against direct operating points at off-grid points
+set number 0
+foreach {corner device l vgs vds vsb} {
+    tt_27  nmos 0.5 0.61 0.53 0.3
+    tt_27  pmos 0.3 0.67 0.42 0.15
+    tt_27  nmos 1   0.47 0.36 0.25
+    ss_125 nmos 1   0.55 0.47 0.3
+    ss_125 pmos 0.2 0.75 0.22 0.05
+    ss_125 pmos 2   0.63 0.77 0.35
+} {
+    incr number
+    test gmid-1.$number "$device at $corner, L $l, VGS $vgs, VDS $vds, VSB $vsb: id and gm within 2%" -body {
+        set table [::ladex::gmid::open $corner $device $built]
+        lassign [::ladex::gmid::lookup $table {id gm} $l $vgs $vds $vsb] id gm
+        ::ladex::gmid::close $table
+        lassign [directPoint $corner $device $l $vgs $vds $vsb] idDirect gmDirect
+        puts "  id [format %.4g $id] against [format %.4g $idDirect], gm [format %.4g $gm] against [format %.4g $gmDirect]"
+        expr {max([relative $id $idDirect], [relative $gm $gmDirect]) < 0.02}
+    } -result 1
+}
+
+# Compare cgg with the gate current of a 1 mm pMOS drawn two ways
+proc gateCurrent {device} {
+    set figures [spiceFigures "gate current" [join [list \
+        ".lib cornerMOSlv.lib mos_tt" \
+        "vs s 0 1.2" \
+        "vg g 0 dc 0.5 ac 1" \
+        "vd d 0 0.9" \
+        "xm1 d g s s sg13_lv_pmos $device" \
+        ".control" \
+        "ac lin 1 1meg 1meg" \
+        "let cac = -imag(i(vg))/(2*pi*1e6)" \
+        "print cac" \
+        ".endc"] \n]]
+    return [dict get $figures cac]
+}
+set number 0
+foreach {device drawn} {
+    "w=10u l=0.2u ng=1 m=100" "100 single fingers, as the pass array is drawn"
+    "w=1000u l=0.2u ng=100" "one device of 100 fingers"
+} {
+    incr number
+    test gmid-2.$number "cgg of a 1 mm pMOS at L 0.2 um, $drawn, against the gate current of an .ac run, within 10%" -body {
+        set table [::ladex::gmid::open tt_27 pmos $built]
+        set cgg [expr {1000 * [::ladex::gmid::lookup $table cgg 0.2 0.7 0.3 0]}]
+        ::ladex::gmid::close $table
+        set measured [gateCurrent $device]
+        puts "  cgg [format %.4g $cgg] F from the table, [format %.4g $measured] F from the gate current"
+        expr {[relative $cgg $measured] < 0.10}
+    } -result 1
+}
+
+# Axis limits of the excerpt: L 0.2 to 0.5, VSB 0 to 0.3, VGS 0.4 to 0.8, VDS 0.2 to 0.6
+set table [::ladex::gmid::open tt_27 nmos $excerpt]
+set number 0
+foreach {axis inside outside} {
+    L   {0.201 0.5 0.6 0.3} {0.199 0.5 0.6 0.3}
+    L   {0.499 0.5 0.6 0.3} {0.501 0.5 0.6 0.3}
+    VSB {0.3 0.5 0.6 0.001} {0.3 0.5 0.6 -0.001}
+    VSB {0.3 0.5 0.6 0.299} {0.3 0.5 0.6 0.301}
+    VGS {0.3 0.401 0.6 0.1} {0.3 0.399 0.6 0.1}
+    VGS {0.3 0.799 0.6 0.1} {0.3 0.801 0.6 0.1}
+    VDS {0.3 0.5 0.201 0.1} {0.3 0.5 0.199 0.1}
+    VDS {0.3 0.5 0.599 0.1} {0.3 0.5 0.601 0.1}
+} {
+    incr number
+    test gmid-3.$number.inside "$axis just inside the table passes" -body {
+        string is double -strict [::ladex::gmid::lookup $table id {*}$inside]
+    } -result 1
+    test gmid-3.$number.outside "$axis just outside the table fails and names the axis" -body {
+        ::ladex::gmid::lookup $table id {*}$outside
+    } -returnCodes error -match glob -result "$axis = * is outside the table (*"
+}
+::ladex::gmid::close $table
+
+# Inversion on two entries, written in both orders
+test gmid-4.1 "gm/ID inversion on two entries gives the same VGS in both orders" -body {
+    set rising [::ladex::gmid::load [file join $::ladex::root tests cases gmid_pair_rising.tsv]]
+    set falling [::ladex::gmid::load [file join $::ladex::root tests cases gmid_pair_falling.tsv]]
+    set a [::ladex::gmid::invert $rising 10 0.5 0.5 0]
+    set b [::ladex::gmid::invert $falling 10 0.5 0.5 0]
+    list [format %.6f [dict get $a vgs]] [format %.6f [dict get $b vgs]]
+} -result {0.511429 0.511429}
+
+test gmid-4.2 "gm/ID inversion against a direct operating point at the VGS it returns" -body {
+    set table [::ladex::gmid::open tt_27 nmos $built]
+    set answer [::ladex::gmid::invert $table 15 0.5 0.5 0.2]
+    ::ladex::gmid::close $table
+    lassign [directPoint tt_27 nmos 0.5 [dict get $answer vgs] 0.5 0.2] id gm
+    puts "  VGS [format %.4f [dict get $answer vgs]] V gives gm/ID [format %.3f [expr {$gm / $id}]] in ngspice"
+    list [expr {abs($gm / $id - 15) < 0.3}] [expr {[relative [dict get $answer id] $id] < 0.02}]
+} -result {1 1}
+
+test gmid-4.3 "a gm/ID beyond what the table reaches fails" -body {
+    set table [::ladex::gmid::open tt_27 nmos $excerpt]
+    ::ladex::gmid::invert $table 60 0.5 0.5 0
+} -returnCodes error -match glob -result "gm/ID = 60 is above what the table reaches*"
+
+# Broken inputs
+proc brokenCopy {edit} {
+    set folder [makeDirectory broken_[clock clicks]]
+    file mkdir [file join $folder tt_27]
+    set channel [open [file join $::excerpt tt_27 nmos.tsv]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set lines [{*}$edit $lines]
+    set channel [open [file join $folder tt_27 nmos.tsv] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+test gmid-5.1 "a missing table fails" -body {
+    ::ladex::gmid::open tt_27 pmos [brokenCopy {apply {{lines} {set lines}}}]
+} -returnCodes error -match glob -result "no pmos table for corner set 'tt_27'*"
+
+test gmid-5.2 "a truncated line fails" -body {
+    set folder [brokenCopy {apply {{lines} {lset lines 100 [join [lrange [split [lindex $lines 100] \t] 0 6] \t]; set lines}}}]
+    ::ladex::gmid::open tt_27 nmos $folder
+} -returnCodes error -match glob -result "*line 101: 7 fields, not 13 (truncated or garbled line)"
+
+test gmid-5.3 "a garbled number fails" -body {
+    set folder [brokenCopy {apply {{lines} {lset lines 200 [string map {e- x-} [lindex $lines 200]]; set lines}}}]
+    ::ladex::gmid::open tt_27 nmos $folder
+} -returnCodes error -match glob -result "*line 201: * is '*x-*', not a number"
+
+test gmid-5.4 "a table with a row left out fails" -body {
+    set folder [brokenCopy {apply {{lines} {lreplace $lines 300 300}}}]
+    ::ladex::gmid::open tt_27 nmos $folder
+} -returnCodes error -match glob -result "*the grid has holes"
+
+test gmid-5.5 "a missing corner set fails" -body {
+    ::ladex::gmid::open ss_125 nmos $excerpt
+} -returnCodes error -match glob -result "no tables for corner set 'ss_125'*(found: tt_27)"
+
+test gmid-5.6 "the kit name nokit fails" -body {
+    set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -kit nokit -out [makeDirectory nokit_out]} output]
+    list $status $output
+} -result {1 {ladex gmid: kit nokit has no cornerMOSlv.lib under /opt/pdk/nokit/libs.tech/ngspice/models}}
+
+test gmid-5.7 "an unknown corner set fails" -body {
+    set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -sets tt_99 -out [makeDirectory unknown_out]} output]
+    list $status $output
+} -result {1 {ladex gmid: unknown corner set tt_99 (known: tt_27 ss_125 ss_m40 ff_m40 ff_125)}}
+
+cleanupTests

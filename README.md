@@ -28,6 +28,7 @@ It builds what the sign-off reads and then runs `signoff run signoff/ldo.toml`. 
 
 | target | step |
 |---|---|
+| `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
@@ -39,6 +40,44 @@ You run the project's own tests with
     make test
 
 On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch), runs both commands, prints the open items and the time of each step.
+
+## gm/ID tables
+
+`ladex gmid` runs ngspice once for each corner and temperature set and writes `build/gmid/SET/nmos.tsv` and `pmos.tsv`. Each run loads cornerMOSlv once, places one 10 um single-finger device per channel length and source-bulk voltage, and sweeps VGS and VDS with `.dc`. The sets run in parallel, one thread and one run folder each, and the command prints the time of each set.
+
+| set | process | temperature |
+|---|---|---|
+| `tt_27` | tt | 27 C |
+| `ss_125` | ss | 125 C |
+| `ss_m40` | ss | -40 C |
+| `ff_m40` | ff | -40 C |
+| `ff_125` | ff | 125 C |
+
+| axis | values |
+|---|---|
+| L | 0.13, 0.2, 0.3, 0.5, 1 and 2 um |
+| VSB | 0 to 0.6 V in 0.1 V steps |
+| VGS | 0 to 1.2 V in 20 mV steps |
+| VDS | 0 to 1.2 V in 50 mV steps |
+
+Every value is per um of width. For the pMOS, the voltages are VSG, VSD and VBS and the current flows from source to drain, so both tables read the same way.
+
+| column | quantity |
+|---|---|
+| `id`, `gm`, `gds`, `gmb` | drain current and conductances |
+| `vth` | threshold voltage |
+| `cgg`, `cgs`, `cgd` | gate capacitances, with the overlap parts that the operating point leaves out |
+| `cdd` | drain capacitance, with the gate-drain overlap and the drain junction |
+
+The package `ladex::gmid` reads a table and interpolates linearly in all four axes. It never extrapolates. A request outside the table is an error that names the axis and the table's range.
+
+| call | returns |
+|---|---|
+| `::ladex::gmid::open SET nmos\|pmos ?FOLDER?` | a handle to the table |
+| `::ladex::gmid::lookup HANDLE QUANTITIES L VGS VDS VSB` | the quantities at that point |
+| `::ladex::gmid::invert HANDLE GMID L VDS VSB` | a dict of `vgs`, `id` and `gm` where gm/ID equals GMID |
+
+The tables come from a single finger 10 um wide, as the pass array and the mirrors are drawn. A device of many fingers in one instance (`ng` above 1) has about 9% less gate capacitance per um at L = 0.2 um (test gmid-2.2), so the tables do not describe it.
 
 ## Sign-off
 
