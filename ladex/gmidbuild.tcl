@@ -56,7 +56,7 @@ proc ::ladex::gmidbuild::main {options} {
 
 # Count the processors
 proc ::ladex::gmidbuild::processors {} {
-    if {[catch {exec nproc} count]} {return 2}
+    if {[catch {exec getconf _NPROCESSORS_ONLN} count]} {return 2}
     return $count
 }
 
