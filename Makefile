@@ -12,11 +12,13 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid signoff pending times clean
+.PHONY: all test leaf gmid size netlist signoff corners pending times clean
 
 GMID := $(BUILD)/gmid/done
+SIZING := $(BUILD)/ldo/sizing.tcl
+NETLIST := $(BUILD)/netlist/ldo_core.spice
 
-all: leaf gmid signoff
+all: leaf gmid size netlist signoff corners
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -31,12 +33,28 @@ gmid: $(GMID)
 $(GMID): ladex/gmidbuild.tcl | $(BUILD)
 	@$(call timed,gmid,$(TCLSH) ladex/ladex gmid && touch $@)
 
+# Sizing
+size: $(SIZING)
+
+$(SIZING): designs/ldo.tcl ladex/size.tcl ladex/gmid.tcl $(GMID)
+	@$(call timed,size,$(TCLSH) ladex/ladex size)
+
+# Netlists and layout parameters
+netlist: $(NETLIST)
+
+$(NETLIST): $(SIZING) ladex/netlist.tcl
+	@$(call timed,netlist,$(TCLSH) ladex/ladex netlist)
+
 # Sign-off
-signoff: | $(BUILD)
+signoff: $(NETLIST) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
 
+# Regulation rows at ss and ff, which the sign-off runs only at tt
+corners: $(NETLIST)
+	@$(call timed,corners,$(TCLSH) ladex/ladex corners)
+
 # Own tests
-test: $(GMID) | $(BUILD)
+test: $(GMID) $(NETLIST) | $(BUILD)
 	@$(call timed,test,$(TCLSH) tests/all.tcl)
 
 pending:

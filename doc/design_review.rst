@@ -19,7 +19,7 @@ Findings of the first review
      - At ff, 125 C and no load, a pass device at L = 0.13 um leaks more than the divider draws, so VOUT rises to about 1.08 V and fails vout_high.
      - serious
      - MP is drawn at L = 0.2 um. The sizing refuses a design whose minimum load at VOUT is less than three times the off current of MP at ff, 125 C.
-     - Not built yet. The regulation bench at ff, 125 C and no load (``ldo:spec:vout_high*``) and a sizing test just past the one-third limit (``ladex:size``).
+     - Tests size-1.1 and size-1.2 hold the sizing's refusal just past and just inside the one-third limit, and size-6.2 refuses a 104 kOhm divider. ``ladex corners`` runs the regulation bench at ff, 125 C and no load on the schematic. The rows on the extracted netlist wait for the layout (``ldo:spec:vout_high``).
    * - 2
      - The paper's Eq. (4) gives no supply coupling at DC, and its Eq. (5) leaves out the output resistance of MP and the ESR, so the sizing cannot see the hardest row.
      - serious
@@ -34,17 +34,17 @@ Findings of the first review
      - The pole at vg does not follow the crossover. gm8 falls with the load while the crossover keeps a floor, and a small-signal model gave 35 to 46 degrees at 100 uA.
      - serious
      - The sizing places the vg pole, with the conductance at vg, at least twice above the crossover at no load, 100 uA, 1 mA and 10 mA. N is a sizing variable.
-     - Not built yet. The pm row at its four loads (``ldo:spec:pm*``) and ``ladex predict`` at the same loads (``ladex:predict``).
+     - The pm row at no load, 100 uA, 1 mA and 10 mA is met on the schematic. The sizing lowers N to 50 so that gm8 stays up at no load (sizing notes). The predicted placement of the vg pole waits for ``ladex predict`` (``ladex:predict``), and the row on the extracted netlist for the layout (``ldo:spec:pm``).
    * - 5
      - The loop gain spreads by about 15 dB over the corners. More gain at ss, 125 C pushes the crossover at ff, -40 C among the amplifier poles, and at 100 mOhm the ESR zero flattens the gain.
      - serious
      - Gain at ss, 125 C and phase at ff, -40 C are sized in one pass at both ESR values, with stage gains set by device ratios where possible.
-     - Not built yet. The pm row at both ESR values and every corner (``ldo:spec:pm*``), and the sizing report per corner (``ladex:size``).
+     - The pm row at both ESR values, every corner and every temperature is met on the schematic. The gain and phase per corner in the sizing wait for ``ladex predict`` (``ladex:predict``).
    * - 6
      - The diode_half fault raises psr_1m instead of failing it, because halving M8 doubles N and the loop gain.
      - serious
      - Entries on psr_1m, psr_10m and pm, run on the schematic once the sizing exists. An entry that does not catch stays listed with its figures. M8 has an even number of fingers.
-     - Not built yet (``fault:diode_half``).
+     - The sizing refuses an odd M8 (test size-4.1). The fault entries wait for the supply rejection bench (``fault:diode_half``).
    * - 7
      - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
      - serious
@@ -53,8 +53,8 @@ Findings of the first review
    * - 8
      - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
      - serious
-     - A bias-loss clamp holds vg at VDD while no bias flows.
-     - Not built yet. The start-up bench with the bias on time and 50 us late (``stretch:startup_peak``).
+     - A bias-loss clamp holds vg at VDD while no bias flows. It is in the netlist that ``ladex netlist`` writes.
+     - The start-up bench with the bias on time and 50 us late is not built yet (``stretch:startup_peak``).
    * - 9
      - The operating-point capacitances of PSP leave out overlap, so the pole at vg would be placed three times too high.
      - serious
@@ -86,5 +86,28 @@ Cases of the second review
    * - S1
      - With at most 300 pass fingers and an M8 of at least two of the same fingers, N cannot exceed 150, yet the plan asks for 250 to 1000.
      - serious
-     - Not built yet.
-     - Not built yet (``ladex:size``).
+     - The sizing refuses an MP of more than 300 fingers, an M8 of an odd number of fingers or fewer than two, and an MP that is no whole multiple of M8, so N is at most 150. The design uses N = 50, because N drops out of the loop gain at full load and a lower N keeps gm8 up at no load.
+     - Tests size-4.1, size-4.2 and size-4.3.
+
+Findings of the sizing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - The lv nMOS leaks 60 to 75 nA per um at ff, 125 C with its gate at 0 V. A wide M7 then sinks more than Ibleed2 at no load, the amplifier loses control of vg and MP lifts VOUT. An exploratory run with an 80 um M7 reached 1.19 V at ss, 125 C.
+     - serious
+     - M7 runs near strong inversion at full load, and the sizing refuses an M7 whose leakage at ff, 125 C exceeds half of Ibleed2.
+     - Tests size-5.1, size-5.2 and size-6.3. ``ladex corners`` at ff, 125 C.
+   * - P2
+     - ``signoff`` runs a row with mismatch samples only at the typical corner, so vout_low and vout_high are never judged at ss or ff, where the leakage of MP and M7 is worst.
+     - serious
+     - ``ladex corners`` runs the regulation bench at ss and ff at three temperatures through ``signoff sim`` and fails on a missed limit.
+     - ``tool:vout_corners`` stays open. Tests corners-2.1 to corners-2.4 and corners-4.1.

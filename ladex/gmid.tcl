@@ -236,3 +236,30 @@ proc ::ladex::gmid::close {handle} {
     upvar #0 $handle table
     array unset table
 }
+
+# Find VGS where a quantity reaches a value, by bisection along VGS
+proc ::ladex::gmid::solve {handle quantity value l vds vsb {diode 0}} {
+    upvar #0 $handle table
+    set low [lindex $table(axis,vgs) 0]
+    set high [lindex $table(axis,vgs) end]
+    set at [list apply {{handle quantity l vgs vds vsb diode} {
+        if {$diode} {set vds $vgs}
+        ::ladex::gmid::lookup $handle $quantity $l $vgs $vds $vsb
+    }}]
+    set first [{*}$at $handle $quantity $l $low $vds $vsb $diode]
+    set last [{*}$at $handle $quantity $l $high $vds $vsb $diode]
+    if {($first - $value) * ($last - $value) > 0} {
+        error "$quantity = $value is not reached between VGS = $low and $high V at L = $l um in $table(file)"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set here [{*}$at $handle $quantity $l $middle $vds $vsb $diode]
+        if {($here - $value) * ($first - $value) > 0} {
+            set low $middle
+            set first $here
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}

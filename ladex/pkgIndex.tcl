@@ -2,3 +2,7 @@
 
 package ifneeded ladex::gmidbuild 1.0 [list source [file join $dir gmidbuild.tcl]]
 package ifneeded ladex::gmid 1.0 [list source [file join $dir gmid.tcl]]
+package ifneeded ladex::loop 1.0 [list source [file join $dir loop.tcl]]
+package ifneeded ladex::size 1.0 [list source [file join $dir size.tcl]]
+package ifneeded ladex::netlist 1.0 [list source [file join $dir netlist.tcl]]
+package ifneeded ladex::corners 1.0 [list source [file join $dir corners.tcl]]

@@ -20,7 +20,8 @@ proc ::tcltest::test {name args} {
 }
 
 set here [file dirname [file normalize [info script]]]
-::tcltest::configure -testdir $here -singleproc 1 -verbose {pass skip error} {*}$argv
+file mkdir [file join [file dirname $here] build tests]
+::tcltest::configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1 -verbose {pass skip error} {*}$argv
 
 # Read the listed misses
 set misses {}

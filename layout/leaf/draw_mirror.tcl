@@ -17,7 +17,7 @@ foreach kind {p n} {
 }
 
 # Device unit
-set gate_length 1.0
+set gate_length 2.0
 set gate_width 2.0
 
 # Diffusion and contact rules
@@ -40,9 +40,6 @@ set rail_source 0.87
 set rail_drain_b 1.41
 set rail_gate_a -0.35
 set rail_gate_b 0.09
-
-# Core pitch
-set core_width 3.30
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -165,11 +162,12 @@ proc draw_core {kind} {
     puts "draw_mirror: drawing $cell"
     load $cell -silent
 
-    # Place the diffusion and both gates
+    # Place the diffusion and both gates, which set the core pitch
     set x0 $half_gap
     set gate_a [expr {$x0 + $end_diff}]
     set gate_b [expr {$gate_a + $gate_length + $mid_diff}]
     set x1 [expr {$gate_b + $gate_length + $end_diff}]
+    set core_width [expr {$x1 + $half_gap}]
     rect $diff $x0 $diff_y0 $x1 $diff_y1
 
     # Contact gate A below and gate B above, so that each drain rail lies

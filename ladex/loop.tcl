@@ -1,0 +1,184 @@
+# Loop gain margins
+
+package provide ladex::loop 1.0
+
+namespace eval ::ladex::loop {
+    variable fewest 10
+    variable phaseWindow 45.0
+    variable figures {loop_dc_db ugf_hz pm_deg gm_db}
+    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Read, measure and print for the command line
+proc ::ladex::loop::main {options} {
+    variable figures
+    if {[llength $options] > 1} {
+        error "too many arguments (usage: ladex loop ?FILE?)"
+    }
+    if {[llength $options] == 1} {
+        set file [lindex $options 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set file [file join $::env(SIGNOFF_DIR) loop.dat]
+    } else {
+        error "no loop file given and SIGNOFF_DIR is not set (usage: ladex loop ?FILE?)"
+    }
+    set result [measure $file]
+    foreach name $figures {
+        if {[dict exists $result $name]} {
+            puts "$name = [format %.6g [dict get $result $name]]"
+        }
+    }
+}
+
+# Read a wrdata file of one complex vector
+proc ::ladex::loop::load {file} {
+    variable numberPattern
+    if {![file exists $file]} {
+        error "no loop file: $file is missing"
+    }
+    if {[catch {::open $file} channel]} {
+        error "cannot read loop file $file: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$file is empty: the loop bench wrote no data"
+    }
+
+    # Refuse a last line cut off before its newline
+    if {[string index $text end] ne "\n"} {
+        set lines [split $text \n]
+        error "$file line [llength $lines]: the file ends inside a line (truncated file)"
+    }
+
+    set rows {}
+    set header 0
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+
+        # Check the wrdata header
+        if {!$header} {
+            lassign $fields first second third
+            if {[llength $fields] != 3 || $first ne "frequency" || $second ne $third} {
+                error "$file line $lineNumber: '[string trim $line]' is not a wrdata header of one complex vector, such as 'frequency loop loop' (set wr_vecnames and wr_singlescale before wrdata)"
+            }
+            set header 1
+            continue
+        }
+
+        # Check the frequency, real and imaginary fields of a row
+        if {[llength $fields] != 3} {
+            error "$file line $lineNumber: [llength $fields] fields, not 3 (truncated or garbled line)"
+        }
+        foreach field $fields name {frequency real imaginary} {
+            if {![regexp $numberPattern $field] || !(abs(double($field)) < 1e300)} {
+                error "$file line $lineNumber: the $name part is '$field', not a number"
+            }
+        }
+        lappend rows [list $lineNumber {*}$fields]
+    }
+    return $rows
+}
+
+# Measure loop gain, crossover, phase margin and gain margin
+proc ::ladex::loop::measure {file} {
+    variable fewest
+    variable phaseWindow
+    set rows [load $file]
+
+    # Refuse a sweep too short to place a crossing
+    if {[llength $rows] < $fewest} {
+        error "$file holds [llength $rows] points, fewer than $fewest: too few to place a crossing"
+    }
+
+    # Convert to log frequency, dB and unwrapped phase
+    set degree [expr {180.0 / acos(-1)}]
+    set logs {}
+    set gains {}
+    set phases {}
+    set previousFrequency ""
+    foreach row $rows {
+        lassign $row lineNumber frequency real imaginary
+        if {$frequency <= 0} {
+            error "$file line $lineNumber: frequency $frequency is not positive"
+        }
+        if {$previousFrequency ne "" && $frequency <= $previousFrequency} {
+            error "$file line $lineNumber: frequency $frequency does not rise above $previousFrequency"
+        }
+        set previousFrequency $frequency
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "$file line $lineNumber: the loop gain is zero, so its phase is undefined"
+        }
+        set phase [expr {atan2($imaginary, $real) * $degree}]
+
+        # Unwrap against the previous point. A step of more than 180 degrees
+        # between two points unwraps the wrong way, so the sweep must be
+        # fine enough to follow a sharp resonance.
+        if {[llength $phases]} {
+            set previous [lindex $phases end]
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend logs [expr {log10($frequency)}]
+        lappend gains [expr {20.0 * log10($magnitude)}]
+        lappend phases $phase
+    }
+
+    # Check the sense of the loop at the lowest frequency
+    set lowest [lindex $rows 0 1]
+    set startGain [lindex $gains 0]
+    set startPhase [lindex $phases 0]
+    if {abs($startPhase) > 180.0 - $phaseWindow} {
+        error "$file: the loop phase at $lowest Hz is [format %.1f $startPhase] degrees, not within $phaseWindow of 0, so the feedback is positive (a reversed probe or swapped nodes read -T)"
+    }
+    if {abs($startPhase) > $phaseWindow} {
+        error "$file: the loop phase at $lowest Hz is [format %.1f $startPhase] degrees, not within $phaseWindow of 0, so the sense of the loop is unclear (start the sweep below the first pole)"
+    }
+    if {$startGain <= 0} {
+        error "$file: |T| is [format %.2f $startGain] dB at $lowest Hz, the lowest frequency, not above 0 dB (a reversed probe reads 1/T)"
+    }
+
+    # Find every 0 dB crossing and keep the one of least margin
+    set crossings 0
+    set last [expr {[llength $gains] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set gain0 [lindex $gains $i]
+        set gain1 [lindex $gains $i+1]
+        if {($gain0 > 0) == ($gain1 > 0)} continue
+        incr crossings
+        set fraction [expr {$gain0 / ($gain0 - $gain1)}]
+        set logCrossing [interpolate $logs $i $fraction]
+        set margin [expr {180.0 + [interpolate $phases $i $fraction]}]
+        if {$crossings == 1 || $margin < $leastMargin} {
+            set leastMargin $margin
+            set crossover [expr {10.0 ** $logCrossing}]
+        }
+    }
+    if {$crossings == 0} {
+        set floor [tcl::mathfunc::min {*}$gains]
+        error "$file: |T| never falls below 0 dB in the sweep (least [format %.2f $floor] dB, up to [lindex $rows end 1] Hz), so there is no crossover to measure"
+    }
+    set result [dict create loop_dc_db $startGain ugf_hz $crossover pm_deg $leastMargin]
+
+    # Read the gain margin where the phase first reaches -180 degrees
+    for {set i 0} {$i < $last} {incr i} {
+        set phase0 [lindex $phases $i]
+        set phase1 [lindex $phases $i+1]
+        if {$phase0 > -180.0 && $phase1 <= -180.0} {
+            set fraction [expr {($phase0 + 180.0) / ($phase0 - $phase1)}]
+            dict set result gm_db [expr {-[interpolate $gains $i $fraction]}]
+            break
+        }
+    }
+    return $result
+}
+
+# Interpolate a list between entries i and i+1
+proc ::ladex::loop::interpolate {values i fraction} {
+    set low [lindex $values $i]
+    set high [lindex $values $i+1]
+    return [expr {$low + $fraction * ($high - $low)}]
+}

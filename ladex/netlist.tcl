@@ -1,0 +1,159 @@
+# Regulator netlist writer
+
+package provide ladex::netlist 1.0
+
+namespace eval ::ladex::netlist {
+    variable nmos sg13_lv_nmos
+    variable pmos sg13_lv_pmos
+    variable rppd {w=1u l=20u b=0}
+    variable cmim {w=20u l=20u}
+}
+
+# Read a sizing file into a dictionary
+proc ::ladex::netlist::readSizing {path} {
+    if {![file exists $path]} {
+        error "no sizing file $path: run ladex size first"
+    }
+    set reader [interp create -safe]
+    set status [catch {
+        $reader invokehidden source $path
+        $reader eval {list [array get design] [array get sizing]}
+    } result]
+    interp delete $reader
+    if {$status} {
+        error "$path does not read as a sizing file: $result"
+    }
+    lassign $result design sizing
+    foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
+                 bleed1_units reference_units bleed2_units pair_units m5_fingers m5_length m6_width m6_length
+                 k r1_units r2_units cz_units} {
+        if {![dict exists $design $key]} {
+            error "$path gives no design($key)"
+        }
+    }
+    if {![dict exists $sizing second,m5_finger]} {
+        error "$path gives no sizing(second,m5_finger)"
+    }
+    return [list $design $sizing]
+}
+
+# Repeat one device as separate instances
+proc ::ladex::netlist::repeat {name count pins model parameters} {
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines "X${name}_$i $pins $model $parameters"
+    }
+    return $lines
+}
+
+# Write a chain of resistor units between two nets
+proc ::ladex::netlist::chain {name count from to} {
+    variable rppd
+    set lines {}
+    set previous $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "[string tolower $name]_$i"}]
+        lappend lines "X${name}_$i $previous $next VSS rppd $rppd"
+        set previous $next
+    }
+    return $lines
+}
+
+# Build the ldo_core subcircuit
+proc ::ladex::netlist::core {design sizing} {
+    variable nmos
+    variable pmos
+    variable cmim
+    dict with design {}
+    set unit "w=${unit_width}u l=${unit_length}u ng=1"
+    set finger "w=${finger_width}u l=${mp_length}u ng=1"
+    set m5 "w=[dict get $sizing second,m5_finger]u l=${m5_length}u ng=1"
+    set m6 "w=${m6_width}u l=${m6_length}u ng=1"
+    set lines [list ".subckt ldo_core VDD VSS VREF IBIAS VOUT FB EAIN"]
+
+    # Bias from IBIAS
+    lappend lines "* Bias"
+    lappend lines {*}[repeat MB $bias_units "IBIAS IBIAS VSS VSS" $nmos $unit]
+    lappend lines {*}[repeat M0 $tail_units "tail IBIAS VSS VSS" $nmos $unit]
+    lappend lines {*}[repeat MBL1 $bleed1_units "n2 IBIAS VSS VSS" $nmos $unit]
+    lappend lines {*}[repeat MBN $reference_units "pb IBIAS VSS VSS" $nmos $unit]
+    lappend lines {*}[repeat MBP $reference_units "pb pb VDD VDD" $pmos $unit]
+    lappend lines {*}[repeat MBL2 $bleed2_units "vg pb VDD VDD" $pmos $unit]
+
+    # First stage
+    lappend lines "* First stage"
+    lappend lines {*}[repeat M1 $pair_units "x3 EAIN tail VSS" $nmos $unit]
+    lappend lines {*}[repeat M2 $pair_units "v1 VREF tail VSS" $nmos $unit]
+    lappend lines {*}[repeat M3 $pair_units "x3 x3 VDD VDD" $pmos $unit]
+    lappend lines {*}[repeat M4 $pair_units "v1 x3 VDD VDD" $pmos $unit]
+
+    # Second and third stages
+    lappend lines "* Second and third stages"
+    lappend lines {*}[repeat M5 $m5_fingers "n2 v1 VDD VDD" $pmos $m5]
+    lappend lines {*}[repeat M6 1 "n2 n2 VSS VSS" $nmos $m6]
+    lappend lines {*}[repeat M7 [expr {int($k)}] "vg n2 VSS VSS" $nmos $m6]
+    lappend lines {*}[repeat M8 $m8_fingers "vg vg VDD VDD" $pmos $finger]
+
+    # Pass device
+    lappend lines "* Pass device"
+    lappend lines {*}[repeat MP $mp_fingers "VOUT vg VDD VDD" $pmos $finger]
+
+    # Bias-loss clamp, which holds vg at VDD while no bias flows
+    lappend lines "* Bias-loss clamp"
+    lappend lines {*}[repeat MCP 2 "cg pb VDD VDD" $pmos $unit]
+    lappend lines "XMCN_1 cg pb cs VSS $nmos w=0.15u l=10u ng=1"
+    lappend lines "XMCN_2 cs pb VSS VSS $nmos w=0.15u l=10u ng=1"
+    lappend lines "XMC vg cg VDD VDD $pmos w=2u l=0.5u ng=1"
+
+    # Divider and zero capacitor
+    lappend lines "* Divider and zero capacitor"
+    lappend lines {*}[chain R1 $r1_units VOUT FB]
+    lappend lines {*}[chain R2 $r2_units FB VSS]
+    for {set i 1} {$i <= $cz_units} {incr i} {
+        lappend lines "XCZ_$i FB VOUT cap_cmim $cmim"
+    }
+    lappend lines ".ends ldo_core"
+    return $lines
+}
+
+# Write the netlists and the layout parameters
+proc ::ladex::netlist::main {options} {
+    set sizingFile [file join $::ladex::root build ldo sizing.tcl]
+    set out [file join $::ladex::root build]
+    foreach {key value} $options {
+        switch -- $key {
+            -sizing {set sizingFile $value}
+            -out {set out $value}
+            default {error "unknown option $key (use -sizing, -out)"}
+        }
+    }
+    lassign [readSizing $sizingFile] design sizing
+    set header "* Written by ladex netlist from [file tail $sizingFile]. Do not edit."
+    file mkdir [file join $out netlist] [file join $out ldo]
+
+    # Write ldo_core
+    set channel [open [file join $out netlist ldo_core.spice] w]
+    puts $channel "$header\n"
+    puts $channel [join [core $design $sizing] \n]
+    close $channel
+
+    # Write ldo, which joins FB and EAIN with a strap
+    set channel [open [file join $out netlist ldo.spice] w]
+    puts $channel "$header\n"
+    puts $channel [join [list ".subckt ldo VDD VSS VREF IBIAS VOUT" \
+        "Xcore VDD VSS VREF IBIAS VOUT FB FB ldo_core" ".ends ldo"] \n]
+    close $channel
+
+    # Write the layout parameters
+    set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
+    foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
+                 bleed1_units reference_units bleed2_units pair_units m5_fingers m5_length m6_width m6_length
+                 k r1_units r2_units cz_units} {
+        lappend lines "set layout($key) [dict get $design $key]"
+    }
+    lappend lines "set layout(m5_width) [dict get $sizing second,m5_finger]"
+    set channel [open [file join $out ldo layout.tcl] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "netlist: wrote [file join $out netlist ldo_core.spice], ldo.spice and [file join $out ldo layout.tcl]"
+}

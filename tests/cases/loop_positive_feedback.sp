@@ -1,0 +1,29 @@
+* Two-pole loop with positive feedback
+*
+* Set a0, p1 and p2 (poles in Hz) with .param ahead of this deck.
+* This is loop_two_pole.sp with a non-inverting gain stage, as a swapped
+* pair of amplifier inputs gives, so -v(fb)/v(eain) reads -T.
+
+* Write 2 pi out, since numparam in ngspice 45 has no pi.
+.param twopi = 6.283185307179586
+
+vprobe eain fb dc 0 ac 1
+
+* Non-inverting gain and first pole
+eamp amp 0 eain 0 {a0}
+r1 amp pole1 1k
+c1 pole1 0 {1 / (twopi * 1k * p1)}
+
+* Buffer and second pole
+ebuffer buffer 0 pole1 0 1
+r2 buffer fb 1k
+c2 fb 0 {1 / (twopi * 1k * p2)}
+
+.control
+set num_threads=1
+ac dec 10 1 100meg
+let loop = -v(fb)/v(eain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop
+.endc

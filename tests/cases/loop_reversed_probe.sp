@@ -1,0 +1,30 @@
+* Two-pole loop with the probe reversed
+*
+* Set a0, p1 and p2 (poles in Hz) with .param ahead of this deck.
+* This is loop_two_pole.sp with the probe turned round in the loop: the
+* gain stage reads FB and the network drives EAIN, so -v(fb)/v(eain)
+* reads 1/T.
+
+* Write 2 pi out, since numparam in ngspice 45 has no pi.
+.param twopi = 6.283185307179586
+
+vprobe eain fb dc 0 ac 1
+
+* Inverting gain and first pole
+eamp amp 0 fb 0 {-a0}
+r1 amp pole1 1k
+c1 pole1 0 {1 / (twopi * 1k * p1)}
+
+* Buffer and second pole
+ebuffer buffer 0 pole1 0 1
+r2 buffer eain 1k
+c2 eain 0 {1 / (twopi * 1k * p2)}
+
+.control
+set num_threads=1
+ac dec 10 1 100meg
+let loop = -v(fb)/v(eain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop
+.endc

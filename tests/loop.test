@@ -1,0 +1,281 @@
+# Loop gain margins
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+package require ladex::loop
+
+set loopCases [file join $::ladex::root tests cases]
+
+# Hand figures of the networks
+#
+# Two poles, T = A0 / ((1 + s/p1) (1 + s/p2)), with A0 = 1000 (60 dB) and
+# p1 = 100 Hz, so the gain-bandwidth A0 p1 is 100 kHz. Above p1,
+# |T| = (100 kHz / f) / sqrt(1 + (f/p2)^2) and the phase is
+# -90 + atan(p1/f) - atan(f/p2) degrees.
+#
+# 60 degrees, p2 = 150 kHz. Take f/p2 = tan 30 = 0.5774, then
+# |T| = (100 / 86.60) / 1.1547 = 1, so the crossover is 86.60 kHz.
+# PM = 90 + atan(100 / 86603) - 30 = 60 + 0.066 = 60.07 degrees.
+#
+# 45 degrees, p2 = 70.71 kHz = 100 kHz / sqrt(2). Take f = p2, then
+# |T| = sqrt(2) / sqrt(2) = 1, so the crossover is 70.71 kHz.
+# PM = 90 + atan(100 / 70710) - 45 = 45 + 0.081 = 45.08 degrees.
+#
+# The phase of two poles stays above -180 degrees, so neither has a
+# gain margin. At 1 Hz, the lowest point, |T| = 60 - 0.0004 dB.
+#
+# Three equal poles, T = A0 / (1 + s/p)^3, with A0 = 4 (12.04 dB) and
+# p = 1 kHz, x = f/p.
+# Crossover where (1 + x^2)^1.5 = 4, so 1 + x^2 = 2.520 and x = 1.2328,
+# f = 1.233 kHz. PM = 180 - 3 atan(1.2328) = 180 - 152.86 = 27.14 degrees.
+# Phase -180 where atan(x) = 60, so x = sqrt(3), |T| = 4 / 4^1.5 = 0.5,
+# GM = 6.02 dB.
+set twoPole60 {a0 1000 p1 100 p2 150k}
+set twoPole45 {a0 1000 p1 100 p2 70.71k}
+set threePole {a0 4 p 1k}
+
+# Run one network deck and return its loop file
+proc loopFile {deck parameters} {
+    set values [join [lmap {name value} $parameters {string cat $name = $value}]]
+    set folder [spiceFolder "loop $deck" [join [list \
+        ".param $values" \
+        ".include [file join $::loopCases $deck.sp]"] \n]]
+    return [file join $folder loop.dat]
+}
+
+# Print the figures of one measurement
+proc printFigures {figures} {
+    set words {}
+    dict for {name value} $figures {lappend words "$name [format %.5g $value]"}
+    puts "  [join $words {, }]"
+}
+
+# Networks of known margin
+set good60 [loopFile loop_two_pole $twoPole60]
+set good45 [loopFile loop_two_pole $twoPole45]
+set good3 [loopFile loop_three_pole $threePole]
+
+test loop-1.1 "two poles at 45 degrees read within 1 degree of 45.08" -body {
+    set figures [::ladex::loop::measure $good45]
+    printFigures $figures
+    expr {abs([dict get $figures pm_deg] - 45.08) < 1.0}
+} -result 1
+
+test loop-1.2 "two poles at 60 degrees read within 1 degree of 60.07" -body {
+    set figures [::ladex::loop::measure $good60]
+    printFigures $figures
+    expr {abs([dict get $figures pm_deg] - 60.07) < 1.0}
+} -result 1
+
+test loop-1.3 "two poles at 60 degrees give crossover and low-frequency gain within 2% of 86.60 kHz and 60 dB" -body {
+    set figures [::ladex::loop::measure $good60]
+    list [expr {[relative [dict get $figures ugf_hz] 86.60e3] < 0.02}] \
+        [expr {[relative [dict get $figures loop_dc_db] 60.0] < 0.02}]
+} -result {1 1}
+
+test loop-1.4 "two poles give no gain margin" -body {
+    dict exists [::ladex::loop::measure $good60] gm_db
+} -result 0
+
+test loop-1.5 "three poles give a margin within 1 degree of 27.14 and a gain margin within 0.2 dB of 6.02" -body {
+    set figures [::ladex::loop::measure $good3]
+    printFigures $figures
+    list [expr {abs([dict get $figures pm_deg] - 27.14) < 1.0}] \
+        [expr {abs([dict get $figures gm_db] - 6.02) < 0.2}]
+} -result {1 1}
+
+test loop-1.6 "at 10 points a decade each margin reads within 0.2 degree" -body {
+    set outside {}
+    foreach file [list $good45 $good60 $good3] margin {45.08 60.07 27.14} {
+        set offset [expr {[dict get [::ladex::loop::measure $file] pm_deg] - $margin}]
+        puts "  [format %+.3f $offset] degrees against $margin"
+        if {abs($offset) >= 0.2} {lappend outside $margin}
+    }
+    set outside
+} -result {}
+
+# Wrong probe and wrong feedback
+test loop-2.1 "two poles with the probe reversed fail" -body {
+    ::ladex::loop::measure [loopFile loop_reversed_probe $twoPole60]
+} -returnCodes error -match glob -result "*|T| is -60.00 dB at * Hz, the lowest frequency, not above 0 dB (a reversed probe reads 1/T)"
+
+test loop-2.2 "two poles with positive feedback fail" -body {
+    ::ladex::loop::measure [loopFile loop_positive_feedback $twoPole60]
+} -returnCodes error -match glob -result "*the loop phase at * Hz is 179.* degrees, not within 45.0 of 0, so the feedback is positive*"
+
+# Read a straight-line curve at one log frequency
+proc lineAt {corners log} {
+    for {set i 0} {$i < [llength $corners] - 2} {incr i} {
+        if {$log <= [lindex $corners $i+1 0]} break
+    }
+    lassign [lindex $corners $i] log0 value0
+    lassign [lindex $corners $i+1] log1 value1
+    return [expr {$value0 + ($log - $log0) / ($log1 - $log0) * ($value1 - $value0)}]
+}
+
+# Write a loop file, 10 points a decade, from dB and phase corners against log frequency
+proc piecewiseLoop {name gains phases} {
+    set radian [expr {acos(-1) / 180.0}]
+    set lines [list " frequency       loop            loop"]
+    for {set step [expr {round([lindex $gains 0 0] * 10)}]} {$step <= round([lindex $gains end 0] * 10)} {incr step} {
+        set log [expr {$step / 10.0}]
+        set magnitude [expr {10.0 ** ([lineAt $gains $log] / 20.0)}]
+        set phase [expr {[lineAt $phases $log] * $radian}]
+        lappend lines [format " %.8e %.8e %.8e " [expr {10.0 ** $log}] \
+            [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+# Two downward crossings
+#
+# |T| falls from 41 dB at 20 dB a decade through 0 dB at 11.22 kHz
+# (10^4.05), dips to -1 dB at 12.59 kHz, climbs back through 0 dB at
+# 14.68 kHz (10^4.167), holds 2 dB from 20 to 31.6 kHz and falls at 40 dB
+# a decade through 0 dB again at 35.48 kHz (10^4.55). The phase corners
+# set the margin at each crossing.
+set twoCrossingGain {{0 41} {2 41} {4.1 -1} {4.3 2} {4.5 2} {6 -58}}
+
+test loop-3.1 "two crossings, the worse first: 30 degrees at 11.22 kHz" -body {
+    # Set 30 degrees at the first crossing, 43.3 on the way up, 70 at the second
+    set phases {{0 0} {3 -90} {3.9 -150} {4.1 -150} {4.3 -110} {6 -110}}
+    set file [piecewiseLoop worse_first.dat $twoCrossingGain $phases]
+    set figures [::ladex::loop::measure $file]
+    printFigures $figures
+    list [format %.2f [dict get $figures pm_deg]] [format %.0f [dict get $figures ugf_hz]]
+} -result {30.00 11220}
+
+test loop-3.2 "two crossings, the worse second: 30 degrees at 35.48 kHz" -body {
+    # Set 60 degrees at the first crossing, 50 on the way up, 30 at the second
+    set phases {{0 0} {3 -90} {3.9 -120} {4.1 -120} {4.3 -150} {6 -150}}
+    set file [piecewiseLoop worse_second.dat $twoCrossingGain $phases]
+    set figures [::ladex::loop::measure $file]
+    printFigures $figures
+    list [format %.2f [dict get $figures pm_deg]] [format %.0f [dict get $figures ugf_hz]]
+} -result {30.00 35481}
+
+test loop-3.3 "a crossing past -180 degrees reads a negative margin and gain margin" -body {
+    # Set -200 degrees at 11.22 kHz, reached through -180 at 10^3.818 Hz where |T| is 4.64 dB
+    set gains {{0 41} {2 41} {6 -39}}
+    set phases {{0 0} {3 -90} {4 -200} {6 -200}}
+    set figures [::ladex::loop::measure [piecewiseLoop past_180.dat $gains $phases]]
+    printFigures $figures
+    list [format %.2f [dict get $figures pm_deg]] [format %.2f [dict get $figures gm_db]]
+} -result {-20.00 -4.64}
+
+# Write a copy of the 60 degree file with its lines edited
+proc brokenLoop {name edit} {
+    set channel [open $::good60]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return [makeFile [join [{*}$edit $lines] \n] $name]
+}
+
+test loop-4.1 "a missing file fails" -body {
+    ::ladex::loop::measure [file join [makeDirectory empty_run] loop.dat]
+} -returnCodes error -match glob -result "no loop file: */empty_run/loop.dat is missing"
+
+test loop-4.2 "an empty file fails" -body {
+    ::ladex::loop::measure [makeFile "" empty.dat]
+} -returnCodes error -match glob -result "*empty.dat is empty: the loop bench wrote no data"
+
+test loop-4.3 "a truncated line fails" -body {
+    set file [brokenLoop truncated.dat {apply {{lines} {lset lines 40 [string range [lindex $lines 40] 0 30]; set lines}}}]
+    ::ladex::loop::measure $file
+} -returnCodes error -match glob -result "*truncated.dat line 41: 2 fields, not 3 (truncated or garbled line)"
+
+test loop-4.4 "a garbled number fails" -body {
+    set file [brokenLoop garbled.dat {apply {{lines} {lset lines 20 [string map {e+ x+} [lindex $lines 20]]; set lines}}}]
+    ::ladex::loop::measure $file
+} -returnCodes error -match glob -result "*garbled.dat line 21: the frequency part is '*x+*', not a number"
+
+test loop-4.5 "a value that is not a number fails" -body {
+    set file [brokenLoop nan.dat {apply {{lines} {lset lines 30 [lreplace [lindex $lines 30] 1 1 nan]; set lines}}}]
+    ::ladex::loop::measure $file
+} -returnCodes error -match glob -result "*nan.dat line 31: the real part is 'nan', not a number"
+
+test loop-4.6 "a file cut off inside its last line fails" -body {
+    set file [file join [temporaryDirectory] cut.dat]
+    set channel [open $::good60]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts -nonewline $channel [string range $text 0 end-20]
+    close $channel
+    ::ladex::loop::measure $file
+} -cleanup {
+    file delete $file
+} -returnCodes error -match glob -result "*cut.dat line *: the file ends inside a line (truncated file)"
+
+test loop-4.7 "a sweep of 9 points fails" -body {
+    ::ladex::loop::measure [brokenLoop short.dat {apply {{lines} {lrange $lines 0 9}}}]
+} -returnCodes error -match glob -result "*short.dat holds 9 points, fewer than 10*"
+
+test loop-4.8 "a sweep that ends above 0 dB fails" -body {
+    ::ladex::loop::measure [brokenLoop early.dat {apply {{lines} {lrange $lines 0 40}}}]
+} -returnCodes error -match glob -result "*early.dat: |T| never falls below 0 dB in the sweep*"
+
+test loop-4.9 "frequencies that do not rise fail" -body {
+    ::ladex::loop::measure [brokenLoop falling.dat {apply {{lines} {
+        set row [lindex $lines 50]
+        lset lines 50 [lindex $lines 51]
+        lset lines 51 $row
+        set lines
+    }}}]
+} -returnCodes error -match glob -result "*falling.dat line 52: frequency * does not rise above *"
+
+test loop-4.10 "a file without the wrdata header fails" -body {
+    ::ladex::loop::measure [brokenLoop bare.dat {apply {{lines} {lrange $lines 1 end}}}]
+} -returnCodes error -match glob -result "*bare.dat line 1: * is not a wrdata header of one complex vector*"
+
+test loop-4.11 "a sweep that starts above the first pole fails" -body {
+    ::ladex::loop::measure [brokenLoop late.dat {apply {{lines} {lreplace $lines 1 30}}}]
+} -returnCodes error -match glob -result "*late.dat: the loop phase at * Hz is -84.* degrees, not within 45.0 of 0, so the sense of the loop is unclear (start the sweep below the first pole)"
+
+# Command line
+proc ladexLoop {args} {
+    set errors [file join [temporaryDirectory] ladex_loop_stderr]
+    set status [catch {exec tclsh [file join $::ladex::root ladex ladex] loop {*}$args 2> $errors} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        set output ""
+    } else {
+        set code 0
+    }
+    set channel [open $errors]
+    set message [string trim [read $channel]]
+    close $channel
+    file delete $errors
+    return [list $code $output $message]
+}
+
+test loop-5.1 "ladex loop prints the figures of a good file" -body {
+    lassign [ladexLoop $good60] code output message
+    puts "  [join [split $output \n] {, }]"
+    list $code [regexp -line {^pm_deg = 60\.0[0-9]*$} $output] \
+        [llength [regexp -all -inline -line {^\S+ = \S+$} $output]] $message
+} -result {0 1 3 {}}
+
+test loop-5.2 "ladex loop exits 1 on a bad file and says why on stderr" -body {
+    lassign [ladexLoop [brokenLoop cli_short.dat {apply {{lines} {lrange $lines 0 4}}}]] code output message
+    list $code $output [string match "ladex loop: *cli_short.dat holds 4 points, fewer than 10*" $message]
+} -result {1 {} 1}
+
+test loop-5.3 "ladex loop reads SIGNOFF_DIR/loop.dat when no file is given" -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file dirname $good45]
+    lassign [ladexLoop] code output message
+    list $code [regexp -line {^pm_deg = 45\.} $output]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {0 1}
+
+test loop-5.4 "ladex loop without a file or SIGNOFF_DIR fails" -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    ladexLoop
+} -cleanup {
+    array set ::env $saved
+} -result {1 {} {ladex loop: no loop file given and SIGNOFF_DIR is not set (usage: ladex loop ?FILE?)}}
+
+cleanupTests

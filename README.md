@@ -24,11 +24,14 @@ You run the whole job from the project's root with
 
     make all
 
-It builds what the sign-off reads and then runs `signoff run signoff/ldo.toml`. Each step is also a target of its own, so you can rerun one alone.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, runs `signoff run signoff/ldo.toml` and then `ladex corners`. Each step is also a target of its own, so you can rerun one alone.
 
 | target | step |
 |---|---|
 | `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
+| `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
+| `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
+| `make corners` | holds vout_low and vout_high at ss and ff with `ladex corners` |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
@@ -79,6 +82,29 @@ The package `ladex::gmid` reads a table and interpolates linearly in all four ax
 
 The tables come from a single finger 10 um wide, as the pass array and the mirrors are drawn. A device of many fingers in one instance (`ng` above 1) has about 9% less gate capacitance per um at L = 0.2 um (test gmid-2.2), so the tables do not describe it.
 
+## Sizing and netlists
+
+`ladex size` sizes every device of the regulator from the tables and `designs/ldo.tcl`, which holds the targets and the fixed choices. It refuses a sizing that breaks one of its rules and names the row of the specification at stake. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the steps, the rules and the choices.
+
+| cell | ports | use |
+|---|---|---|
+| `ldo_core` | VDD, VSS, VREF, IBIAS, VOUT, FB, EAIN | the regulator with the feedback tap and the amplifier input apart, so that the loop bench can open the loop at a gate |
+| `ldo` | VDD, VSS, VREF, IBIAS, VOUT | `ldo_core` with FB and EAIN joined, the cell handed over |
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every corner, temperature, load and ESR value that a row names. The external parts, the reference, the 2 uA bias fed from VDD, the load and the 1 uF capacitor with its ESR, are ideal and exist only in the benches.
+
+| bench | cell | prints |
+|---|---|---|
+| `regulation` | `ldo` | vout_min_v, vout_max_v and load_reg_mv_ma over loads of 0 to 10 mA |
+| `iq` | `ldo` | iq_ua at no load and ignd_10ma_ua at 10 mA |
+| `loop` | `ldo_core` | loop_dc_db, ugf_hz, pm_deg and gm_db, through `ladex loop` |
+
+The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
+
+`signoff` runs a row that has mismatch samples only at the typical corner. `ladex corners` therefore runs the regulation bench at ss and ff, at -40, 27 and 125 C, through `signoff sim` without samples, and fails when vout_low or vout_high is missed there.
+
 ## Sign-off
 
 Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`.
@@ -109,5 +135,8 @@ The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) b
 | `layout/leaf/` | the leaf cells and the Magic Tcl scripts that draw them |
 | `cells/` | their schematics, written apart from the layouts |
 | `signoff/` | the sign-off configuration, the specification and the open items |
-| `doc/` | the design review table |
+| `designs/` | the regulator's targets and fixed choices |
+| `ladex/` | the tool |
+| `benches/` | ngspice decks |
+| `doc/` | the design review table and the sizing notes |
 | `tests/` | the project's own tests |
