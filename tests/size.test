@@ -12,6 +12,18 @@ proc ladexRun {args} {
     return [list $status [string map {"\nchild process exited abnormally" ""} $output]]
 }
 
+# Write designs/ldo.tcl with some lines replaced
+proc designVariant {name edits} {
+    set channel [open [file join $::ladex::root designs ldo.tcl]]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} {error "designs/ldo.tcl has no line '$old'"}
+        set text [string map [list $old $new] $text]
+    }
+    return [makeFile $text $name.tcl]
+}
+
 # Refusals at their limits
 test size-1.1 "a minimum load just under three times MP's off current is refused on vout_high" -body {
     ::ladex::size::checkOffCurrent 1.0e-6 2.999e-6
@@ -72,12 +84,14 @@ test size-6.1 "the regulator's design sizes and writes its report" -body {
     list $status [file exists [file join $out sizing.tcl]] [regexp {N = 50 with M8 of 6 fingers} $output]
 } -result {0 1 1}
 
-test size-6.2 "a 104 kOhm divider is refused for MP's off current" -body {
-    ladexRun size -design [file join $::ladex::root tests cases ldo_weak_divider.tcl] -out [makeDirectory weak_out]
+test size-6.2 "the design with a 104 kOhm divider is refused for MP's off current" -body {
+    set design [designVariant weak_divider {"choice r1_units 4\n" "choice r1_units 8\n" "choice r2_units 6\n" "choice r2_units 12\n"}]
+    ladexRun size -design $design -out [makeDirectory weak_out]
 } -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 6.85 uA*}"
 
-test size-6.3 "a wide M7 is refused for its leakage" -body {
-    ladexRun size -design [file join $::ladex::root tests cases ldo_leaky_m7.tcl] -out [makeDirectory leaky_out]
+test size-6.3 "the design with an 80 um M7 is refused for its leakage" -body {
+    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 4 um\n"}]
+    ladexRun size -design $design -out [makeDirectory leaky_out]
 } -match glob -result "1 {*refused (row vout_high): M7 leaks*}"
 
 test size-7.1 "a garbled design file fails" -body {
@@ -89,11 +103,11 @@ test size-7.2 "a missing design file fails" -body {
 } -match glob -result "1 {*no design file *no_such_design.tcl}"
 
 test size-7.3 "a design file without a value fails" -body {
-    ladexRun size -design [file join $::ladex::root tests cases ldo_missing_key.tcl]
+    ladexRun size -design [designVariant missing_key {"choice cz_units 8\n" ""}]
 } -match glob -result "1 {*gives no value for 'cz_units'}"
 
 test size-7.4 "a design file with a word for a number fails" -body {
-    ladexRun size -design [file join $::ladex::root tests cases ldo_word.tcl]
+    ladexRun size -design [designVariant word {"choice k 20\n" "choice k twenty\n"}]
 } -match glob -result "1 {*choice k is 'twenty', not a number}"
 
 # Sizing figures against a second simulation
