@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 TCLSH ?= tclsh
+JOBS ?= 2
 
 BUILD := build
 TIMES := $(BUILD)/times.txt
@@ -31,7 +32,7 @@ leaf: | $(BUILD)
 gmid: $(GMID)
 
 $(GMID): ladex/gmidbuild.tcl | $(BUILD)
-	@$(call timed,gmid,$(TCLSH) ladex/ladex gmid && touch $@)
+	@$(call timed,gmid,$(TCLSH) ladex/ladex gmid -jobs $(JOBS) && touch $@)
 
 # Sizing
 size: $(SIZING)

@@ -33,7 +33,6 @@ choice bleed2_units 4
 
 # Amplifier devices
 choice pair_units 8
-choice m5_fingers 8
 choice m5_length 0.5 um
 choice m6_width 0.75 um
 choice m6_length 1 um

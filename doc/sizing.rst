@@ -30,7 +30,7 @@ Steps
 3. MP's off current at ff, 125 C with its gate at VDD is held against the minimum load at VOUT, which is the divider current at ff, 125 C with the bcs resistors.
 4. M8 is an even number of the same fingers, so N is the ratio of the finger counts.
 5. M7 is K copies of M6. Its VGS at full load and its leakage at ff, 125 C with n2 at 0 V come from the tables.
-6. M5 is sized so that its VSG at full load at ss, 125 C equals the VSG of the load mirror M3, which puts v1 on the level of the M3 diode where the supply rejection is hardest.
+6. M5 is a number of 2 um fingers at L = 0.5 um, sized so that its VSG at full load at ss, 125 C equals the VSG of the load mirror M3, which puts v1 on the level of the M3 diode where the supply rejection is hardest.
 7. The quiescent current at no load is summed branch by branch at every corner set.
 8. The zero of CZ with R1 is reported at tt.
 
@@ -63,6 +63,8 @@ Design choices
 **Mirror ratio.** With the loop gain written per stage, N drops out of the gain at full load, because M8 and MP run at the same current density. N matters at no load, where the pole at vg is set by gm8 on the gate capacitance of MP and the crossover by gm7 times N. A lower N raises gm8 at every load and costs ground current only at full load. The design uses N = 50, an M8 of six fingers, which puts 200 uA into M8 at 10 mA.
 
 **Leakage of M7.** The lv nMOS leaks about 60 to 75 nA per um at ff, 125 C with its gate at 0 V. M7 sinks the current of M8 and of Ibleed2, so when its leakage exceeds Ibleed2 the amplifier loses control of vg at no load and MP, N times M8, lifts VOUT. In an exploratory ngspice run on an earlier hand-sized netlist, not kept in the repository, an 80 um M7 at L = 0.5 um against 1 uA of Ibleed2 drove the amplifier to its rail at ss, 125 C and no load, and VOUT rose to 1.19 V. M7 therefore runs near strong inversion at full load, 15 um at L = 1 um, and the sizing refuses an M7 whose leakage exceeds half of Ibleed2.
+
+**Finger widths.** The lv nMOS leaks about 39 nA per um in fingers 0.75 um wide and 65 nA per um in fingers 10 um wide at ff, 125 C and L = 1 um (tests size-8.4 and gmid-1.w2 compare the tables with ngspice). The sizing therefore reads each device from the table of its own finger width, and refuses a width for which ``ladex gmid`` built no table.
 
 **Pass device against divider.** MP's 3 mm leaks 6.85 uA at ff, 125 C. A 104 kOhm divider draws only about 10 uA there, so the divider is 52 kOhm, four rppd units for R1 and six for R2, which keeps the feedback factor at 0.6.
 

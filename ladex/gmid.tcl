@@ -9,8 +9,8 @@ namespace eval ::ladex::gmid {
     variable count 0
 }
 
-# Find the table of one corner set and polarity
-proc ::ladex::gmid::path {corner device {folder ""}} {
+# Find the table of one corner set, polarity and finger width
+proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
     if {$folder eq ""} {set folder [file join $::ladex::root build gmid]}
     if {$device ni {nmos pmos}} {
         error "device must be nmos or pmos, not '$device'"
@@ -20,16 +20,17 @@ proc ::ladex::gmid::path {corner device {folder ""}} {
         set known [lmap entry [glob -nocomplain -types d -directory $folder *] {file tail $entry}]
         error "no tables for corner set '$corner' in $folder (found: [expr {[llength $known] ? [join [lsort $known] {, }] : {none}}])"
     }
-    set file [file join $cornerFolder $device.tsv]
+    set name [expr {$width == 10 ? "$device.tsv" : "${device}_w$width.tsv"}]
+    set file [file join $cornerFolder $name]
     if {![file exists $file]} {
-        error "no $device table for corner set '$corner': $file is missing"
+        error "no $device table of $width um fingers for corner set '$corner': $file is missing"
     }
     return $file
 }
 
-# Load a table of one corner set and polarity
-proc ::ladex::gmid::open {corner device {folder ""}} {
-    return [load [path $corner $device $folder]]
+# Load a table of one corner set, polarity and finger width
+proc ::ladex::gmid::open {corner device {folder ""} {width 10}} {
+    return [load [path $corner $device $folder $width]]
 }
 
 # Read a table file into a handle

@@ -14,7 +14,7 @@ namespace eval ::ladex::gmidbuild {
     variable devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable lengths {0.13 0.2 0.3 0.5 1 2}
     variable bulks {0 0.1 0.2 0.3 0.4 0.5 0.6}
-    variable width 10
+    variable widths {10 2 0.75}
     variable vgsStep 0.02
     variable vdsStep 0.05
     variable vmax 1.2
@@ -65,7 +65,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
     variable devices
     variable lengths
     variable bulks
-    variable width
+    variable widths
     variable vgsStep
     variable vdsStep
     variable vmax
@@ -85,18 +85,20 @@ proc ::ladex::gmidbuild::deck {name process temp} {
     set files {}
     foreach {kind model} $devices {
         set pin [string index $kind 0]
-        foreach length $lengths {
-            set index 0
-            foreach bulk $bulks {
-                set instance x${kind}_[string map {. p} $length]_$index
-                lappend lines "$instance d$pin g$pin 0 b$pin$index $model w=${width}u l=${length}u ng=1"
-                set vectors {}
-                foreach quantity $operating {
-                    lappend vectors "@n.$instance.n$model\[$quantity\]"
+        foreach width $widths {
+            foreach length $lengths {
+                set index 0
+                foreach bulk $bulks {
+                    set instance x${kind}_w[string map {. p} $width]_[string map {. p} $length]_$index
+                    lappend lines "$instance d$pin g$pin 0 b$pin$index $model w=${width}u l=${length}u ng=1"
+                    set vectors {}
+                    foreach quantity $operating {
+                        lappend vectors "@n.$instance.n$model\[$quantity\]"
+                    }
+                    lappend saves {*}$vectors
+                    lappend files [list $kind $width $length $bulk $instance.dat $vectors]
+                    incr index
                 }
-                lappend saves {*}$vectors
-                lappend files [list $kind $length $bulk $instance.dat $vectors]
-                incr index
             }
         }
     }
@@ -104,7 +106,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
         "dc vgs 0 $vmax $vgsStep vds 0 $vmax $vdsStep" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=7"
     foreach entry $files {
-        lassign $entry kind length bulk file vectors
+        lassign $entry kind width length bulk file vectors
         lappend lines "wrdata $file v(gn) v(dn) [join $vectors]"
     }
     lappend lines "echo gmid deck finished" ".endc" ".end"
@@ -192,7 +194,7 @@ proc ::ladex::gmidbuild::collect {name} {
 
 # Turn the run's columns into one table per polarity
 proc ::ladex::gmidbuild::convert {name folder files} {
-    variable width
+    variable widths
     variable columns
     variable sets
     lassign [dict get $sets $name] process temp
@@ -205,10 +207,12 @@ proc ::ladex::gmidbuild::convert {name folder files} {
         return "ngspice reported '[string trim $line]'"
     }
     foreach kind {nmos pmos} {
-        set rows($kind) {}
+        foreach width $widths {
+            set rows($kind,$width) {}
+        }
     }
     foreach entry $files {
-        lassign $entry kind length bulk file vectors
+        lassign $entry kind width length bulk file vectors
         set path [file join $folder $file]
         if {![file exists $path]} {
             return "ngspice wrote no $file"
@@ -234,25 +238,32 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                                [expr {$cgd + $cgdol}] [expr {$cdd + $cgdol + $cjd}]] {
                 lappend scaled [format %.6e [expr {$value / $width}]]
             }
-            lappend rows($kind) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
+            lappend rows($kind,$width) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
             incr count
         }
         close $channel
         file delete $path
     }
     foreach {kind model} {nmos sg13_lv_nmos pmos sg13_lv_pmos} {
-        set header [list \
-            "# ladex gmid table" \
-            "# device $model" \
-            "# corner $process" \
-            "# temp $temp" \
-            "# width_um $width" \
-            "# Values per um of width. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
-            "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction." \
-            [join $columns \t]]
-        write [file join [file dirname $folder] $kind.tsv] "[join $header \n]\n[join $rows($kind) \n]\n"
+        foreach width $widths {
+            set header [list \
+                "# ladex gmid table" \
+                "# device $model" \
+                "# corner $process" \
+                "# temp $temp" \
+                "# width_um $width" \
+                "# Values per um of width of a single finger. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
+                "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction." \
+                [join $columns \t]]
+            write [file join [file dirname $folder] [tableName $kind $width]] "[join $header \n]\n[join $rows($kind,$width) \n]\n"
+        }
     }
     return ok
+}
+
+# Name the table of one polarity and finger width
+proc ::ladex::gmidbuild::tableName {kind width} {
+    return [expr {$width == 10 ? "$kind.tsv" : "${kind}_w$width.tsv"}]
 }
 
 # Write a file at once

@@ -25,14 +25,14 @@ proc ::ladex::netlist::readSizing {path} {
     }
     lassign $result design sizing
     foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
-                 bleed1_units reference_units bleed2_units pair_units m5_fingers m5_length m6_width m6_length
+                 bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
                  k r1_units r2_units cz_units} {
         if {![dict exists $design $key]} {
             error "$path gives no design($key)"
         }
     }
-    if {![dict exists $sizing second,m5_finger]} {
-        error "$path gives no sizing(second,m5_finger)"
+    if {![dict exists $sizing second,m5_fingers]} {
+        error "$path gives no sizing(second,m5_fingers)"
     }
     return [list $design $sizing]
 }
@@ -67,7 +67,7 @@ proc ::ladex::netlist::core {design sizing} {
     dict with design {}
     set unit "w=${unit_width}u l=${unit_length}u ng=1"
     set finger "w=${finger_width}u l=${mp_length}u ng=1"
-    set m5 "w=[dict get $sizing second,m5_finger]u l=${m5_length}u ng=1"
+    set m5 "w=${unit_width}u l=${m5_length}u ng=1"
     set m6 "w=${m6_width}u l=${m6_length}u ng=1"
     set lines [list ".subckt ldo_core VDD VSS VREF IBIAS VOUT FB EAIN"]
 
@@ -89,7 +89,7 @@ proc ::ladex::netlist::core {design sizing} {
 
     # Second and third stages
     lappend lines "* Second and third stages"
-    lappend lines {*}[repeat M5 $m5_fingers "n2 v1 VDD VDD" $pmos $m5]
+    lappend lines {*}[repeat M5 [dict get $sizing second,m5_fingers] "n2 v1 VDD VDD" $pmos $m5]
     lappend lines {*}[repeat M6 1 "n2 n2 VSS VSS" $nmos $m6]
     lappend lines {*}[repeat M7 [expr {int($k)}] "vg n2 VSS VSS" $nmos $m6]
     lappend lines {*}[repeat M8 $m8_fingers "vg vg VDD VDD" $pmos $finger]
@@ -147,11 +147,11 @@ proc ::ladex::netlist::main {options} {
     # Write the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
     foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
-                 bleed1_units reference_units bleed2_units pair_units m5_fingers m5_length m6_width m6_length
+                 bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
                  k r1_units r2_units cz_units} {
         lappend lines "set layout($key) [dict get $design $key]"
     }
-    lappend lines "set layout(m5_width) [dict get $sizing second,m5_finger]"
+    lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"
     set channel [open [file join $out ldo layout.tcl] w]
     puts $channel [join $lines \n]
     close $channel

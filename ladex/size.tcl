@@ -8,7 +8,7 @@ namespace eval ::ladex::size {
     variable choices {
         mp_length finger_width finger_max mp_fingers m8_fingers vg_headroom
         unit_width unit_length bias_units tail_units bleed1_units reference_units bleed2_units
-        pair_units m5_fingers m5_length m6_width m6_length k m7_leak_margin
+        pair_units m5_length m6_width m6_length k m7_leak_margin
         r1_units r2_units cz_units
     }
     variable sets {
@@ -121,6 +121,16 @@ proc ::ladex::size::checkQuiescent {corner total limit} {
     }
 }
 
+# Give the table of a corner set, polarity and finger width, loading it once
+proc ::ladex::size::table {tables name device width} {
+    upvar #0 ::ladex::size::cache cache
+    set key $name,$device,$width
+    if {![info exists cache($key)]} {
+        set cache($key) [::ladex::gmid::open $name $device $tables $width]
+    }
+    return $cache($key)
+}
+
 # Measure the passive units at each corner set with ngspice
 proc ::ladex::size::passives {kit pdkRoot folder} {
     variable sets
@@ -188,7 +198,7 @@ proc ::ladex::size::size {design tables units} {
     set ratio [expr {$mp_fingers / $m8_fingers}]
     set dropout [expr {$vdd - $vout}]
     set mpWidth [expr {$mp_fingers * $finger_width}]
-    set pmos [dict get $tables ss_125 pmos]
+    set pmos [table $tables ss_125 pmos $finger_width]
     set density [expr {$iload_max / $mpWidth}]
     if {[catch {::ladex::gmid::solve $pmos id $density $mp_length $dropout 0} vsgPass]} {
         set vsgPass ""
@@ -204,7 +214,7 @@ proc ::ladex::size::size {design tables units} {
     lassign [dict get $units ff_125] ohms
     set divider [expr {($r1_units + $r2_units) * $ohms}]
     set minLoad [expr {$vout / $divider}]
-    set off [expr {$mpWidth * [::ladex::gmid::lookup [dict get $tables ff_125 pmos] id $mp_length 0 $dropout 0]}]
+    set off [expr {$mpWidth * [::ladex::gmid::lookup [table $tables ff_125 pmos $finger_width] id $mp_length 0 $dropout 0]}]
     checkOffCurrent $off $minLoad
     dict set s pass off_ff_125 $off
     dict set s pass min_load_ff_125 $minLoad
@@ -216,23 +226,24 @@ proc ::ladex::size::size {design tables units} {
     set full8 [expr {($iload_max + $vout / (($r1_units + $r2_units) * $ohms)) / $ratio}]
     set vsg8 [::ladex::gmid::solve $pmos id [expr {$full8 / $m8Width}] $mp_length 0 0 1]
     set full7 [expr {$full8 + $bleed2}]
-    set nmos [dict get $tables ss_125 nmos]
+    set nmos [table $tables ss_125 nmos $m6_width]
     set vgs7 [::ladex::gmid::solve $nmos id [expr {$full7 / $m7Width}] $m6_length [expr {$vdd - $vsg8}] 0]
     set full6 [expr {$full7 / $k}]
     set full5 [expr {$full6 + $bleed1}]
 
     # M7 leakage at ff, 125 C against Ibleed2
-    set leak [expr {$m7Width * [::ladex::gmid::lookup [dict get $tables ff_125 nmos] id $m6_length 0 [expr {$vdd - 0.1}] 0]}]
+    set leak [expr {$m7Width * [::ladex::gmid::lookup [table $tables ff_125 nmos $m6_width] id $m6_length 0 [expr {$vdd - 0.1}] 0]}]
     checkLeakage $leak $bleed2 $m7_leak_margin
     dict set s third [dict create m7_width $m7Width vgs7_full $vgs7 vsg8_full $vsg8 i8_full $full8 i7_full $full7 leak_ff_125 $leak]
 
     # M5 matched to the load mirror at ss, 125 C and full load
+    set unitTable [table $tables ss_125 pmos $unit_width]
     set pairWidth [expr {$pair_units * $unit_width}]
-    set vsg3 [::ladex::gmid::solve $pmos id [expr {$tail / 2 / $pairWidth}] $unit_length 0 0 1]
-    set density5 [::ladex::gmid::lookup $pmos id $m5_length $vsg3 [expr {$vdd - $vgs7}] 0]
+    set vsg3 [::ladex::gmid::solve $unitTable id [expr {$tail / 2 / $pairWidth}] $unit_length 0 0 1]
+    set density5 [::ladex::gmid::lookup $unitTable id $m5_length $vsg3 [expr {$vdd - $vgs7}] 0]
     set m5Width [expr {$full5 / $density5}]
-    set m5Finger [expr {round(100.0 * $m5Width / $m5_fingers) / 100.0}]
-    dict set s second [dict create vsg3 $vsg3 m5_width $m5Width m5_finger $m5Finger i6_full $full6 i5_full $full5]
+    set m5Fingers [expr {max(1, round($m5Width / $unit_width))}]
+    dict set s second [dict create vsg3 $vsg3 m5_width $m5Width m5_fingers $m5Fingers i6_full $full6 i5_full $full5]
 
     # Quiescent current per corner, branch by branch
     foreach {name entry} $sets {
@@ -308,8 +319,8 @@ proc ::ladex::size::report {design sizing} {
         [apply $micro [dict get $pass off_ff_125]] [apply $micro [dict get $pass min_load_ff_125]]]
     lappend lines [format "M7: %.2f um at L = %g um, VGS %.3f V at ss, 125 C and full load, leaks %s uA at ff, 125 C" \
         [dict get $third m7_width] [dict get $design m6_length] [dict get $third vgs7_full] [apply $micro [dict get $third leak_ff_125]]]
-    lappend lines [format "M5: %d fingers of %.2f um at L = %g um, matched to VSG3 = %.3f V at ss, 125 C" \
-        [dict get $design m5_fingers] [dict get $second m5_finger] [dict get $design m5_length] [dict get $second vsg3]]
+    lappend lines [format "M5: %d fingers of %g um at L = %g um (%.2f um wanted), matched to VSG3 = %.3f V at ss, 125 C" \
+        [dict get $second m5_fingers] [dict get $design unit_width] [dict get $design m5_length] [dict get $second m5_width] [dict get $second vsg3]]
     lappend lines [format "Divider: R1 %.1f kOhm, R2 %.1f kOhm, beta %.3f. CZ %.2f pF, zero %.0f kHz, pole %.0f kHz (tt)" \
         [expr {[dict get $divider r1] / 1e3}] [expr {[dict get $divider r2] / 1e3}] [dict get $divider beta] \
         [expr {[dict get $divider cz] * 1e12}] [expr {[dict get $divider zero] / 1e3}] [expr {[dict get $divider pole] / 1e3}]]
@@ -347,19 +358,18 @@ proc ::ladex::size::main {options} {
     set design [readDesign $designFile]
     puts "size: design $designFile"
 
-    # Load every table
+    # Check that the tables are there before the passive runs
     variable sets
-    set tables {}
     foreach name [dict keys $sets] {
         foreach device {nmos pmos} {
-            dict set tables $name $device [::ladex::gmid::open $name $device $gmidFolder]
+            ::ladex::gmid::path $name $device $gmidFolder
         }
     }
-    puts "size: tables loaded from $gmidFolder"
     file mkdir $out
     set units [passives $kit $pdkRoot $out]
     puts "size: passive units measured at [join [dict keys $units] {, }]"
-    set sizing [size $design $tables $units]
+    array unset ::ladex::size::cache
+    set sizing [size $design $gmidFolder $units]
     write $design $sizing $out
     puts [report $design $sizing]
     puts "size: wrote [file join $out sizing.tcl]"

@@ -7,7 +7,7 @@ set excerpt [file join $::ladex::root tests cases gmid]
 set built [file join $::ladex::root build gmid]
 
 # Operating point of one device, per um of width
-proc directPoint {corner device l vgs vds vsb} {
+proc directPoint {corner device l vgs vds vsb {width 10}} {
     lassign [dict get {tt_27 {tt 27} ss_125 {ss 125} ss_m40 {ss -40} ff_m40 {ff -40} ff_125 {ff 125}} $corner] process temp
     if {$device eq "nmos"} {
         set nets "vs s 0 0.3\nvg g 0 [expr {0.3 + $vgs}]\nvd d 0 [expr {0.3 + $vds}]\nvb b 0 [expr {0.3 - $vsb}]"
@@ -17,9 +17,9 @@ proc directPoint {corner device l vgs vds vsb} {
     set name n.xm1.nsg13_lv_$device
     set figures [spiceFigures "direct point" [join [list \
         ".lib cornerMOSlv.lib mos_$process" ".temp $temp" $nets \
-        "xm1 d g s b sg13_lv_$device w=10u l=${l}u ng=1" \
-        ".control" "op" "print @$name\[ids\]/10 @$name\[gm\]/10" ".endc"] \n]]
-    return [list [dict get $figures @$name\[ids\]/10] [dict get $figures @$name\[gm\]/10]]
+        "xm1 d g s b sg13_lv_$device w=${width}u l=${l}u ng=1" \
+        ".control" "op" "print @$name\[ids\]/$width @$name\[gm\]/$width" ".endc"] \n]]
+    return [list [dict get $figures @$name\[ids\]/$width] [dict get $figures @$name\[gm\]/$width]]
 }
 
 # Lookups against direct operating points at off-grid points
@@ -38,6 +38,25 @@ foreach {corner device l vgs vds vsb} {
         lassign [::ladex::gmid::lookup $table {id gm} $l $vgs $vds $vsb] id gm
         ::ladex::gmid::close $table
         lassign [directPoint $corner $device $l $vgs $vds $vsb] idDirect gmDirect
+        puts "  id [format %.4g $id] against [format %.4g $idDirect], gm [format %.4g $gm] against [format %.4g $gmDirect]"
+        expr {max([relative $id $idDirect], [relative $gm $gmDirect]) < 0.02}
+    } -result 1
+}
+
+# Narrow-finger tables against direct operating points
+set number 0
+foreach {corner device width l vgs vds vsb} {
+    ss_125 nmos 0.75 1   0.61 0.53 0.05
+    ff_125 nmos 0.75 1   0.07 1.07 0
+    tt_27  pmos 2    2   0.47 0.33 0.05
+    ss_125 pmos 2    0.5 0.43 0.62 0
+} {
+    incr number
+    test gmid-1.w$number "$device of $width um fingers at $corner, L $l, VGS $vgs, VDS $vds: id and gm within 2%" -body {
+        set table [::ladex::gmid::open $corner $device $built $width]
+        lassign [::ladex::gmid::lookup $table {id gm} $l $vgs $vds $vsb] id gm
+        ::ladex::gmid::close $table
+        lassign [directPoint $corner $device $l $vgs $vds $vsb $width] idDirect gmDirect
         puts "  id [format %.4g $id] against [format %.4g $idDirect], gm [format %.4g $gm] against [format %.4g $gmDirect]"
         expr {max([relative $id $idDirect], [relative $gm $gmDirect]) < 0.02}
     } -result 1
@@ -136,7 +155,7 @@ proc brokenCopy {edit} {
 
 test gmid-5.1 "a missing table fails" -body {
     ::ladex::gmid::open tt_27 pmos [brokenCopy {apply {{lines} {set lines}}}]
-} -returnCodes error -match glob -result "no pmos table for corner set 'tt_27'*"
+} -returnCodes error -match glob -result "no pmos table of 10 um fingers for corner set 'tt_27'*"
 
 test gmid-5.2 "a truncated line fails" -body {
     set folder [brokenCopy {apply {{lines} {lset lines 100 [join [lrange [split [lindex $lines 100] \t] 0 6] \t]; set lines}}}]

@@ -89,10 +89,15 @@ test size-6.2 "the design with a 104 kOhm divider is refused for MP's off curren
     ladexRun size -design $design -out [makeDirectory weak_out]
 } -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 6.85 uA*}"
 
-test size-6.3 "the design with an 80 um M7 is refused for its leakage" -body {
-    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 4 um\n"}]
+test size-6.3 "the design with an 80 um M7 of 2 um fingers is refused for its leakage" -body {
+    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 20\n" "choice k 40\n"}]
     ladexRun size -design $design -out [makeDirectory leaky_out]
 } -match glob -result "1 {*refused (row vout_high): M7 leaks*}"
+
+test size-6.4 "a finger width the tables do not hold fails" -body {
+    set design [designVariant odd_width {"choice m6_width 0.75 um\n" "choice m6_width 4 um\n"}]
+    ladexRun size -design $design -out [makeDirectory odd_width_out]
+} -match glob -result "1 {*no nmos table of 4 um fingers for corner set 'ss_125'*}"
 
 test size-7.1 "a garbled design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases ldo_garbled.tcl]
@@ -144,6 +149,37 @@ test size-8.2 "MP at the VSG of the sizing carries 10 mA at ss, 125 C in a direc
     set current [dict get $figures abs(i(vd))*300]
     puts "  [format %.4f $vsg] V from the sizing gives [format %.4g $current] A in ngspice"
     expr {abs($current - 10e-3) / 10e-3 < 0.03}
+} -result 1
+
+test size-8.3 "the quiescent current of the sizing at tt against an operating point of the netlist, within 10%" -body {
+    set sized [sizingValue sizing(quiescent,tt_27,total)]
+    set figures [spiceFigures "quiescent current" [join [list \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
+        ".include [file join $::ladex::root build netlist ldo_core.spice]" \
+        "vdd VDD 0 1.2" "vref VREF 0 0.6" "ib VDD IBIAS 2u" \
+        "xdut VDD 0 VREF IBIAS VOUT FB FB ldo_core" \
+        ".control" "op" "print -i(vdd)" ".endc"] \n]]
+    set simulated [dict get $figures -i(vdd)]
+    puts "  quiescent current [format %.4g $sized] A from the sizing, [format %.4g $simulated] A in ngspice"
+    expr {[relative $sized $simulated] < 0.10}
+} -result 1
+
+test size-8.4 "M7 leakage at ff, 125 C against a direct operating point of twenty 0.75 um fingers, within 10%" -body {
+    set sized [sizingValue sizing(third,leak_ff_125)]
+    set figures [spiceFigures "M7 leakage" [join [list \
+        ".lib cornerMOSlv.lib mos_ff" ".temp 125" \
+        "vd d 0 1.1" "xm7 d 0 0 0 sg13_lv_nmos w=0.75u l=1u ng=1 m=20" \
+        ".control" "op" "print abs(i(vd))" ".endc"] \n]]
+    set direct [dict get $figures abs(i(vd))]
+    puts "  leakage [format %.4g $sized] A from the sizing, [format %.4g $direct] A in ngspice"
+    expr {[relative $sized $direct] < 0.10}
+} -result 1
+
+test size-8.5 "R1 against a hand calculation of four 20 um rppd segments at 260 Ohm per square, within 5%" -body {
+    set hand [expr {4 * 260.0 * 20 / 1}]
+    set sized [sizingValue sizing(divider,r1)]
+    puts "  R1 [format %.1f $sized] Ohm from the sizing, [format %.1f $hand] Ohm by hand"
+    expr {[relative $sized $hand] < 0.05}
 } -result 1
 
 # Netlists from the sizing

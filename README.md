@@ -46,7 +46,7 @@ On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch
 
 ## gm/ID tables
 
-`ladex gmid` runs ngspice once for each corner and temperature set and writes `build/gmid/SET/nmos.tsv` and `pmos.tsv`. Each run loads cornerMOSlv once, places one 10 um single-finger device per channel length and source-bulk voltage, and sweeps VGS and VDS with `.dc`. The sets run in parallel, one thread and one run folder each, and the command prints the time of each set.
+`ladex gmid` runs ngspice once for each corner and temperature set and writes one table per polarity and finger width into `build/gmid/SET/`. Each run loads cornerMOSlv once, places one single-finger device per finger width, channel length and source-bulk voltage, and sweeps VGS and VDS with `.dc`. The sets run in parallel, one thread and one run folder each (`-jobs N`, two by default in the Makefile), and the command prints the time of each set.
 
 | set | process | temperature |
 |---|---|---|
@@ -58,12 +58,13 @@ On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch
 
 | axis | values |
 |---|---|
+| finger width | 10 um in `nmos.tsv` and `pmos.tsv`, 2 um in `nmos_w2.tsv` and `pmos_w2.tsv`, 0.75 um in `nmos_w0.75.tsv` and `pmos_w0.75.tsv` |
 | L | 0.13, 0.2, 0.3, 0.5, 1 and 2 um |
 | VSB | 0 to 0.6 V in 0.1 V steps |
 | VGS | 0 to 1.2 V in 20 mV steps |
 | VDS | 0 to 1.2 V in 50 mV steps |
 
-Every value is per um of width. For the pMOS, the voltages are VSG, VSD and VBS and the current flows from source to drain, so both tables read the same way.
+Every value is per um of width of one finger. The widths are those that the regulator's devices are drawn with, the pass finger, the mirror unit and the finger of M6 and M7, because the current and leakage per um change with the finger width. For the pMOS, the voltages are VSG, VSD and VBS and the current flows from source to drain, so both tables read the same way.
 
 | column | quantity |
 |---|---|
@@ -76,11 +77,12 @@ The package `ladex::gmid` reads a table and interpolates linearly in all four ax
 
 | call | returns |
 |---|---|
-| `::ladex::gmid::open SET nmos\|pmos ?FOLDER?` | a handle to the table |
+| `::ladex::gmid::open SET nmos\|pmos ?FOLDER? ?WIDTH?` | a handle to the table of fingers WIDTH um wide, 10 by default |
 | `::ladex::gmid::lookup HANDLE QUANTITIES L VGS VDS VSB` | the quantities at that point |
 | `::ladex::gmid::invert HANDLE GMID L VDS VSB` | a dict of `vgs`, `id` and `gm` where gm/ID equals GMID |
+| `::ladex::gmid::solve HANDLE QUANTITY VALUE L VDS VSB ?DIODE?` | the VGS where the quantity reaches the value, with VDS = VGS for a diode |
 
-The tables come from a single finger 10 um wide, as the pass array and the mirrors are drawn. A device of many fingers in one instance (`ng` above 1) has about 9% less gate capacitance per um at L = 0.2 um (test gmid-2.2), so the tables do not describe it.
+A device of many fingers in one instance (`ng` above 1) has about 9% less gate capacitance per um at L = 0.2 um than single fingers (test gmid-2.2), so the tables describe arrays of single fingers, as the leaf cells are drawn.
 
 ## Sizing and netlists
 
