@@ -66,6 +66,9 @@ proc ::ladex::size::record {kind name value {unit ""}} {
     if {![string is double -strict $value]} {
         error "$kind $name is '$value', not a number"
     }
+    if {[regexp {_units$|_fingers$|^finger_max$|^k$} $name] && ![string is integer -strict $value]} {
+        error "$kind $name is '$value', not a whole number"
+    }
     if {[dict exists $::ladex::size::recorded $name]} {
         error "$kind $name is given twice"
     }

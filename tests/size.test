@@ -115,6 +115,10 @@ test size-7.4 "a design file with a word for a number fails" -body {
     ladexRun size -design [designVariant word {"choice k 20\n" "choice k twenty\n"}]
 } -match glob -result "1 {*choice k is 'twenty', not a number}"
 
+test size-7.5 "a design file with a fraction for a count fails" -body {
+    ladexRun size -design [designVariant fraction {"choice m8_fingers 6\n" "choice m8_fingers 6.5\n"}]
+} -match glob -result "1 {*choice m8_fingers is '6.5', not a whole number}"
+
 # Sizing figures against a second simulation
 set sizingOut [file join [temporaryDirectory] size_out]
 proc sizingValue {key} {
