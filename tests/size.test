@@ -182,7 +182,7 @@ test size-8.4 "M7 leakage at ff, 125 C against a direct operating point of twent
 test size-8.5 "R1 against a hand calculation of four 20 um rppd segments at 260 Ohm per square, within 5%" -body {
     set hand [expr {4 * 260.0 * 20 / 1}]
     set sized [sizingValue sizing(divider,r1)]
-    puts "  R1 [format %.1f $sized] Ohm from the sizing, [format %.1f $hand] Ohm by hand"
+    puts "  R1 [format %.1f $sized] Ohm from the sizing, [format %.1f $hand] Ohm from 260 Ohm per square"
     expr {[relative $sized $hand] < 0.05}
 } -result 1
 

@@ -2,7 +2,7 @@
 
 Ladex sizes low-dropout regulators on the IHP SG13G2 process. Its first design is a supply-noise-cancelling regulator that makes a quiet 1.0 V rail for a SAR ADC from a 1.2 V digital supply. The regulator follows Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*: a three-stage error amplifier with a diode-loaded third stage and bleed currents, a pMOS pass device, an rppd feedback divider and a cap_cmim zero capacitor.
 
-The tool is a tclsh program. It builds device tables, sizes the regulator, writes its netlists and tiles its layout from four leaf cells drawn in Magic. The project's sign-off command, `signoff`, then judges what was built.
+The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. The regulator's layout is to be tiled from four kinds of leaf cell drawn in Magic, of which the leaf cells exist so far. The project's sign-off command, `signoff`, judges what was built.
 
 ## What you need
 
@@ -10,8 +10,8 @@ The tool is a tclsh program. It builds device tables, sizes the regulator, write
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch |
 | ngspice 45 | device tables and benches, with the kit's PSP models |
-| Magic 8.3 | leaf cells, tiling, GDS and extraction |
-| KLayout | the kit's DRC deck, and small GDS steps through `$PYTHON_EXE` |
+| Magic 8.3 | leaf cells and extraction |
+| KLayout | the kit's DRC deck, run by `signoff` |
 | Netgen | LVS, called by `signoff` |
 | tclsh 8.6 with tcllib | the tool and its tests |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -41,6 +41,8 @@ It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes it
 You run the project's own tests with
 
     make test
+
+The tests read the gm/ID tables and the netlists, so `make test` builds those first when they are missing.
 
 On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch), runs both commands, prints the open items and the time of each step.
 
@@ -124,7 +126,7 @@ The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit
 | cell | contents | ports |
 |---|---|---|
 | `pass_finger` | one sg13_lv_pmos finger of the pass device, W = 10 um, L = 0.2 um, with its n-well tie on the source | D, G, S |
-| `mirror_pair_p`, `mirror_pair_n` | two matched devices A and B, W = 2 um, L = 1 um each, with a dummy at each end and a well or substrate tie | DA, GA, DB, GB, S, B |
+| `mirror_pair_p`, `mirror_pair_n` | two matched devices A and B, W = 2 um, L = 2 um each, with a dummy at each end and a well or substrate tie | DA, GA, DB, GB, S, B |
 | `cmim_unit` | one 20 um by 20 um cap_cmim plate | PLUS (top plate), MINUS |
 | `rppd_unit` | one rppd segment, 1 um wide and 20 um long, about 5.2 kOhm | A, B, BULK |
 
