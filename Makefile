@@ -31,13 +31,13 @@ leaf: | $(BUILD)
 # gm/ID tables
 gmid: $(GMID)
 
-$(GMID): ladex/gmidbuild.tcl | $(BUILD)
+$(GMID): ladex/gmidbuild.tcl ladex/kit.tcl | $(BUILD)
 	@$(call timed,gmid,$(TCLSH) ladex/ladex gmid -jobs $(JOBS) && touch $@)
 
 # Sizing
 size: $(SIZING)
 
-$(SIZING): designs/ldo.tcl ladex/size.tcl ladex/gmid.tcl $(GMID)
+$(SIZING): designs/ldo.tcl ladex/size.tcl ladex/gmid.tcl ladex/kit.tcl $(GMID)
 	@$(call timed,size,$(TCLSH) ladex/ladex size)
 
 # Netlists and layout parameters

@@ -9,6 +9,11 @@ namespace eval ::ladex::gmid {
     variable count 0
 }
 
+# Name the table of one polarity and finger width
+proc ::ladex::gmid::tableName {device width} {
+    return [expr {$width == 10 ? "$device.tsv" : "${device}_w$width.tsv"}]
+}
+
 # Find the table of one corner set, polarity and finger width
 proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
     if {$folder eq ""} {set folder [file join $::ladex::root build gmid]}
@@ -20,8 +25,7 @@ proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
         set known [lmap entry [glob -nocomplain -types d -directory $folder *] {file tail $entry}]
         error "no tables for corner set '$corner' in $folder (found: [expr {[llength $known] ? [join [lsort $known] {, }] : {none}}])"
     }
-    set name [expr {$width == 10 ? "$device.tsv" : "${device}_w$width.tsv"}]
-    set file [file join $cornerFolder $name]
+    set file [file join $cornerFolder [tableName $device $width]]
     if {![file exists $file]} {
         error "no $device table of $width um fingers for corner set '$corner': $file is missing"
     }

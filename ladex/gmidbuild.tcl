@@ -1,16 +1,10 @@
 # gm/ID table builder
 
 package provide ladex::gmidbuild 1.0
+package require ladex::kit
+package require ladex::gmid
 
 namespace eval ::ladex::gmidbuild {
-    # Corner and temperature sets
-    variable sets {
-        tt_27  {tt 27}
-        ss_125 {ss 125}
-        ss_m40 {ss -40}
-        ff_m40 {ff -40}
-        ff_125 {ff 125}
-    }
     variable devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable lengths {0.13 0.2 0.3 0.5 1 2}
     variable bulks {0 0.1 0.2 0.3 0.4 0.5 0.6}
@@ -24,9 +18,8 @@ namespace eval ::ladex::gmidbuild {
 
 # Parse the options
 proc ::ladex::gmidbuild::main {options} {
-    variable sets
-    set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "ihp-sg13g2"}]
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set sets $::ladex::kit::sets
+    lassign [::ladex::kit::where] kit pdkRoot
     set out [file join $::ladex::root build gmid]
     set jobs [expr {[info exists ::env(LADEX_JOBS)] ? $::env(LADEX_JOBS) : [processors]}]
     set chosen [dict keys $sets]
@@ -115,7 +108,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
 
 # Run every set, a few at a time
 proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
-    variable sets
+    set sets $::ladex::kit::sets
     variable pending
     variable running
     variable done
@@ -130,7 +123,7 @@ proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
         file mkdir $folder
         lassign [deck $name $process $temp] text files
         write [file join $folder gmid.sp] $text
-        write [file join $folder .spiceinit] [spiceinit $kit $pdkRoot]
+        write [file join $folder .spiceinit] [::ladex::kit::spiceinit $kit $pdkRoot]
         lappend pending [list $name $folder $files]
     }
     puts "gmid: [llength $chosen] sets on $jobs jobs, tables in $out"
@@ -196,8 +189,7 @@ proc ::ladex::gmidbuild::collect {name} {
 proc ::ladex::gmidbuild::convert {name folder files} {
     variable widths
     variable columns
-    variable sets
-    lassign [dict get $sets $name] process temp
+    lassign [dict get $::ladex::kit::sets $name] process temp
     set log [read [set channel [open [file join $folder ngspice.out]]]]
     close $channel
     if {![string match "*gmid deck finished*" $log]} {
@@ -255,15 +247,10 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                 "# Values per um of width of a single finger. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
                 "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction." \
                 [join $columns \t]]
-            write [file join [file dirname $folder] [tableName $kind $width]] "[join $header \n]\n[join $rows($kind,$width) \n]\n"
+            write [file join [file dirname $folder] [::ladex::gmid::tableName $kind $width]] "[join $header \n]\n[join $rows($kind,$width) \n]\n"
         }
     }
     return ok
-}
-
-# Name the table of one polarity and finger width
-proc ::ladex::gmidbuild::tableName {kind width} {
-    return [expr {$width == 10 ? "$kind.tsv" : "${kind}_w$width.tsv"}]
 }
 
 # Write a file at once
@@ -271,16 +258,4 @@ proc ::ladex::gmidbuild::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# Copy the kit's ngspice start-up with one thread
-proc ::ladex::gmidbuild::spiceinit {kit pdkRoot} {
-    set source [file join $pdkRoot $kit libs.tech ngspice .spiceinit]
-    if {![file exists $source]} {
-        error "kit $kit has no ngspice .spiceinit under $pdkRoot/$kit/libs.tech/ngspice"
-    }
-    set channel [open $source]
-    set text [read $channel]
-    close $channel
-    return "$text\nset num_threads=1\n"
 }

@@ -7,6 +7,11 @@ namespace eval ::ladex::netlist {
     variable pmos sg13_lv_pmos
     variable rppd {w=1u l=20u b=0}
     variable cmim {w=20u l=20u}
+    variable designKeys {
+        mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
+        bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
+        k r1_units r2_units cz_units
+    }
 }
 
 # Read a sizing file into a dictionary
@@ -24,9 +29,7 @@ proc ::ladex::netlist::readSizing {path} {
         error "$path does not read as a sizing file: $result"
     }
     lassign $result design sizing
-    foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
-                 bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
-                 k r1_units r2_units cz_units} {
+    foreach key $::ladex::netlist::designKeys {
         if {![dict exists $design $key]} {
             error "$path gives no design($key)"
         }
@@ -146,9 +149,7 @@ proc ::ladex::netlist::main {options} {
 
     # Write the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
-    foreach key {mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
-                 bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
-                 k r1_units r2_units cz_units} {
+    foreach key $::ladex::netlist::designKeys {
         lappend lines "set layout($key) [dict get $design $key]"
     }
     lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"

@@ -2,6 +2,7 @@
 
 package provide ladex::size 1.0
 package require ladex::gmid
+package require ladex::kit
 
 namespace eval ::ladex::size {
     variable targets {vdd vref vout ibias iload_max cload esr_low esr_high iq_max mp_gm_gds_min}
@@ -10,13 +11,6 @@ namespace eval ::ladex::size {
         unit_width unit_length bias_units tail_units bleed1_units reference_units bleed2_units
         pair_units m5_length m6_width m6_length k m7_leak_margin
         r1_units r2_units cz_units
-    }
-    variable sets {
-        tt_27  {tt 27 typ}
-        ss_125 {ss 125 wcs}
-        ss_m40 {ss -40 wcs}
-        ff_m40 {ff -40 bcs}
-        ff_125 {ff 125 bcs}
     }
     variable minLoadRatio 3
     variable rppd {w 1 l 20}
@@ -136,20 +130,16 @@ proc ::ladex::size::table {tables name device width} {
 
 # Measure the passive units at each corner set with ngspice
 proc ::ladex::size::passives {kit pdkRoot folder} {
-    variable sets
     variable rppd
     variable cmim
     set result {}
-    foreach {name entry} $sets {
+    foreach {name entry} $::ladex::kit::sets {
         lassign $entry process temp corner
         set run [file join $folder passives_$name]
         file delete -force $run
         file mkdir $run
-        set channel [open [file join $pdkRoot $kit libs.tech ngspice .spiceinit]]
-        set init [read $channel]
-        close $channel
         set channel [open [file join $run .spiceinit] w]
-        puts $channel "$init\nset num_threads=1"
+        puts -nonewline $channel [::ladex::kit::spiceinit $kit $pdkRoot]
         close $channel
         set deck [join [list "passive units $name" \
             ".lib cornerRES.lib res_$corner" ".lib cornerCAP.lib cap_$corner" ".temp $temp" \
@@ -178,7 +168,6 @@ proc ::ladex::size::passives {kit pdkRoot folder} {
 
 # Size the regulator
 proc ::ladex::size::size {design tables units} {
-    variable sets
     dict with design {}
     set s [dict create]
 
@@ -249,7 +238,7 @@ proc ::ladex::size::size {design tables units} {
     dict set s second [dict create vsg3 $vsg3 m5_width $m5Width m5_fingers $m5Fingers i6_full $full6 i5_full $full5]
 
     # Quiescent current per corner, branch by branch
-    foreach {name entry} $sets {
+    foreach name [dict keys $::ladex::kit::sets] {
         lassign [dict get $units $name] ohms farads
         set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
         set i8 [expr {$divider / $ratio}]
@@ -356,14 +345,12 @@ proc ::ladex::size::main {options} {
             default {error "unknown option $key (use -design, -gmid, -out)"}
         }
     }
-    set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "ihp-sg13g2"}]
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    lassign [::ladex::kit::where] kit pdkRoot
     set design [readDesign $designFile]
     puts "size: design $designFile"
 
     # Check that the tables are there before the passive runs
-    variable sets
-    foreach name [dict keys $sets] {
+    foreach name [dict keys $::ladex::kit::sets] {
         foreach device {nmos pmos} {
             ::ladex::gmid::path $name $device $gmidFolder
         }

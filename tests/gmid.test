@@ -2,13 +2,14 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 package require ladex::gmid
+package require ladex::kit
 
 set excerpt [file join $::ladex::root tests cases gmid]
 set built [file join $::ladex::root build gmid]
 
 # Operating point of one device, per um of width
 proc directPoint {corner device l vgs vds vsb {width 10}} {
-    lassign [dict get {tt_27 {tt 27} ss_125 {ss 125} ss_m40 {ss -40} ff_m40 {ff -40} ff_125 {ff 125}} $corner] process temp
+    lassign [dict get $::ladex::kit::sets $corner] process temp
     if {$device eq "nmos"} {
         set nets "vs s 0 0.3\nvg g 0 [expr {0.3 + $vgs}]\nvd d 0 [expr {0.3 + $vds}]\nvb b 0 [expr {0.3 - $vsb}]"
     } else {

@@ -10,14 +10,13 @@ if {[lsearch $auto_path [file join $::ladex::root ladex]] < 0} {
 }
 if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 set ::env(PDK) ihp-sg13g2
+package require ladex::kit
 
 # Run an ngspice deck in a fresh folder with one thread
 proc spiceRun {title body} {
     set folder [makeDirectory spice_[clock clicks]]
-    set kitInit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $kitInit [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [::ladex::kit::spiceinit ihp-sg13g2 $::env(PDK_ROOT)]
     close $channel
     set channel [open [file join $folder deck.sp] w]
     puts $channel "$title\n$body\n.end"
