@@ -5,14 +5,13 @@
 # It writes mirror_core_X, mirror_dummy_X and mirror_pair_X (X = p, n) beside itself,
 # or into $LEAF_OUT where that is set.
 
-set out_dir [file normalize [file dirname [info script]]]
-if {[info exists env(LEAF_OUT)]} {set out_dir [file normalize $env(LEAF_OUT)]}
-addpath $out_dir
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+addpath $leaf_out
 
 # Start from empty cells, since load would read an earlier drawing back in
 foreach kind {p n} {
     foreach part {core dummy pair} {
-        file delete -force $out_dir/mirror_${part}_$kind.mag
+        file delete -force $leaf_out/mirror_${part}_$kind.mag
     }
 }
 
@@ -40,11 +39,6 @@ set rail_source 0.87
 set rail_drain_b 1.41
 set rail_gate_a -0.35
 set rail_gate_b 0.09
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 # Set the polarity layers and margins
 proc polarity {kind} {
@@ -127,12 +121,14 @@ proc tie {x0 x1 cont_x0 cont_x1} {
     rect $tapc $cont_x0 [expr {$tap_y0 + $cont_edge}] $cont_x1 [expr {$tap_y1 - $cont_edge}]
 }
 
+# Paint a metal2 rail
 proc rail {name x0 x1} {
     global rail_height
     set y0 [rail_bottom $name]
     rect m2 $x0 $y0 $x1 [expr {$y0 + $rail_height}]
 }
 
+# Place a rail's lower edge
 proc rail_bottom {name} {
     global diff_y0 diff_y1
     switch $name {
@@ -144,14 +140,9 @@ proc rail_bottom {name} {
     }
 }
 
+# Find a rail's centre line
 proc rail_center {name} {
     return [expr {[rail_bottom $name] + $::rail_height / 2}]
-}
-
-# Record the abutment box and the generator
-proc stamp {width} {
-    property FIXED_BBOX "0 0 $width $::cell_top"
-    property generated_by layout/leaf/draw_mirror.tcl
 }
 
 # Draw the A-B core with a shared source
@@ -159,7 +150,7 @@ proc draw_core {kind} {
     global diff well core_width half_gap end_diff mid_diff gate_length
     global diff_y0 diff_y1 cell_top
     set cell mirror_core_$kind
-    puts "draw_mirror: drawing $cell"
+    say "drawing $cell"
     load $cell -silent
 
     # Place the diffusion and both gates, which set the core pitch
@@ -200,8 +191,7 @@ proc draw_core {kind} {
         rect $well 0 0 $core_width $cell_top
     }
 
-    stamp $core_width
-    save $::out_dir/$cell
+    save_cell $cell 0 0 $core_width $cell_top
 }
 
 # Draw the end dummy, its outer side on the left
@@ -209,7 +199,7 @@ proc draw_dummy {kind} {
     global diff well half_gap end_diff gate_length edge_x tap_x
     global diff_y0 diff_y1 cell_top dummy_width
     set cell mirror_dummy_$kind
-    puts "draw_mirror: drawing $cell"
+    say "drawing $cell"
     load $cell -silent
 
     set x0 $edge_x
@@ -237,42 +227,33 @@ proc draw_dummy {kind} {
         rect $well 0 0 $dummy_width $cell_top
     }
 
-    stamp $dummy_width
-    save $::out_dir/$cell
-}
-
-# Label a port on a patch of metal over a rail
-proc port_label {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make $index
+    save_cell $cell 0 0 $dummy_width $cell_top
 }
 
 # Place dummy, core and mirrored dummy
 proc draw_pair {kind} {
     global dummy_width core_width rail_height tap_y0 tap_y1 cell_top
     set cell mirror_pair_$kind
-    puts "draw_mirror: drawing $cell"
+    say "drawing $cell"
     load $cell -silent
 
     set core_x $dummy_width
     set right_x [expr {$core_x + $core_width}]
     set width [expr {$right_x + $dummy_width}]
 
-    box values 0um 0um 0um 0um
+    box values 0 0 0 0
     getcell mirror_dummy_$kind
     identify dummy_left
-    box values ${core_x}um 0um ${core_x}um 0um
+    box values $core_x 0 $core_x 0
     getcell mirror_core_$kind
     identify core
-    box values ${right_x}um 0um ${right_x}um 0um
+    box values $right_x 0 $right_x 0
     getcell mirror_dummy_$kind
     sideways
     identify dummy_right
     select clear
 
-    # Label the ports in port order
+    # Label the ports in port order, each on a patch of metal over its rail or the tie
     set core_x1 [expr {$core_x + $core_width}]
     set index 1
     foreach name {DA GA DB GB S} {
@@ -283,14 +264,16 @@ proc draw_pair {kind} {
             set x0 0
             set x1 $width
         }
-        port_label $name $index m2 $x0 $y0 $x1 [expr {$y0 + $rail_height}]
+        set y1 [expr {$y0 + $rail_height}]
+        rect m2 $x0 $y0 $x1 $y1
+        pin $name $index m2 $x0 $y0 $x1 $y1
         incr index
     }
-    port_label B $index m1 $core_x $tap_y0 $core_x1 $tap_y1
+    rect m1 $core_x $tap_y0 $core_x1 $tap_y1
+    pin B $index m1 $core_x $tap_y0 $core_x1 $tap_y1
 
-    stamp $width
-    save $::out_dir/$cell
-    puts "draw_mirror: $cell is [format %.2f $width] um by [format %.2f $cell_top] um"
+    save_cell $cell 0 0 $width $cell_top
+    say "$cell is [format %.2f $width] um by [format %.2f $cell_top] um"
 }
 
 foreach kind {p n} {
@@ -301,5 +284,5 @@ foreach kind {p n} {
     draw_pair $kind
 }
 
-puts "draw_mirror: done"
+say "done"
 quit -noprompt

@@ -4,25 +4,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/leaf/draw_pass_finger.tcl
 # The script writes pass_finger.mag beside itself, or into $LEAF_OUT where that is set.
 
-set leaf_dir [file dirname [file normalize [info script]]]
-if {[info exists env(LEAF_OUT)]} {set leaf_dir [file normalize $env(LEAF_OUT)]}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Paint helper, corners in microns
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Port helper, label on metal1 at the box centre
-proc pin {name index x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal1
-    select area label
-    port make $index
-    select clear
-}
-
-puts "pass_finger: starting"
+say "starting"
 load pass_finger -force
 select top cell
 erase *
@@ -39,12 +23,12 @@ rect nwell 0 0 $pitch $height
 # of an ntap, and reads a well that narrow back as a pnpMPA.
 rect nsd 0.24 0.24 1.26 0.70
 rect nsc 0.31 0.39 1.19 0.55
-puts "pass_finger: n-well tie drawn"
+say "n-well tie drawn"
 
 # Channel, W = 10 um along y, L = 0.2 um along x
 rect pdiff 0.31 1.10 1.19 11.10
 rect poly 0.65 0.92 0.85 11.19
-puts "pass_finger: device drawn"
+say "device drawn"
 
 # Gate head and contact
 rect poly 0.60 11.19 0.90 11.49
@@ -65,15 +49,14 @@ rect metal1 0.86 1.10 1.39 10.94
 
 # Gate rail along the top edge
 rect metal1 0 11.16 $pitch $height
-puts "pass_finger: metal1 drawn"
+say "metal1 drawn"
 
 # Ports
-pin D 1 0.86 5.90 1.39 6.20
-pin G 2 0 11.16 $pitch $height
-pin S 3 0 0 $pitch 0.70
-puts "pass_finger: ports D G S made"
+pin D 1 metal1 0.86 5.90 1.39 6.20
+pin G 2 metal1 0 11.16 $pitch $height
+pin S 3 metal1 0 0 $pitch 0.70
+say "ports D G S made"
 
 # Save the cell
-save [file join $leaf_dir pass_finger]
-puts "pass_finger: wrote [file join $leaf_dir pass_finger.mag]"
+save_cell pass_finger 0 0 $pitch $height
 quit -noprompt

@@ -59,4 +59,7 @@ rlabel metal1 0 1116 150 1160 0 G
 port 2 nsew
 rlabel metal1 0 0 150 70 0 S
 port 3 nsew
+<< properties >>
+string FIXED_BBOX 0 0 150 1160
+string generated_by layout/leaf/draw_pass_finger.tcl
 << end >>

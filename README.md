@@ -121,7 +121,7 @@ Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOF
 
 ## Leaf cells
 
-The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit's tech file. Each `.mag` file is written by the hand-written Magic Tcl script beside it (`layout/leaf/draw_*.tcl`), which paints every rectangle itself and calls no kit generator. The schematics in `cells/` are hand-written.
+The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit's tech file. Each `.mag` file is written by the hand-written Magic Tcl script beside it (`layout/leaf/draw_*.tcl`), which paints every rectangle itself and calls no kit generator. The scripts share `layout/leaf/common.tcl`, which sets the unit to microns, picks the output folder and holds the paint, port and save helpers. Saving stamps each cell with its outline as FIXED_BBOX and with the name of the script that drew it. The schematics in `cells/` are hand-written.
 
 | cell | contents | ports |
 |---|---|---|
