@@ -14,6 +14,9 @@ LEAF_CELLS := pass_finger cmim_unit rppd_unit \
 leaf:
 	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		|| { echo "leaf: no IHP SG13G2 Magic set-up under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for script in $(DRAW); do \
+		test -f $$script || { echo "leaf: no draw script $$script"; exit 1; }; \
+	done
 	mkdir -p $(LEAF_OUT) $(LOGS)
 	rm -f $(LEAF_OUT)/*.mag
 	@for script in $(DRAW); do \

@@ -35,9 +35,10 @@ test leaf-3 "a drawing that paints an unknown layer fails" -body {
     list $status [string match "*draw_garbled.tcl failed*" $output]
 } -result {1 1}
 
-test leaf-4 "a missing drawing script fails" -body {
-    lassign [drawLeaf DRAW=$root/tests/cases/no_such_script.tcl] status output
-    set status
-} -result 1
+test leaf-4 "a missing drawing script fails and is named" -body {
+    set missing $root/tests/cases/no_such_script.tcl
+    lassign [drawLeaf DRAW=$missing] status output
+    list $status [string match "*leaf: no draw script $missing*" $output]
+} -result {1 1}
 
 cleanupTests
