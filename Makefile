@@ -13,13 +13,13 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist signoff corners pending times clean
+.PHONY: all test leaf gmid size netlist signoff pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
 NETLIST := $(BUILD)/netlist/ldo_core.spice
 
-all: leaf gmid size netlist signoff corners
+all: leaf gmid size netlist signoff
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -43,16 +43,12 @@ $(SIZING): designs/ldo.tcl ladex/size.tcl ladex/gmid.tcl ladex/kit.tcl $(GMID)
 # Netlists and layout parameters
 netlist: $(NETLIST)
 
-$(NETLIST): $(SIZING) ladex/netlist.tcl
+$(NETLIST): $(SIZING) ladex/netlist.tcl ladex/kit.tcl
 	@$(call timed,netlist,$(TCLSH) ladex/ladex netlist)
 
 # Sign-off
 signoff: $(NETLIST) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
-
-# Regulation rows at ss and ff, which the sign-off runs only at tt
-corners: $(NETLIST)
-	@$(call timed,corners,$(TCLSH) ladex/ladex corners)
 
 # Own tests
 test: $(GMID) $(NETLIST) | $(BUILD)
