@@ -1,17 +1,14 @@
 * LDO quiescent and ground current
 
-* Supply, reference and bias
-* Draw the bias from VDD so that the supply current includes it.
+* Supply and stimulus
 Vdd VDD 0 dc {vdd}
-Vref VREF 0 dc 0.6
-Ibias VDD IBIAS dc 2u
+xstimulus VDD VREF IBIAS ldo_stimulus
 
 * Regulator and load
 xdut VDD 0 VREF IBIAS VOUT ldo
 Iload VOUT 0 dc 0
 
 .control
-set num_threads=1
 
 * Measure the supply current at no load
 op

@@ -1,9 +1,8 @@
 * LDO load regulation
 
-* Supply, reference and bias
+* Supply and stimulus
 Vdd VDD 0 dc {vdd}
-Vref VREF 0 dc 0.6
-Ibias VDD IBIAS dc 2u
+xstimulus VDD VREF IBIAS ldo_stimulus
 
 * Regulator
 xdut VDD 0 VREF IBIAS VOUT ldo
@@ -15,7 +14,6 @@ Vstep step 0 dc 0
 Bload VOUT 0 I = pwl(v(step), 0, 0, 1, 10u, 2, 100u, 3, 1m, 4, 5m, 5, 10m)
 
 .control
-set num_threads=1
 
 * Sweep the load
 dc Vstep 0 5 1

@@ -33,21 +33,31 @@ proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
 }
 
 # Load a table of one corner set, polarity and finger width
-proc ::ladex::gmid::open {corner device {folder ""} {width 10}} {
-    return [load [path $corner $device $folder $width]]
+proc ::ladex::gmid::openTable {corner device {folder ""} {width 10}} {
+    return [readTable [path $corner $device $folder $width]]
+}
+
+# Give a table, loading it only the first time
+proc ::ladex::gmid::table {folder corner device width} {
+    variable loaded
+    set key [list $folder $corner $device $width]
+    if {![info exists loaded($key)]} {
+        set loaded($key) [openTable $corner $device $folder $width]
+    }
+    return $loaded($key)
 }
 
 # Read a table file into a handle
-proc ::ladex::gmid::load {file} {
+proc ::ladex::gmid::readTable {file} {
     variable columns
     variable quantities
     variable count
-    if {[catch {::open $file} channel]} {
+    if {[catch {open $file} channel]} {
         error "cannot read table $file: $channel"
     }
     set text [read $channel]
     close $channel
-    set handle ::ladex::gmid::table[incr count]
+    set handle ::ladex::gmid::handle[incr count]
     upvar #0 $handle table
     array unset table
     set table(file) $file
@@ -237,9 +247,13 @@ proc ::ladex::gmid::invert {handle target l vds vsb} {
 }
 
 # Drop a loaded table
-proc ::ladex::gmid::close {handle} {
+proc ::ladex::gmid::dropTable {handle} {
+    variable loaded
     upvar #0 $handle table
     array unset table
+    foreach {key value} [array get loaded] {
+        if {$value eq $handle} {unset loaded($key)}
+    }
 }
 
 # Find VGS where a quantity reaches a value, by bisection along VGS

@@ -12,8 +12,11 @@ namespace eval ::ladex::gmidbuild {
     variable vgsStep 0.02
     variable vdsStep 0.05
     variable vmax 1.2
+
+    # Add drain points between the coarse steps below 0.15 V, where a device
+    # in weak inversion leaves saturation too sharply for the coarse step
+    variable lowDrain {0.025 0.125 0.05}
     variable operating {ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd}
-    variable columns {l_um vsb vgs vds id gm gds gmb vth cgg cgs cgd cdd}
 }
 
 # Parse the options
@@ -62,6 +65,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
     variable vgsStep
     variable vdsStep
     variable vmax
+    variable lowDrain
     variable operating
     set lines [list "gm/ID table $name" ".lib cornerMOSlv.lib mos_$process" ".temp $temp" ""]
 
@@ -89,7 +93,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
                         lappend vectors "@n.$instance.n$model\[$quantity\]"
                     }
                     lappend saves {*}$vectors
-                    lappend files [list $kind $width $length $bulk $instance.dat $vectors]
+                    lappend files [list $kind $width $length $bulk [list $instance.dat ${instance}_low.dat] $vectors]
                     incr index
                 }
             }
@@ -99,8 +103,13 @@ proc ::ladex::gmidbuild::deck {name process temp} {
         "dc vgs 0 $vmax $vgsStep vds 0 $vmax $vdsStep" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=7"
     foreach entry $files {
-        lassign $entry kind width length bulk file vectors
-        lappend lines "wrdata $file v(gn) v(dn) [join $vectors]"
+        lassign $entry kind width length bulk names vectors
+        lappend lines "wrdata [lindex $names 0] v(gn) v(dn) [join $vectors]"
+    }
+    lappend lines "dc vgs 0 $vmax $vgsStep vds $lowDrain"
+    foreach entry $files {
+        lassign $entry kind width length bulk names vectors
+        lappend lines "wrdata [lindex $names 1] v(gn) v(dn) [join $vectors]"
     }
     lappend lines "echo gmid deck finished" ".endc" ".end"
     return [list [join $lines \n] $files]
@@ -123,15 +132,15 @@ proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
         file mkdir $folder
         lassign [deck $name $process $temp] text files
         write [file join $folder gmid.sp] $text
-        write [file join $folder .spiceinit] [::ladex::kit::spiceinit $kit $pdkRoot]
-        lappend pending [list $name $folder $files]
+        set command [::ladex::kit::prepare $folder $kit $pdkRoot]
+        lappend pending [list $name $folder $files $command]
     }
     puts "gmid: [llength $chosen] sets on $jobs jobs, tables in $out"
     set failures {}
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < $jobs} {
             set pending [lassign $pending entry]
-            launch $entry $kit $pdkRoot
+            launch $entry
         }
         vwait ::ladex::gmidbuild::finished
         set entry $::ladex::gmidbuild::finished
@@ -151,12 +160,12 @@ proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
 }
 
 # Start one ngspice run in its folder
-proc ::ladex::gmidbuild::launch {entry kit pdkRoot} {
+proc ::ladex::gmidbuild::launch {entry} {
     variable running
-    lassign $entry name folder files
+    lassign $entry name folder files command
     set here [pwd]
     cd $folder
-    set channel [open [list | env PDK=$kit PDK_ROOT=$pdkRoot OMP_NUM_THREADS=1 ngspice -b gmid.sp 2>@1] r]
+    set channel [open [list | {*}$command gmid.sp 2>@1] r]
     cd $here
     fconfigure $channel -blocking 0
     set log [open [file join $folder ngspice.out] w]
@@ -187,10 +196,18 @@ proc ::ladex::gmidbuild::collect {name} {
 
 # Turn the run's columns into one table per polarity
 proc ::ladex::gmidbuild::convert {name folder files} {
+    variable devices
     variable widths
-    variable columns
+    variable operating
+    set columns $::ladex::gmid::columns
+    set expected [expr {[llength $operating] + 3}]
     lassign [dict get $::ladex::kit::sets $name] process temp
-    set log [read [set channel [open [file join $folder ngspice.out]]]]
+    set logFile [file join $folder ngspice.out]
+    if {![file exists $logFile]} {
+        return "ngspice left no output in $logFile"
+    }
+    set channel [open $logFile]
+    set log [read $channel]
     close $channel
     if {![string match "*gmid deck finished*" $log]} {
         return "ngspice did not finish the deck, see [file join $folder ngspice.out]"
@@ -198,45 +215,54 @@ proc ::ladex::gmidbuild::convert {name folder files} {
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         return "ngspice reported '[string trim $line]'"
     }
-    foreach kind {nmos pmos} {
+    foreach {kind model} $devices {
         foreach width $widths {
             set rows($kind,$width) {}
         }
     }
     foreach entry $files {
-        lassign $entry kind width length bulk file vectors
-        set path [file join $folder $file]
-        if {![file exists $path]} {
-            return "ngspice wrote no $file"
+        lassign $entry kind width length bulk names vectors
+        foreach file $names {
+            set path [file join $folder $file]
+            if {![file exists $path]} {
+                return "ngspice wrote no $file"
+            }
+            set channel [open $path]
+            gets $channel
+            set count 0
+            while {[gets $channel line] >= 0} {
+                set values [regexp -all -inline {\S+} $line]
+                if {[llength $values] != $expected} {
+                    close $channel
+                    return "$file line [expr {$count + 2}] has [llength $values] columns, not $expected"
+                }
+                lassign $values - vgs vds ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd
+                set vgs [format %.4g $vgs]
+                set vds [format %.4g $vds]
+                set scaled {}
+                foreach value [list $ids $gm $gds $gmb] {
+                    lappend scaled [format %.6e [expr {$value / $width}]]
+                }
+                lappend scaled [format %.6f $vth]
+                foreach value [list [expr {$cgg + $cgsol + $cgdol}] [expr {$cgs + $cgsol}] \
+                                   [expr {$cgd + $cgdol}] [expr {$cdd + $cgdol + $cjd}]] {
+                    lappend scaled [format %.6e [expr {$value / $width}]]
+                }
+                lappend rows($kind,$width) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
+                incr count
+            }
+            close $channel
+            file delete $path
         }
-        set channel [open $path]
-        gets $channel
-        set count 0
-        while {[gets $channel line] >= 0} {
-            set values [regexp -all -inline {\S+} $line]
-            if {[llength $values] != 15} {
-                close $channel
-                return "$file line [expr {$count + 2}] has [llength $values] columns, not 15"
-            }
-            lassign $values - vgs vds ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd
-            set vgs [format %.4g $vgs]
-            set vds [format %.4g $vds]
-            set scaled {}
-            foreach value [list $ids $gm $gds $gmb] {
-                lappend scaled [format %.6e [expr {$value / $width}]]
-            }
-            lappend scaled [format %.6f $vth]
-            foreach value [list [expr {$cgg + $cgsol + $cgdol}] [expr {$cgs + $cgsol}] \
-                               [expr {$cgd + $cgdol}] [expr {$cdd + $cgdol + $cjd}]] {
-                lappend scaled [format %.6e [expr {$value / $width}]]
-            }
-            lappend rows($kind,$width) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
-            incr count
-        }
-        close $channel
-        file delete $path
     }
-    foreach {kind model} {nmos sg13_lv_nmos pmos sg13_lv_pmos} {
+    foreach {kind model} $devices {
+        foreach width $widths {
+            if {![llength $rows($kind,$width)]} {
+                return "the run gave no rows for $kind of $width um fingers"
+            }
+        }
+    }
+    foreach {kind model} $devices {
         foreach width $widths {
             set header [list \
                 "# ladex gmid table" \

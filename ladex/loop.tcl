@@ -31,15 +31,15 @@ proc ::ladex::loop::main {options} {
 }
 
 # Read a wrdata file of one complex vector
-proc ::ladex::loop::load {file} {
+proc ::ladex::loop::readLoop {file} {
     variable numberPattern
     if {![file exists $file]} {
         error "no loop file: $file is missing"
     }
-    if {[catch {::open $file} channel]} {
+    if {[catch {open $file} channel]} {
         error "cannot read loop file $file: $channel"
     }
-    set text [::read $channel]
+    set text [read $channel]
     close $channel
     if {[string trim $text] eq ""} {
         error "$file is empty: the loop bench wrote no data"
@@ -87,7 +87,7 @@ proc ::ladex::loop::load {file} {
 proc ::ladex::loop::measure {file} {
     variable fewest
     variable phaseWindow
-    set rows [load $file]
+    set rows [readLoop $file]
 
     # Refuse a sweep too short to place a crossing
     if {[llength $rows] < $fewest} {

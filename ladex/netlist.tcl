@@ -1,17 +1,12 @@
 # Regulator netlist writer
 
 package provide ladex::netlist 1.0
+package require ladex::kit
+package require ladex::size
 
 namespace eval ::ladex::netlist {
     variable nmos sg13_lv_nmos
     variable pmos sg13_lv_pmos
-    variable rppd {w=1u l=20u b=0}
-    variable cmim {w=20u l=20u}
-    variable designKeys {
-        mp_fingers m8_fingers finger_width mp_length unit_width unit_length bias_units tail_units
-        bleed1_units reference_units bleed2_units pair_units m5_length m6_width m6_length
-        k r1_units r2_units cz_units
-    }
 }
 
 # Read a sizing file into a dictionary
@@ -29,7 +24,7 @@ proc ::ladex::netlist::readSizing {path} {
         error "$path does not read as a sizing file: $result"
     }
     lassign $result design sizing
-    foreach key $::ladex::netlist::designKeys {
+    foreach key $::ladex::size::choices {
         if {![dict exists $design $key]} {
             error "$path gives no design($key)"
         }
@@ -51,7 +46,7 @@ proc ::ladex::netlist::repeat {name count pins model parameters} {
 
 # Write a chain of resistor units between two nets
 proc ::ladex::netlist::chain {name count from to} {
-    variable rppd
+    set rppd [::ladex::kit::unitParameters rppd]
     set lines {}
     set previous $from
     for {set i 1} {$i <= $count} {incr i} {
@@ -66,7 +61,7 @@ proc ::ladex::netlist::chain {name count from to} {
 proc ::ladex::netlist::core {design sizing} {
     variable nmos
     variable pmos
-    variable cmim
+    set cmim [::ladex::kit::unitParameters cmim]
     dict with design {}
     set unit "w=${unit_width}u l=${unit_length}u ng=1"
     set finger "w=${finger_width}u l=${mp_length}u ng=1"
@@ -149,7 +144,7 @@ proc ::ladex::netlist::main {options} {
 
     # Write the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
-    foreach key $::ladex::netlist::designKeys {
+    foreach key $::ladex::size::choices {
         lappend lines "set layout($key) [dict get $design $key]"
     }
     lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"
