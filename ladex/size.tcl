@@ -3,6 +3,7 @@
 package provide ladex::size 1.0
 package require ladex::gmid
 package require ladex::kit
+package require ladex::operating
 
 namespace eval ::ladex::size {
     variable targets {vdd vref vout ibias iload_max cload esr_low esr_high iq_max mp_gm_gds_min}
@@ -12,9 +13,13 @@ namespace eval ::ladex::size {
         pair_units m5_length m6_width m6_length k m7_leak_margin
         r1_units r2_units cz_units
     }
+    variable counts {finger_max mp_fingers m8_fingers bias_units tail_units bleed1_units
+        reference_units bleed2_units pair_units k r1_units r2_units cz_units}
     variable minLoadRatio 3
-    variable rppd {w 1 l 20}
-    variable cmim {w 20 l 20}
+
+    # Hold M7's drain 0.1 V under VDD in the leakage check. That is where vg
+    # sits while MP is off, and the leakage grows with the drain voltage.
+    variable m7LeakDrop 0.1
 }
 
 # Read the design file in a safe interpreter
@@ -28,7 +33,6 @@ proc ::ladex::size::readDesign {path} {
     set text [read $channel]
     close $channel
     set reader [interp create -safe]
-    set values {}
     foreach kind {target choice} {
         interp alias $reader $kind {} ::ladex::size::record $kind
     }
@@ -38,9 +42,7 @@ proc ::ladex::size::readDesign {path} {
     if {$status} {
         error "$path does not read as a design file: $message"
     }
-    foreach {key value} $::ladex::size::recorded {
-        dict set values $key $value
-    }
+    set values $::ladex::size::recorded
     foreach key [concat $targets $choices] {
         if {![dict exists $values $key]} {
             error "$path gives no value for '$key'"
@@ -53,6 +55,7 @@ proc ::ladex::size::readDesign {path} {
 proc ::ladex::size::record {kind name value {unit ""}} {
     variable targets
     variable choices
+    variable counts
     set known [expr {$kind eq "target" ? $targets : $choices}]
     if {$name ni $known} {
         error "unknown $kind '$name'"
@@ -60,7 +63,7 @@ proc ::ladex::size::record {kind name value {unit ""}} {
     if {![string is double -strict $value]} {
         error "$kind $name is '$value', not a number"
     }
-    if {[regexp {_units$|_fingers$|^finger_max$|^k$} $name] && ![string is integer -strict $value]} {
+    if {$name in $counts && ![string is integer -strict $value]} {
         error "$kind $name is '$value', not a whole number"
     }
     if {[dict exists $::ladex::size::recorded $name]} {
@@ -73,19 +76,21 @@ proc ::ladex::size::record {kind name value {unit ""}} {
 proc ::ladex::size::checkOffCurrent {offCurrent minLoad} {
     variable minLoadRatio
     if {$minLoad < $minLoadRatio * $offCurrent} {
-        error [format "refused (row vout_high): MP's off current at ff, 125 C is %.3g uA, more than a third of the minimum load of %.3g uA at VOUT" \
-            [expr {$offCurrent * 1e6}] [expr {$minLoad * 1e6}]]
+        error [format "refused (row vout_high): MP's off current at ff, 125 C is %.3g uA, more than 1/%g of the minimum load of %.3g uA at VOUT" \
+            [expr {$offCurrent * 1e6}] $minLoadRatio [expr {$minLoad * 1e6}]]
     }
 }
 
 # Refuse a pass device that cannot carry the full load well
-proc ::ladex::size::checkPassDevice {vsg vsgMax gmGds gmGdsMin} {
+proc ::ladex::size::checkPassDevice {vsg vsgMax gmGds gmGdsMin dropout} {
     if {$vsg eq "" || $vsg > $vsgMax} {
         set shown [expr {$vsg eq "" ? "more than the table reaches" : [format "%.3f V" $vsg]}]
-        error [format "refused (row vout_low): MP needs a VSG of %s at ss, 125 C and full load with 0.2 V across it, more than the %.3f V that the amplifier can give" $shown $vsgMax]
+        error [format "refused (row vout_low): MP needs a VSG of %s at ss, 125 C and full load with %.2f V across it, more than the %.3f V that the amplifier can give" \
+            $shown $dropout $vsgMax]
     }
     if {$gmGds < $gmGdsMin} {
-        error [format "refused (row psr_1m): MP's gm/gds at ss, 125 C and full load with 0.2 V across it is %.2f, less than %.2f" $gmGds $gmGdsMin]
+        error [format "refused (row psr_1m): MP's gm/gds at ss, 125 C and full load with %.2f V across it is %.2f, less than %.2f" \
+            $dropout $gmGds $gmGdsMin]
     }
 }
 
@@ -103,10 +108,10 @@ proc ::ladex::size::checkMirror {mpFingers m8Fingers fingerMax} {
 }
 
 # Refuse an M7 whose leakage takes over the bleed into vg
-proc ::ladex::size::checkLeakage {leak bleed margin} {
+proc ::ladex::size::checkLeakage {leak bleed margin drain} {
     if {$leak * $margin > $bleed} {
-        error [format "refused (row vout_high): M7 leaks %.3g uA at ff, 125 C with n2 at 0 V, more than 1/%g of Ibleed2 (%.3g uA), so MP would turn on at no load" \
-            [expr {$leak * 1e6}] $margin [expr {$bleed * 1e6}]]
+        error [format "refused (row vout_high): M7 leaks %.3g uA at ff, 125 C with n2 at 0 V and %.2f V on its drain, more than 1/%g of Ibleed2 (%.3g uA), so MP would turn on at no load" \
+            [expr {$leak * 1e6}] $drain $margin [expr {$bleed * 1e6}]]
     }
 }
 
@@ -118,45 +123,22 @@ proc ::ladex::size::checkQuiescent {corner total limit} {
     }
 }
 
-# Give the table of a corner set, polarity and finger width, loading it once
-proc ::ladex::size::table {tables name device width} {
-    upvar #0 ::ladex::size::cache cache
-    set key $name,$device,$width
-    if {![info exists cache($key)]} {
-        set cache($key) [::ladex::gmid::open $name $device $tables $width]
-    }
-    return $cache($key)
-}
-
 # Measure the passive units at each corner set with ngspice
-proc ::ladex::size::passives {kit pdkRoot folder} {
-    variable rppd
-    variable cmim
+proc ::ladex::size::passives {folder} {
+    set rppd [::ladex::kit::unitParameters rppd]
+    set cmim [::ladex::kit::unitParameters cmim]
     set result {}
     foreach {name entry} $::ladex::kit::sets {
         lassign $entry process temp corner
         set run [file join $folder passives_$name]
         file delete -force $run
-        file mkdir $run
-        set channel [open [file join $run .spiceinit] w]
-        puts -nonewline $channel [::ladex::kit::spiceinit $kit $pdkRoot]
-        close $channel
         set deck [join [list "passive units $name" \
             ".lib cornerRES.lib res_$corner" ".lib cornerCAP.lib cap_$corner" ".temp $temp" \
-            "vr a 0 1" "xr a 0 0 rppd w=[dict get $rppd w]u l=[dict get $rppd l]u b=0" \
-            "vc c 0 dc 0 ac 1" "xc c 0 cap_cmim w=[dict get $cmim w]u l=[dict get $cmim l]u" \
+            "vr a 0 1" "xr a 0 0 rppd $rppd" \
+            "vc c 0 dc 0 ac 1" "xc c 0 cap_cmim $cmim" \
             ".control" "op" "print 1/(-i(vr))" "ac lin 1 1meg 1meg" \
             "print -imag(i(vc))/(2*pi*1e6)" ".endc" ".end"] \n]
-        set channel [open [file join $run deck.sp] w]
-        puts $channel $deck
-        close $channel
-        set here [pwd]
-        cd $run
-        set status [catch {exec env PDK=$kit PDK_ROOT=$pdkRoot ngspice -b deck.sp 2>@1} output]
-        cd $here
-        if {$status} {
-            error "ngspice failed on the passive units at $name: [string range $output end-300 end]"
-        }
+        set output [::ladex::kit::ngspice $run $deck]
         if {![regexp -line {^1/\(-i\(vr\)\)\s*=\s*(\S+)} $output -> ohms]
                 || ![regexp -line {^-imag\(i\(vc\)\)/\(2\*pi\*1e6\)\s*=\s*(\S+)} $output -> farads]} {
             error "no unit values in the ngspice output for $name"
@@ -166,108 +148,135 @@ proc ::ladex::size::passives {kit pdkRoot folder} {
     return $result
 }
 
-# Size the regulator
-proc ::ladex::size::size {design tables units} {
+# Set the bias currents from IBIAS in mirror units
+proc ::ladex::size::biasCurrents {design} {
     dict with design {}
-    set s [dict create]
-
-    # Bias currents
     set unit [expr {$ibias / $bias_units}]
-    set tail [expr {$tail_units * $unit}]
-    set bleed1 [expr {$bleed1_units * $unit}]
     set reference [expr {$reference_units * $unit}]
-    set bleed2 [expr {$bleed2_units * $reference / $reference_units}]
-    dict set s current [dict create unit $unit tail $tail bleed1 $bleed1 reference $reference bleed2 $bleed2]
+    return [dict create unit $unit tail [expr {$tail_units * $unit}] bleed1 [expr {$bleed1_units * $unit}] \
+        reference $reference bleed2 [expr {$bleed2_units * $reference / $reference_units}]]
+}
 
-    # Feedback factor and divider
+# Check that the divider sets the output voltage
+proc ::ladex::size::feedbackFactor {design} {
+    dict with design {}
     set beta [expr {double($r2_units) / ($r1_units + $r2_units)}]
     if {abs($vref / $beta - $vout) > 1e-3 * $vout} {
         error [format "refused (row vout_low): the divider gives %.4f V, not the %.4f V output" [expr {$vref / $beta}] $vout]
     }
+    return $beta
+}
 
-    # Pass device and mirror ratio
+# Find MP's VSG and gm/gds at full load, ss, 125 C
+proc ::ladex::size::passDevice {design tables} {
+    dict with design {}
     checkMirror $mp_fingers $m8_fingers $finger_max
-    set ratio [expr {$mp_fingers / $m8_fingers}]
     set dropout [expr {$vdd - $vout}]
     set mpWidth [expr {$mp_fingers * $finger_width}]
-    set pmos [table $tables ss_125 pmos $finger_width]
-    set density [expr {$iload_max / $mpWidth}]
-    if {[catch {::ladex::gmid::solve $pmos id $density $mp_length $dropout 0} vsgPass]} {
-        set vsgPass ""
+    set pmos [::ladex::gmid::table $tables ss_125 pmos $finger_width]
+    if {[catch {::ladex::gmid::solve $pmos id [expr {$iload_max / $mpWidth}] $mp_length $dropout 0} vsg]} {
+        set vsg ""
         set gmGds 0
     } else {
-        lassign [::ladex::gmid::lookup $pmos {gm gds} $mp_length $vsgPass $dropout 0] gm gds
+        lassign [::ladex::gmid::lookup $pmos {gm gds} $mp_length $vsg $dropout 0] gm gds
         set gmGds [expr {$gm / $gds}]
     }
-    checkPassDevice $vsgPass [expr {$vdd - $vg_headroom}] $gmGds $mp_gm_gds_min
-    dict set s pass [dict create fingers $mp_fingers width $mpWidth ratio $ratio vsg_full $vsgPass gm_gds $gmGds]
+    checkPassDevice $vsg [expr {$vdd - $vg_headroom}] $gmGds $mp_gm_gds_min $dropout
+    return [dict create fingers $mp_fingers width $mpWidth ratio [expr {$mp_fingers / $m8_fingers}] \
+        vsg_full $vsg gm_gds $gmGds]
+}
 
-    # Off current against the minimum load at ff, 125 C
+# Hold MP's off current at ff, 125 C against the minimum load
+proc ::ladex::size::offCurrent {design tables units pass} {
+    dict with design {}
     lassign [dict get $units ff_125] ohms
-    set divider [expr {($r1_units + $r2_units) * $ohms}]
-    set minLoad [expr {$vout / $divider}]
-    set off [expr {$mpWidth * [::ladex::gmid::lookup [table $tables ff_125 pmos $finger_width] id $mp_length 0 $dropout 0]}]
+    set minLoad [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
+    set density [::ladex::gmid::lookup [::ladex::gmid::table $tables ff_125 pmos $finger_width] id $mp_length 0 [expr {$vdd - $vout}] 0]
+    set off [expr {[dict get $pass width] * $density}]
     checkOffCurrent $off $minLoad
-    dict set s pass off_ff_125 $off
-    dict set s pass min_load_ff_125 $minLoad
+    return [dict create off_ff_125 $off min_load_ff_125 $minLoad]
+}
 
-    # Third stage at ss, 125 C and full load
-    set m8Width [expr {$m8_fingers * $finger_width}]
-    set m7Width [expr {$k * $m6_width}]
+# Solve the full-load point at ss, 125 C, with v1 at the level of M3
+proc ::ladex::size::fullLoad {design tables units} {
     lassign [dict get $units ss_125] ohms
-    set full8 [expr {($iload_max + $vout / (($r1_units + $r2_units) * $ohms)) / $ratio}]
-    set vsg8 [::ladex::gmid::solve $pmos id [expr {$full8 / $m8Width}] $mp_length 0 0 1]
-    set full7 [expr {$full8 + $bleed2}]
-    set nmos [table $tables ss_125 nmos $m6_width]
-    set vgs7 [::ladex::gmid::solve $nmos id [expr {$full7 / $m7Width}] $m6_length [expr {$vdd - $vsg8}] 0]
-    set full6 [expr {$full7 / $k}]
-    set full5 [expr {$full6 + $bleed1}]
+    return [::ladex::operating::solve $design {} $tables ss_125 [dict get $design iload_max] $ohms]
+}
 
-    # M7 leakage at ff, 125 C against Ibleed2
-    set leak [expr {$m7Width * [::ladex::gmid::lookup [table $tables ff_125 nmos $m6_width] id $m6_length 0 [expr {$vdd - 0.1}] 0]}]
-    checkLeakage $leak $bleed2 $m7_leak_margin
-    dict set s third [dict create m7_width $m7Width vgs7_full $vgs7 vsg8_full $vsg8 i8_full $full8 i7_full $full7 leak_ff_125 $leak]
+# Report the third stage at full load and check M7's leakage
+proc ::ladex::size::thirdStage {design tables full current} {
+    variable m7LeakDrop
+    dict with design {}
+    set m7Width [expr {$k * $m6_width}]
+    set drain [expr {$vdd - $m7LeakDrop}]
+    set leak [expr {$m7Width * [::ladex::gmid::lookup [::ladex::gmid::table $tables ff_125 nmos $m6_width] id $m6_length 0 $drain 0]}]
+    checkLeakage $leak [dict get $current bleed2] $m7_leak_margin $drain
+    return [dict create m7_width $m7Width vgs7_full [dict get $full n2] vsg8_full [expr {$vdd - [dict get $full vg]}] \
+        i8_full [dict get $full m8] i7_full [dict get $full m7] leak_ff_125 $leak]
+}
 
-    # M5 matched to the load mirror at ss, 125 C and full load
-    set unitTable [table $tables ss_125 pmos $unit_width]
-    set pairWidth [expr {$pair_units * $unit_width}]
-    set vsg3 [::ladex::gmid::solve $unitTable id [expr {$tail / 2 / $pairWidth}] $unit_length 0 0 1]
-    set density5 [::ladex::gmid::lookup $unitTable id $m5_length $vsg3 [expr {$vdd - $vgs7}] 0]
-    set m5Width [expr {$full5 / $density5}]
-    set m5Fingers [expr {max(1, round($m5Width / $unit_width))}]
-    dict set s second [dict create vsg3 $vsg3 m5_width $m5Width m5_fingers $m5Fingers i6_full $full6 i5_full $full5]
+# Size M5 so that its VSG at full load equals that of the M3 diode
+proc ::ladex::size::secondStage {design tables full} {
+    dict with design {}
+    set vsg3 [dict get $full vsg3]
+    set unitTable [::ladex::gmid::table $tables ss_125 pmos $unit_width]
+    set density [::ladex::gmid::lookup $unitTable id $m5_length $vsg3 [expr {$vdd - [dict get $full n2]}] 0]
+    set m5Width [expr {[dict get $full m5] / $density}]
+    return [dict create vsg3 $vsg3 m5_width $m5Width m5_fingers [expr {max(1, round($m5Width / $unit_width))}] \
+        i6_full [dict get $full m6] i5_full [dict get $full m5]]
+}
 
-    # Quiescent current per corner, branch by branch
+# Sum the quiescent current branch by branch at every corner set
+proc ::ladex::size::quiescent {design tables units second} {
+    set result {}
     foreach name [dict keys $::ladex::kit::sets] {
-        lassign [dict get $units $name] ohms farads
-        set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
-        set i8 [expr {$divider / $ratio}]
-        set i7 [expr {$bleed2 + $i8}]
-        set i6 [expr {$i7 / $k}]
-        set branches [dict create bias $ibias tail $tail reference $reference \
-            third [expr {$i7}] second [expr {$i6 + $bleed1}] divider $divider]
-        set total 0.0
-        foreach value [dict values $branches] {set total [expr {$total + $value}]}
-        dict set branches total $total
-        dict set s quiescent $name $branches
-        dict set s units $name [dict create rppd $ohms cmim $farads]
-        checkQuiescent $name $total $iq_max
+        lassign [dict get $units $name] ohms
+        set op [::ladex::operating::solve $design $second $tables $name 0 $ohms]
+        set branches [dict create bias [dict get $design ibias] tail [dict get $op tail] \
+            reference [dict get $op reference] third [dict get $op m7] second [dict get $op m5] \
+            divider [dict get $op divider] total [dict get $op supply]]
+        checkQuiescent $name [dict get $op supply] [dict get $design iq_max]
+        dict set result $name $branches
     }
+    return $result
+}
 
-    # Zero of CZ with R1
+# Place the zero of CZ with R1 at tt
+proc ::ladex::size::zero {design units beta} {
+    dict with design {}
     lassign [dict get $units tt_27] ohms farads
     set r1 [expr {$r1_units * $ohms}]
     set r2 [expr {$r2_units * $ohms}]
     set cz [expr {$cz_units * $farads}]
-    dict set s divider [dict create r1 $r1 r2 $r2 beta $beta cz $cz \
-        zero [expr {1.0 / (2 * acos(-1) * $r1 * $cz)}] \
-        pole [expr {1.0 / (2 * acos(-1) * ($r1 * $r2 / ($r1 + $r2)) * $cz)}]]
-    return $s
+    set twoPi [expr {2 * acos(-1)}]
+    return [dict create r1 $r1 r2 $r2 beta $beta cz $cz \
+        zero [expr {1.0 / ($twoPi * $r1 * $cz)}] \
+        pole [expr {1.0 / ($twoPi * ($r1 * $r2 / ($r1 + $r2)) * $cz)}]]
+}
+
+# Size the regulator step by step
+proc ::ladex::size::size {design tables units} {
+    set current [biasCurrents $design]
+    set beta [feedbackFactor $design]
+    set pass [passDevice $design $tables]
+    set pass [dict merge $pass [offCurrent $design $tables $units $pass]]
+    set full [fullLoad $design $tables $units]
+    set third [thirdStage $design $tables $full $current]
+    set second [secondStage $design $tables $full]
+    set quiescent [quiescent $design $tables $units $second]
+    set divider [zero $design $units $beta]
+    set unitValues {}
+    dict for {name values} $units {
+        lassign $values ohms farads
+        dict set unitValues $name [dict create rppd $ohms cmim $farads]
+    }
+    return [dict create current $current pass $pass third $third second $second \
+        quiescent $quiescent divider $divider units $unitValues]
 }
 
 # Write the sizing as Tcl and the report as text
-proc ::ladex::size::write {design sizing folder} {
-    set lines [list "# Regulator sizing, written by ladex size from designs/ldo.tcl" ""]
+proc ::ladex::size::write {design sizing folder source} {
+    set lines [list "# Regulator sizing, written by ladex size from [file tail $source]" ""]
     lappend lines "# Design file values"
     foreach key [lsort [dict keys $design]] {
         lappend lines "set design($key) [dict get $design $key]"
@@ -282,6 +291,12 @@ proc ::ladex::size::write {design sizing folder} {
     dict for {name branches} [dict get $sizing quiescent] {
         dict for {key value} $branches {
             lappend lines "set sizing(quiescent,$name,$key) [format %.6g $value]"
+        }
+    }
+    lappend lines "" "# Passive units per corner set"
+    dict for {name values} [dict get $sizing units] {
+        dict for {key value} $values {
+            lappend lines "set sizing(units,$name,$key) [format %.6g $value]"
         }
     }
     file mkdir $folder
@@ -302,11 +317,13 @@ proc ::ladex::size::report {design sizing} {
     set current [dict get $sizing current]
     set divider [dict get $sizing divider]
     set micro {value {format %.3g [expr {$value * 1e6}]}}
-    lappend lines "Regulator sizing from designs/ldo.tcl" ""
+    set dropout [expr {[dict get $design vdd] - [dict get $design vout]}]
+    lappend lines "Regulator sizing" ""
     lappend lines [format "MP: %d fingers of %g um at L = %g um, %.0f um in all" \
         [dict get $pass fingers] [dict get $design finger_width] [dict get $design mp_length] [dict get $pass width]]
     lappend lines [format "N = %d with M8 of %d fingers, K = %g" [dict get $pass ratio] [dict get $design m8_fingers] [dict get $design k]]
-    lappend lines [format "MP at ss, 125 C, full load, 0.2 V across: VSG %.3f V, gm/gds %.2f" [dict get $pass vsg_full] [dict get $pass gm_gds]]
+    lappend lines [format "MP at ss, 125 C, full load, %.2f V across: VSG %.3f V, gm/gds %.2f" \
+        $dropout [dict get $pass vsg_full] [dict get $pass gm_gds]]
     lappend lines [format "MP off current at ff, 125 C: %s uA against a minimum load of %s uA" \
         [apply $micro [dict get $pass off_ff_125]] [apply $micro [dict get $pass min_load_ff_125]]]
     lappend lines [format "M7: %.2f um at L = %g um, VGS %.3f V at ss, 125 C and full load, leaks %s uA at ff, 125 C" \
@@ -345,7 +362,6 @@ proc ::ladex::size::main {options} {
             default {error "unknown option $key (use -design, -gmid, -out)"}
         }
     }
-    lassign [::ladex::kit::where] kit pdkRoot
     set design [readDesign $designFile]
     puts "size: design $designFile"
 
@@ -356,11 +372,10 @@ proc ::ladex::size::main {options} {
         }
     }
     file mkdir $out
-    set units [passives $kit $pdkRoot $out]
+    set units [passives $out]
     puts "size: passive units measured at [join [dict keys $units] {, }]"
-    array unset ::ladex::size::cache
     set sizing [size $design $gmidFolder $units]
-    write $design $sizing $out
+    write $design $sizing $out $designFile
     puts [report $design $sizing]
     puts "size: wrote [file join $out sizing.tcl]"
 }
