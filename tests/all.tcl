@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace eval ::ladex::testrun {
     variable failed {}
+    variable passedNames {}
     variable passed 0
     variable skipped 0
 }
@@ -14,6 +15,9 @@ proc ::tcltest::test {name args} {
     uplevel 1 [list ::tcltest::TestCase $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before(Failed)} {
         lappend ::ladex::testrun::failed $name
+    }
+    if {$::tcltest::numTests(Passed) > $before(Passed)} {
+        lappend ::ladex::testrun::passedNames $name
     }
     incr ::ladex::testrun::passed [expr {$::tcltest::numTests(Passed) - $before(Passed)}]
     incr ::ladex::testrun::skipped [expr {$::tcltest::numTests(Skipped) - $before(Skipped)}]
@@ -36,8 +40,8 @@ if {[file exists $listFile]} {
     close $channel
 }
 
-# Run every test file
-foreach testFile [lsort [glob -nocomplain -directory $here *.test]] {
+# Run the test files that -file and -notfile select
+foreach testFile [lsort [::tcltest::getMatchingFiles]] {
     puts "running [file tail $testFile]"
     if {[catch {uplevel #0 [list source $testFile]} message]} {
         puts "ERROR in [file tail $testFile]: $message"
@@ -53,7 +57,7 @@ foreach name $::ladex::testrun::failed {
     if {$name in $misses} {lappend listed $name} else {lappend real $name}
 }
 foreach name $misses {
-    if {$name ni $::ladex::testrun::failed} {
+    if {$name in $::ladex::testrun::passedNames} {
         puts "listed miss $name now passes: take it off tests/misses.txt"
     }
 }

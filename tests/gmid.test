@@ -19,8 +19,8 @@ proc directPoint {corner device l vgs vds vsb {width 10}} {
     set figures [spiceFigures "direct point" [join [list \
         ".lib cornerMOSlv.lib mos_$process" ".temp $temp" $nets \
         "xm1 d g s b sg13_lv_$device w=${width}u l=${l}u ng=1" \
-        ".control" "op" "print @$name\[ids\]/$width @$name\[gm\]/$width" ".endc"] \n]]
-    return [list [dict get $figures @$name\[ids\]/$width] [dict get $figures @$name\[gm\]/$width]]
+        ".control" "op" "print @$name\[ids\]/$width @$name\[gm\]/$width @$name\[gds\]/$width" ".endc"] \n]]
+    return [lmap quantity {ids gm gds} {dict get $figures @$name\[$quantity\]/$width}]
 }
 
 # Lookups against direct operating points at off-grid points
@@ -35,9 +35,9 @@ foreach {corner device l vgs vds vsb} {
 } {
     incr number
     test gmid-1.$number "$device at $corner, L $l, VGS $vgs, VDS $vds, VSB $vsb: id and gm within 2%" -body {
-        set table [::ladex::gmid::open $corner $device $built]
+        set table [::ladex::gmid::openTable $corner $device $built]
         lassign [::ladex::gmid::lookup $table {id gm} $l $vgs $vds $vsb] id gm
-        ::ladex::gmid::close $table
+        ::ladex::gmid::dropTable $table
         lassign [directPoint $corner $device $l $vgs $vds $vsb] idDirect gmDirect
         puts "  id [format %.4g $id] against [format %.4g $idDirect], gm [format %.4g $gm] against [format %.4g $gmDirect]"
         expr {max([relative $id $idDirect], [relative $gm $gmDirect]) < 0.02}
@@ -54,12 +54,31 @@ foreach {corner device width l vgs vds vsb} {
 } {
     incr number
     test gmid-1.w$number "$device of $width um fingers at $corner, L $l, VGS $vgs, VDS $vds: id and gm within 2%" -body {
-        set table [::ladex::gmid::open $corner $device $built $width]
+        set table [::ladex::gmid::openTable $corner $device $built $width]
         lassign [::ladex::gmid::lookup $table {id gm} $l $vgs $vds $vsb] id gm
-        ::ladex::gmid::close $table
+        ::ladex::gmid::dropTable $table
         lassign [directPoint $corner $device $l $vgs $vds $vsb $width] idDirect gmDirect
         puts "  id [format %.4g $id] against [format %.4g $idDirect], gm [format %.4g $gm] against [format %.4g $gmDirect]"
         expr {max([relative $id $idDirect], [relative $gm $gmDirect]) < 0.02}
+    } -result 1
+}
+
+# Output conductance against direct operating points, MP's full-load point first
+set number 0
+foreach {corner device width l vgs vds vsb} {
+    ss_125 pmos 10   0.2 0.521 0.2  0
+    tt_27  nmos 10   0.5 0.61  0.53 0.3
+    ss_125 nmos 0.75 1   0.64  0.68 0
+    tt_27  pmos 2    2   0.47  0.33 0.05
+} {
+    incr number
+    test gmid-6.$number "gds of $device of $width um fingers at $corner, L $l, VGS $vgs, VDS $vds: within 5%" -body {
+        set table [::ladex::gmid::openTable $corner $device $built $width]
+        set gds [::ladex::gmid::lookup $table gds $l $vgs $vds $vsb]
+        ::ladex::gmid::dropTable $table
+        set gdsDirect [lindex [directPoint $corner $device $l $vgs $vds $vsb $width] 2]
+        puts "  gds [format %.4g $gds] against [format %.4g $gdsDirect]"
+        expr {[relative $gds $gdsDirect] < 0.05}
     } -result 1
 }
 
@@ -85,9 +104,9 @@ foreach {device drawn} {
 } {
     incr number
     test gmid-2.$number "cgg of a 1 mm pMOS at L 0.2 um, $drawn, against the gate current of an .ac run, within 10%" -body {
-        set table [::ladex::gmid::open tt_27 pmos $built]
+        set table [::ladex::gmid::openTable tt_27 pmos $built]
         set cgg [expr {1000 * [::ladex::gmid::lookup $table cgg 0.2 0.7 0.3 0]}]
-        ::ladex::gmid::close $table
+        ::ladex::gmid::dropTable $table
         set measured [gateCurrent $device]
         puts "  cgg [format %.4g $cgg] F from the table, [format %.4g $measured] F from the gate current"
         expr {[relative $cgg $measured] < 0.10}
@@ -95,7 +114,7 @@ foreach {device drawn} {
 }
 
 # Axis limits of the excerpt: L 0.2 to 0.5, VSB 0 to 0.3, VGS 0.4 to 0.8, VDS 0.2 to 0.6
-set table [::ladex::gmid::open tt_27 nmos $excerpt]
+set table [::ladex::gmid::openTable tt_27 nmos $excerpt]
 set number 0
 foreach {axis inside outside} {
     L   {0.201 0.5 0.6 0.3} {0.199 0.5 0.6 0.3}
@@ -115,30 +134,35 @@ foreach {axis inside outside} {
         ::ladex::gmid::lookup $table id {*}$outside
     } -returnCodes error -match glob -result "$axis = * is outside the table (*"
 }
-::ladex::gmid::close $table
+::ladex::gmid::dropTable $table
 
 # Inversion on two entries, written in both orders
 test gmid-4.1 "gm/ID inversion on two entries gives the same VGS in both orders" -body {
-    set rising [::ladex::gmid::load [file join $::ladex::root tests cases gmid_pair_rising.tsv]]
-    set falling [::ladex::gmid::load [file join $::ladex::root tests cases gmid_pair_falling.tsv]]
+    set rising [::ladex::gmid::readTable [file join $::ladex::root tests cases gmid_pair_rising.tsv]]
+    set falling [::ladex::gmid::readTable [file join $::ladex::root tests cases gmid_pair_falling.tsv]]
     set a [::ladex::gmid::invert $rising 10 0.5 0.5 0]
     set b [::ladex::gmid::invert $falling 10 0.5 0.5 0]
     list [format %.6f [dict get $a vgs]] [format %.6f [dict get $b vgs]]
 } -result {0.511429 0.511429}
 
 test gmid-4.2 "gm/ID inversion against a direct operating point at the VGS it returns" -body {
-    set table [::ladex::gmid::open tt_27 nmos $built]
+    set table [::ladex::gmid::openTable tt_27 nmos $built]
     set answer [::ladex::gmid::invert $table 15 0.5 0.5 0.2]
-    ::ladex::gmid::close $table
+    ::ladex::gmid::dropTable $table
     lassign [directPoint tt_27 nmos 0.5 [dict get $answer vgs] 0.5 0.2] id gm
     puts "  VGS [format %.4f [dict get $answer vgs]] V gives gm/ID [format %.3f [expr {$gm / $id}]] in ngspice"
     list [expr {abs($gm / $id - 15) < 0.3}] [expr {[relative [dict get $answer id] $id] < 0.02}]
 } -result {1 1}
 
 test gmid-4.3 "a gm/ID beyond what the table reaches fails" -body {
-    set table [::ladex::gmid::open tt_27 nmos $excerpt]
+    set table [::ladex::gmid::openTable tt_27 nmos $excerpt]
     ::ladex::gmid::invert $table 60 0.5 0.5 0
 } -returnCodes error -match glob -result "gm/ID = 60 is above what the table reaches*"
+
+test gmid-4.4 "a gm/ID below what the table reaches fails" -body {
+    set table [::ladex::gmid::openTable tt_27 nmos $excerpt]
+    ::ladex::gmid::invert $table 1 0.5 0.5 0
+} -returnCodes error -match glob -result "gm/ID = 1 is below what the table reaches*"
 
 # Broken inputs
 proc brokenCopy {edit} {
@@ -155,32 +179,51 @@ proc brokenCopy {edit} {
 }
 
 test gmid-5.1 "a missing table fails" -body {
-    ::ladex::gmid::open tt_27 pmos [brokenCopy {apply {{lines} {set lines}}}]
+    ::ladex::gmid::openTable tt_27 pmos [brokenCopy {apply {{lines} {set lines}}}]
 } -returnCodes error -match glob -result "no pmos table of 10 um fingers for corner set 'tt_27'*"
 
 test gmid-5.2 "a truncated line fails" -body {
     set folder [brokenCopy {apply {{lines} {lset lines 100 [join [lrange [split [lindex $lines 100] \t] 0 6] \t]; set lines}}}]
-    ::ladex::gmid::open tt_27 nmos $folder
+    ::ladex::gmid::openTable tt_27 nmos $folder
 } -returnCodes error -match glob -result "*line 101: 7 fields, not 13 (truncated or garbled line)"
 
 test gmid-5.3 "a garbled number fails" -body {
     set folder [brokenCopy {apply {{lines} {lset lines 200 [string map {e- x-} [lindex $lines 200]]; set lines}}}]
-    ::ladex::gmid::open tt_27 nmos $folder
+    ::ladex::gmid::openTable tt_27 nmos $folder
 } -returnCodes error -match glob -result "*line 201: * is '*x-*', not a number"
 
 test gmid-5.4 "a table with a row left out fails" -body {
     set folder [brokenCopy {apply {{lines} {lreplace $lines 300 300}}}]
-    ::ladex::gmid::open tt_27 nmos $folder
+    ::ladex::gmid::openTable tt_27 nmos $folder
 } -returnCodes error -match glob -result "*the grid has holes"
 
+test gmid-5.8 "a table with a wrong column line fails" -body {
+    set folder [brokenCopy {apply {{lines} {
+        set at [lsearch -regexp $lines {^l_um}]
+        lset lines $at [string map {gds gd} [lindex $lines $at]]
+        set lines
+    }}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*the column line is 'l_um*gd*', not 'l_um vsb vgs vds id gm gds*'"
+
+test gmid-5.9 "a table with no rows fails" -body {
+    set folder [brokenCopy {apply {{lines} {lrange $lines 0 [lsearch -regexp $lines {^l_um}]}}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*holds no rows"
+
+test gmid-5.10 "a table with a repeated row fails" -body {
+    set folder [brokenCopy {apply {{lines} {linsert $lines 101 [lindex $lines 100]}}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*line 102: a second row for L = *"
+
 test gmid-5.5 "a missing corner set fails" -body {
-    ::ladex::gmid::open ss_125 nmos $excerpt
+    ::ladex::gmid::openTable ss_125 nmos $excerpt
 } -returnCodes error -match glob -result "no tables for corner set 'ss_125'*(found: tt_27)"
 
 test gmid-5.6 "the kit name nokit fails" -body {
     set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -kit nokit -out [makeDirectory nokit_out]} output]
     list $status $output
-} -result {1 {ladex gmid: kit nokit has no cornerMOSlv.lib under /opt/pdk/nokit/libs.tech/ngspice/models}}
+} -result [list 1 "ladex gmid: kit nokit has no cornerMOSlv.lib under [lindex [::ladex::kit::where] 1]/nokit/libs.tech/ngspice/models"]
 
 test gmid-5.7 "an unknown corner set fails" -body {
     set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -sets tt_99 -out [makeDirectory unknown_out]} output]

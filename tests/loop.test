@@ -49,35 +49,44 @@ proc printFigures {figures} {
     puts "  [join $words {, }]"
 }
 
-# Networks of known margin
-set good60 [loopFile loop_two_pole $twoPole60]
-set good45 [loopFile loop_two_pole $twoPole45]
-set good3 [loopFile loop_three_pole $threePole]
+# Give the loop file of a network of known margin, running it once
+proc knownLoop {name} {
+    global knownLoops
+    if {![info exists knownLoops($name)]} {
+        switch -- $name {
+            good60 {set knownLoops($name) [loopFile loop_two_pole $::twoPole60]}
+            good45 {set knownLoops($name) [loopFile loop_two_pole $::twoPole45]}
+            good3 {set knownLoops($name) [loopFile loop_three_pole $::threePole]}
+            default {error "no known loop '$name'"}
+        }
+    }
+    return $knownLoops($name)
+}
 
 test loop-1.1 "two poles at 45 degrees read within 1 degree of 45.08" -body {
-    set figures [::ladex::loop::measure $good45]
+    set figures [::ladex::loop::measure [knownLoop good45]]
     printFigures $figures
     expr {abs([dict get $figures pm_deg] - 45.08) < 1.0}
 } -result 1
 
 test loop-1.2 "two poles at 60 degrees read within 1 degree of 60.07" -body {
-    set figures [::ladex::loop::measure $good60]
+    set figures [::ladex::loop::measure [knownLoop good60]]
     printFigures $figures
     expr {abs([dict get $figures pm_deg] - 60.07) < 1.0}
 } -result 1
 
 test loop-1.3 "two poles at 60 degrees give crossover and low-frequency gain within 2% of 86.60 kHz and 60 dB" -body {
-    set figures [::ladex::loop::measure $good60]
+    set figures [::ladex::loop::measure [knownLoop good60]]
     list [expr {[relative [dict get $figures ugf_hz] 86.60e3] < 0.02}] \
         [expr {[relative [dict get $figures loop_dc_db] 60.0] < 0.02}]
 } -result {1 1}
 
 test loop-1.4 "two poles give no gain margin" -body {
-    dict exists [::ladex::loop::measure $good60] gm_db
+    dict exists [::ladex::loop::measure [knownLoop good60]] gm_db
 } -result 0
 
 test loop-1.5 "three poles give a margin within 1 degree of 27.14 and a gain margin within 0.2 dB of 6.02" -body {
-    set figures [::ladex::loop::measure $good3]
+    set figures [::ladex::loop::measure [knownLoop good3]]
     printFigures $figures
     list [expr {abs([dict get $figures pm_deg] - 27.14) < 1.0}] \
         [expr {abs([dict get $figures gm_db] - 6.02) < 0.2}]
@@ -85,7 +94,7 @@ test loop-1.5 "three poles give a margin within 1 degree of 27.14 and a gain mar
 
 test loop-1.6 "at 10 points a decade each margin reads within 0.2 degree" -body {
     set outside {}
-    foreach file [list $good45 $good60 $good3] margin {45.08 60.07 27.14} {
+    foreach file [list [knownLoop good45] [knownLoop good60] [knownLoop good3]] margin {45.08 60.07 27.14} {
         set offset [expr {[dict get [::ladex::loop::measure $file] pm_deg] - $margin}]
         puts "  [format %+.3f $offset] degrees against $margin"
         if {abs($offset) >= 0.2} {lappend outside $margin}
@@ -162,9 +171,20 @@ test loop-3.3 "a crossing past -180 degrees reads a negative margin and gain mar
     list [format %.2f [dict get $figures pm_deg]] [format %.2f [dict get $figures gm_db]]
 } -result {-20.00 -4.64}
 
+# Positive feedback with |T| near 0 dB at the lowest frequency
+# Start at 180 degrees, which a swapped pair gives, with |T| just above and
+# just below 0 dB. Both must fail on the sense of the loop, not on the gain.
+foreach {name start} {2.3 0.5 2.4 -0.5} {
+    test loop-$name "positive feedback starting at $start dB fails" -body {
+        set gains [list [list 0 $start] {6 -60}]
+        set phases {{0 180} {3 150} {6 90}}
+        ::ladex::loop::measure [piecewiseLoop positive_$name.dat $gains $phases]
+    } -returnCodes error -match glob -result "*the loop phase at * Hz is 180.0 degrees, not within 45.0 of 0, so the feedback is positive*"
+}
+
 # Write a copy of the 60 degree file with its lines edited
 proc brokenLoop {name edit} {
-    set channel [open $::good60]
+    set channel [open [knownLoop good60]]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
     return [makeFile [join [{*}$edit $lines] \n] $name]
@@ -195,7 +215,7 @@ test loop-4.5 "a value that is not a number fails" -body {
 
 test loop-4.6 "a file cut off inside its last line fails" -body {
     set file [file join [temporaryDirectory] cut.dat]
-    set channel [open $::good60]
+    set channel [open [knownLoop good60]]
     set text [read $channel]
     close $channel
     set channel [open $file w]
@@ -249,7 +269,7 @@ proc ladexLoop {args} {
 }
 
 test loop-5.1 "ladex loop prints the figures of a good file" -body {
-    lassign [ladexLoop $good60] code output message
+    lassign [ladexLoop [knownLoop good60]] code output message
     puts "  [join [split $output \n] {, }]"
     list $code [regexp -line {^pm_deg = 60\.0[0-9]*$} $output] \
         [llength [regexp -all -inline -line {^\S+ = \S+$} $output]] $message
@@ -262,7 +282,7 @@ test loop-5.2 "ladex loop exits 1 on a bad file and says why on stderr" -body {
 
 test loop-5.3 "ladex loop reads SIGNOFF_DIR/loop.dat when no file is given" -body {
     set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) [file dirname $good45]
+    set ::env(SIGNOFF_DIR) [file dirname [knownLoop good45]]
     lassign [ladexLoop] code output message
     list $code [regexp -line {^pm_deg = 45\.} $output]
 } -cleanup {

@@ -4,15 +4,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 package require ladex::size
 package require ladex::gmid
 
-set ladexCommand [file join $::ladex::root ladex ladex]
-
-# Run a ladex command and return its status and output
-proc ladexRun {args} {
-    set status [catch {exec tclsh $::ladexCommand {*}$args 2>@1} output]
-    return [list $status [string map {"\nchild process exited abnormally" ""} $output]]
-}
-
-# Write designs/ldo.tcl with some lines replaced
+# Write the design file with some lines replaced
 proc designVariant {name edits} {
     set channel [open [file join $::ladex::root designs ldo.tcl]]
     set text [read $channel]
@@ -27,26 +19,26 @@ proc designVariant {name edits} {
 # Refusals at their limits
 test size-1.1 "a minimum load just under three times MP's off current is refused on vout_high" -body {
     ::ladex::size::checkOffCurrent 1.0e-6 2.999e-6
-} -returnCodes error -match glob -result "refused (row vout_high): MP's off current*"
+} -returnCodes error -result "refused (row vout_high): MP's off current at ff, 125 C is 1 uA, more than 1/3 of the minimum load of 3 uA at VOUT"
 
 test size-1.2 "a minimum load just over three times MP's off current passes" -body {
     ::ladex::size::checkOffCurrent 1.0e-6 3.001e-6
 } -result {}
 
 test size-2.1 "a pass device needing just more VSG than the amplifier gives is refused on vout_low" -body {
-    ::ladex::size::checkPassDevice 1.051 1.05 9 5
-} -returnCodes error -match glob -result "refused (row vout_low): MP needs a VSG of 1.051 V*"
+    ::ladex::size::checkPassDevice 1.051 1.05 9 5 0.2
+} -returnCodes error -match glob -result "refused (row vout_low): MP needs a VSG of 1.051 V at ss, 125 C and full load with 0.20 V across it*"
 
 test size-2.2 "a pass device the table cannot drive to full load is refused on vout_low" -body {
-    ::ladex::size::checkPassDevice "" 1.05 9 5
+    ::ladex::size::checkPassDevice "" 1.05 9 5 0.2
 } -returnCodes error -match glob -result "refused (row vout_low): MP needs a VSG of more than the table reaches*"
 
 test size-2.3 "a pass device with gm/gds just under its floor is refused on psr_1m" -body {
-    ::ladex::size::checkPassDevice 0.6 1.05 4.99 5
-} -returnCodes error -match glob -result "refused (row psr_1m): MP's gm/gds*4.99, less than 5.00"
+    ::ladex::size::checkPassDevice 0.6 1.05 4.99 5 0.25
+} -returnCodes error -result "refused (row psr_1m): MP's gm/gds at ss, 125 C and full load with 0.25 V across it is 4.99, less than 5.00"
 
 test size-2.4 "a pass device just inside both limits passes" -body {
-    ::ladex::size::checkPassDevice 1.049 1.05 5.01 5
+    ::ladex::size::checkPassDevice 1.049 1.05 5.01 5 0.2
 } -result {}
 
 test size-3.1 "a quiescent current just over the budget is refused on iq" -body {
@@ -69,20 +61,29 @@ test size-4.3 "an MP of 300 fingers over a two-finger M8 passes, N = 150" -body 
     ::ladex::size::checkMirror 300 2 300
 } -result {}
 
+test size-4.4 "an M8 of no fingers is refused as fewer than two" -body {
+    ::ladex::size::checkMirror 300 0 300
+} -returnCodes error -result "refused (fault diode_half): M8 has 0 fingers, not an even number of at least two"
+
+test size-4.5 "an M8 of eight fingers under an MP of 300 is refused as no whole multiple" -body {
+    ::ladex::size::checkMirror 300 8 300
+} -returnCodes error -result "refused (row pm): MP's 300 fingers are no whole multiple of M8's 8"
+
 test size-5.1 "an M7 leaking just over half of Ibleed2 is refused on vout_high" -body {
-    ::ladex::size::checkLeakage 2.01e-6 4e-6 2
-} -returnCodes error -match glob -result "refused (row vout_high): M7 leaks 2.01 uA*"
+    ::ladex::size::checkLeakage 2.01e-6 4e-6 2 1.1
+} -returnCodes error -match glob -result "refused (row vout_high): M7 leaks 2.01 uA at ff, 125 C with n2 at 0 V and 1.10 V on its drain*"
 
 test size-5.2 "an M7 leaking just under half of Ibleed2 passes" -body {
-    ::ladex::size::checkLeakage 1.99e-6 4e-6 2
+    ::ladex::size::checkLeakage 1.99e-6 4e-6 2 1.1
 } -result {}
 
 # Whole runs on design files
 test size-6.1 "the regulator's design sizes and writes its report" -body {
-    set out [makeDirectory size_out]
-    lassign [ladexRun size -out $out] status output
-    list $status [file exists [file join $out sizing.tcl]] [regexp {N = 50 with M8 of 6 fingers} $output]
-} -result {0 1 1}
+    set channel [open [file join [sizedDesign] ldo sizing_report.txt]]
+    set text [read $channel]
+    close $channel
+    regexp {N = 50 with M8 of 6 fingers} $text
+} -result 1
 
 test size-6.2 "the design with a 104 kOhm divider is refused for MP's off current" -body {
     set design [designVariant weak_divider {"choice r1_units 4\n" "choice r1_units 8\n" "choice r2_units 6\n" "choice r2_units 12\n"}]
@@ -119,18 +120,15 @@ test size-7.5 "a design file with a fraction for a count fails" -body {
     ladexRun size -design [designVariant fraction {"choice m8_fingers 6\n" "choice m8_fingers 6.5\n"}]
 } -match glob -result "1 {*choice m8_fingers is '6.5', not a whole number}"
 
-# Sizing figures against a second simulation
-set sizingOut [file join [temporaryDirectory] size_out]
-proc sizingValue {key} {
-    set channel [open [file join $::sizingOut sizing.tcl]]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq "set" && [lindex $line 1] eq $key} {return [lindex $line 2]}
-    }
-    error "no $key in the sizing"
-}
+test size-7.6 "a design file that gives a name twice fails" -body {
+    ladexRun size -design [designVariant twice {"choice k 20\n" "choice k 20\nchoice k 24\n"}]
+} -match glob -result "1 {*choice k is given twice}"
 
+test size-7.7 "a design file with an unknown name fails" -body {
+    ladexRun size -design [designVariant unknown {"choice k 20\n" "choice k 20\nchoice m9_fingers 4\n"}]
+} -match glob -result "1 {*unknown choice 'm9_fingers'}"
+
+# Sizing figures against a second simulation
 test size-8.1 "MP's off current at ff, 125 C against a direct operating point, within 5%" -body {
     set figures [spiceFigures "pass finger off" [join {
         ".lib cornerMOSlv.lib mos_ff" ".temp 125"
@@ -155,18 +153,50 @@ test size-8.2 "MP at the VSG of the sizing carries 10 mA at ss, 125 C in a direc
     expr {abs($current - 10e-3) / 10e-3 < 0.03}
 } -result 1
 
-test size-8.3 "the quiescent current of the sizing at tt against an operating point of the netlist, within 10%" -body {
-    set sized [sizingValue sizing(quiescent,tt_27,total)]
-    set figures [spiceFigures "quiescent current" [join [list \
-        ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
-        ".include [file join $::ladex::root build netlist ldo_core.spice]" \
-        "vdd VDD 0 1.2" "vref VREF 0 0.6" "ib VDD IBIAS 2u" \
-        "xdut VDD 0 VREF IBIAS VOUT FB FB ldo_core" \
-        ".control" "op" "print -i(vdd)" ".endc"] \n]]
-    set simulated [dict get $figures -i(vdd)]
-    puts "  quiescent current [format %.4g $sized] A from the sizing, [format %.4g $simulated] A in ngspice"
-    expr {[relative $sized $simulated] < 0.10}
-} -result 1
+# Sum a device's current over its repeated instances into one vector
+proc deviceSum {vector instance count model} {
+    set lines [list "let $vector = 0"]
+    for {set first 1} {$first <= $count} {incr first 25} {
+        set terms {}
+        for {set i $first} {$i < $first + 25 && $i <= $count} {incr i} {
+            lappend terms "abs(@n.xdut.x${instance}_$i.n$model\[ids\])"
+        }
+        lappend lines "let $vector = $vector + [join $terms { + }]"
+    }
+    return $lines
+}
+
+# Quiescent branches against the device currents of the netlist
+# Read MP's current for the divider, since at no load MP feeds only the divider.
+proc branchCurrents {set} {
+    source [file join [sizedDesign] ldo sizing.tcl]
+    set lines [cornerLines $set]
+    lappend lines ".include [file join $::ladex::root benches stimulus.inc]" \
+        ".include [file join [sizedDesign] netlist ldo_core.spice]" \
+        "vdd VDD 0 1.2" "xstimulus VDD VREF IBIAS ldo_stimulus" \
+        "xdut VDD 0 VREF IBIAS VOUT FB FB ldo_core" ".control" "op"
+    foreach {branch instance count model} [list \
+        bias mb $design(bias_units) sg13_lv_nmos \
+        tail m0 $design(tail_units) sg13_lv_nmos \
+        reference mbn $design(reference_units) sg13_lv_nmos \
+        third m7 [expr {int($design(k))}] sg13_lv_nmos \
+        second m5 $sizing(second,m5_fingers) sg13_lv_pmos \
+        divider mp $design(mp_fingers) sg13_lv_pmos] {
+        lappend lines {*}[deviceSum $branch $instance $count $model] "print $branch"
+    }
+    lappend lines ".endc"
+    return [spiceFigures "quiescent branches $set" [join $lines \n]]
+}
+foreach corner {tt_27 ff_125} {
+    foreach branch {bias tail reference third second divider} {
+        test size-8.3.$corner.$branch "the $branch branch of the quiescent current at $corner against the netlist's operating point, within 5%" -body {
+            set simulated [dict get [branchCurrents $corner] $branch]
+            set sized [sizingValue sizing(quiescent,$corner,$branch)]
+            puts "  $branch [format %.4g $sized] A from the sizing, [format %.4g $simulated] A in ngspice"
+            expr {[relative $sized $simulated] < 0.05}
+        } -result 1
+    }
+}
 
 test size-8.4 "M7 leakage at ff, 125 C against a direct operating point of twenty 0.75 um fingers, within 10%" -body {
     set sized [sizingValue sizing(third,leak_ff_125)]
@@ -186,16 +216,97 @@ test size-8.5 "R1 against a hand calculation of four 20 um rppd segments at 260 
     expr {[relative $sized $hand] < 0.05}
 } -result 1
 
+# The kit's process specification gives the MIM capacitor 1.5 fF per um2 of
+# area and 40 aF per um of perimeter at the typical corner.
+test size-8.6 "the cmim unit at tt against 20 by 20 um of 1.5 fF/um2 and 80 um of 40 aF/um, within 2%" -body {
+    set hand [expr {20 * 20 * 1.5e-15 + 4 * 20 * 40e-18}]
+    set sized [sizingValue sizing(units,tt_27,cmim)]
+    puts "  cmim unit [format %.4g $sized] F from the sizing, [format %.4g $hand] F from the process specification"
+    expr {[relative $sized $hand] < 0.02}
+} -result 1
+
+# Run the divider and CZ alone, and read the zero where CZ and R1 carry equal
+# currents and the pole from the geometric mean of the two, where the transfer
+# to FB is sqrt(beta).
+proc dividerFigures {} {
+    source [file join [sizedDesign] ldo sizing.tcl]
+    set rppd [::ladex::kit::unitParameters rppd]
+    set cmim [::ladex::kit::unitParameters cmim]
+    set lines [cornerLines tt_27]
+    lappend lines "vout top 0 dc 1 ac 1" "vr1 top r1_0 0" "vcz top cz_0 0"
+    for {set i 1} {$i <= $design(r1_units)} {incr i} {
+        set to [expr {$i == $design(r1_units) ? "fb" : "r1_$i"}]
+        lappend lines "xr1_$i r1_[expr {$i - 1}] $to 0 rppd $rppd"
+    }
+    for {set i 1} {$i <= $design(r2_units)} {incr i} {
+        set from [expr {$i == 1 ? "fb" : "r2_[expr {$i - 1}]"}]
+        set to [expr {$i == $design(r2_units) ? "0" : "r2_$i"}]
+        lappend lines "xr2_$i $from $to 0 rppd $rppd"
+    }
+    for {set i 1} {$i <= $design(cz_units)} {incr i} {
+        lappend lines "xcz_$i fb cz_0 cap_cmim $cmim"
+    }
+    lappend lines ".control" "ac dec 200 10k 100meg" \
+        "let ratio = mag(i(vcz)) / mag(i(vr1))" \
+        "meas ac zero_hz when ratio = 1" \
+        "let half = mag(v(fb)) - sqrt($sizing(divider,beta))" \
+        "meas ac middle_hz when half = 0" \
+        "print zero_hz middle_hz" ".endc"
+    set figures [spiceFigures "divider and zero capacitor" [join $lines \n]]
+    dict set figures pole_hz [expr {[dict get $figures middle_hz] ** 2 / [dict get $figures zero_hz]}]
+    return $figures
+}
+
+test size-8.7 "the zero of CZ with R1 against an .ac run of the divider and CZ alone, within 5%" -body {
+    set simulated [dict get [dividerFigures] zero_hz]
+    set sized [sizingValue sizing(divider,zero)]
+    puts "  zero [format %.4g $sized] Hz from the sizing, [format %.4g $simulated] Hz in ngspice"
+    expr {[relative $sized $simulated] < 0.05}
+} -result 1
+
+test size-8.8 "the pole of CZ with R1 and R2 against the same .ac run, within 5%" -body {
+    set simulated [dict get [dividerFigures] pole_hz]
+    set sized [sizingValue sizing(divider,pole)]
+    puts "  pole [format %.4g $sized] Hz from the sizing, [format %.4g $simulated] Hz in ngspice"
+    expr {[relative $sized $simulated] < 0.05}
+} -result 1
+
+# Force a current into a diode-connected device and read its VSG
+proc diodeVsg {set width fingers length current} {
+    lassign [dict get $::ladex::kit::sets $set] process temp
+    set lines [list ".lib cornerMOSlv.lib mos_$process" ".temp $temp" "vs s 0 1.2" "id g 0 dc $current"]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend lines "xm$i g g s s sg13_lv_pmos w=${width}u l=${length}u ng=1"
+    }
+    lappend lines ".control" "op" "print 1.2-v(g)" ".endc"
+    return [dict get [spiceFigures "diode $width um by $fingers" [join $lines \n]] 1.2-v(g)]
+}
+
+test size-8.9 "VSG3 of the sizing against the M3 diode carrying half the tail at ss, 125 C, within 2 mV" -body {
+    set tail [sizingValue sizing(quiescent,ss_125,tail)]
+    set simulated [diodeVsg ss_125 [sizingValue design(unit_width)] [sizingValue design(pair_units)] \
+        [sizingValue design(unit_length)] [expr {$tail / 2}]]
+    set sized [sizingValue sizing(second,vsg3)]
+    puts "  VSG3 [format %.4f $sized] V from the sizing, [format %.4f $simulated] V in ngspice"
+    expr {abs($sized - $simulated) < 2e-3}
+} -result 1
+
+test size-8.10 "VSG8 of the sizing against M8 as a diode carrying its full-load current at ss, 125 C, within 2 mV" -body {
+    set simulated [diodeVsg ss_125 [sizingValue design(finger_width)] [sizingValue design(m8_fingers)] \
+        [sizingValue design(mp_length)] [sizingValue sizing(third,i8_full)]]
+    set sized [sizingValue sizing(third,vsg8_full)]
+    puts "  VSG8 [format %.4f $sized] V from the sizing, [format %.4f $simulated] V in ngspice"
+    expr {abs($sized - $simulated) < 2e-3}
+} -result 1
+
 # Netlists from the sizing
 test netlist-1.1 "the netlist repeats each device, carries no m= and holds the clamp" -body {
-    set out [makeDirectory netlist_out]
-    lassign [ladexRun netlist -sizing [file join $::sizingOut sizing.tcl] -out $out] status output
-    set channel [open [file join $out netlist ldo_core.spice]]
+    set channel [open [file join [sizedDesign] netlist ldo_core.spice]]
     set text [read $channel]
     close $channel
-    list $status [regexp -all -line {^XMP_\d+ VOUT vg VDD VDD } $text] [regexp -all -line {^XM8_\d+ vg vg VDD VDD } $text] \
+    list [regexp -all -line {^XMP_\d+ VOUT vg VDD VDD } $text] [regexp -all -line {^XM8_\d+ vg vg VDD VDD } $text] \
         [regexp -all {\sm=} $text] [regexp -all -line {^XMC vg cg VDD VDD } $text] [regexp -all -line {^XCZ_\d+ FB VOUT cap_cmim} $text]
-} -result {0 300 6 0 1 8}
+} -result {300 6 0 1 8}
 
 test netlist-1.2 "a missing sizing file fails" -body {
     ladexRun netlist -sizing [file join $::ladex::root tests cases no_such_sizing.tcl] -out [makeDirectory missing_out]
