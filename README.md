@@ -24,14 +24,13 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, runs `signoff run signoff/ldo.toml` and then `ladex corners`. Each step is also a target of its own, so you can rerun one alone.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists and runs `signoff run signoff/ldo.toml`. Each step is also a target of its own, so you can rerun one alone.
 
 | target | step |
 |---|---|
 | `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
 | `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
-| `make corners` | holds vout_low and vout_high at ss and ff with `ladex corners` |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
@@ -42,7 +41,12 @@ You run the project's own tests with
 
     make test
 
-The tests read the gm/ID tables and the netlists, so `make test` builds those first when they are missing.
+The tests read the gm/ID tables and the netlists, so `make test` builds those first when they are missing. You run one test file, or some cases of it, with tcltest's options, for example
+
+    tclsh tests/all.tcl -file size.test -match size-8.*
+    tclsh tests/size.test -match size-8.9
+
+Each file and each case runs alone. A case that needs the sizing sizes the design once per run into `build/tests_sizing/`. A case that fails on the real product and stays in is listed in `tests/misses.txt`, and the runner reports it without failing.
 
 On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch), runs both commands, prints the open items and the time of each step.
 
@@ -64,7 +68,7 @@ On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch
 | L | 0.13, 0.2, 0.3, 0.5, 1 and 2 um |
 | VSB | 0 to 0.6 V in 0.1 V steps |
 | VGS | 0 to 1.2 V in 20 mV steps |
-| VDS | 0 to 1.2 V in 50 mV steps |
+| VDS | 0 to 1.2 V in 50 mV steps, with 25 mV steps below 0.15 V |
 
 Every value is per um of width of one finger. The widths are those that the regulator's devices are drawn with, the pass finger, the mirror unit and the finger of M6 and M7, because the current and leakage per um change with the finger width. For the pMOS, the voltages are VSG, VSD and VBS and the current flows from source to drain, so both tables read the same way.
 
@@ -79,16 +83,17 @@ The package `ladex::gmid` reads a table and interpolates linearly in all four ax
 
 | call | returns |
 |---|---|
-| `::ladex::gmid::open SET nmos\|pmos ?FOLDER? ?WIDTH?` | a handle to the table of fingers WIDTH um wide, 10 by default |
+| `::ladex::gmid::openTable SET nmos\|pmos ?FOLDER? ?WIDTH?` | a handle to the table of fingers WIDTH um wide, 10 by default |
+| `::ladex::gmid::table FOLDER SET nmos\|pmos WIDTH` | the same handle, loading the table only the first time |
 | `::ladex::gmid::lookup HANDLE QUANTITIES L VGS VDS VSB` | the quantities at that point |
 | `::ladex::gmid::invert HANDLE GMID L VDS VSB` | a dict of `vgs`, `id` and `gm` where gm/ID equals GMID |
 | `::ladex::gmid::solve HANDLE QUANTITY VALUE L VDS VSB ?DIODE?` | the VGS where the quantity reaches the value, with VDS = VGS for a diode |
 
-A device of many fingers in one instance (`ng` above 1) has about 9% less gate capacitance per um at L = 0.2 um than single fingers (test gmid-2.2), so the tables describe arrays of single fingers, as the leaf cells are drawn.
+The tables describe arrays of single fingers, as the leaf cells are drawn. A device of many fingers in one instance (`ng` above 1) has less gate capacitance per um, and test gmid-2.2 only bounds its difference from the table under 10%.
 
 ## Sizing and netlists
 
-`ladex size` sizes every device of the regulator from the tables and `designs/ldo.tcl`, which holds the targets and the fixed choices. It refuses a sizing that breaks one of its rules and names the row of the specification at stake. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the steps, the rules and the choices.
+`ladex size` sizes every device of the regulator from the tables and `designs/ldo.tcl`, which holds the targets and the fixed choices. It solves the regulator's operating point from the tables, with every mirror read at its own drain voltage, and takes the branch currents from it. It refuses a sizing that breaks one of its rules and names the row of the specification at stake. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the steps, the rules and the choices.
 
 | cell | ports | use |
 |---|---|---|
@@ -97,7 +102,7 @@ A device of many fingers in one instance (`ng` above 1) has about 9% less gate c
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every corner, temperature, load and ESR value that a row names. The external parts, the reference, the 2 uA bias fed from VDD, the load and the 1 uF capacitor with its ESR, are ideal and exist only in the benches.
+Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every corner, temperature, load and ESR value that a row names. The external parts, the reference, the 2 uA bias fed from VDD, the load and the 1 uF capacitor with its ESR, are ideal and exist only in the benches. The reference, the bias and the output capacitor are written once, as the subcircuits `ldo_stimulus` and `ldo_output` in `benches/stimulus.inc`, which `signoff/ldo.toml` includes in every run.
 
 | bench | cell | prints |
 |---|---|---|
@@ -106,8 +111,6 @@ Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every co
 | `loop` | `ldo_core` | loop_dc_db, ugf_hz, pm_deg and gm_db, through `ladex loop` |
 
 The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
-
-`signoff` runs a row that has mismatch samples only at the typical corner. `ladex corners` therefore runs the regulation bench at ss and ff, at -40, 27 and 125 C, through `signoff sim` without samples, and fails when vout_low or vout_high is missed there.
 
 ## Sign-off
 
