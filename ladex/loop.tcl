@@ -1,12 +1,12 @@
 # Loop gain margins
 
 package provide ladex::loop 1.0
+package require ladex::wrdata
 
 namespace eval ::ladex::loop {
     variable fewest 10
     variable phaseWindow 45.0
     variable figures {loop_dc_db ugf_hz pm_deg gm_db}
-    variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Read, measure and print for the command line
@@ -30,64 +30,15 @@ proc ::ladex::loop::main {options} {
     }
 }
 
-# Read a wrdata file of one complex vector
-proc ::ladex::loop::readLoop {file} {
-    variable numberPattern
-    if {![file exists $file]} {
-        error "no loop file: $file is missing"
-    }
-    if {[catch {open $file} channel]} {
-        error "cannot read loop file $file: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$file is empty: the loop bench wrote no data"
-    }
-
-    # Refuse a last line cut off before its newline
-    if {[string index $text end] ne "\n"} {
-        set lines [split $text \n]
-        error "$file line [llength $lines]: the file ends inside a line (truncated file)"
-    }
-
-    set rows {}
-    set header 0
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-
-        # Check the wrdata header
-        if {!$header} {
-            lassign $fields first second third
-            if {[llength $fields] != 3 || $first ne "frequency" || $second ne $third} {
-                error "$file line $lineNumber: '[string trim $line]' is not a wrdata header of one complex vector, such as 'frequency loop loop' (set wr_vecnames and wr_singlescale before wrdata)"
-            }
-            set header 1
-            continue
-        }
-
-        # Check the frequency, real and imaginary fields of a row
-        if {[llength $fields] != 3} {
-            error "$file line $lineNumber: [llength $fields] fields, not 3 (truncated or garbled line)"
-        }
-        foreach field $fields name {frequency real imaginary} {
-            if {![regexp $numberPattern $field] || !(abs(double($field)) < 1e300)} {
-                error "$file line $lineNumber: the $name part is '$field', not a number"
-            }
-        }
-        lappend rows [list $lineNumber {*}$fields]
-    }
-    return $rows
-}
-
 # Measure loop gain, crossover, phase margin and gain margin
 proc ::ladex::loop::measure {file} {
+    return [measureRows [::ladex::wrdata::readComplex $file loop] $file]
+}
+
+# Measure rows of frequency, real and imaginary parts, named by their source
+proc ::ladex::loop::measureRows {rows file} {
     variable fewest
     variable phaseWindow
-    set rows [readLoop $file]
 
     # Refuse a sweep too short to place a crossing
     if {[llength $rows] < $fewest} {
