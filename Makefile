@@ -13,13 +13,16 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist signoff pending times clean
+.PHONY: all test leaf gmid size netlist predict check signoff pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
 NETLIST := $(BUILD)/netlist/ldo_core.spice
+PREDICT := $(BUILD)/ldo/predict.tsv
+CHECK := $(BUILD)/ldo/check.tsv
+MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl
 
-all: leaf gmid size netlist signoff
+all: leaf gmid size netlist predict signoff check
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -45,6 +48,17 @@ netlist: $(NETLIST)
 
 $(NETLIST): $(SIZING) ladex/netlist.tcl ladex/kit.tcl
 	@$(call timed,netlist,$(TCLSH) ladex/ladex netlist)
+
+# Loop gain and supply rejection, predicted and checked
+predict: $(PREDICT)
+
+$(PREDICT): $(SIZING) $(MODEL) ladex/netlist.tcl
+	@$(call timed,predict,$(TCLSH) ladex/ladex predict)
+
+check: $(CHECK)
+
+$(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp benches/stimulus.inc
+	@$(call timed,check,$(TCLSH) ladex/ladex check)
 
 # Sign-off
 signoff: $(NETLIST) | $(BUILD)

@@ -83,9 +83,11 @@ proc ::ladex::gmid::readTable {file} {
         if {[llength $fields] != [llength $columns]} {
             error "$file line $number: [llength $fields] fields, not [llength $columns] (truncated or garbled line)"
         }
-        foreach field $fields name $columns {
-            if {![string is double -strict $field]} {
-                error "$file line $number: $name is '$field', not a number"
+        if {[catch {::tcl::mathop::+ {*}$fields}]} {
+            foreach field $fields name $columns {
+                if {![string is double -strict $field]} {
+                    error "$file line $number: $name is '$field', not a number"
+                }
             }
         }
         set values [lassign $fields l vsb vgs vds]

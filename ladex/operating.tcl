@@ -130,5 +130,11 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
         divider $divider mp $iMP vg $vg m8 $i8 bleed2 $bleed2 m7 $i7 n2 $n2 m6 $i6 bleed1 $bleed1 m5 $i5 \
         v1 $v1 tail_node $tail tail $itail m1 $i1 m2 $i4 x3 $x3 vsg3 $vsg3]
     dict set op supply [expr {$ibias + $itail + $reference + $i7 + $i5 + $iMP}]
+
+    # Give every node of the netlist its voltage
+    # Put the clamp's gate node at VDD, where its pull-up holds it while the
+    # bias flows.
+    dict set op nodes [dict create VDD $vdd VSS 0.0 VREF $vref IBIAS $vb tail $tail x3 $x3 v1 $v1 \
+        n2 $n2 vg $vg VOUT $vout FB [expr {$vout * $beta}] EAIN $eain pb $pb cg $vdd]
     return $op
 }

@@ -1,0 +1,169 @@
+# Small-signal model from the sizing
+
+package provide ladex::model 1.0
+package require ladex::gmid
+package require ladex::netlist
+
+namespace eval ::ladex::model {
+    # Hold these nodes by ideal sources: ground, the reference and the supply
+    variable grounds {VSS VREF}
+    variable supply VDD
+}
+
+# Read the devices of ldo_core as the netlist writer gives them
+proc ::ladex::model::devices {design sizing} {
+    set devices {}
+    foreach line [::ladex::netlist::core $design $sizing] {
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set words [regexp -all -inline {\S+} $rest]
+        set parameters {}
+        set pins {}
+        foreach word $words {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set parameters $key $value
+            } else {
+                lappend pins $word
+            }
+        }
+        set model [lindex $pins end]
+        set pins [lrange $pins 0 end-1]
+        set base [regsub {_\d+$} $name ""]
+        lappend devices [dict create name $name base $base model $model pins $pins parameters $parameters]
+    }
+    return $devices
+}
+
+# Give a length parameter in um
+proc ::ladex::model::micron {value} {
+    if {![regexp {^([0-9.eE+-]+)u$} $value -> number]} {
+        error "cannot read '$value' as a length in um"
+    }
+    return $number
+}
+
+# Build the conductance and capacitance stamps of one corner set and load
+#
+# The model holds every device of the netlist at its operating point from the
+# tables. A MOS contributes gm, gds and gmb between drain and source and its
+# capacitances gate to source, drain and bulk and drain to bulk. Resistor
+# units in series merge into one conductance. Devices whose geometry the
+# tables do not hold are left out and listed.
+proc ::ladex::model::build {design sizing tables set op} {
+    variable grounds
+    set voltages [dict get $op nodes]
+    set stamps {}
+    set skipped {}
+    set resistors {}
+    set ohms [dict get $sizing units,$set,rppd]
+    set farads [dict get $sizing units,$set,cmim]
+    set totals {}
+    foreach device [devices $design $sizing] {
+        dict with device {}
+        switch -- $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+                set width [micron [dict get $parameters w]]
+                set length [micron [dict get $parameters l]]
+                lassign $pins drain gate source bulk
+                if {[catch {::ladex::gmid::path $set $kind $tables $width}]} {
+                    lappend skipped $name
+                    continue
+                }
+                set table [::ladex::gmid::table $tables $set $kind $width]
+                upvar #0 $table data
+                set lengthAxis $data(axis,l)
+                if {$length < [lindex $lengthAxis 0] || $length > [lindex $lengthAxis end]} {
+                    lappend skipped $name
+                    continue
+                }
+                foreach pin $pins {
+                    if {![dict exists $voltages $pin]} {
+                        error "the operating point gives no voltage for node $pin of $name"
+                    }
+                }
+                set vd [dict get $voltages $drain]
+                set vg [dict get $voltages $gate]
+                set vs [dict get $voltages $source]
+                set vb [dict get $voltages $bulk]
+                set sign [expr {$kind eq "nmos" ? 1.0 : -1.0}]
+
+                # Swap drain and source of a device biased backwards
+                if {$sign * ($vd - $vs) < 0} {
+                    lassign [list $drain $source $vd $vs] source drain vs vd
+                }
+                set vgs [expr {max(0.0, $sign * ($vg - $vs))}]
+                set vds [expr {$sign * ($vd - $vs)}]
+                set vsb [expr {max(0.0, $sign * ($vs - $vb))}]
+                lassign [::ladex::gmid::lookup $table {gm gds gmb cgg cgs cgd cdd} $length $vgs $vds $vsb] \
+                    gm gds gmb cgg cgs cgd cdd
+                foreach quantity {gm gds gmb cgg cgs cgd cdd} {
+                    set $quantity [expr {[set $quantity] * $width}]
+                    dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + [set $quantity]}]
+                }
+                lappend stamps [list vccs $drain $source $gate $source $gm $base] \
+                    [list vccs $drain $source $bulk $source $gmb $base] \
+                    [list g $drain $source $gds $base] \
+                    [list c $gate $source $cgs $base] \
+                    [list c $gate $drain $cgd $base] \
+                    [list c $gate $bulk [expr {max(0.0, $cgg - $cgs - $cgd)}] $base] \
+                    [list c $drain $bulk [expr {max(0.0, $cdd - $cgd)}] $base]
+            }
+            rppd {
+                lassign $pins a b
+                lappend resistors [list $a $b $ohms]
+                dict set totals $base ohms [expr {[dictValue $totals $base ohms] + $ohms}]
+            }
+            cap_cmim {
+                lassign $pins plus minus
+                lappend stamps [list c $plus $minus $farads $base]
+                dict set totals $base farads [expr {[dictValue $totals $base farads] + $farads}]
+            }
+            default {
+                error "no small-signal model for $name of model $model"
+            }
+        }
+    }
+
+    # Merge resistors in series through nodes that nothing else touches
+    set touched {}
+    foreach stamp $stamps {
+        foreach node [nodesOf $stamp] {dict incr touched $node}
+    }
+    while 1 {
+        set merged 0
+        foreach node [lsort -unique [concat {*}[lmap r $resistors {lrange $r 0 1}]]] {
+            if {[dict exists $touched $node] || [dict exists $voltages $node]} continue
+            set ends [lsearch -all -index 0 -exact $resistors $node]
+            lappend ends {*}[lsearch -all -index 1 -exact $resistors $node]
+            if {[llength $ends] != 2} continue
+            lassign [lmap i $ends {lindex $resistors $i}] first second
+            set far1 [expr {[lindex $first 0] eq $node ? [lindex $first 1] : [lindex $first 0]}]
+            set far2 [expr {[lindex $second 0] eq $node ? [lindex $second 1] : [lindex $second 0]}]
+            set joined [list $far1 $far2 [expr {[lindex $first 2] + [lindex $second 2]}]]
+            set resistors [lreplace $resistors [lindex [lsort -integer $ends] 1] [lindex [lsort -integer $ends] 1]]
+            set resistors [lreplace $resistors [lindex [lsort -integer $ends] 0] [lindex [lsort -integer $ends] 0] $joined]
+            set merged 1
+            break
+        }
+        if {!$merged} break
+    }
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        lappend stamps [list g $a $b [expr {1.0 / $value}] R]
+    }
+    return [dict create stamps $stamps skipped $skipped totals $totals]
+}
+
+# Give a value of a nested dictionary, or zero where it has none
+proc ::ladex::model::dictValue {values args} {
+    if {[dict exists $values {*}$args]} {return [dict get $values {*}$args]}
+    return 0.0
+}
+
+# Give the nodes a stamp touches
+proc ::ladex::model::nodesOf {stamp} {
+    switch -- [lindex $stamp 0] {
+        vccs {return [lrange $stamp 1 4]}
+        default {return [lrange $stamp 1 2]}
+    }
+}
