@@ -23,33 +23,33 @@ Findings of the first review
    * - 2
      - The paper's Eq. (4) gives no supply coupling at DC, and its Eq. (5) leaves out the output resistance of MP and the ESR, so a sizing built on them cannot see the hardest row.
      - serious
-     - The tool is to print both equations as the paper gives them and to size with an extended form that adds the gds of MP, the ESR, the divider, the conductance at vg, the tracking error of v1 and the split capacitances.
-     - Not built yet (``ladex:predict``, ``ladex:check``).
+     - ``ladex predict`` prints both equations as the paper gives them, and an extended form, a small-signal model of every device at its operating point from the tables, which holds the gds of MP, the ESR, the divider, the conductance at vg, the tracking error of v1 and the split capacitances. The sizing does not yet size with it.
+     - Tests predict-1.1 to predict-2.2 hold both forms against hand calculations at DC and at one frequency. ``ladex check`` in every CI run compares both with the loop and psr benches at every corner set, load and ESR. The extended form is within 1.2 dB of loop gain, 0.6 degrees of phase margin and 0.6 dB of rejection at every item (the prediction guide).
    * - 3
      - Loop gain alone does not give rejection. With an open-loop supply gain of +16 dB at ss, 125 C, 50 dB of loop gain gives only 34 dB of rejection.
      - serious
-     - The rejection at 10 mA is budgeted as T minus G_ol, at least 43 dB at ss, 125 C, both to be predicted. The sizing does not yet predict either, so it cannot refuse on them.
-     - Not built yet. ``ladex check`` is to print T and G_ol per corner (``ladex:check``), and the psr_1m row needs the supply rejection bench (``ldo:spec:psr_1m*``).
+     - The rejection at 10 mA is budgeted as T minus G_ol, at least 43 dB at ss, 125 C. ``ladex predict`` prints T and G_ol apart at DC for every item. The sizing does not yet refuse on them.
+     - ``ladex predict`` in every CI run. The psr_1m row runs at every corner in the whole sign-off run, on the schematic until the layout exists (``ldo:spec:psr_1m``). The sizing's refusal waits for the sizing from targets.
    * - 4
      - The pole at vg does not follow the crossover. gm8 falls with the load while the crossover keeps a floor, and a small-signal model gave 35 to 46 degrees at 100 uA.
      - serious
      - N is a sizing variable, and the design uses N = 50 so that gm8 stays up at no load. Placing the vg pole twice above the crossover at each load needs the prediction, which does not exist yet.
-     - The pm row at no load, 100 uA, 1 mA and 10 mA runs at every corner in the whole sign-off run, on the schematic. The predicted placement waits for ``ladex:predict``.
+     - The pm row at no load, 100 uA, 1 mA and 10 mA runs at every corner in the whole sign-off run, on the schematic. ``ladex predict`` gives the margin at every item, within 0.6 degrees of the bench. Placing the pole by the sizing waits for the sizing from targets (``ladex:size``).
    * - 5
      - The loop gain spreads by about 15 dB over the corners. More gain at ss, 125 C pushes the crossover at ff, -40 C among the amplifier poles, and at 100 mOhm the ESR zero flattens the gain.
      - serious
      - Gain at ss, 125 C and phase at ff, -40 C are to be sized in one pass at both ESR values. Today the sizing checks hand choices and predicts neither.
-     - The pm row at both ESR values, every corner and every temperature, in the whole sign-off run on the schematic. The per-corner prediction waits for ``ladex:predict``.
+     - The pm row at both ESR values, every corner and every temperature, in the whole sign-off run on the schematic. ``ladex predict`` gives gain and phase per corner, load and ESR. Sizing them in one pass waits for the sizing from targets (``ladex:size``).
    * - 6
      - The diode_half fault raises psr_1m instead of failing it, because halving M8 doubles N and raises the loop gain.
      - serious
      - Entries on psr_1m, psr_10m and pm, run on the schematic once the supply rejection bench exists. An entry that does not catch stays listed with its figures. The sizing keeps M8 an even number of fingers so that it can be halved.
-     - The refusal of an odd M8 is test size-4.1. The patch ``tests/faults/diode_half.patch`` exists, and a loop run with it is quoted in the sizing notes. The entries wait for the supply rejection bench (``fault:diode_half``).
+     - The fault entries diode_half_psr_1m, diode_half_psr_10m and diode_half_pm run in the whole sign-off run, on the schematic. The pm entry catches the fault. The two rejection entries do not and stay open (``ldo:faults:diode_half_psr_1m``, ``ldo:faults:diode_half_psr_10m``), with the predicted and simulated figures in the prediction guide. The refusal of an odd M8 is test size-4.1.
    * - 7
      - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
      - serious
-     - The zero is to be placed at the crossover of the item with the least margin, and pm predicted with CZ removed. An entry that does not catch stays listed.
-     - Not built yet (``fault:cz_open``, ``ladex:predict``).
+     - The fault entry cz_open_pm runs, and pm is predicted with CZ removed by applying the patch to a copy. An entry that does not catch stays listed. Placing the zero at the crossover of the item with least margin waits for the sizing from targets.
+     - The entry cz_open_pm in the whole sign-off run. It does not catch: pm falls from 63.5 to 60.4 degrees (``ldo:faults:cz_open_pm``). The prediction gives 60.7 degrees (the prediction guide).
    * - 8
      - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
      - serious
@@ -97,7 +97,7 @@ Findings of the second review
      - A sizing that refuses below 49 dB of T minus G_ol gates the build on a stretch row. Halving M8 buys rejection but costs phase margin at ff, -40 C and no load.
      - serious
      - The binding budget is 43 dB at ss, 125 C and 50 degrees at every item, and the 49 dB aim only ranks candidates. A minimum current through MP may buy back the margin at no load.
-     - Not built yet. The sizing from targets, with a test whose aim is out of reach and which still sizes (``ladex:predict``).
+     - Not built yet. The sizing from targets, with a test whose aim is out of reach and which still sizes (``ladex:size``).
    * - 15
      - Laying out the core before the sizing chooses its devices would redo the layout, the extraction and the LEF whenever a length changes or a device is added.
      - serious

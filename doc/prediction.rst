@@ -1,0 +1,213 @@
+Prediction of loop gain and supply rejection
+============================================
+
+``ladex predict`` tells you, from the sizing and the gm/ID tables alone, what loop gain T, open-loop supply gain G_ol and supply rejection the regulator will have at every corner set, load and ESR. ``ladex check`` runs the loop and supply rejection benches on the schematic through ``signoff sim`` and prints how far each prediction is from ngspice. The prediction never reads an ngspice operating point.
+
+Running them
+------------
+
+You run ``make predict`` and then ``make check``, or ``tclsh ladex/ladex predict`` and ``tclsh ladex/ladex check`` after ``make netlist``. ``make all`` runs both, and CI prints the check's worst errors.
+
+.. list-table:: Options of ``ladex predict``
+   :header-rows: 1
+
+   * - option
+     - default
+   * - ``-sizing FILE``
+     - ``build/ldo/sizing.tcl``
+   * - ``-gmid FOLDER``
+     - ``build/gmid``
+   * - ``-out FILE``
+     - ``build/ldo/predict.tsv``
+   * - ``-sets LIST``
+     - every corner set
+
+.. list-table:: Options of ``ladex check``
+   :header-rows: 1
+
+   * - option
+     - default
+   * - ``-config FILE``
+     - ``signoff/ldo.toml``
+   * - ``-sizing FILE``
+     - ``build/ldo/sizing.tcl``
+   * - ``-predict FILE``
+     - ``build/ldo/predict.tsv``
+   * - ``-results FILE``
+     - none, so the benches run. A file of lines that ``signoff sim`` printed is read instead.
+   * - ``-out FILE``
+     - ``build/ldo/check.tsv``
+
+Both commands cover the five corner sets (tt_27, ss_125, ss_m40, ff_m40 and ff_125), the loads 0, 100 uA, 1 mA and the design's full load, and the design's two ESR values, 10 and 100 mOhm. ``ladex predict`` takes about half a minute on one core, most of it to load the tables.
+
+The two forms
+-------------
+
+**The paper's form** is Eq. (4) and Eq. (5) of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*, Section IV, as printed. T is Eq. (5). The closed-loop gain from VDD to VOUT is Eq. (4), and G_ol is its numerator, the supply gain with the loop open. The symbols map onto the sizing's devices as follows, each taken from the tables at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - value in Ladex
+   * - g_m1
+     - gm of M1, all its units
+   * - r_o2 // r_o4
+     - 1 / (gds of M2 + gds of M4)
+   * - C_P1
+     - every capacitance at v1
+   * - g_m5, g_m6, C_P2
+     - gm of M5 and M6, every capacitance at n2
+   * - g_m7, g_m8, C_P3
+     - gm of M7 and M8, every capacitance at vg
+   * - g_mp
+     - gm of MP, all its fingers
+   * - R_L
+     - VOUT over the load current. At no load the paper's R_L is infinite, so the divider R1 + R2 stands in for it
+   * - C_L
+     - the design's output capacitor, 1 uF
+   * - R_FB1, R_FB2, C_Z
+     - R1, R2 and CZ, from the measured units at the corner set
+   * - beta(s)
+     - R_FB2 / (R_FB1 // 1/(s C_Z) + R_FB2)
+   * - Z_TOT(s)
+     - (R_FB1 // 1/(s C_Z) + R_FB2) // 1/(s C_L) // R_L, reading the paper's beta(s) inside Z_TOT as the feedback network's impedance
+
+Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 there, and neither equation has the output resistance of MP or the ESR. The paper's form is printed so that you can see how far the printed equations are from the circuit, and nothing is sized with it.
+
+**The extended form** is a small-signal nodal model of every device of ``ldo_core``, solved at each frequency. ``ladex predict`` writes the netlist in memory from the sizing, solves the operating point from the tables (see the sizing notes), and gives each MOS its gm, gds and gmb between drain and source and its capacitances from gate to source, gate to drain, gate to bulk and drain to bulk, all with their overlap parts. Resistor units in series merge into R1 and R2, CZ sits across R1, and the output capacitor with its ESR and the ideal load sit at VOUT. The model therefore holds every term that the paper leaves out.
+
+- the gds of MP, both in the path from VDD and in the output impedance
+- the ESR and the divider in the output impedance
+- the conductance of M7 and Ibleed2 at vg, and the reference branch that biases Ibleed2
+- the tracking error of v1 to VDD through the load mirror M3 and M4 and the pair
+- the zero and pole of CZ with R1 and R2
+- the capacitances at v1, n2 and vg, split by where their far plates go, VDD, VSS, VOUT or another node
+
+The loop is broken exactly as the loop bench breaks it: a 1 V source between FB and EAIN, with T = -v(FB)/v(EAIN), so that the gate capacitance of M1 loads FB as it does in the bench. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
+
+Left out of the model, and printed by ``ladex predict`` as it runs, are the two nMOS of the bias-loss clamp. They are 0.15 um wide and 10 um long, a geometry that no table holds. They sit between the clamp's gate node and VSS and carry well under a microampere.
+
+Output files
+------------
+
+``build/ldo/predict.tsv`` has one line per form, corner set, load, ESR and frequency, from 0.01 Hz to 100 MHz at 20 points a decade, the loop bench's own sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - form
+     - paper or extended
+   * - set, load, esr
+     - the corner set, the load in A and the ESR in Ohm
+   * - frequency_hz
+     - frequency
+   * - t_db, t_deg
+     - loop gain T, magnitude and phase
+   * - g_ol_db
+     - open-loop gain from VDD to VOUT
+   * - psr_db
+     - supply rejection, the loss from VDD to VOUT
+
+``ladex predict`` prints, per item, the loop gain at DC, the unity-gain frequency, the phase and gain margins, the rejection at DC, 1, 2 and 10 MHz, the least rejection from 1 Hz to 1 MHz, G_ol at DC and T minus G_ol. It measures them with the same code as the benches, ``ladex loop`` and ``ladex psr``, so "at DC" means 0.01 Hz for the loop gain and 1 Hz for the rejection, as in the benches.
+
+``build/ldo/check.tsv`` has one line per form, item and figure with the predicted and simulated values and the error. The error is predicted less simulated, in dB or degrees, and in percent of the simulation for the unity-gain frequency. ``build/ldo/check_worst.txt`` holds the worst error of each figure for each form, with its item.
+
+Goals of the check
+------------------
+
+The extended form is to stay within 2 dB of the loop gain at DC, 5 degrees of phase margin and 3 dB of the rejection at DC and at 1 MHz, at every item. ``ladex check`` names every item that misses. A miss is an open item under ``ladex:check`` in ``signoff/pending``, with its error and the term of the model that is missing. The check fails outright when a prediction or a simulation is missing or cannot be read.
+
+Errors of the current design
+----------------------------
+
+The table gives the worst error of each figure over the 40 items, from a ``make check`` run on the design of ``designs/ldo.tcl`` with the tables of this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extended form
+     - item
+     - paper's form
+     - item
+   * - loop gain at DC
+     - -1.20 dB
+     - ff_125, no load
+     - +46.2 dB
+     - ff_125, no load
+   * - unity-gain frequency
+     - -11.8%
+     - ff_125, no load
+     - +9400%
+     - ff_125, no load
+   * - phase margin
+     - +0.52 degrees
+     - ss_125, no load
+     - -50.8 degrees
+     - ff_125, no load
+   * - rejection at DC
+     - -0.20 dB
+     - ss_m40, 100 uA
+     - +112.8 dB
+     - ff_125, no load
+   * - rejection at 1 MHz
+     - +0.59 dB
+     - ff_125, 100 uA
+     - -32.7 dB
+     - ff_125, no load
+   * - rejection at 2 MHz
+     - +0.44 dB
+     - ff_125, 100 uA
+     - -26.9 dB
+     - ff_125, no load
+   * - rejection at 10 MHz
+     - +0.40 dB
+     - ff_125, 100 uA
+     - -16.6 dB
+     - ss_m40, no load
+
+The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.1 dB and 0.1 degrees of every figure, while the paper's form puts the rejection at DC at 156 dB against 44.2 dB simulated.
+
+Faults predicted and simulated
+------------------------------
+
+You can predict a faulted design by applying its patch to a copy of the project and running ``ladex predict`` there. The simulated figures come from the fault entries of the whole sign-off run, each the worst over its row's corners, temperatures, loads and ESR values. The predicted figure is the extended form's at the same item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - item
+     - predicted
+     - simulated
+     - design without the fault
+     - caught
+   * - diode_half on psr_1m
+     - ss_125, 10 mA, 10 mOhm
+     - 53.5 dB
+     - 53.7 dB
+     - 44.2 dB
+     - no, the rejection rises
+   * - diode_half on psr_10m
+     - ff_m40, 10 mA, 100 mOhm
+     - 43.8 dB
+     - 43.7 dB
+     - 47.3 dB
+     - no, 30 dB is the limit
+   * - diode_half on pm
+     - ff_m40, no load, 10 mOhm
+     - 41.5 degrees
+     - 41.2 degrees
+     - 63.5 degrees
+     - yes
+   * - cz_open on pm
+     - ff_m40, no load, 10 mOhm
+     - 60.7 degrees
+     - 60.4 degrees
+     - 63.5 degrees
+     - no, 45 degrees is the limit
+
+Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches. Removing CZ costs only about three degrees, because the crossover at the item of least margin lies below the zero of CZ.

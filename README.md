@@ -24,13 +24,15 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists and runs `signoff run signoff/ldo.toml`. Each step is also a target of its own, so you can rerun one alone.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone.
 
 | target | step |
 |---|---|
 | `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
 | `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
+| `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
+| `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
@@ -109,14 +111,23 @@ Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every co
 | `regulation` | `ldo` | vout_min_v, vout_max_v and load_reg_mv_ma over loads of 0 to 10 mA |
 | `iq` | `ldo` | iq_ua at no load and ignd_10ma_ua at 10 mA |
 | `loop` | `ldo_core` | loop_dc_db, ugf_hz, pm_deg and gm_db, through `ladex loop` |
+| `psr` | `ldo` | psr_dc_db, psr_min_db (least from 1 Hz to 1 MHz), psr_1m_db, psr_2m_db and psr_10m_db, through `ladex psr` |
 
 The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
+
+The psr bench puts 1 V of ripple on VDD, sweeps from 1 Hz to 100 MHz and writes VOUT over VDD to `psr.dat`. `ladex psr` reads it and prints the rejection in dB at 1 Hz, 1, 2 and 10 MHz, interpolated against the logarithm of the frequency, and the least rejection from 1 Hz to 1 MHz, band edges included. It refuses a sweep that does not reach a figure's frequency.
+
+## Prediction
+
+`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim` and prints the error of both forms. `doc/prediction.rst` describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
 
 ## Sign-off
 
 Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
+
+The sign-off also plants two faults, each a patch in `tests/faults/` that says in its first lines that it is a deliberate test bug. `diode_half.patch` halves M8 after the sizing and `cz_open.patch` removes CZ. Both change the sizing reader, so the netlist, the layout parameters and the prediction all see the fault. Each entry of `[[fault]]` runs one row, and an entry that does not catch stays open in `signoff/pending` with the figure it reached.
 
 ## Open items
 
@@ -145,5 +156,5 @@ The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) b
 | `designs/` | the regulator's targets and fixed choices |
 | `ladex/` | the tool |
 | `benches/` | ngspice decks |
-| `doc/` | the design review table and the sizing notes |
+| `doc/` | the design review table, the sizing notes and the prediction guide |
 | `tests/` | the project's own tests |
