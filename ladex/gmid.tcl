@@ -91,9 +91,10 @@ proc ::ladex::gmid::readTable {file} {
             }
         }
         set values [lassign $fields l vsb vgs vds]
-        foreach axis {l vsb vgs vds} {
-            set seen($axis,[set $axis]) 1
-        }
+        set seen(l,$l) 1
+        set seen(vsb,$vsb) 1
+        set seen(vgs,$vgs) 1
+        set seen(vds,$vds) 1
         set key [list $l $vsb $vgs $vds]
         if {[info exists rows($key)]} {
             error "$file line $number: a second row for L = $l, VSB = $vsb, VGS = $vgs, VDS = $vds"
@@ -120,9 +121,16 @@ proc ::ladex::gmid::readTable {file} {
     if {$size != [array size rows]} {
         error "$file holds [array size rows] rows, but its axes span $size points: the grid has holes"
     }
+    foreach axis {l vsb vgs vds} {
+        set position 0
+        foreach value $table(axis,$axis) {
+            set at($axis,$value) $position
+            incr position
+        }
+    }
     foreach {key values} [array get rows] {
         lassign $key l vsb vgs vds
-        set table(point,[index $handle l $l],[index $handle vsb $vsb],[index $handle vgs $vgs],[index $handle vds $vds]) $values
+        set table(point,$at(l,$l),$at(vsb,$vsb),$at(vgs,$vgs),$at(vds,$vds)) $values
     }
     return $handle
 }

@@ -6,9 +6,16 @@ package require ladex::gmid
 
 namespace eval ::ladex::gmidbuild {
     variable devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
-    variable lengths {0.13 0.2 0.3 0.5 1 2}
+
+    # Finger widths and their channel lengths, in um
+    # Give the 0.15 um finger only the long lengths of the clamp's pull-down.
+    variable lengths {
+        10   {0.13 0.2 0.3 0.5 1 2}
+        2    {0.13 0.2 0.3 0.5 1 2}
+        0.75 {0.13 0.2 0.3 0.5 1 2}
+        0.15 {5 10}
+    }
     variable bulks {0 0.1 0.2 0.3 0.4 0.5 0.6}
-    variable widths {10 2 0.75}
     variable vgsStep 0.02
     variable vdsStep 0.05
     variable vmax 1.2
@@ -61,7 +68,6 @@ proc ::ladex::gmidbuild::deck {name process temp} {
     variable devices
     variable lengths
     variable bulks
-    variable widths
     variable vgsStep
     variable vdsStep
     variable vmax
@@ -82,8 +88,8 @@ proc ::ladex::gmidbuild::deck {name process temp} {
     set files {}
     foreach {kind model} $devices {
         set pin [string index $kind 0]
-        foreach width $widths {
-            foreach length $lengths {
+        foreach {width widthLengths} $lengths {
+            foreach length $widthLengths {
                 set index 0
                 foreach bulk $bulks {
                     set instance x${kind}_w[string map {. p} $width]_[string map {. p} $length]_$index
@@ -197,7 +203,8 @@ proc ::ladex::gmidbuild::collect {name} {
 # Turn the run's columns into one table per polarity
 proc ::ladex::gmidbuild::convert {name folder files} {
     variable devices
-    variable widths
+    variable lengths
+    set widths [dict keys $lengths]
     variable operating
     set columns $::ladex::gmid::columns
     set expected [expr {[llength $operating] + 3}]

@@ -11,7 +11,7 @@ proc runFolder {columns finished} {
     file mkdir $folder
     set files {}
     foreach {kind model} $::ladex::gmidbuild::devices {
-        foreach width $::ladex::gmidbuild::widths {
+        foreach width [dict keys $::ladex::gmidbuild::lengths] {
             set name ${kind}_[string map {. p} $width].dat
             set row [lrepeat $columns 1.0e-06]
             set channel [open [file join $folder $name] w]
