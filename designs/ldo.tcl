@@ -39,6 +39,14 @@ choice m6_length 1 um
 choice k 20
 choice m7_leak_margin 2
 
+# Bias-loss clamp
+choice clamp_pullup_units 2
+choice clamp_stack 2
+choice clamp_width 0.15 um
+choice clamp_length 10 um
+choice switch_length 0.5 um
+target clamp_iq_max 2e-6 A
+
 # Divider and zero capacitor, in rppd_unit and cmim_unit cells
 choice r1_units 4
 choice r2_units 6

@@ -96,12 +96,24 @@ proc ::ladex::netlist::core {design sizing} {
     lappend lines "* Pass device"
     lappend lines {*}[repeat MP $mp_fingers "VOUT vg VDD VDD" $pmos $finger]
 
-    # Bias-loss clamp, which holds vg at VDD while no bias flows
+    # Bias-loss clamp
+    # cg stays at VDD while the bias flows and falls to VSS without it, which
+    # turns on the switches that hold v1 and vg at VDD and, through the
+    # inverter to cn, the one that empties VOUT.
     lappend lines "* Bias-loss clamp"
-    lappend lines {*}[repeat MCP 2 "cg pb VDD VDD" $pmos $unit]
-    lappend lines "XMCN_1 cg pb cs VSS $nmos w=0.15u l=10u ng=1"
-    lappend lines "XMCN_2 cs pb VSS VSS $nmos w=0.15u l=10u ng=1"
-    lappend lines "XMC vg cg VDD VDD $pmos w=2u l=0.5u ng=1"
+    set weak "w=${clamp_width}u l=${clamp_length}u ng=1"
+    set switch "w=${unit_width}u l=${switch_length}u ng=1"
+    lappend lines {*}[repeat MCP $clamp_pullup_units "cg pb VDD VDD" $pmos $unit]
+    set upper cg
+    for {set i 1} {$i <= $clamp_stack} {incr i} {
+        set lower [expr {$i == $clamp_stack ? "VSS" : "cs_$i"}]
+        lappend lines "XMCN_$i $upper pb $lower VSS $nmos $weak"
+        set upper $lower
+    }
+    lappend lines "XMCIP_1 cn cg VDD VDD $pmos $switch" "XMCIN_1 cn cg VSS VSS $nmos $switch"
+    lappend lines "XMCV_1 v1 cg VDD VDD $pmos $switch"
+    lappend lines "XMCG_1 vg cg VDD VDD $pmos $switch"
+    lappend lines "XMCO_1 VOUT cn VSS VSS $nmos $switch"
 
     # Divider and zero capacitor
     lappend lines "* Divider and zero capacitor"

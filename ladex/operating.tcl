@@ -4,7 +4,7 @@ package provide ladex::operating 1.0
 package require ladex::gmid
 
 namespace eval ::ladex::operating {
-    variable steps 50
+    variable steps 40
 }
 
 # Find where a function of one voltage crosses zero, by bisection
@@ -31,6 +31,89 @@ proc ::ladex::operating::bisect {function low high what} {
 # Give the current of a device of some width at a point
 proc ::ladex::operating::current {handle width l vgs vds {vsb 0}} {
     return [expr {$width * [::ladex::gmid::lookup $handle id $l $vgs $vds $vsb]}]
+}
+
+# Find a drain voltage at which a device carries a current, or give "" past its reach
+proc ::ladex::operating::drainFor {handle width l vgs vsb current limit} {
+    set function [list apply {{handle width l vgs vsb current vds} {
+        expr {[::ladex::operating::current $handle $width $l $vgs $vds $vsb] - $current}
+    }} $handle $width $l $vgs $vsb $current]
+    if {[{*}$function $limit] < 0} {return ""}
+    if {[{*}$function 0.0] >= 0} {return 0.0}
+    return [bisect $function 0.0 $limit "drain voltage"]
+}
+
+# Give the current and inner nodes of equal nMOS in series from top to VSS
+# Bisect on the current. For each trial, stack the devices from VSS up at
+# that current, and compare the last one's current at the top voltage.
+proc ::ladex::operating::stack {handle width l gate count top} {
+    set highest [current $handle $width $l $gate $top]
+    if {$count == 1} {return [list $highest {}]}
+    # Keep each inner node within the table's source-bulk range
+    upvar #0 $handle data
+    set ceiling [expr {min($top, [lindex $data(axis,vsb) end])}]
+    set function [list apply {{handle width l gate count top ceiling trial} {
+        set source 0.0
+        for {set k 1} {$k < $count} {incr k} {
+            set vds [::ladex::operating::drainFor $handle $width $l [expr {$gate - $source}] $source $trial [expr {$ceiling - $source}]]
+            if {$vds eq ""} {return [expr {-$trial}]}
+            set source [expr {$source + $vds}]
+        }
+        expr {[::ladex::operating::current $handle $width $l [expr {$gate - $source}] [expr {$top - $source}] $source] - $trial}
+    }} $handle $width $l $gate $count $top $ceiling]
+    set found [bisect $function 0.0 $highest "current of the series pull-down"]
+
+    # Walk up once more at the found current for the inner nodes
+    set inner {}
+    set source 0.0
+    for {set k 1} {$k < $count} {incr k} {
+        set vds [drainFor $handle $width $l [expr {$gate - $source}] $source $found [expr {$ceiling - $source}]]
+        if {$vds eq ""} {set vds [expr {$ceiling - $source}]}
+        set source [expr {$source + $vds}]
+        lappend inner $source
+    }
+    return [list $found $inner]
+}
+
+# Solve the clamp's detector node cg, held up by MCP and pulled down by the stack
+# Take the stack's current with cg at VDD first, then once more at the
+# voltage that MCP leaves, since the stack runs in saturation and hardly
+# feels its top voltage.
+proc ::ladex::operating::clamp {design tables set pb} {
+    dict with design {}
+    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set weakN [::ladex::gmid::table $tables $set nmos $clamp_width]
+    set pullupWidth [expr {$clamp_pullup_units * $unit_width}]
+    set cg $vdd
+    for {set pass 0} {$pass < 2} {incr pass} {
+        lassign [stack $weakN $clamp_width $clamp_length $pb $clamp_stack $cg] current inner
+        set vsd [drainFor $unitP $pullupWidth $unit_length [expr {$vdd - $pb}] 0 $current $vdd]
+        if {$vsd eq ""} {
+            error "the clamp's pull-down sinks more than MCP gives at $set, so the clamp is on with the bias present"
+        }
+        set cg [expr {$vdd - $vsd}]
+    }
+    return [dict create cg $cg current $current inner $inner]
+}
+
+# Weigh the clamp's detector without bias
+# With no bias the bias diode and MBN leak only, so pb rises toward VDD. Give
+# the stack's current with cg at the given voltage against what MCP then
+# sources, and pb itself.
+proc ::ladex::operating::unbiasedClamp {design tables set cg} {
+    dict with design {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set weakN [::ladex::gmid::table $tables $set nmos $clamp_width]
+    set referenceWidth [expr {$reference_units * $unit_width}]
+    set balance [list apply {{unitN unitP width l vdd pb} {
+        expr {[::ladex::operating::current $unitN $width $l 0.0 $pb]
+            - [::ladex::operating::current $unitP $width $l [expr {$vdd - $pb}] [expr {$vdd - $pb}]]}
+    }} $unitN $unitP $referenceWidth $unit_length $vdd]
+    set pb [bisect $balance 0.0 $vdd "reference node voltage without bias"]
+    set down [lindex [stack $weakN $clamp_width $clamp_length $pb $clamp_stack $cg] 0]
+    set up [current $unitP [expr {$clamp_pullup_units * $unit_width}] $unit_length [expr {$vdd - $pb}] [expr {$vdd - $cg}]]
+    return [dict create pb $pb down $down up $up]
 }
 
 # Solve the regulator's operating point at one corner set and load
@@ -68,6 +151,13 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
     set pb [bisect $balance 0.0 $vdd "reference node voltage"]
     set reference [current $unitN $referenceWidth $unit_length $vb $pb]
 
+    # Clamp, off while the bias flows
+    set detector [clamp $design $tables $set $pb]
+    set cg [dict get $detector cg]
+    set cn 0.0
+    set switchP [{*}$table pmos $unit_width]
+    set switchN [{*}$table nmos $unit_width]
+
     set vout [expr {$vref / $beta}]
     set x3 [expr {$vdd - 0.4}]
     set i1 [expr {$tail_units * $ibias / $bias_units / 2}]
@@ -75,7 +165,8 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
 
         # Divider and pass device
         set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
-        set iMP [expr {$load + $divider}]
+        set discharge [current $switchN $unit_width $switch_length [expr {$cn}] $vout]
+        set iMP [expr {$load + $divider + $discharge}]
         set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
         set vg [expr {$vdd - $vsgP}]
 
@@ -85,8 +176,9 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
         # Ibleed2 into vg
         set bleed2 [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]
 
-        # M7 sinks M8 and Ibleed2
-        set i7 [expr {$i8 + $bleed2}]
+        # M7 sinks M8, Ibleed2 and the clamp's leakage into vg
+        set holdG [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
+        set i7 [expr {$i8 + $bleed2 + $holdG}]
         set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width}] $m6_length $vg 0]
 
         # M6 and Ibleed1 at n2
@@ -107,7 +199,8 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
             set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
             set x3 [expr {$vdd - $vsg3}]
             if {!$sized} {set v1 $x3}
-            set i4 [current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
+            set i4 [expr {[current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
+                + [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
             set right [list apply {{unitN width l vref v1 i4 tail} {
                 expr {[::ladex::operating::current $unitN $width $l [expr {$vref - $tail}] [expr {$v1 - $tail}] $tail] - $i4}
             }} $unitN $pairWidth $unit_length $vref $v1 $i4]
@@ -129,12 +222,17 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
     set op [dict create set $set load $load vout $vout eain $eain vb $vb pb $pb reference $reference \
         divider $divider mp $iMP vg $vg m8 $i8 bleed2 $bleed2 m7 $i7 n2 $n2 m6 $i6 bleed1 $bleed1 m5 $i5 \
         v1 $v1 tail_node $tail tail $itail m1 $i1 m2 $i4 x3 $x3 vsg3 $vsg3]
-    dict set op supply [expr {$ibias + $itail + $reference + $i7 + $i5 + $iMP}]
+    dict set op clamp [dict get $detector current]
+    dict set op cg $cg
+    dict set op supply [expr {$ibias + $itail + $reference + $i7 + $i5 + $iMP + [dict get $detector current]}]
 
     # Give every node of the netlist its voltage
-    # Put the clamp's gate node at VDD, where its pull-up holds it while the
-    # bias flows.
-    dict set op nodes [dict create VDD $vdd VSS 0.0 VREF $vref IBIAS $vb tail $tail x3 $x3 v1 $v1 \
-        n2 $n2 vg $vg VOUT $vout FB [expr {$vout * $beta}] EAIN $eain pb $pb cg $vdd]
+    set nodes [dict create VDD $vdd VSS 0.0 VREF $vref IBIAS $vb tail $tail x3 $x3 v1 $v1 \
+        n2 $n2 vg $vg VOUT $vout FB [expr {$vout * $beta}] EAIN $eain pb $pb cg $cg cn $cn]
+    set index 0
+    foreach voltage [dict get $detector inner] {
+        dict set nodes cs_[incr index] $voltage
+    }
+    dict set op nodes $nodes
     return $op
 }

@@ -6,20 +6,24 @@ package require ladex::kit
 package require ladex::operating
 
 namespace eval ::ladex::size {
-    variable targets {vdd vref vout ibias iload_max cload esr_low esr_high iq_max mp_gm_gds_min}
+    variable targets {vdd vref vout ibias iload_max cload esr_low esr_high iq_max mp_gm_gds_min clamp_iq_max}
     variable choices {
         mp_length finger_width finger_max mp_fingers m8_fingers vg_headroom
         unit_width unit_length bias_units tail_units bleed1_units reference_units bleed2_units
         pair_units m5_length m6_width m6_length k m7_leak_margin
+        clamp_pullup_units clamp_stack clamp_width clamp_length switch_length
         r1_units r2_units cz_units
     }
     variable counts {finger_max mp_fingers m8_fingers bias_units tail_units bleed1_units
-        reference_units bleed2_units pair_units k r1_units r2_units cz_units}
+        reference_units bleed2_units pair_units k clamp_pullup_units clamp_stack r1_units r2_units cz_units}
     variable minLoadRatio 3
 
     # Hold M7's drain 0.1 V under VDD in the leakage check. That is where vg
     # sits while MP is off, and the leakage grows with the drain voltage.
     variable m7LeakDrop 0.1
+
+    # Hold cg within 0.1 V of VDD with the bias present, and under 0.1 V without it
+    variable clampMargin 0.1
 }
 
 # Read the design file in a safe interpreter
@@ -112,6 +116,28 @@ proc ::ladex::size::checkLeakage {leak bleed margin drain} {
     if {$leak * $margin > $bleed} {
         error [format "refused (row vout_high): M7 leaks %.3g uA at ff, 125 C with n2 at 0 V and %.2f V on its drain, more than 1/%g of Ibleed2 (%.3g uA), so MP would turn on at no load" \
             [expr {$leak * 1e6}] $drain $margin [expr {$bleed * 1e6}]]
+    }
+}
+
+# Refuse a clamp that is not off with the bias present
+proc ::ladex::size::checkClampOn {corner cg vdd current limit} {
+    variable clampMargin
+    if {$cg < $vdd - $clampMargin} {
+        error [format "refused (row vout_low): the clamp's gate sits at %.3f V at %s with the bias present, more than %.2f V under VDD, so its switches conduct" \
+            $cg $corner $clampMargin]
+    }
+    if {$current > $limit} {
+        error [format "refused (row iq): the clamp draws %.3g uA at %s, more than %.3g uA" \
+            [expr {$current * 1e6}] $corner [expr {$limit * 1e6}]]
+    }
+}
+
+# Refuse a clamp that does not turn on without the bias
+proc ::ladex::size::checkClampOff {corner down up} {
+    variable clampMargin
+    if {$down <= $up} {
+        error [format "refused (row vout_nobias): without bias at %s the clamp's pull-down sinks %.3g uA with its gate node at %.2f V, no more than the %.3g uA that MCP sources, so the clamp stays off" \
+            $corner [expr {$down * 1e6}] $clampMargin [expr {$up * 1e6}]]
     }
 }
 
@@ -234,9 +260,22 @@ proc ::ladex::size::quiescent {design tables units second} {
         set op [::ladex::operating::solve $design $second $tables $name 0 $ohms]
         set branches [dict create bias [dict get $design ibias] tail [dict get $op tail] \
             reference [dict get $op reference] third [dict get $op m7] second [dict get $op m5] \
-            divider [dict get $op divider] total [dict get $op supply]]
+            clamp [dict get $op clamp] divider [dict get $op divider] total [dict get $op supply]]
+        checkClampOn $name [dict get $op cg] [dict get $design vdd] [dict get $op clamp] [dict get $design clamp_iq_max]
         checkQuiescent $name [dict get $op supply] [dict get $design iq_max]
         dict set result $name $branches
+    }
+    return $result
+}
+
+# Weigh the clamp without bias at every corner set
+proc ::ladex::size::clampOff {design tables} {
+    variable clampMargin
+    set result {}
+    foreach name [dict keys $::ladex::kit::sets] {
+        set weights [::ladex::operating::unbiasedClamp $design $tables $name $clampMargin]
+        checkClampOff $name [dict get $weights down] [dict get $weights up]
+        dict set result $name $weights
     }
     return $result
 }
@@ -264,6 +303,7 @@ proc ::ladex::size::size {design tables units} {
     set third [thirdStage $design $tables $full $current]
     set second [secondStage $design $tables $full]
     set quiescent [quiescent $design $tables $units $second]
+    set unbiased [clampOff $design $tables]
     set divider [zero $design $units $beta]
     set unitValues {}
     dict for {name values} $units {
@@ -271,7 +311,7 @@ proc ::ladex::size::size {design tables units} {
         dict set unitValues $name [dict create rppd $ohms cmim $farads]
     }
     return [dict create current $current pass $pass third $third second $second \
-        quiescent $quiescent divider $divider units $unitValues]
+        quiescent $quiescent unbiased $unbiased divider $divider units $unitValues]
 }
 
 # Write the sizing as Tcl and the report as text
@@ -291,6 +331,12 @@ proc ::ladex::size::write {design sizing folder source} {
     dict for {name branches} [dict get $sizing quiescent] {
         dict for {key value} $branches {
             lappend lines "set sizing(quiescent,$name,$key) [format %.6g $value]"
+        }
+    }
+    lappend lines "" "# Clamp without bias per corner set"
+    dict for {name values} [dict get $sizing unbiased] {
+        dict for {key value} $values {
+            lappend lines "set sizing(unbiased,$name,$key) [format %.6g $value]"
         }
     }
     lappend lines "" "# Passive units per corner set"
@@ -338,13 +384,19 @@ proc ::ladex::size::report {design sizing} {
         [apply $micro [dict get $third i8_full]] [apply $micro [dict get $third i7_full]] \
         [apply $micro [dict get $second i6_full]] [apply $micro [dict get $second i5_full]]]
     lappend lines "" "Quiescent current at no load per branch (uA)"
-    lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s" set bias tail reference third second divider total]
+    lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s" set bias tail reference third second clamp divider total]
     dict for {name branches} [dict get $sizing quiescent] {
         set row [list $name]
-        foreach key {bias tail reference third second divider total} {
+        foreach key {bias tail reference third second clamp divider total} {
             lappend row [apply $micro [dict get $branches $key]]
         }
-        lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s" {*}$row]
+        lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s" {*}$row]
+    }
+    lappend lines "" "Clamp without bias, its gate node at 0.1 V (uA)"
+    lappend lines [format "%-8s %8s %10s %10s" set pb pull-down pull-up]
+    dict for {name weights} [dict get $sizing unbiased] {
+        lappend lines [format "%-8s %8.3f %10s %10s" $name [dict get $weights pb] \
+            [apply $micro [dict get $weights down]] [apply $micro [dict get $weights up]]]
     }
     return [join $lines \n]
 }

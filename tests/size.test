@@ -77,6 +77,26 @@ test size-5.2 "an M7 leaking just under half of Ibleed2 passes" -body {
     ::ladex::size::checkLeakage 1.99e-6 4e-6 2 1.1
 } -result {}
 
+test size-5.3 "a clamp gate 0.101 V under VDD with the bias present is refused on vout_low" -body {
+    ::ladex::size::checkClampOn tt_27 1.099 1.2 1e-6 2e-6
+} -returnCodes error -match glob -result "refused (row vout_low): the clamp's gate sits at 1.099 V at tt_27 with the bias present*"
+
+test size-5.4 "a clamp drawing 2.01 uA against a 2 uA budget is refused on iq" -body {
+    ::ladex::size::checkClampOn tt_27 1.19 1.2 2.01e-6 2e-6
+} -returnCodes error -result "refused (row iq): the clamp draws 2.01 uA at tt_27, more than 2 uA"
+
+test size-5.5 "a clamp just inside both limits passes" -body {
+    ::ladex::size::checkClampOn tt_27 1.101 1.2 1.99e-6 2e-6
+} -result {}
+
+test size-5.6 "a clamp whose pull-down sinks just less than MCP sources without bias is refused" -body {
+    ::ladex::size::checkClampOff ff_125 0.99e-7 1e-7
+} -returnCodes error -match glob -result "refused (row vout_nobias): without bias at ff_125 the clamp's pull-down sinks 0.099 uA*, no more than the 0.1 uA that MCP sources, so the clamp stays off"
+
+test size-5.7 "a clamp whose pull-down sinks just more than MCP sources without bias passes" -body {
+    ::ladex::size::checkClampOff ff_125 1.01e-7 1e-7
+} -result {}
+
 # Whole runs on design files
 test size-6.1 "the regulator's design sizes and writes its report" -body {
     set channel [open [file join [sizedDesign] ldo sizing_report.txt]]
@@ -181,6 +201,7 @@ proc branchCurrents {set} {
         reference mbn $design(reference_units) sg13_lv_nmos \
         third m7 [expr {int($design(k))}] sg13_lv_nmos \
         second m5 $sizing(second,m5_fingers) sg13_lv_pmos \
+        clamp mcn 1 sg13_lv_nmos \
         divider mp $design(mp_fingers) sg13_lv_pmos] {
         lappend lines {*}[deviceSum $branch $instance $count $model] "print $branch"
     }
@@ -188,7 +209,7 @@ proc branchCurrents {set} {
     return [spiceFigures "quiescent branches $set" [join $lines \n]]
 }
 foreach corner {tt_27 ff_125} {
-    foreach branch {bias tail reference third second divider} {
+    foreach branch {bias tail reference third second clamp divider} {
         test size-8.3.$corner.$branch "the $branch branch of the quiescent current at $corner against the netlist's operating point, within 5%" -body {
             set simulated [dict get [branchCurrents $corner] $branch]
             set sized [sizingValue sizing(quiescent,$corner,$branch)]
@@ -300,13 +321,15 @@ test size-8.10 "VSG8 of the sizing against M8 as a diode carrying its full-load 
 } -result 1
 
 # Netlists from the sizing
-test netlist-1.1 "the netlist repeats each device, carries no m= and holds the clamp" -body {
+test netlist-1.1 "the netlist repeats each device, carries no m= and holds the clamp's switches and pull-down" -body {
     set channel [open [file join [sizedDesign] netlist ldo_core.spice]]
     set text [read $channel]
     close $channel
     list [regexp -all -line {^XMP_\d+ VOUT vg VDD VDD } $text] [regexp -all -line {^XM8_\d+ vg vg VDD VDD } $text] \
-        [regexp -all {\sm=} $text] [regexp -all -line {^XMC vg cg VDD VDD } $text] [regexp -all -line {^XCZ_\d+ FB VOUT cap_cmim} $text]
-} -result {300 6 0 1 8}
+        [regexp -all {\sm=} $text] [regexp -all -line {^XCZ_\d+ FB VOUT cap_cmim} $text] \
+        [regexp -all -line {^XMCG_1 vg cg VDD VDD } $text] [regexp -all -line {^XMCV_1 v1 cg VDD VDD } $text] \
+        [regexp -all -line {^XMCO_1 VOUT cn VSS VSS } $text] [regexp -all -line {^XMCN_\d+ \S+ pb \S+ VSS } $text]
+} -result {300 6 0 8 1 1 1 2}
 
 test netlist-1.2 "a missing sizing file fails" -body {
     ladexRun netlist -sizing [file join $::ladex::root tests cases no_such_sizing.tcl] -out [makeDirectory missing_out]
