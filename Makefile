@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist predict check signoff pending times clean
+.PHONY: all test leaf gmid size netlist predict check signoff datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -63,6 +63,26 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 # Sign-off
 signoff: $(NETLIST) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
+
+# Full forms of the transient benches for the datasheet, outside CI
+# Run one bench through signoff sim at tt and keep the files of its single run.
+DATASHEET := $(BUILD)/datasheet
+PLOT_PYTHON ?= python3
+full = signoff sim signoff/ldo.toml $(1) --schematic --corner $(2) --samples 0 $(3) \
+	&& runs=$$(ls -d $(BUILD)/signoff/ldo.sim.$(1)/spec/$(1)/*/) \
+	&& test $$(echo "$$runs" | wc -l) -eq 1 || { echo "datasheet-runs: $(1) left no single run"; exit 1; }; \
+	mkdir -p $(DATASHEET)/$(4) && cp $$runs/*.dat $$runs/run.log $(DATASHEET)/$(4)/
+
+datasheet-runs: $(NETLIST)
+	$(call full,load_step,tt,--at temp=27 --at esr=10m --at t_stop=1.025m --at t_max=50n,load_step)
+	$(call full,line_step,tt,--at temp=27 --at iload=10m --at esr=10m,line_step)
+	$(call full,startup,tt,--at temp=27 --at bias_late=50u --at t_stop=150u,startup_50u)
+	$(call full,startup,tt,--at temp=27 --at bias_late=1m --at t_stop=1.2m --at t_max=50n,startup_1m)
+	$(call full,startup,ss,--at temp=125,startup_ss_125)
+
+# Plots of the full forms, written into doc/
+plots:
+	$(PLOT_PYTHON) doc/plot_benches.py $(DATASHEET) doc
 
 # Own tests
 test: $(GMID) $(NETLIST) | $(BUILD)

@@ -1,10 +1,14 @@
 * Bench stimulus
 
 * Reference and bias
-* Feed the bias from VDD so that the supply current counts it.
-.subckt ldo_stimulus VDD VREF IBIAS
+* Feed the bias from VDD so that the supply current counts it. In a transient
+* the bias starts at once when bias_late is zero, and otherwise rises over
+* 1 us from bias_late on. Set bias to zero for a regulator without bias.
+.subckt ldo_stimulus VDD VREF IBIAS bias=2u bias_late=0
+.param start = {bias_late > 0 ? 0 : bias}
+.param edge = {max(bias_late, 1n)}
 Vref VREF 0 dc 0.6
-Ibias VDD IBIAS dc 2u
+Ibias VDD IBIAS dc {bias} pwl(0 {start} {edge} {start} {edge + 1u} {bias})
 .ends ldo_stimulus
 
 * Output capacitor with its series resistance

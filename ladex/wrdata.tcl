@@ -6,9 +6,8 @@ namespace eval ::ladex::wrdata {
     variable numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# Read a wrdata file of one complex vector
-proc ::ladex::wrdata::readComplex {file kind} {
-    variable numberPattern
+# Read the non-empty lines of a wrdata file as lists of fields
+proc ::ladex::wrdata::readLines {file kind} {
     if {![file exists $file]} {
         error "no $kind file: $file is missing"
     }
@@ -27,33 +26,63 @@ proc ::ladex::wrdata::readComplex {file kind} {
         error "$file line [llength $lines]: the file ends inside a line (truncated file)"
     }
 
-    set rows {}
-    set header 0
+    set result {}
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
+        lappend result [list $lineNumber $fields]
+    }
+    return $result
+}
 
-        # Check the wrdata header
-        if {!$header} {
-            lassign $fields first second third
-            if {[llength $fields] != 3 || $first ne "frequency" || $second ne $third} {
-                error "$file line $lineNumber: '[string trim $line]' is not a wrdata header of one complex vector, such as 'frequency $kind $kind' (set wr_vecnames and wr_singlescale before wrdata)"
-            }
-            set header 1
-            continue
+# Check that the fields of a row are numbers
+proc ::ladex::wrdata::checkRow {file lineNumber fields names} {
+    variable numberPattern
+    if {[llength $fields] != [llength $names]} {
+        error "$file line $lineNumber: [llength $fields] fields, not [llength $names] (truncated or garbled line)"
+    }
+    foreach field $fields name $names {
+        if {![regexp $numberPattern $field] || !(abs(double($field)) < 1e300)} {
+            error "$file line $lineNumber: the $name part is '$field', not a number"
         }
+    }
+}
 
-        # Check the frequency, real and imaginary fields of a row
-        if {[llength $fields] != 3} {
-            error "$file line $lineNumber: [llength $fields] fields, not 3 (truncated or garbled line)"
-        }
-        foreach field $fields name {frequency real imaginary} {
-            if {![regexp $numberPattern $field] || !(abs(double($field)) < 1e300)} {
-                error "$file line $lineNumber: the $name part is '$field', not a number"
-            }
-        }
+# Read a wrdata file of one complex vector
+proc ::ladex::wrdata::readComplex {file kind} {
+    set lines [readLines $file $kind]
+
+    # Check the wrdata header
+    lassign [lindex $lines 0] lineNumber fields
+    lassign $fields first second third
+    if {[llength $fields] != 3 || $first ne "frequency" || $second ne $third} {
+        error "$file line $lineNumber: '[join $fields]' is not a wrdata header of one complex vector, such as 'frequency $kind $kind' (set wr_vecnames and wr_singlescale before wrdata)"
+    }
+
+    # Check the frequency, real and imaginary fields of each row
+    set rows {}
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry lineNumber fields
+        checkRow $file $lineNumber $fields {frequency real imaginary}
+        lappend rows [list $lineNumber {*}$fields]
+    }
+    return $rows
+}
+
+# Read a wrdata file of real vectors against time, in the order named
+proc ::ladex::wrdata::readReal {file kind names} {
+    set lines [readLines $file $kind]
+    lassign [lindex $lines 0] lineNumber fields
+    set header [concat time $names]
+    if {$fields ne $header} {
+        error "$file line $lineNumber: '[join $fields]' is not the wrdata header '[join $header]' (set wr_vecnames and wr_singlescale before wrdata)"
+    }
+    set rows {}
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry lineNumber fields
+        checkRow $file $lineNumber $fields $header
         lappend rows [list $lineNumber {*}$fields]
     }
     return $rows
