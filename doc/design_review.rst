@@ -24,7 +24,7 @@ Findings of the first review
      - The paper's Eq. (4) gives no supply coupling at DC, and its Eq. (5) leaves out the output resistance of MP and the ESR, so a sizing built on them cannot see the hardest row.
      - serious
      - ``ladex predict`` prints both equations as the paper gives them, and an extended form, a small-signal model of every device at its operating point from the tables, which holds the gds of MP, the ESR, the divider, the conductance at vg, the tracking error of v1 and the split capacitances. The sizing does not yet size with it.
-     - Tests predict-1.1 to predict-2.2 hold both forms against hand calculations at DC and at one frequency. ``ladex check`` in every CI run compares both with the loop and psr benches at every corner set, load and ESR. The extended form is within 1.2 dB of loop gain, 0.6 degrees of phase margin and 0.6 dB of rejection at every item (the prediction guide).
+     - Tests predict-1.1 to predict-2.2 hold both forms against hand calculations at DC and at one frequency. ``ladex check`` in every CI run compares both with the loop and psr benches at every corner set, load and ESR. The extended form is within 1.2 dB of loop gain, 0.6 degrees of phase margin and 0.6 dB of rejection at DC and 1 MHz at every item (the prediction guide).
    * - 3
      - Loop gain alone does not give rejection. With an open-loop supply gain of +16 dB at ss, 125 C, 50 dB of loop gain gives only 34 dB of rejection.
      - serious
@@ -53,8 +53,8 @@ Findings of the first review
    * - 8
      - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
      - serious
-     - The netlist carries a bias-loss clamp meant to hold vg at VDD while no bias flows. Nothing has yet run the regulator without its bias, so the clamp is not shown to hold.
-     - Not built yet. The start-up bench with the bias on time and late (``stretch:startup_peak``).
+     - A bias-loss clamp pulls v1 and vg to VDD and empties VOUT while no bias flows (the start-up notes).
+     - The start-up bench with the bias on time and 20 us late, at every corner in the whole sign-off run on the schematic, peaks at 1.0066 V at worst (``stretch:startup_peak``), and its operating point without bias holds VOUT at 11.5 mV at worst (row vout_nobias). The full forms with the bias 50 us and 1 ms late run with ``make datasheet-runs``.
    * - 9
      - The operating-point capacitances of PSP leave out overlap, so the pole at vg would be placed three times too high.
      - serious
@@ -107,7 +107,7 @@ Findings of the second review
      - The clamp loses when the bias comes late. A fully-on M5 drives n2 high and M7 sinks more from vg than one pMOS on vg can hold, and a device on n2 would have to sink about half a milliampere.
      - serious
      - Pull v1 to VDD while the bias is absent, which turns M5 off, and hold vg at VDD as well. Bring the bias 20 us late in the short start-up bench, 50 us and 1 ms late in the full form. An operating point without bias must leave VOUT near 0 V.
-     - Not built yet. The start-up bench at every corner and a no-bias operating point (``stretch:startup_peak``).
+     - The start-up bench at every corner and its operating point without bias, in the whole sign-off run on the schematic (rows startup_peak and vout_nobias). The sizing refuses a clamp whose pull-down does not win without bias at some corner set (test size-5.6).
    * - 17
      - Metal between MP's drains and the divider's tap acts as ESR inside the loop and moves the crossover at ff, -40 C and 10 mA by a decade.
      - serious

@@ -86,7 +86,7 @@ Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 ther
 
 The loop is broken exactly as the loop bench breaks it: a 1 V source between FB and EAIN, with T = -v(FB)/v(EAIN), so that the gate capacitance of M1 loads FB as it does in the bench. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
 
-Left out of the model, and printed by ``ladex predict`` as it runs, are the two nMOS of the bias-loss clamp. They are 0.15 um wide and 10 um long, a geometry that no table holds. They sit between the clamp's gate node and VSS and carry well under a microampere.
+A device whose geometry no table holds is left out of the model, and ``ladex predict`` names it as it runs. The current design has none, since the tables carry the 0.15 um fingers of the clamp.
 
 Output files
 ------------
@@ -134,19 +134,19 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - paper's form
      - item
    * - loop gain at DC
-     - -1.20 dB
+     - -1.18 dB
      - ff_125, no load
-     - +46.2 dB
+     - +46.1 dB
      - ff_125, no load
    * - unity-gain frequency
-     - -11.8%
+     - -11.6%
      - ff_125, no load
-     - +9400%
+     - +9300%
      - ff_125, no load
    * - phase margin
      - +0.52 degrees
      - ss_125, no load
-     - -50.8 degrees
+     - -50.7 degrees
      - ff_125, no load
    * - rejection at DC
      - -0.20 dB
@@ -154,22 +154,22 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - +112.8 dB
      - ff_125, no load
    * - rejection at 1 MHz
-     - +0.59 dB
+     - +0.60 dB
      - ff_125, 100 uA
-     - -32.7 dB
+     - -32.8 dB
      - ff_125, no load
    * - rejection at 2 MHz
-     - +0.44 dB
+     - +0.48 dB
      - ff_125, 100 uA
-     - -26.9 dB
+     - -27.0 dB
      - ff_125, no load
    * - rejection at 10 MHz
-     - +0.40 dB
+     - +0.46 dB
      - ff_125, 100 uA
-     - -16.6 dB
+     - -16.7 dB
      - ss_m40, no load
 
-The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.1 dB and 0.1 degrees of every figure, while the paper's form puts the rejection at DC at 156 dB against 44.2 dB simulated.
+The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.15 dB and 0.1 degrees of every figure, while the paper's form puts the rejection at DC at 156 dB against 44.2 dB simulated.
 
 Faults predicted and simulated
 ------------------------------

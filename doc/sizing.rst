@@ -32,8 +32,9 @@ Steps
 5. The operating point at ss, 125 C and full load is solved from the tables (see below). It gives the currents of M8, M7, M6 and M5, the VGS of M7 and the VSG of M3.
 6. M7's leakage at ff, 125 C with n2 at 0 V is held against Ibleed2.
 7. M5 is a number of 2 um fingers at L = 0.5 um, sized so that its VSG at full load at ss, 125 C equals the VSG of the load diode M3. That puts v1 on the level of the M3 diode.
-8. The operating point at no load is solved at every corner set, and its branch currents make the quiescent current.
-9. The zero of CZ with R1 and the pole with R1 and R2 are reported at tt.
+8. The operating point at no load is solved at every corner set, and its branch currents make the quiescent current. The bias-loss clamp is one of the branches.
+9. The clamp is weighed without bias at every corner set (see the start-up notes).
+10. The zero of CZ with R1 and the pole with R1 and R2 are reported at tt.
 
 Operating point
 ---------------
@@ -64,6 +65,8 @@ The sizing stops and names the row it protects when a rule is broken.
      - vout_high
    * - The quiescent current is at most 60 uA at every corner set.
      - iq
+   * - With the bias present the clamp's gate lies within 0.1 V of VDD and the clamp draws at most 2 uA, and without the bias its pull-down beats its pull-up.
+     - vout_low, iq, vout_nobias
 
 Design choices
 --------------

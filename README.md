@@ -33,6 +33,8 @@ It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes it
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
+| `make datasheet-runs` | runs the full forms of the transient benches at tt into `build/datasheet/`, outside CI |
+| `make plots` | draws the full forms into `doc/*.png` with `doc/plot_benches.py`, which needs a Python with matplotlib (`PLOT_PYTHON`) |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
@@ -66,8 +68,8 @@ On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch
 
 | axis | values |
 |---|---|
-| finger width | 10 um in `nmos.tsv` and `pmos.tsv`, 2 um in `nmos_w2.tsv` and `pmos_w2.tsv`, 0.75 um in `nmos_w0.75.tsv` and `pmos_w0.75.tsv` |
-| L | 0.13, 0.2, 0.3, 0.5, 1 and 2 um |
+| finger width | 10 um in `nmos.tsv` and `pmos.tsv`, 2 um in `nmos_w2.tsv` and `pmos_w2.tsv`, 0.75 um in `nmos_w0.75.tsv` and `pmos_w0.75.tsv`, 0.15 um in `nmos_w0.15.tsv` and `pmos_w0.15.tsv` |
+| L | 0.13, 0.2, 0.3, 0.5, 1 and 2 um, and 5 and 10 um for the 0.15 um fingers of the clamp |
 | VSB | 0 to 0.6 V in 0.1 V steps |
 | VGS | 0 to 1.2 V in 20 mV steps |
 | VDS | 0 to 1.2 V in 50 mV steps, with 25 mV steps below 0.15 V |
@@ -112,10 +114,15 @@ Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every co
 | `iq` | `ldo` | iq_ua at no load and ignd_10ma_ua at 10 mA |
 | `loop` | `ldo_core` | loop_dc_db, ugf_hz, pm_deg and gm_db, through `ladex loop` |
 | `psr` | `ldo` | psr_dc_db, psr_min_db (least from 1 Hz to 1 MHz), psr_1m_db, psr_2m_db and psr_10m_db, through `ladex psr` |
+| `load_step` | `ldo` | undershoot_mv, overshoot_mv and settle_us for a 0 to 10 mA step in 100 ns and back, through `ladex transient` |
+| `line_step` | `ldo` | deviation_mv for a 1.2 to 1.3 V supply step in 1 us and back, through `ladex transient` |
+| `startup` | `ldo` | vout_peak_v and t_settle_us with the bias late and on time, and vout_nobias_v without bias, through `ladex transient` |
 
 The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
 
 The psr bench puts 1 V of ripple on VDD, sweeps from 1 Hz to 100 MHz and writes VOUT over VDD to `psr.dat`. `ladex psr` reads it and prints the rejection in dB at 1 Hz, 1, 2 and 10 MHz, interpolated against the logarithm of the frequency, and the least rejection from 1 Hz to 1 MHz, band edges included. It refuses a sweep that does not reach a figure's frequency.
+
+The transient benches keep their windows at 50 us or less with a largest step of 20 ns, and measure settling only within the window. `ladex transient` finds the edges from the stimulus it reads beside VOUT, and takes settling as the time after which VOUT stays within 1% of the step's own deviation, or of its final value for a start-up, until the end of the segment, with at least the last tenth of the segment settled. A step that never settles, a dip still falling when the load is released or a peak still rising at the end fails the run and names the figure. The full forms, with 1 ms of recovery after the load step and the bias 50 us and 1 ms late, run with `make datasheet-runs`. `doc/startup.rst` describes the start-up bench and the clamp that holds MP off until the bias arrives.
 
 ## Prediction
 
@@ -156,5 +163,5 @@ The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) b
 | `designs/` | the regulator's targets and fixed choices |
 | `ladex/` | the tool |
 | `benches/` | ngspice decks |
-| `doc/` | the design review table, the sizing notes and the prediction guide |
+| `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes and the bench plots |
 | `tests/` | the project's own tests |
