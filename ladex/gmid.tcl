@@ -3,8 +3,8 @@
 package provide ladex::gmid 1.0
 
 namespace eval ::ladex::gmid {
-    variable columns {l_um vsb vgs vds id gm gds gmb vth cgg cgs cgd cdd}
-    variable quantities {id gm gds gmb vth cgg cgs cgd cdd}
+    variable columns {l_um vsb vgs vds id gm gds gmb vth cgg cgs cgd cdd vdss}
+    variable quantities {id gm gds gmb vth cgg cgs cgd cdd vdss}
     variable axisNames {l_um {L um} vsb {VSB V} vgs {VGS V} vds {VDS V}}
     variable count 0
 }
@@ -34,7 +34,76 @@ proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
 
 # Load a table of one corner set, polarity and finger width
 proc ::ladex::gmid::openTable {corner device {folder ""} {width 10}} {
-    return [readTable [path $corner $device $folder $width]]
+    set file [path $corner $device $folder $width]
+    if {[cacheFresh $file]} {
+        return [readCache $file]
+    }
+    return [readTable $file]
+}
+
+# Name the cache folder of a table
+proc ::ladex::gmid::cacheFolder {file} {
+    return "[file rootname $file].cache"
+}
+
+# Tell whether a table's cache is at least as new as the table
+proc ::ladex::gmid::cacheFresh {file} {
+    set index [file join [cacheFolder $file] axes.tcl]
+    return [expr {[file exists $index] && [file mtime $index] >= [file mtime $file]}]
+}
+
+# Write a table's cache, one file of points per channel length
+# Read the table once through readTable, so that the cache holds only what
+# passed its checks, and keep each length apart, since a lookup touches at
+# most two of them.
+proc ::ladex::gmid::writeCache {file} {
+    set handle [readTable $file]
+    upvar #0 $handle table
+    set folder [cacheFolder $file]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {key values} [array get table point,*] {
+        lappend slices([lindex [split $key ,] 1]) $key $values
+    }
+    foreach il [array names slices] {
+        set channel [open [file join $folder l$il.tcl] w]
+        puts $channel $slices($il)
+        close $channel
+    }
+    set channel [open [file join $folder axes.tcl] w]
+    puts $channel [array get table axis,*]
+    foreach key {device corner temp width_um} {
+        if {[info exists table($key)]} {puts $channel [list $key $table($key)]}
+    }
+    close $channel
+    dropTable $handle
+}
+
+# Open a table from its cache, loading the points of each length when first needed
+proc ::ladex::gmid::readCache {file} {
+    variable count
+    set handle ::ladex::gmid::handle[incr count]
+    upvar #0 $handle table
+    array unset table
+    set channel [open [file join [cacheFolder $file] axes.tcl]]
+    array set table [read $channel]
+    close $channel
+    set table(file) $file
+    set table(cache) [cacheFolder $file]
+    return $handle
+}
+
+# Load the points of one channel length from the cache
+proc ::ladex::gmid::loadLength {handle il} {
+    upvar #0 $handle table
+    set slice [file join $table(cache) l$il.tcl]
+    if {![file exists $slice]} {
+        error "the cache of $table(file) has no points for L = [lindex $table(axis,l) $il] um: run ladex gmid again"
+    }
+    set channel [open $slice]
+    array set table [read $channel]
+    close $channel
+    set table(loaded,$il) 1
 }
 
 # Give a table, loading it only the first time
@@ -158,10 +227,9 @@ proc ::ladex::gmid::bracket {handle axis value} {
         error "$label = $value $unit is outside the table ($low to $high $unit) in $table(file)"
     }
     if {$last == 0} {return [list 0 0 0.0]}
-    for {set i 0} {$i < $last} {incr i} {
-        if {$value <= [lindex $grid $i+1] + $tolerance} break
-    }
-    if {$i == $last} {set i [expr {$last - 1}]}
+    set i [lsearch -bisect -real $grid $value]
+    if {$i < 0} {set i 0}
+    if {$i >= $last} {set i [expr {$last - 1}]}
     set x0 [lindex $grid $i]
     set x1 [lindex $grid $i+1]
     set weight [expr {($value - $x0) / double($x1 - $x0)}]
@@ -173,8 +241,17 @@ proc ::ladex::gmid::axisKey {axis} {
     return [expr {$axis eq "l" ? "l_um" : $axis}]
 }
 
-# Interpolate one or more quantities at a point
+# Interpolate one or more quantities at a point, remembering each answer
+# Keep the answers, since a search asks the same points again and again.
 proc ::ladex::gmid::lookup {handle quantity l vgs vds vsb} {
+    variable memo
+    set key "$handle $quantity $l $vgs $vds $vsb"
+    if {[info exists memo($key)]} {return $memo($key)}
+    set memo($key) [interpolate $handle $quantity $l $vgs $vds $vsb]
+}
+
+# Interpolate, without the memory of earlier lookups
+proc ::ladex::gmid::interpolate {handle quantity l vgs vds vsb} {
     variable quantities
     upvar #0 $handle table
     if {![info exists table(file)]} {
@@ -189,6 +266,11 @@ proc ::ladex::gmid::lookup {handle quantity l vgs vds vsb} {
         lappend positions $position
     }
     lassign [bracket $handle l $l] l0 l1 wl
+    if {[info exists table(cache)]} {
+        foreach il [list $l0 $l1] {
+            if {![info exists table(loaded,$il)]} {loadLength $handle $il}
+        }
+    }
     lassign [bracket $handle vsb $vsb] b0 b1 wb
     lassign [bracket $handle vgs $vgs] g0 g1 wg
     lassign [bracket $handle vds $vds] d0 d1 wd
@@ -259,36 +341,61 @@ proc ::ladex::gmid::invert {handle target l vds vsb} {
 # Drop a loaded table
 proc ::ladex::gmid::dropTable {handle} {
     variable loaded
+    variable memo
     upvar #0 $handle table
     array unset table
+    array unset memo "$handle *"
     foreach {key value} [array get loaded] {
         if {$value eq $handle} {unset loaded($key)}
     }
 }
 
-# Find VGS where a quantity reaches a value, by bisection along VGS
+# Find VGS where a quantity reaches a value, along VGS
 proc ::ladex::gmid::solve {handle quantity value l vds vsb {diode 0}} {
     upvar #0 $handle table
     set low [lindex $table(axis,vgs) 0]
     set high [lindex $table(axis,vgs) end]
-    set at [list apply {{handle quantity l vgs vds vsb diode} {
+    set at [list apply {{handle quantity value l vds vsb diode vgs} {
         if {$diode} {set vds $vgs}
-        ::ladex::gmid::lookup $handle $quantity $l $vgs $vds $vsb
-    }}]
-    set first [{*}$at $handle $quantity $l $low $vds $vsb $diode]
-    set last [{*}$at $handle $quantity $l $high $vds $vsb $diode]
-    if {($first - $value) * ($last - $value) > 0} {
+        expr {[::ladex::gmid::lookup $handle $quantity $l $vgs $vds $vsb] - $value}
+    }} $handle $quantity $value $l $vds $vsb $diode]
+    if {[{*}$at $low] * [{*}$at $high] > 0} {
         error "$quantity = $value is not reached between VGS = $low and $high V at L = $l um in $table(file)"
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set here [{*}$at $handle $quantity $l $middle $vds $vsb $diode]
-        if {($here - $value) * ($first - $value) > 0} {
-            set low $middle
-            set first $here
-        } else {
-            set high $middle
-        }
+    return [root $at $low $high]
+}
+
+# Find where a function changes sign between two points, by the Illinois method
+# The method keeps the root bracketed like bisection and converges faster on
+# the smooth, monotonic curves of the tables.
+proc ::ladex::gmid::root {function low high {tolerance 1e-10}} {
+    set atLow [{*}$function $low]
+    set atHigh [{*}$function $high]
+    if {$atLow == 0} {return $low}
+    if {$atHigh == 0} {return $high}
+    if {$atLow * $atHigh > 0} {
+        error "no change of sign between $low and $high"
     }
-    return [expr {($low + $high) / 2.0}]
+    set side 0
+    set previous ""
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low * $atHigh - $high * $atLow) / ($atHigh - $atLow)}]
+        if {$previous ne "" && abs($middle - $previous) < $tolerance} break
+        set previous $middle
+        set here [{*}$function $middle]
+        if {$here == 0} break
+        if {$here * $atHigh > 0} {
+            set high $middle
+            set atHigh $here
+            if {$side == -1} {set atLow [expr {$atLow / 2.0}]}
+            set side -1
+        } else {
+            set low $middle
+            set atLow $here
+            if {$side == 1} {set atHigh [expr {$atHigh / 2.0}]}
+            set side 1
+        }
+        if {abs($high - $low) < $tolerance} break
+    }
+    return $middle
 }

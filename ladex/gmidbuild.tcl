@@ -23,7 +23,7 @@ namespace eval ::ladex::gmidbuild {
     # Add drain points between the coarse steps below 0.15 V, where a device
     # in weak inversion leaves saturation too sharply for the coarse step
     variable lowDrain {0.025 0.125 0.05}
-    variable operating {ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd}
+    variable operating {ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd vdss}
 }
 
 # Parse the options
@@ -243,7 +243,7 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                     close $channel
                     return "$file line [expr {$count + 2}] has [llength $values] columns, not $expected"
                 }
-                lassign $values - vgs vds ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd
+                lassign $values - vgs vds ids gm gds gmb vth cgg cgs cgd cdd cgsol cgdol cjd vdss
                 set vgs [format %.4g $vgs]
                 set vds [format %.4g $vds]
                 set scaled {}
@@ -255,6 +255,7 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                                    [expr {$cgd + $cgdol}] [expr {$cdd + $cgdol + $cjd}]] {
                     lappend scaled [format %.6e [expr {$value / $width}]]
                 }
+                lappend scaled [format %.6f $vdss]
                 lappend rows($kind,$width) [join [list $length $bulk $vgs $vds {*}$scaled] \t]
                 incr count
             }
@@ -278,9 +279,11 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                 "# temp $temp" \
                 "# width_um $width" \
                 "# Values per um of width of a single finger. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
-                "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction." \
+                "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction. vdss is the saturation voltage." \
                 [join $columns \t]]
-            write [file join [file dirname $folder] [::ladex::gmid::tableName $kind $width]] "[join $header \n]\n[join $rows($kind,$width) \n]\n"
+            set table [file join [file dirname $folder] [::ladex::gmid::tableName $kind $width]]
+            write $table "[join $header \n]\n[join $rows($kind,$width) \n]\n"
+            ::ladex::gmid::writeCache $table
         }
     }
     return ok

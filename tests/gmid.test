@@ -185,7 +185,7 @@ test gmid-5.1 "a missing table fails" -body {
 test gmid-5.2 "a truncated line fails" -body {
     set folder [brokenCopy {apply {{lines} {lset lines 100 [join [lrange [split [lindex $lines 100] \t] 0 6] \t]; set lines}}}]
     ::ladex::gmid::openTable tt_27 nmos $folder
-} -returnCodes error -match glob -result "*line 101: 7 fields, not 13 (truncated or garbled line)"
+} -returnCodes error -match glob -result "*line 101: 7 fields, not 14 (truncated or garbled line)"
 
 test gmid-5.3 "a garbled number fails" -body {
     set folder [brokenCopy {apply {{lines} {lset lines 200 [string map {e- x-} [lindex $lines 200]]; set lines}}}]

@@ -29,40 +29,40 @@ proc runFolder {columns finished} {
     return [list $folder $files]
 }
 
-test gmidbuild-1.1 "a run whose files hold 15 columns converts" -body {
-    lassign [runFolder 15 1] folder files
+test gmidbuild-1.1 "a run whose files hold 16 columns converts" -body {
+    lassign [runFolder 16 1] folder files
     list [::ladex::gmidbuild::convert tt_27 $folder $files] [file exists [file join [file dirname $folder] pmos_w0.75.tsv]]
 } -result {ok 1}
 
-test gmidbuild-1.2 "a run file of 14 columns fails and names the file" -body {
-    lassign [runFolder 14 1] folder files
+test gmidbuild-1.2 "a run file of 15 columns fails and names the file" -body {
+    lassign [runFolder 15 1] folder files
     ::ladex::gmidbuild::convert tt_27 $folder $files
-} -result "nmos_10.dat line 2 has 14 columns, not 15"
+} -result "nmos_10.dat line 2 has 15 columns, not 16"
 
-test gmidbuild-1.3 "a run file of 16 columns fails" -body {
-    lassign [runFolder 16 1] folder files
+test gmidbuild-1.3 "a run file of 17 columns fails" -body {
+    lassign [runFolder 17 1] folder files
     ::ladex::gmidbuild::convert tt_27 $folder $files
-} -result "nmos_10.dat line 2 has 16 columns, not 15"
+} -result "nmos_10.dat line 2 has 17 columns, not 16"
 
 test gmidbuild-1.4 "a log without the finish marker fails" -body {
-    lassign [runFolder 15 0] folder files
+    lassign [runFolder 16 0] folder files
     ::ladex::gmidbuild::convert tt_27 $folder $files
 } -match glob -result "ngspice did not finish the deck, see *ngspice.out"
 
 test gmidbuild-1.5 "a run folder without a log fails" -body {
-    lassign [runFolder 15 1] folder files
+    lassign [runFolder 16 1] folder files
     file delete [file join $folder ngspice.out]
     ::ladex::gmidbuild::convert tt_27 $folder $files
 } -match glob -result "ngspice left no output in *ngspice.out"
 
 test gmidbuild-1.6 "a missing data file fails" -body {
-    lassign [runFolder 15 1] folder files
+    lassign [runFolder 16 1] folder files
     file delete [file join $folder pmos_2.dat]
     ::ladex::gmidbuild::convert tt_27 $folder $files
 } -result "ngspice wrote no pmos_2.dat"
 
 test gmidbuild-1.7 "a run that gives no rows for a finger width fails" -body {
-    lassign [runFolder 15 1] folder files
+    lassign [runFolder 16 1] folder files
     ::ladex::gmidbuild::convert tt_27 $folder [lrange $files 1 end]
 } -result "the run gave no rows for nmos of 10 um fingers"
 
