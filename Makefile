@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist predict check signoff datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist predict check signoff second datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -22,7 +22,7 @@ PREDICT := $(BUILD)/ldo/predict.tsv
 CHECK := $(BUILD)/ldo/check.tsv
 MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl
 
-all: leaf gmid size netlist predict signoff check
+all: leaf gmid size netlist predict signoff check second
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -40,7 +40,9 @@ $(GMID): ladex/gmidbuild.tcl ladex/kit.tcl | $(BUILD)
 # Sizing
 size: $(SIZING)
 
-$(SIZING): designs/ldo.tcl ladex/size.tcl ladex/gmid.tcl ladex/kit.tcl $(GMID)
+SIZER := ladex/size.tcl ladex/search.tcl ladex/operating.tcl ladex/mismatch.tcl ladex/gmid.tcl ladex/kit.tcl $(MODEL)
+
+$(SIZING): designs/ldo.tcl $(SIZER) $(GMID)
 	@$(call timed,size,$(TCLSH) ladex/ladex size)
 
 # Netlists and layout parameters
@@ -63,6 +65,18 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 # Sign-off
 signoff: $(NETLIST) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
+
+# Second design for a 5 mA load, sized, netlisted and checked but not laid out
+SECOND := $(BUILD)/ldo_5ma
+
+second: $(SECOND)/check.tsv
+
+$(SECOND)/check.tsv: designs/ldo_5ma.tcl designs/ldo.tcl $(SIZER) ladex/netlist.tcl ladex/check.tcl $(GMID)
+	@$(call timed,second,$(TCLSH) ladex/ladex size -design designs/ldo_5ma.tcl -out $(SECOND) \
+		&& $(TCLSH) ladex/ladex netlist -sizing $(SECOND)/sizing.tcl -out $(SECOND) \
+		&& $(TCLSH) ladex/ladex predict -sizing $(SECOND)/sizing.tcl -out $(SECOND)/predict.tsv \
+		&& $(TCLSH) ladex/ladex check -sizing $(SECOND)/sizing.tcl -predict $(SECOND)/predict.tsv \
+			-define netlists=$(SECOND)/netlist -out $(SECOND)/check.tsv)
 
 # Full forms of the transient benches for the datasheet, outside CI
 # Run one bench through signoff sim at tt and keep the files of its single run.

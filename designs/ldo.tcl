@@ -1,6 +1,6 @@
 # Supply-noise-cancelling regulator
 
-# Targets
+# Supply, output and load
 target vdd 1.2 V
 target vout 1.0 V
 target vref 0.6 V
@@ -9,45 +9,52 @@ target iload_max 10e-3 A
 target cload 1e-6 F
 target esr_low 0.01 Ohm
 target esr_high 0.1 Ohm
+
+# Budgets, each held at every corner set, load and ESR that it names
 target iq_max 60e-6 A
-
-# Pass device, fixed
-choice mp_length 0.2 um
-choice finger_width 10 um
-choice finger_max 300
-choice mp_fingers 300
-choice m8_fingers 6
+target pm_min 50 deg
+target rejection_min 43 dB
+target rejection_aim 49 dB
+target offset_max 1.7e-3 V
+target area_max 40000 um2
+target clamp_iq_max 2e-6 A
 target mp_gm_gds_min 5
-choice vg_headroom 0.15 V
 
-# Mirror units, drawn as mirror_pair_p and mirror_pair_n
+# Drawn leaf geometries
+choice finger_width 10 um
+choice mp_length 0.2 um
 choice unit_width 2 um
 choice unit_length 2 um
-
-# Bias currents in mirror units
-choice bias_units 2
-choice tail_units 8
-choice bleed1_units 4
-choice reference_units 2
-choice bleed2_units 4
-
-# Amplifier devices
-choice pair_units 8
 choice m5_length 0.5 um
 choice m6_width 0.75 um
 choice m6_length 1 um
-choice k 20
+choice clamp_width 0.15 um
+choice clamp_length 10 um
+choice switch_length 0.5 um
+
+# Pass device and mirror ratio
+choice finger_max 300
+range mp_fingers 240 300 30
+range m8_fingers 2 10 2
+choice vg_headroom 0.15 V
+
+# Amplifier
+range k 10 30 5
+range pair_units 8 16 2
+range tail_units 4 12 2
 choice m7_leak_margin 2
+
+# Bias in mirror units
+choice bias_units 2
+choice reference_units 2
+choice bleed1_units 4
+range bleed2_units 2 6 2
+range minload_units 0 8 2
 
 # Bias-loss clamp
 choice clamp_pullup_units 2
 choice clamp_stack 2
-choice clamp_width 0.15 um
-choice clamp_length 10 um
-choice switch_length 0.5 um
-target clamp_iq_max 2e-6 A
 
-# Divider and zero capacitor, in rppd_unit and cmim_unit cells
-choice r1_units 4
-choice r2_units 6
-choice cz_units 8
+# Divider, R1 of two and R2 of three units per step, and zero capacitor
+range divider_scale 2 3 1
+range cz_units 4 12 2

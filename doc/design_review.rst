@@ -34,12 +34,12 @@ Findings of the first review
      - The pole at vg does not follow the crossover. gm8 falls with the load while the crossover keeps a floor, and a small-signal model gave 35 to 46 degrees at 100 uA.
      - serious
      - N is a sizing variable, and the design uses N = 50 so that gm8 stays up at no load. Placing the vg pole twice above the crossover at each load needs the prediction, which does not exist yet.
-     - The pm row at no load, 100 uA, 1 mA and 10 mA runs at every corner in the whole sign-off run, on the schematic. ``ladex predict`` gives the margin at every item, within 0.6 degrees of the bench. Placing the pole by the sizing waits for the sizing from targets (``ladex:size``).
+     - The pm row at no load, 100 uA, 1 mA and 10 mA runs at every corner in the whole sign-off run, on the schematic. ``ladex predict`` gives the margin at every item, within about a degree of the bench. The sizing's search keeps 50 degrees at every item, with the minimum-load bleed among its counts, and reports that the margin at no load at ff, -40 C is what stops it short of the 49 dB aim (the sizing notes).
    * - 5
      - The loop gain spreads by about 15 dB over the corners. More gain at ss, 125 C pushes the crossover at ff, -40 C among the amplifier poles, and at 100 mOhm the ESR zero flattens the gain.
      - serious
      - Gain at ss, 125 C and phase at ff, -40 C are to be sized in one pass at both ESR values. Today the sizing checks hand choices and predicts neither.
-     - The pm row at both ESR values, every corner and every temperature, in the whole sign-off run on the schematic. ``ladex predict`` gives gain and phase per corner, load and ESR. Sizing them in one pass waits for the sizing from targets (``ladex:size``).
+     - The pm row at both ESR values, every corner and every temperature, in the whole sign-off run on the schematic. ``ladex predict`` gives gain and phase per corner, load and ESR. The sizing's search ranks each candidate by the rejection at ss, 125 C and checks the margin at the cold corners in the same pass, and the chosen design at every item.
    * - 6
      - The diode_half fault raises psr_1m instead of failing it, because halving M8 doubles N and raises the loop gain.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
      - serious
      - The fault entry cz_open_pm runs, and pm is predicted with CZ removed by applying the patch to a copy. An entry that does not catch stays listed. Placing the zero at the crossover of the item with least margin waits for the sizing from targets.
-     - The entry cz_open_pm in the whole sign-off run. It does not catch: pm falls from 63.5 to 60.4 degrees (``ldo:faults:cz_open_pm``). The prediction gives 60.7 degrees (the prediction guide).
+     - The entry cz_open_pm in the whole sign-off run. On the design that the search chose it catches: pm goes to -94.1 degrees at ss, -40 C and no load, against a prediction of -91.6 degrees (the prediction guide). On the earlier hand design it did not catch, with pm falling only from 63.5 to 60.4 degrees.
    * - 8
      - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
      - serious
@@ -97,7 +97,7 @@ Findings of the second review
      - A sizing that refuses below 49 dB of T minus G_ol gates the build on a stretch row. Halving M8 buys rejection but costs phase margin at ff, -40 C and no load.
      - serious
      - The binding budget is 43 dB at ss, 125 C and 50 degrees at every item, and the 49 dB aim only ranks candidates. A minimum current through MP may buy back the margin at no load.
-     - Not built yet. The sizing from targets, with a test whose aim is out of reach and which still sizes (``ladex:size``).
+     - Test size-6.5 sizes with an aim of 60 dB that no candidate reaches, and test size-6.6 stops on a quiescent budget of 5 uA and names it. The chosen design misses the aim, as the sizing notes explain.
    * - 15
      - Laying out the core before the sizing chooses its devices would redo the layout, the extraction and the LEF whenever a length changes or a device is added.
      - serious

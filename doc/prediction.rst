@@ -123,7 +123,7 @@ The extended form is to stay within 2 dB of the loop gain at DC, 5 degrees of ph
 Errors of the current design
 ----------------------------
 
-The table gives the worst error of each figure over the 40 items, from a ``make check`` run on the design of ``designs/ldo.tcl`` with the tables of this landing.
+The table gives the worst error of each figure over the 40 items, from a ``make check`` run on the design that ``ladex size`` chose from ``designs/ldo.tcl``, with the tables of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -134,42 +134,42 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - paper's form
      - item
    * - loop gain at DC
-     - -1.18 dB
+     - -1.69 dB
      - ff_125, no load
-     - +46.1 dB
+     - +51.1 dB
      - ff_125, no load
    * - unity-gain frequency
-     - -11.6%
+     - -16.3%
      - ff_125, no load
-     - +9300%
+     - +13600%
      - ff_125, no load
    * - phase margin
-     - +0.52 degrees
+     - +1.01 degrees
      - ss_125, no load
-     - -50.7 degrees
+     - -60.9 degrees
      - ff_125, no load
    * - rejection at DC
-     - -0.20 dB
-     - ss_m40, 100 uA
-     - +112.8 dB
+     - +0.69 dB
+     - ff_125, no load
+     - +108.8 dB
      - ff_125, no load
    * - rejection at 1 MHz
-     - +0.60 dB
+     - +0.71 dB
+     - ff_125, 1 mA
+     - -33.0 dB
      - ff_125, 100 uA
-     - -32.8 dB
-     - ff_125, no load
    * - rejection at 2 MHz
-     - +0.48 dB
+     - +0.59 dB
+     - ff_125, 1 mA
+     - -29.2 dB
      - ff_125, 100 uA
-     - -27.0 dB
-     - ff_125, no load
    * - rejection at 10 MHz
-     - +0.46 dB
-     - ff_125, 100 uA
-     - -16.7 dB
+     - +0.53 dB
+     - ff_125, 1 mA
+     - -15.1 dB
      - ss_m40, no load
 
-The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.15 dB and 0.1 degrees of every figure, while the paper's form puts the rejection at DC at 156 dB against 44.2 dB simulated.
+The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.3 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
 
 Faults predicted and simulated
 ------------------------------
@@ -187,27 +187,27 @@ You can predict a faulted design by applying its patch to a copy of the project 
      - caught
    * - diode_half on psr_1m
      - ss_125, 10 mA, 10 mOhm
-     - 53.5 dB
-     - 53.7 dB
-     - 44.2 dB
+     - 57.4 dB
+     - 57.5 dB
+     - 47.1 dB
      - no, the rejection rises
    * - diode_half on psr_10m
      - ff_m40, 10 mA, 100 mOhm
-     - 43.8 dB
-     - 43.7 dB
-     - 47.3 dB
+     - 39.2 dB
+     - 38.8 dB
+     - 42.9 dB
      - no, 30 dB is the limit
    * - diode_half on pm
      - ff_m40, no load, 10 mOhm
-     - 41.5 degrees
-     - 41.2 degrees
-     - 63.5 degrees
+     - 29.2 degrees
+     - 29.0 degrees
+     - 55.8 degrees
      - yes
    * - cz_open on pm
-     - ff_m40, no load, 10 mOhm
-     - 60.7 degrees
-     - 60.4 degrees
-     - 63.5 degrees
-     - no, 45 degrees is the limit
+     - ss_m40, no load, 100 mOhm
+     - -91.6 degrees
+     - -94.1 degrees
+     - 71.0 degrees
+     - yes
 
-Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches. Removing CZ costs only about three degrees, because the crossover at the item of least margin lies below the zero of CZ.
+Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches. In the design that the search chose, the crossover at no load lies above the zero of CZ, so removing CZ leaves the loop without its phase lead and the phase margin goes negative at every item of the row. The simulated figures come from the fault entries of the whole sign-off run for pm, and from ``signoff sim`` runs of the psr bench on the faulted copy for the two psr rows, because signoff does not judge a fault on a row that is still open on the layout.

@@ -1,12 +1,12 @@
 Sizing notes
 ============
 
-``ladex size`` sizes the regulator of Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection* from the gm/ID tables and the design file ``designs/ldo.tcl``. This page tells you what each step fixes, which rules it refuses to break and why the design file holds the values it does.
+``ladex size`` sizes the regulator of Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection* from targets. The design file gives the supply, the load, the budgets the design must meet and the range of each count the tool may choose, and the tool searches those counts with the extended prediction at every corner set, load and ESR. This page tells you how the design file reads, how the search runs, which rules it refuses to break, and what it chose.
 
 Running the sizing
 ------------------
 
-You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``. The command reads the design file and the tables, measures one rppd unit and one cap_cmim unit in ngspice at each corner set, and writes ``build/ldo/sizing.tcl`` and ``build/ldo/sizing_report.txt``. ``ladex netlist`` then writes ``build/netlist/ldo_core.spice``, ``build/netlist/ldo.spice`` and ``build/ldo/layout.tcl`` from the sizing.
+You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``. The command reads the design file and the tables, measures one rppd unit and one cap_cmim unit in ngspice at each corner set, measures the spread of the units under the kit's mismatch models, searches, and writes ``build/ldo/sizing.tcl`` and ``build/ldo/sizing_report.txt``. It prints the number of candidates it tried and the time the search took. ``ladex netlist`` then writes the netlists and ``build/ldo/layout.tcl`` from the sizing.
 
 .. list-table:: Options
    :header-rows: 1
@@ -20,33 +20,116 @@ You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``. The c
    * - ``-out FOLDER``
      - ``build/ldo``
 
-The design file holds one ``target`` or ``choice`` line per value. A missing, repeated or unknown name, a word where a number belongs, a fraction where a count belongs, or a file that Tcl cannot read stops the command with a message that names the value.
+The design file
+---------------
 
-Steps
------
+A design file holds one line per value.
 
-1. The bias units follow from IBIAS in mirror units of W = 2 um and L = 2 um, the unit of ``mirror_pair_p`` and ``mirror_pair_n``.
-2. The divider must set 1.0 V from the 0.6 V reference.
-3. MP is a number of 10 um pass fingers at L = 0.2 um. The sizing finds the VSG that carries the full load at ss, 125 C with VDD less VOUT across MP, and its gm/gds there.
-4. MP's off current at ff, 125 C with its gate at VDD is held against the minimum load at VOUT, which is the divider current at ff, 125 C with the bcs resistors.
-5. The operating point at ss, 125 C and full load is solved from the tables (see below). It gives the currents of M8, M7, M6 and M5, the VGS of M7 and the VSG of M3.
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``target NAME VALUE UNIT``
+     - a figure of the application or a budget, such as ``iload_max`` or ``pm_min``
+   * - ``choice NAME VALUE UNIT``
+     - a fixed value, a drawn leaf geometry or a count the search keeps
+   * - ``range NAME LEAST LARGEST STEP``
+     - the values a count may take in the search
+   * - ``base FILE``
+     - start from another design file, whose lines the later ones may each replace once
+
+A name with both a range and a choice keeps the choice, which must lie in the range. A missing or unknown name, a name given twice, a word or a fraction where a count belongs, a range that holds no value, or a file that Tcl cannot read stops the command with a message that names the line's value.
+
+.. list-table:: Budgets
+   :header-rows: 1
+
+   * - target
+     - held
+   * - ``iq_max``
+     - the quiescent current at no load at every corner set
+   * - ``pm_min``
+     - the phase margin at every corner set, load and ESR
+   * - ``rejection_min``
+     - T less G_ol at DC at ss_125 and full load, the binding rejection budget
+   * - ``rejection_aim``
+     - the same figure, as an aim that ranks candidates and refuses none
+   * - ``offset_max``
+     - the sigma of VOUT from mismatch at tt_27
+   * - ``area_max``
+     - the estimated area
+   * - ``clamp_iq_max``
+     - the bias-loss clamp's current with the bias present
+
+``designs/ldo_5ma.tcl`` starts from ``designs/ldo.tcl`` with ``base`` and changes only the full load and the quiescent budget.
+
+The search
+----------
+
+The search varies nine counts, one at a time, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - what it sets
+   * - ``m8_fingers``
+     - M8, so N with MP
+   * - ``k``
+     - M7 over M6
+   * - ``pair_units``
+     - the units of each of M1, M2, M3 and M4
+   * - ``tail_units``
+     - the tail current M0
+   * - ``bleed2_units``
+     - Ibleed2
+   * - ``minload_units``
+     - a minimum-load bleed at VOUT, mirror units from IBIAS
+   * - ``mp_fingers``
+     - MP
+   * - ``divider_scale``
+     - R1 and R2 units, in the smallest whole ratio that sets VOUT from VREF
+   * - ``cz_units``
+     - CZ
+
+The design file gives each name's range. The search starts in the middle of every range and tries each value of each name in order, keeping a value whenever its candidate comes before the best so far. It goes through the order twice, or stops once a whole pass moves nothing, and it never evaluates a candidate twice. M5 is not searched, because a rule sets it from the other devices (see the steps below).
+
+Each candidate is first sized by the steps below, which refuse it if it breaks a rule. The tool then predicts, with the extended form, T less G_ol at DC at ss_125 and full load, and the phase margin at no load at ff_m40 and ss_m40 at both ESR values, where the pole at vg lies lowest. It adds the quiescent current at every corner set, the sigma of VOUT and the estimated area.
+
+Candidates are ranked in this order.
+
+1. A candidate that meets every budget comes before one that misses, and among those that miss, the one nearer its budgets comes first.
+2. More rejection, counted only up to the aim.
+3. More phase margin at the least of the screened items.
+4. Less quiescent current.
+5. Less area.
+
+Rejections within 0.1 dB, margins within 0.5 degrees, currents within 0.2 uA and areas within 200 um2 count as equal, so that a small difference of one figure does not hide a real one of the next. The tool then checks the best candidates in turn at every corner set, load and ESR, and keeps the first two that hold everywhere as the chosen design and the runner-up. When no candidate meets a budget, the command stops and names the budget, its item and the best figure any candidate reached. Missing the aim never stops it.
+
+The steps of one candidate
+--------------------------
+
+1. The bias units follow from IBIAS in mirror units, the unit of ``mirror_pair_p`` and ``mirror_pair_n``.
+2. The divider sets VOUT from VREF.
+3. MP must carry the full load at ss, 125 C with VDD less VOUT across it, within the VSG that the amplifier can give, and with at least the design's gm/gds there.
+4. MP's off current at ff, 125 C with its gate at VDD is held against the minimum load at VOUT, the divider current and the minimum-load bleed at ff, 125 C.
+5. The operating point at ss, 125 C and full load is solved from the tables, with v1 on the level of the M3 diode. M5 is the number of 2 um fingers whose VSG at that point equals the VSG of M3.
 6. M7's leakage at ff, 125 C with n2 at 0 V is held against Ibleed2.
-7. M5 is a number of 2 um fingers at L = 0.5 um, sized so that its VSG at full load at ss, 125 C equals the VSG of the load diode M3. That puts v1 on the level of the M3 diode.
-8. The operating point at no load is solved at every corner set, and its branch currents make the quiescent current. The bias-loss clamp is one of the branches.
-9. The clamp is weighed without bias at every corner set (see the start-up notes).
-10. The zero of CZ with R1 and the pole with R1 and R2 are reported at tt.
+7. The operating point at no load is solved at every corner set, and its branches make the quiescent current. The bias-loss clamp is one of them.
+8. The clamp is weighed without bias at every corner set (see the start-up notes).
+9. The zero of CZ with R1 and the pole with R1 and R2 are reported at tt.
 
 Operating point
 ---------------
 
-The package ``ladex::operating`` solves the regulator's DC operating point from the tables alone. The loop sets the currents from the output backwards. MP must carry the load and the divider, which sets vg. M8 at that gate voltage and Ibleed2 set the current of M7, M7 sets n2, n2 sets M6, Ibleed1 and M5, and M5 sets v1. The first stage then finds the input voltage at which the pair balances the load mirror, and that input over the feedback factor gives VOUT for the next pass. The systematic offset of the amplifier therefore shows in VOUT.
+The package ``ladex::operating`` solves the regulator's DC operating point from the tables alone. The loop sets the currents from the output backwards. MP must carry the load, the divider and the minimum-load bleed, which sets vg. M8 at that gate voltage and Ibleed2 set the current of M7, M7 sets n2, n2 sets M6, Ibleed1 and M5, and M5 sets v1. The first stage then finds the input voltage at which the pair balances the load mirror, and that input over the feedback factor gives VOUT for the next pass. The systematic offset of the amplifier therefore shows in VOUT.
 
 Every mirror is read at its own drain voltage. The bias units run in weak inversion, where the drain voltage moves a mirror's current by about 20%. The reference branch, for example, carries about 2.45 uA at tt rather than the 2 uA of its unit count, because its mirror has 0.7 V across it and the bias diode only 0.28 V.
 
 Refusals
 --------
 
-The sizing stops and names the row it protects when a rule is broken.
+A candidate that breaks one of these rules is refused, and the message names the row it protects.
 
 .. list-table::
    :header-rows: 1
@@ -59,27 +142,97 @@ The sizing stops and names the row it protects when a rule is broken.
      - vout_low
    * - MP's gm/gds at that point is at least the design's floor.
      - psr_1m
-   * - MP has at most 300 fingers, M8 an even number of at least two, and MP a whole multiple of M8. N is therefore at most 150.
+   * - MP has at most ``finger_max`` fingers, M8 an even number of at least two, and MP a whole multiple of M8.
      - pm, or the diode_half fault
    * - M7 leaks at most half of Ibleed2 at ff, 125 C with n2 at 0 V and its drain 0.1 V under VDD, where vg sits while MP is off.
      - vout_high
-   * - The quiescent current is at most 60 uA at every corner set.
+   * - The quiescent current is at most ``iq_max`` at every corner set.
      - iq
-   * - With the bias present the clamp's gate lies within 0.1 V of VDD and the clamp draws at most 2 uA, and without the bias its pull-down beats its pull-up.
+   * - With the bias present the clamp's gate lies within 0.1 V of VDD and the clamp draws at most ``clamp_iq_max``, and without the bias its pull-down beats its pull-up.
      - vout_low, iq, vout_nobias
 
-Design choices
---------------
+Offset
+------
 
-**Mirror ratio.** N sets how the current of MP is shared back onto M8 and M7. At no load the pole at vg is set by gm8 on the gate capacitance of MP, so a lower N raises gm8 at every load and costs ground current only at full load. The design uses N = 50, an M8 of six fingers. N would drop out of the loop gain at full load only if M7 ran in weak inversion, where gm7 falls as 1/N. At 10 mA M7 carries about 240 uA and is near strong inversion, so the gain grows about as the square root of N. The loop bench at 10 mA run with ``signoff sim signoff/ldo.toml loop --schematic --at iload=10m`` on a copy with ``tests/faults/diode_half.patch`` applied (M8 of three fingers, N = 100) gave 3.1 to 3.5 dB more loop gain at DC than the design, at all nine corner and temperature points, and both ESR values.
+The tool predicts the sigma of VOUT from the spread of the units. At every run it places 400 separate rppd units, nMOS mirror units and pMOS mirror units in one deck under the kit's mismatch models at tt, with a fixed seed, and measures the relative spread of their currents: 0.386%, 1.66% and 1.52% in the current run. Over gm/ID at the spread run's bias, the MOS spreads become spreads of threshold. Each of M1 to M4 is ``pair_units`` separate units, so its spread falls as the square root of their count. The pair and the load, referred to the input through gm3 over gm1, add as squares at the input and reach VOUT over the feedback factor. The divider's ratio adds its own spread at VOUT, 0.4 times the unit spread over the square root of the units on each side.
 
-**Leakage of M7.** The lv nMOS leaks tens of nA per um at ff, 125 C with its gate at 0 V. M7 sinks the current of M8 and of Ibleed2, so when its leakage exceeds Ibleed2 the amplifier loses control of vg at no load and MP, N times M8, lifts VOUT. M7 therefore runs near strong inversion at full load, 15 um at L = 1 um, and the sizing refuses an M7 whose leakage exceeds half of Ibleed2. Test size-8.4 compares the leakage of the design's M7 with ngspice.
+For the chosen design the prediction is 1.62 mV. The 30 mismatch samples of the vout rows in the whole sign-off run on the schematic spread by 1.71 to 1.75 mV at the three corners, 1.73 mV on average, so the prediction is about 7% low. Thirty samples fix a sigma to about 13%. The divider takes about 1.0 mV of the prediction and the pair and its load the rest, so a larger pair alone cannot bring the measured sigma far under the budget.
 
-**Finger widths.** The current per um of an lv device changes with the finger width, and most in leakage. The sizing therefore reads each device from the table of its own finger width, and refuses a width for which ``ladex gmid`` built no table. Tests gmid-1.w1 to gmid-1.w4 compare the narrow tables with ngspice at off-grid points, one of them at VGS = 0.07 V on a 0.75 um nMOS at ff, 125 C.
+Area
+----
 
-**Pass device against divider.** MP's 3 mm leaks 6.85 uA at ff, 125 C. A 104 kOhm divider draws only about 10 uA there (test size-6.2 refuses it), so the divider is 52 kOhm, four rppd units for R1 and six for R2, which keeps the feedback factor at 0.6.
+The estimate counts the drawn leaf cells at their areas from the sign-off run: 17.4 um2 for a pass finger, 24.8 um2 for each device of a mirror pair with its share of the dummies, 449.4 um2 for a cmim unit and 43.6 um2 for an rppd unit. Devices without a drawn leaf cell yet, M5, M6, M7, the switches and the clamp's pull-down, count as 6 um2 a finger. The sum is multiplied by 1.5 for the wiring between the cells. The layout will replace the estimate.
 
-**Tracking of v1.** The supply reaches VOUT through the output conductance of MP and through the tracking error at vg, which comes mostly from v1 through M5 and the gain of the later stages. M5 is sized so that its VSG equals that of the M3 diode, which puts v1 on the level of x3. The supply rejection bench that would show the effect on the rejection is not built yet. Ibleed1 keeps M5 conducting at no load, where v1 would otherwise rise close to VDD and leave M4 out of saturation.
+The chosen design
+-----------------
+
+The figures below come from ``make size`` of this landing, in ``build/ldo/sizing_report.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - chosen
+     - runner-up
+   * - m8_fingers, so N
+     - 6, N = 50
+     - 6
+   * - k
+     - 30
+     - 30
+   * - pair_units
+     - 16
+     - 16
+   * - tail_units
+     - 8
+     - 8
+   * - bleed2_units
+     - 2
+     - 2
+   * - minload_units
+     - 8
+     - 8
+   * - mp_fingers
+     - 300
+     - 300
+   * - divider_scale
+     - 2, R1 of 4 and R2 of 6 units
+     - 3
+   * - cz_units
+     - 12
+     - 12
+
+The chosen design predicts 47.0 dB of rejection at ss_125 and full load, 56.0 degrees of least phase margin, at ff_m40, no load and 10 mOhm, and 53.2 uA of quiescent current at ff_m40. The runner-up differs only in its divider, 78 kOhm against 52 kOhm. It draws 7.3 uA less but loses 1.1 degrees of margin at no load, where the divider carries much of MP's current.
+
+The rejection aim
+-----------------
+
+The search does not reach the 49 dB aim. What stops it is the phase margin at no load at ff, -40 C. Every candidate that rejects more misses the margin budget there, as the report lists. Halving M8 to two fingers (N = 150) reaches 50.3 dB but only 28 degrees, and a smaller tail reaches 48.5 dB with 31 degrees. Neither the quiescent budget, the off current against the minimum load nor the area stops the search before the margin does.
+
+On the schematic the chosen design rejects 47.05 dB at ss, 125 C and 10 mA, against 44.25 dB for the hand-chosen design before it, so the stretch row psr_dc_paper at 46 dB is now met (see the results).
+
+The second design
+-----------------
+
+``designs/ldo_5ma.tcl`` asks for a 5 mA load and 40 uA of quiescent current. CI sizes it, writes its netlist into ``build/ldo_5ma/`` and runs ``ladex check`` on it, with the loop and psr benches on its schematic. It is not laid out. The search chose different counts: k of 20, pair_units of 12, tail_units of 4, minload_units of 6, mp_fingers of 240 and divider_scale of 3, with 39.0 uA of quiescent current. It reaches the aim, 49.3 dB.
+
+.. list-table:: Second design, extended form against the benches
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+     - item
+   * - least phase margin
+     - 56.5 degrees
+     - 55.9 degrees
+     - ff_m40, no load, 10 mOhm
+   * - rejection at DC at full load
+     - 49.3 dB
+     - 49.3 dB
+     - ss_125, 5 mA, 10 mOhm
+
+The check's worst errors for this design are within its goals except the rejection at DC at ss_m40 and 1 mA, where the prediction is 4.1 dB under the bench. There the open-loop supply gain passes through a null, -19.8 dB, so the rejection is 88 to 92 dB and a small error of the tracking terms moves the figure in dB most. ``signoff/pending`` holds this item under ``ladex:check``.
 
 Checks against ngspice
 ----------------------
@@ -93,7 +246,7 @@ Each kind of figure that the sizing reports is compared once with a second simul
      - compared with
      - test
    * - MP's off current at ff, 125 C
-     - one pass finger in ngspice, within 5%
+     - its fingers in ngspice, within 5%
      - size-8.1
    * - MP's VSG at full load
      - the current it gives in ngspice, within 3%
@@ -102,7 +255,7 @@ Each kind of figure that the sizing reports is compared once with a second simul
      - the device currents of the netlist's operating point at tt_27 and ff_125, within 5%
      - size-8.3
    * - M7's leakage
-     - twenty 0.75 um fingers in ngspice, within 10%
+     - its fingers in ngspice, within 10%
      - size-8.4
    * - R1
      - 260 Ohm per square, within 5%
@@ -119,8 +272,6 @@ Each kind of figure that the sizing reports is compared once with a second simul
    * - gm/gds of MP
      - gds against a direct operating point at MP's full-load point, within 5%
      - gmid-6.1
-
-Figures
--------
-
-The figures of the current design are in ``build/ldo/sizing_report.txt`` after ``make size``. The sign-off run gives the rows measured on the schematic.
+   * - the search
+     - a made-up table whose best candidate is known by hand
+     - search-1.1 to search-1.6

@@ -85,7 +85,7 @@ proc ::ladex::check::parse {text} {
 }
 
 # Run both benches through signoff at every corner set, load and ESR
-proc ::ladex::check::simulate {config design} {
+proc ::ladex::check::simulate {config design defines} {
     set loads [lmap value [::ladex::predict::loads $design] {spiceNumber $value}]
     set esrs [lmap value [::ladex::predict::esrs $design] {spiceNumber $value}]
     set corners {}
@@ -98,6 +98,7 @@ proc ::ladex::check::simulate {config design} {
         dict for {corner temps} $corners {
             set command [list signoff sim $config $bench --schematic --corner $corner --samples 0 \
                 --at temp=[join $temps ,] --at iload=[join $loads ,] --at esr=[join $esrs ,]]
+            foreach define $defines {lappend command -D $define}
             puts "check: $bench at $corner, [join $temps { and }] C"
             if {[catch {exec {*}$command 2>@1} output]} {
                 error "signoff sim failed on $bench at $corner: [string range $output end-400 end]"
@@ -199,14 +200,16 @@ proc ::ladex::check::main {options} {
     set predictFile [file join $::ladex::root build ldo predict.tsv]
     set out [file join $::ladex::root build ldo check.tsv]
     set results ""
+    set defines {}
     foreach {key value} $options {
         switch -- $key {
+            -define {lappend defines $value}
             -config {set config $value}
             -sizing {set sizingFile $value}
             -predict {set predictFile $value}
             -results {set results $value}
             -out {set out $value}
-            default {error "unknown option $key (use -config, -sizing, -predict, -results, -out)"}
+            default {error "unknown option $key (use -config, -define, -sizing, -predict, -results, -out)"}
         }
     }
     lassign [::ladex::netlist::readSizing $sizingFile] design sizing
@@ -227,7 +230,7 @@ proc ::ladex::check::main {options} {
 
     # Simulate, or read a saved simulation
     if {$results eq ""} {
-        set text [simulate $config $design]
+        set text [simulate $config $design $defines]
     } else {
         if {![file exists $results]} {error "no simulation results $results"}
         set channel [open $results]

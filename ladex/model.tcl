@@ -13,6 +13,7 @@ namespace eval ::ladex::model {
 # Read the devices of ldo_core as the netlist writer gives them
 proc ::ladex::model::devices {design sizing} {
     set devices {}
+    set index {}
     foreach line [::ladex::netlist::core $design $sizing] {
         if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
         set words [regexp -all -inline {\S+} $rest]
@@ -28,7 +29,18 @@ proc ::ladex::model::devices {design sizing} {
         set model [lindex $pins end]
         set pins [lrange $pins 0 end-1]
         set base [regsub {_\d+$} $name ""]
-        lappend devices [dict create name $name base $base model $model pins $pins parameters $parameters]
+
+        # Count repeated instances once, since they share every node and size
+        set key [list $base $model $pins $parameters]
+        if {[dict exists $index $key]} {
+            set position [dict get $index $key]
+            set repeated [lindex $devices $position]
+            dict incr repeated count
+            lset devices $position $repeated
+            continue
+        }
+        dict set index $key [llength $devices]
+        lappend devices [dict create name $name base $base model $model pins $pins parameters $parameters count 1]
     }
     return $devices
 }
@@ -97,7 +109,7 @@ proc ::ladex::model::build {design sizing tables set op} {
                 lassign [::ladex::gmid::lookup $table {gm gds gmb cgg cgs cgd cdd} $length $vgs $vds $vsb] \
                     gm gds gmb cgg cgs cgd cdd
                 foreach quantity {gm gds gmb cgg cgs cgd cdd} {
-                    set $quantity [expr {[set $quantity] * $width}]
+                    set $quantity [expr {[set $quantity] * $width * $count}]
                     dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + [set $quantity]}]
                 }
                 lappend stamps [list vccs $drain $source $gate $source $gm $base] \
@@ -109,14 +121,17 @@ proc ::ladex::model::build {design sizing tables set op} {
                     [list c $drain $bulk [expr {max(0.0, $cdd - $cgd)}] $base]
             }
             rppd {
+                if {$count != 1} {
+                    error "$name repeats resistor units between the same nodes"
+                }
                 lassign $pins a b
                 lappend resistors [list $a $b $ohms]
                 dict set totals $base ohms [expr {[dictValue $totals $base ohms] + $ohms}]
             }
             cap_cmim {
                 lassign $pins plus minus
-                lappend stamps [list c $plus $minus $farads $base]
-                dict set totals $base farads [expr {[dictValue $totals $base farads] + $farads}]
+                lappend stamps [list c $plus $minus [expr {$farads * $count}] $base]
+                dict set totals $base farads [expr {[dictValue $totals $base farads] + $farads * $count}]
             }
             default {
                 error "no small-signal model for $name of model $model"

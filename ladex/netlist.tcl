@@ -24,7 +24,7 @@ proc ::ladex::netlist::readSizing {path} {
         error "$path does not read as a sizing file: $result"
     }
     lassign $result design sizing
-    foreach key $::ladex::size::choices {
+    foreach key $::ladex::size::netlistKeys {
         if {![dict exists $design $key]} {
             error "$path gives no design($key)"
         }
@@ -77,6 +77,7 @@ proc ::ladex::netlist::core {design sizing} {
     lappend lines {*}[repeat MBN $reference_units "pb IBIAS VSS VSS" $nmos $unit]
     lappend lines {*}[repeat MBP $reference_units "pb pb VDD VDD" $pmos $unit]
     lappend lines {*}[repeat MBL2 $bleed2_units "vg pb VDD VDD" $pmos $unit]
+    lappend lines {*}[repeat MBV $minload_units "VOUT IBIAS VSS VSS" $nmos $unit]
 
     # First stage
     lappend lines "* First stage"
@@ -156,7 +157,7 @@ proc ::ladex::netlist::main {options} {
 
     # Write the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
-    foreach key $::ladex::size::choices {
+    foreach key $::ladex::size::netlistKeys {
         lappend lines "set layout($key) [dict get $design $key]"
     }
     lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"

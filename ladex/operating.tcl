@@ -3,29 +3,14 @@
 package provide ladex::operating 1.0
 package require ladex::gmid
 
-namespace eval ::ladex::operating {
-    variable steps 40
-}
+namespace eval ::ladex::operating {}
 
-# Find where a function of one voltage crosses zero, by bisection
+# Find where a function of one voltage crosses zero, naming it when it does not
 proc ::ladex::operating::bisect {function low high what} {
-    variable steps
-    set atLow [{*}$function $low]
-    set atHigh [{*}$function $high]
-    if {$atLow * $atHigh > 0} {
+    if {[{*}$function $low] * [{*}$function $high] > 0} {
         error "no $what between $low and $high V"
     }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set here [{*}$function $middle]
-        if {$here * $atLow > 0} {
-            set low $middle
-            set atLow $here
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return [::ladex::gmid::root $function $low $high]
 }
 
 # Give the current of a device of some width at a point
@@ -76,10 +61,14 @@ proc ::ladex::operating::stack {handle width l gate count top} {
 }
 
 # Solve the clamp's detector node cg, held up by MCP and pulled down by the stack
+# Keep each answer, since it depends only on the corner set, pb and the clamp.
 # Take the stack's current with cg at VDD first, then once more at the
 # voltage that MCP leaves, since the stack runs in saturation and hardly
 # feels its top voltage.
 proc ::ladex::operating::clamp {design tables set pb} {
+    variable clamps
+    set key [list $tables $set $pb {*}[lmap name {vdd unit_width unit_length clamp_pullup_units clamp_width clamp_length clamp_stack} {dict get $design $name}]]
+    if {[info exists clamps($key)]} {return $clamps($key)}
     dict with design {}
     set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
     set weakN [::ladex::gmid::table $tables $set nmos $clamp_width]
@@ -93,7 +82,8 @@ proc ::ladex::operating::clamp {design tables set pb} {
         }
         set cg [expr {$vdd - $vsd}]
     }
-    return [dict create cg $cg current $current inner $inner]
+    set clamps($key) [dict create cg $cg current $current inner $inner]
+    return $clamps($key)
 }
 
 # Weigh the clamp's detector without bias
@@ -116,7 +106,16 @@ proc ::ladex::operating::unbiasedClamp {design tables set cg} {
     return [dict create pb $pb down $down up $up]
 }
 
+# Give the gate voltage of the nMOS bias diode
+proc ::ladex::operating::biasVoltage {design tables set} {
+    dict with design {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    return [::ladex::gmid::solve $unitN id [expr {$ibias / $bias_units / $unit_width}] $unit_length 0 0 1]
+}
+
 # Solve the regulator's operating point at one corner set and load
+# Keep each answer, since a search asks the same points again. CZ carries no
+# current and leaves the point alone.
 #
 # The currents follow from the output backwards: MP sets vg, M8 and Ibleed2
 # set M7's current, M7 sets n2, n2 sets M5 and v1. The first stage then finds
@@ -125,6 +124,15 @@ proc ::ladex::operating::unbiasedClamp {design tables set cg} {
 # drain voltages, because the bias units run in weak inversion where the
 # drain voltage moves the current by tens of percent.
 proc ::ladex::operating::solve {design sizing tables set load ohms} {
+    variable solved
+    set m5 [expr {[dict exists $sizing m5_fingers] ? [dict get $sizing m5_fingers] : ""}]
+    set key [list [dict remove $design cz_units] $m5 $tables $set $load $ohms]
+    if {[info exists solved($key)]} {return $solved($key)}
+    set solved($key) [solveNew $design $sizing $tables $set $load $ohms]
+}
+
+# Solve an operating point that no earlier call has solved
+proc ::ladex::operating::solveNew {design sizing tables set load ohms} {
     dict with design {}
     set table [list ::ladex::gmid::table $tables $set]
     set unitN [{*}$table nmos $unit_width]
@@ -161,12 +169,13 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
     set vout [expr {$vref / $beta}]
     set x3 [expr {$vdd - 0.4}]
     set i1 [expr {$tail_units * $ibias / $bias_units / 2}]
-    for {set outer 0} {$outer < 4} {incr outer} {
+    for {set outer 0} {$outer < 2} {incr outer} {
 
         # Divider and pass device
         set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
         set discharge [current $switchN $unit_width $switch_length [expr {$cn}] $vout]
-        set iMP [expr {$load + $divider + $discharge}]
+        set minimum [expr {$minload_units > 0 ? [current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout] : 0.0}]
+        set iMP [expr {$load + $divider + $discharge + $minimum}]
         set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
         set vg [expr {$vdd - $vsgP}]
 
@@ -195,7 +204,7 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
         # Balance the pair against the load mirror
         # Without a sized M5, put v1 on the level of the M3 diode, as the
         # sizing of M5 asks, which leaves the input at VREF.
-        for {set inner 0} {$inner < 8} {incr inner} {
+        for {set inner 0} {$inner < 4} {incr inner} {
             set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
             set x3 [expr {$vdd - $vsg3}]
             if {!$sized} {set v1 $x3}
@@ -223,6 +232,7 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
         divider $divider mp $iMP vg $vg m8 $i8 bleed2 $bleed2 m7 $i7 n2 $n2 m6 $i6 bleed1 $bleed1 m5 $i5 \
         v1 $v1 tail_node $tail tail $itail m1 $i1 m2 $i4 x3 $x3 vsg3 $vsg3]
     dict set op clamp [dict get $detector current]
+    dict set op minload $minimum
     dict set op cg $cg
     dict set op supply [expr {$ibias + $itail + $reference + $i7 + $i5 + $iMP + [dict get $detector current]}]
 

@@ -155,6 +155,59 @@ proc ::ladex::predict::extendedPoint {compiled cload esr frequency} {
     return [list $t $h $gol]
 }
 
+# Solve the loop gain T alone at one frequency, with the closed-loop matrix
+proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
+    dict with compiled {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set out [dict get $index VOUT]
+    set fb [dict get $index FB]
+    set x [expr {$omega * $cload * $esr}]
+    set matrixRe $closedG
+    set matrixIm {}
+    foreach row $closedC {
+        lappend matrixIm [lmap value $row {expr {$omega * $value}}]
+    }
+    lset matrixRe $out $out [expr {[lindex $matrixRe $out $out] + $omega * $cload * $x / (1 + $x * $x)}]
+    lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $omega * $cload / (1 + $x * $x)}]
+    set answer [lindex [::ladex::linear::solve $matrixRe $matrixIm \
+        [list [list $loopG [lmap value $loopC {expr {$omega * $value}}]]]] 0]
+    lassign [list [lindex $answer 0 $fb] [lindex $answer 1 $fb]] fbRe fbIm
+    return [complexDivide [list [expr {-$fbRe}] [expr {-$fbIm}]] [list [expr {$fbRe + 1.0}] $fbIm]]
+}
+
+# Find the first crossover of the loop gain and its phase margin
+# Step at a few points a decade from 1 Hz, unwrapping the phase, and home in
+# on the crossing in log frequency. The full sweep of ladex predict and the
+# loop bench remain the reference for a loop with several crossings.
+proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
+    set degree [expr {180.0 / acos(-1)}]
+    set previous ""
+    for {set step 0} {$step <= 8 * $perDecade} {incr step} {
+        set log [expr {double($step) / $perDecade}]
+        set t [loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+        set gain [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
+        set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - [lindex $previous 2]) / 360.0)}]
+            if {[lindex $previous 1] > 0 && $gain <= 0} {
+                set function [list apply {{compiled cload esr log} {
+                    set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+                    expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}
+                }} $compiled $cload $esr]
+                set crossing [::ladex::gmid::root $function [lindex $previous 0] $log 1e-4]
+                set t [loopPoint $compiled $cload $esr [expr {10.0 ** $crossing}]]
+                set at [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
+                set at [expr {$at - 360.0 * round(($at - [lindex $previous 2]) / 360.0)}]
+                return [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
+            }
+        } elseif {$gain <= 0} {
+            error "the loop gain is under 0 dB at 1 Hz"
+        }
+        set previous [list $log $gain $phase]
+    }
+    error "the loop gain never falls under 0 dB up to 100 MHz"
+}
+
 # Complex helpers on real and imaginary pairs
 proc ::ladex::predict::complexDivide {a b} {
     lassign $a aRe aIm

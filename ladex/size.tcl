@@ -6,17 +6,30 @@ package require ladex::kit
 package require ladex::operating
 
 namespace eval ::ladex::size {
-    variable targets {vdd vref vout ibias iload_max cload esr_low esr_high iq_max mp_gm_gds_min clamp_iq_max}
-    variable choices {
-        mp_length finger_width finger_max mp_fingers m8_fingers vg_headroom
-        unit_width unit_length bias_units tail_units bleed1_units reference_units bleed2_units
-        pair_units m5_length m6_width m6_length k m7_leak_margin
-        clamp_pullup_units clamp_stack clamp_width clamp_length switch_length
-        r1_units r2_units cz_units
+    variable targets {
+        vdd vout vref ibias iload_max cload esr_low esr_high
+        iq_max pm_min rejection_min rejection_aim offset_max area_max clamp_iq_max mp_gm_gds_min
     }
-    variable counts {finger_max mp_fingers m8_fingers bias_units tail_units bleed1_units
-        reference_units bleed2_units pair_units k clamp_pullup_units clamp_stack r1_units r2_units cz_units}
+    variable fixed {
+        finger_width mp_length unit_width unit_length m5_length m6_width m6_length
+        clamp_width clamp_length switch_length finger_max vg_headroom m7_leak_margin
+        bias_units reference_units bleed1_units clamp_pullup_units clamp_stack
+    }
+    variable searched {
+        m8_fingers k pair_units tail_units bleed2_units minload_units mp_fingers divider_scale cz_units
+    }
+    variable counts {
+        finger_max mp_fingers m8_fingers k pair_units tail_units bleed2_units minload_units divider_scale cz_units
+        bias_units reference_units bleed1_units clamp_pullup_units clamp_stack
+    }
     variable minLoadRatio 3
+
+    # Keys that a sizing file gives the netlist writer
+    variable netlistKeys {
+        finger_width mp_length unit_width unit_length m5_length m6_width m6_length clamp_width clamp_length
+        switch_length bias_units reference_units bleed1_units clamp_pullup_units clamp_stack
+        m8_fingers k pair_units tail_units bleed2_units minload_units mp_fingers r1_units r2_units cz_units
+    }
 
     # Hold M7's drain 0.1 V under VDD in the leakage check. That is where vg
     # sits while MP is off, and the leakage grows with the drain voltage.
@@ -24,56 +37,158 @@ namespace eval ::ladex::size {
 
     # Hold cg within 0.1 V of VDD with the bias present, and under 0.1 V without it
     variable clampMargin 0.1
+
+    # Units in the spread run, and the gate and drain voltages of its MOS units
+    variable spreadCount 400
+    variable spreadBias {0.45 0.5}
 }
 
 # Read the design file in a safe interpreter
+# Give a dictionary of the fixed values and one of the values each searched
+# name may take. A name given both a range and a choice keeps the choice,
+# which must lie in the range.
 proc ::ladex::size::readDesign {path} {
     variable targets
-    variable choices
+    variable fixed
+    variable searched
     if {![file exists $path]} {
         error "no design file $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    set ::ladex::size::recorded {}
+    set ::ladex::size::inherited {}
+    set ::ladex::size::folder [file dirname $path]
     set reader [interp create -safe]
-    foreach kind {target choice} {
+    foreach kind {target choice range} {
         interp alias $reader $kind {} ::ladex::size::record $kind
     }
-    set ::ladex::size::recorded {}
+    interp alias $reader base {} ::ladex::size::base
     set status [catch {$reader eval $text} message]
     interp delete $reader
     if {$status} {
         error "$path does not read as a design file: $message"
     }
-    set values $::ladex::size::recorded
-    foreach key [concat $targets $choices] {
+    set values {}
+    set grid {}
+    foreach {slot entry} $::ladex::size::recorded {
+        lassign $entry kind value
+        if {$kind ne "range"} {dict set values [lindex [split $slot ,] 0] $value}
+    }
+    foreach key [concat $targets $fixed] {
         if {![dict exists $values $key]} {
             error "$path gives no value for '$key'"
         }
     }
-    return $values
+    foreach key $searched {
+        set choice [expr {[dict exists $::ladex::size::recorded $key,choice] ? [lindex [dict get $::ladex::size::recorded $key,choice] 1] : ""}]
+        set range [expr {[dict exists $::ladex::size::recorded $key,range] ? [lindex [dict get $::ladex::size::recorded $key,range] 1] : ""}]
+        if {$choice eq "" && $range eq ""} {
+            error "$path gives no value or range for '$key'"
+        }
+        if {$range ne ""} {
+            lassign $range low high step
+            if {$choice ne "" && ($choice < $low || $choice > $high)} {
+                error "$path fixes $key at $choice, outside its range $low to $high"
+            }
+        }
+        if {$choice ne ""} {
+            dict set grid $key [list $choice]
+            dict unset values $key
+        } else {
+            set list {}
+            for {set value $low} {$value <= $high} {incr value $step} {lappend list $value}
+            dict set grid $key $list
+        }
+    }
+    return [dict create values $values grid $grid]
 }
 
 # Record one line of the design file
-proc ::ladex::size::record {kind name value {unit ""}} {
+proc ::ladex::size::record {kind name args} {
     variable targets
-    variable choices
+    variable fixed
+    variable searched
     variable counts
-    set known [expr {$kind eq "target" ? $targets : $choices}]
+    set known [expr {$kind eq "target" ? $targets : [concat $fixed $searched]}]
+    if {$kind eq "range"} {set known $searched}
     if {$name ni $known} {
         error "unknown $kind '$name'"
     }
-    if {![string is double -strict $value]} {
-        error "$kind $name is '$value', not a number"
+    if {$kind eq "range"} {
+        if {[llength $args] != 3} {
+            error "range $name needs a least value, a largest value and a step"
+        }
+        foreach value $args {
+            if {![string is integer -strict $value] || $value < 0} {
+                error "range $name is '[join $args]', not three whole numbers"
+            }
+        }
+        lassign $args low high step
+        if {$low > $high || $step < 1} {
+            error "range $name runs from $low to $high by $step, which holds no value"
+        }
+        set value $args
+    } else {
+        lassign $args value
+        if {![string is double -strict $value]} {
+            error "$kind $name is '$value', not a number"
+        }
+        if {$name in $counts && ![string is integer -strict $value]} {
+            error "$kind $name is '$value', not a whole number"
+        }
     }
-    if {$name in $counts && ![string is integer -strict $value]} {
-        error "$kind $name is '$value', not a whole number"
+    set slot [expr {$kind eq "target" ? $name : "$name,$kind"}]
+    if {[dict exists $::ladex::size::recorded $slot]} {
+        if {$slot ni $::ladex::size::inherited} {
+            error "$kind $name is given twice"
+        }
+        set ::ladex::size::inherited [lsearch -all -inline -exact -not $::ladex::size::inherited $slot]
     }
-    if {[dict exists $::ladex::size::recorded $name]} {
-        error "$kind $name is given twice"
+    dict set ::ladex::size::recorded $slot [list $kind $value]
+}
+
+# Start from another design file, whose lines the later ones may replace once
+proc ::ladex::size::base {file} {
+    if {[llength $::ladex::size::recorded]} {
+        error "base must come before every other line"
     }
-    dict set ::ladex::size::recorded $name $value
+    set path [file join $::ladex::size::folder $file]
+    if {![file exists $path]} {
+        error "no base design file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    foreach kind {target choice range} {
+        interp alias $reader $kind {} ::ladex::size::record $kind
+    }
+    set status [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$status} {
+        error "base $file does not read as a design file: $message"
+    }
+    set ::ladex::size::inherited [dict keys $::ladex::size::recorded]
+}
+
+# Give the flat design of one candidate, with the divider's units
+# Split the divider in the smallest whole ratio that sets the output.
+proc ::ladex::size::designOf {values candidate} {
+    set design [dict merge $values $candidate]
+    set beta [expr {[dict get $design vref] / [dict get $design vout]}]
+    for {set total 2} {$total <= 20} {incr total} {
+        set lower [expr {round($beta * $total)}]
+        if {abs(double($lower) / $total - $beta) < 1e-6} break
+    }
+    if {$total > 20} {
+        error "refused (row vout_low): no divider of 20 units or fewer gives VREF / VOUT = [format %.4f $beta]"
+    }
+    set scale [dict get $design divider_scale]
+    dict set design r1_units [expr {($total - $lower) * $scale}]
+    dict set design r2_units [expr {$lower * $scale}]
+    return $design
 }
 
 # Refuse a pass device that leaks too much for the minimum load
@@ -174,6 +289,48 @@ proc ::ladex::size::passives {folder} {
     return $result
 }
 
+# Measure the spread of the units under the kit's mismatch models at tt
+# Place many separate units in one deck, each drawing its own sample, and
+# give the relative spread of their currents: rppd units with 1 V across,
+# and nMOS and pMOS mirror units at a bias near that of the pair and its
+# load. The deck uses a fixed seed.
+proc ::ladex::size::spreads {design folder} {
+    variable spreadCount
+    variable spreadBias
+    dict with design {}
+    set rppd [::ladex::kit::unitParameters rppd]
+    set unit "w=${unit_width}u l=${unit_length}u ng=1"
+    lassign $spreadBias vgs vds
+    set lines [list "unit spreads" ".lib cornerMOSlv.lib mos_tt_mismatch" ".lib cornerRES.lib res_typ_mismatch" \
+        ".option seed=1" ".temp 27" "vr a 0 1" "vn gn 0 $vgs" "vdn dn 0 $vds" "vs s 0 $vdd" \
+        "vp gp 0 [expr {$vdd - $vgs}]" "vdp dp 0 [expr {$vdd - $vds}]"]
+    for {set i 1} {$i <= $spreadCount} {incr i} {
+        lappend lines "vra$i a ra$i 0" "xr$i ra$i 0 0 rppd $rppd" \
+            "vna$i dn na$i 0" "xn$i na$i gn 0 0 sg13_lv_nmos $unit" \
+            "vpa$i pa$i dp 0" "xp$i pa$i gp s s sg13_lv_pmos $unit"
+    }
+    lappend lines ".control" "op"
+    foreach kind {ra na pa} {
+        for {set i 1} {$i <= $spreadCount} {incr i} {lappend lines "print i(v$kind$i)"}
+    }
+    lappend lines ".endc" ".end"
+    set run [file join $folder spreads]
+    file delete -force $run
+    set output [::ladex::kit::ngspice $run [join $lines \n]]
+    set result [dict create vgs $vgs vds $vds count $spreadCount]
+    foreach {kind name} {ra rppd na nmos pa pmos} {
+        set values [lmap {- value} [regexp -all -inline -line "^i\\(v$kind\\d+\\) = (\\S+)" $output] {expr {abs($value)}}]
+        if {[llength $values] != $spreadCount} {
+            error "the spread run printed [llength $values] $name currents, not $spreadCount"
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($spreadCount)}]
+        set sum 0.0
+        foreach value $values {set sum [expr {$sum + ($value - $mean) ** 2}]}
+        dict set result $name [expr {sqrt($sum / ($spreadCount - 1)) / $mean}]
+    }
+    return $result
+}
+
 # Set the bias currents from IBIAS in mirror units
 proc ::ladex::size::biasCurrents {design} {
     dict with design {}
@@ -217,6 +374,11 @@ proc ::ladex::size::offCurrent {design tables units pass} {
     dict with design {}
     lassign [dict get $units ff_125] ohms
     set minLoad [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
+    if {$minload_units > 0} {
+        set vb [::ladex::operating::biasVoltage $design $tables ff_125]
+        set unitN [::ladex::gmid::table $tables ff_125 nmos $unit_width]
+        set minLoad [expr {$minLoad + [::ladex::operating::current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout]}]
+    }
     set density [::ladex::gmid::lookup [::ladex::gmid::table $tables ff_125 pmos $finger_width] id $mp_length 0 [expr {$vdd - $vout}] 0]
     set off [expr {[dict get $pass width] * $density}]
     checkOffCurrent $off $minLoad
@@ -260,7 +422,10 @@ proc ::ladex::size::quiescent {design tables units second} {
         set op [::ladex::operating::solve $design $second $tables $name 0 $ohms]
         set branches [dict create bias [dict get $design ibias] tail [dict get $op tail] \
             reference [dict get $op reference] third [dict get $op m7] second [dict get $op m5] \
-            clamp [dict get $op clamp] divider [dict get $op divider] total [dict get $op supply]]
+            clamp [dict get $op clamp] minload [dict get $op minload] divider [dict get $op divider] \
+            pass [dict get $op mp] total [dict get $op supply]]
+        variable ops
+        set ops($name) $op
         checkClampOn $name [dict get $op cg] [dict get $design vdd] [dict get $op clamp] [dict get $design clamp_iq_max]
         checkQuiescent $name [dict get $op supply] [dict get $design iq_max]
         dict set result $name $branches
@@ -314,43 +479,51 @@ proc ::ladex::size::size {design tables units} {
         quiescent $quiescent unbiased $unbiased divider $divider units $unitValues]
 }
 
+# Flatten the sizing into the keys of sizing.tcl
+proc ::ladex::size::flat {sizing} {
+    set result {}
+    foreach group {current pass third second divider} {
+        dict for {key value} [dict get $sizing $group] {
+            dict set result $group,$key $value
+        }
+    }
+    foreach group {quiescent unbiased units} {
+        dict for {name values} [dict get $sizing $group] {
+            dict for {key value} $values {
+                dict set result $group,$name,$key $value
+            }
+        }
+    }
+    return $result
+}
+
 # Write the sizing as Tcl and the report as text
-proc ::ladex::size::write {design sizing folder source} {
+proc ::ladex::size::write {design sizing report folder source} {
     set lines [list "# Regulator sizing, written by ladex size from [file tail $source]" ""]
-    lappend lines "# Design file values"
+    lappend lines "# Design values, the searched ones as chosen"
     foreach key [lsort [dict keys $design]] {
         lappend lines "set design($key) [dict get $design $key]"
     }
-    foreach group {current pass third second divider} {
-        lappend lines "" "# [string totitle $group]"
-        dict for {key value} [dict get $sizing $group] {
-            lappend lines "set sizing($group,$key) [format %.6g $value]"
-        }
+    set titles {
+        current "Bias currents" pass "Pass device" third "Third stage" second "Second stage"
+        divider "Divider and zero" quiescent "Quiescent current per corner set"
+        unbiased "Clamp without bias per corner set" units "Passive units per corner set"
     }
-    lappend lines "" "# Quiescent current per corner set"
-    dict for {name branches} [dict get $sizing quiescent] {
-        dict for {key value} $branches {
-            lappend lines "set sizing(quiescent,$name,$key) [format %.6g $value]"
+    set group ""
+    dict for {key value} [flat $sizing] {
+        set first [lindex [split $key ,] 0]
+        if {$first ne $group} {
+            set group $first
+            lappend lines "" "# [dict get $titles $group]"
         }
-    }
-    lappend lines "" "# Clamp without bias per corner set"
-    dict for {name values} [dict get $sizing unbiased] {
-        dict for {key value} $values {
-            lappend lines "set sizing(unbiased,$name,$key) [format %.6g $value]"
-        }
-    }
-    lappend lines "" "# Passive units per corner set"
-    dict for {name values} [dict get $sizing units] {
-        dict for {key value} $values {
-            lappend lines "set sizing(units,$name,$key) [format %.6g $value]"
-        }
+        lappend lines "set sizing($key) [format %.6g $value]"
     }
     file mkdir $folder
     set channel [open [file join $folder sizing.tcl] w]
     puts $channel [join $lines \n]
     close $channel
     set channel [open [file join $folder sizing_report.txt] w]
-    puts $channel [report $design $sizing]
+    puts $channel $report
     close $channel
 }
 
@@ -384,13 +557,13 @@ proc ::ladex::size::report {design sizing} {
         [apply $micro [dict get $third i8_full]] [apply $micro [dict get $third i7_full]] \
         [apply $micro [dict get $second i6_full]] [apply $micro [dict get $second i5_full]]]
     lappend lines "" "Quiescent current at no load per branch (uA)"
-    lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s" set bias tail reference third second clamp divider total]
+    lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s %8s" set bias tail reference third second clamp minload divider total]
     dict for {name branches} [dict get $sizing quiescent] {
         set row [list $name]
-        foreach key {bias tail reference third second clamp divider total} {
+        foreach key {bias tail reference third second clamp minload divider total} {
             lappend row [apply $micro [dict get $branches $key]]
         }
-        lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s" {*}$row]
+        lappend lines [format "%-8s %8s %8s %10s %8s %8s %8s %8s %8s %8s" {*}$row]
     }
     lappend lines "" "Clamp without bias, its gate node at 0.1 V (uA)"
     lappend lines [format "%-8s %8s %10s %10s" set pb pull-down pull-up]
@@ -414,7 +587,8 @@ proc ::ladex::size::main {options} {
             default {error "unknown option $key (use -design, -gmid, -out)"}
         }
     }
-    set design [readDesign $designFile]
+    package require ladex::search
+    set read [readDesign $designFile]
     puts "size: design $designFile"
 
     # Check that the tables are there before the passive runs
@@ -426,8 +600,23 @@ proc ::ladex::size::main {options} {
     file mkdir $out
     set units [passives $out]
     puts "size: passive units measured at [join [dict keys $units] {, }]"
-    set sizing [size $design $gmidFolder $units]
-    write $design $sizing $out $designFile
-    puts [report $design $sizing]
+    set spreads [spreads [dict get $read values] $out]
+    puts [format "size: unit spreads at tt from %d samples: rppd %.3f%%, nMOS %.3f%%, pMOS %.3f%%" \
+        [dict get $spreads count] [expr {100 * [dict get $spreads rppd]}] [expr {100 * [dict get $spreads nmos]}] \
+        [expr {100 * [dict get $spreads pmos]}]]
+
+    # Search, then check the best candidates at every item
+    set start [clock milliseconds]
+    set ranked [::ladex::search::run [dict get $read grid] \
+        [list ::ladex::search::evaluate [dict get $read values] $gmidFolder $units $spreads]]
+    lassign [::ladex::search::choose $ranked $gmidFolder] chosen runner
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set design [dict get $chosen design]
+    set sizing [dict get $chosen sizing]
+    set text [report $design $sizing]
+    append text \n\n [::ladex::search::report $chosen $runner $ranked $seconds]
+    write $design $sizing $text $out $designFile
+    puts $text
+    puts [format "size: %d candidates in %.1f s" [llength $ranked] $seconds]
     puts "size: wrote [file join $out sizing.tcl]"
 }

@@ -4,13 +4,20 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 package require ladex::size
 package require ladex::gmid
 
-# Write the design file with some lines replaced
+# Write the design file with some lines replaced, and every searched name fixed
+# Fix the searched names at a known candidate, so that a whole run sizes
+# one candidate in seconds. A fixed value overrides the name's range.
 proc designVariant {name edits} {
     set channel [open [file join $::ladex::root designs ldo.tcl]]
     set text [read $channel]
     close $channel
+    append text "\n# Fixed for the test\n"
+    foreach {key value} {m8_fingers 6 k 20 pair_units 16 tail_units 8 bleed2_units 4 minload_units 4
+            mp_fingers 300 divider_scale 2 cz_units 8} {
+        append text "choice $key $value\n"
+    }
     foreach {old new} $edits {
-        if {[string first $old $text] < 0} {error "designs/ldo.tcl has no line '$old'"}
+        if {[string first $old $text] < 0} {error "the test design has no line '$old'"}
         set text [string map [list $old $new] $text]
     }
     return [makeFile $text $name.tcl]
@@ -98,20 +105,20 @@ test size-5.7 "a clamp whose pull-down sinks just more than MCP sources without 
 } -result {}
 
 # Whole runs on design files
-test size-6.1 "the regulator's design sizes and writes its report" -body {
+test size-6.1 "the regulator's design is searched and sized, and the report names the chosen devices" -body {
     set channel [open [file join [sizedDesign] ldo sizing_report.txt]]
     set text [read $channel]
     close $channel
-    regexp {N = 50 with M8 of 6 fingers} $text
-} -result 1
+    list [regexp {\d+ candidates in [0-9.]+ s} $text] [regexp -line {^Chosen: m8_fingers \d+} $text] [regexp {Runner-up: } $text]
+} -result {1 1 1}
 
-test size-6.2 "the design with a 104 kOhm divider is refused for MP's off current" -body {
-    set design [designVariant weak_divider {"choice r1_units 4\n" "choice r1_units 8\n" "choice r2_units 6\n" "choice r2_units 12\n"}]
+test size-6.2 "a fixed design with a 78 kOhm divider and no minimum load is refused for MP's off current" -body {
+    set design [designVariant weak_divider {"choice divider_scale 2\n" "choice divider_scale 3\n" "choice minload_units 4\n" "choice minload_units 0\n"}]
     ladexRun size -design $design -out [makeDirectory weak_out]
 } -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 6.85 uA*}"
 
-test size-6.3 "the design with an 80 um M7 of 2 um fingers is refused for its leakage" -body {
-    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 20\n" "choice k 40\n"}]
+test size-6.3 "a fixed design with a 60 um M7 of 2 um fingers is refused for its leakage" -body {
+    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 20\n" "choice k 30\n"}]
     ladexRun size -design $design -out [makeDirectory leaky_out]
 } -match glob -result "1 {*refused (row vout_high): M7 leaks*}"
 
@@ -119,6 +126,17 @@ test size-6.4 "a finger width the tables do not hold fails" -body {
     set design [designVariant odd_width {"choice m6_width 0.75 um\n" "choice m6_width 4 um\n"}]
     ladexRun size -design $design -out [makeDirectory odd_width_out]
 } -match glob -result "1 {*no nmos table of 4 um fingers for corner set 'ss_125'*}"
+
+test size-6.5 "an aim of 60 dB that no candidate reaches still sizes" -body {
+    set design [designVariant far_aim {"target rejection_aim 49 dB\n" "target rejection_aim 60 dB\n"}]
+    lassign [ladexRun size -design $design -out [makeDirectory far_aim_out]] status output
+    list $status [regexp {size: 1 candidates in} $output]
+} -result {0 1}
+
+test size-6.6 "a quiescent budget of 5 uA stops the sizing and names the budget" -body {
+    set design [designVariant starved {"target iq_max 60e-6 A\n" "target iq_max 5e-6 A\n"}]
+    ladexRun size -design $design -out [makeDirectory starved_out]
+} -match glob -result "1 {*no candidate passes the sizing's rules, the nearest: refused (row iq): the quiescent current at * is * uA, more than 5.00 uA}"
 
 test size-7.1 "a garbled design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases ldo_garbled.tcl]
@@ -128,9 +146,9 @@ test size-7.2 "a missing design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases no_such_design.tcl]
 } -match glob -result "1 {*no design file *no_such_design.tcl}"
 
-test size-7.3 "a design file without a value fails" -body {
-    ladexRun size -design [designVariant missing_key {"choice cz_units 8\n" ""}]
-} -match glob -result "1 {*gives no value for 'cz_units'}"
+test size-7.3 "a design file without a target fails" -body {
+    ladexRun size -design [designVariant missing_key {"target pm_min 50 deg\n" ""}]
+} -match glob -result "1 {*gives no value for 'pm_min'}"
 
 test size-7.4 "a design file with a word for a number fails" -body {
     ladexRun size -design [designVariant word {"choice k 20\n" "choice k twenty\n"}]
@@ -148,14 +166,23 @@ test size-7.7 "a design file with an unknown name fails" -body {
     ladexRun size -design [designVariant unknown {"choice k 20\n" "choice k 20\nchoice m9_fingers 4\n"}]
 } -match glob -result "1 {*unknown choice 'm9_fingers'}"
 
+test size-7.8 "a design file that fixes a device outside its range fails" -body {
+    ladexRun size -design [designVariant outside {"choice m8_fingers 6\n" "choice m8_fingers 12\n"}]
+} -match glob -result "1 {*fixes m8_fingers at 12, outside its range 2 to 10}"
+
+test size-7.9 "a range with no values fails" -body {
+    ladexRun size -design [designVariant empty {"range k 10 30 5\n" "range k 30 10 5\n"}]
+} -match glob -result "1 {*range k runs from 30 to 10 by 5, which holds no value}"
+
 # Sizing figures against a second simulation
 test size-8.1 "MP's off current at ff, 125 C against a direct operating point, within 5%" -body {
-    set figures [spiceFigures "pass finger off" [join {
-        ".lib cornerMOSlv.lib mos_ff" ".temp 125"
-        "vs s 0 1.2" "vd d 0 1.0"
-        "xm1 d s s s sg13_lv_pmos w=10u l=0.2u ng=1"
-        ".control" "op" "print abs(i(vd))*300" ".endc"} \n]]
-    set direct [dict get $figures abs(i(vd))*300]
+    set fingers [sizingValue design(mp_fingers)]
+    set figures [spiceFigures "pass finger off" [join [list \
+        ".lib cornerMOSlv.lib mos_ff" ".temp 125" \
+        "vs s 0 1.2" "vd d 0 1.0" \
+        "xm1 d s s s sg13_lv_pmos w=10u l=0.2u ng=1" \
+        ".control" "op" "print abs(i(vd))*$fingers" ".endc"] \n]]
+    set direct [dict get $figures abs(i(vd))*$fingers]
     set sized [sizingValue sizing(pass,off_ff_125)]
     puts "  off current [format %.4g $sized] A from the sizing, [format %.4g $direct] A from ngspice"
     expr {[relative $sized $direct] < 0.05}
@@ -163,12 +190,13 @@ test size-8.1 "MP's off current at ff, 125 C against a direct operating point, w
 
 test size-8.2 "MP at the VSG of the sizing carries 10 mA at ss, 125 C in a direct operating point, within 3%" -body {
     set vsg [sizingValue sizing(pass,vsg_full)]
+    set fingers [sizingValue design(mp_fingers)]
     set figures [spiceFigures "pass finger on" [join [list \
         ".lib cornerMOSlv.lib mos_ss" ".temp 125" \
         "vs s 0 1.2" "vd d 0 1.0" "vg g 0 [expr {1.2 - $vsg}]" \
         "xm1 d g s s sg13_lv_pmos w=10u l=0.2u ng=1" \
-        ".control" "op" "print abs(i(vd))*300" ".endc"] \n]]
-    set current [dict get $figures abs(i(vd))*300]
+        ".control" "op" "print abs(i(vd))*$fingers" ".endc"] \n]]
+    set current [dict get $figures abs(i(vd))*$fingers]
     puts "  [format %.4f $vsg] V from the sizing gives [format %.4g $current] A in ngspice"
     expr {abs($current - 10e-3) / 10e-3 < 0.03}
 } -result 1
@@ -187,7 +215,8 @@ proc deviceSum {vector instance count model} {
 }
 
 # Quiescent branches against the device currents of the netlist
-# Read MP's current for the divider, since at no load MP feeds only the divider.
+# Read MP's whole current for the pass branch, which at no load feeds the
+# divider, the minimum-load bleed and the clamp's leakage at VOUT.
 proc branchCurrents {set} {
     source [file join [sizedDesign] ldo sizing.tcl]
     set lines [cornerLines $set]
@@ -202,14 +231,15 @@ proc branchCurrents {set} {
         third m7 [expr {int($design(k))}] sg13_lv_nmos \
         second m5 $sizing(second,m5_fingers) sg13_lv_pmos \
         clamp mcn 1 sg13_lv_nmos \
-        divider mp $design(mp_fingers) sg13_lv_pmos] {
+        minload mbv $design(minload_units) sg13_lv_nmos \
+        pass mp $design(mp_fingers) sg13_lv_pmos] {
         lappend lines {*}[deviceSum $branch $instance $count $model] "print $branch"
     }
     lappend lines ".endc"
     return [spiceFigures "quiescent branches $set" [join $lines \n]]
 }
 foreach corner {tt_27 ff_125} {
-    foreach branch {bias tail reference third second clamp divider} {
+    foreach branch {bias tail reference third second clamp minload pass} {
         test size-8.3.$corner.$branch "the $branch branch of the quiescent current at $corner against the netlist's operating point, within 5%" -body {
             set simulated [dict get [branchCurrents $corner] $branch]
             set sized [sizingValue sizing(quiescent,$corner,$branch)]
@@ -219,19 +249,19 @@ foreach corner {tt_27 ff_125} {
     }
 }
 
-test size-8.4 "M7 leakage at ff, 125 C against a direct operating point of twenty 0.75 um fingers, within 10%" -body {
+test size-8.4 "M7 leakage at ff, 125 C against a direct operating point of its 0.75 um fingers, within 10%" -body {
     set sized [sizingValue sizing(third,leak_ff_125)]
     set figures [spiceFigures "M7 leakage" [join [list \
         ".lib cornerMOSlv.lib mos_ff" ".temp 125" \
-        "vd d 0 1.1" "xm7 d 0 0 0 sg13_lv_nmos w=0.75u l=1u ng=1 m=20" \
+        "vd d 0 1.1" "xm7 d 0 0 0 sg13_lv_nmos w=0.75u l=1u ng=1 m=[sizingValue design(k)]" \
         ".control" "op" "print abs(i(vd))" ".endc"] \n]]
     set direct [dict get $figures abs(i(vd))]
     puts "  leakage [format %.4g $sized] A from the sizing, [format %.4g $direct] A in ngspice"
     expr {[relative $sized $direct] < 0.10}
 } -result 1
 
-test size-8.5 "R1 against a hand calculation of four 20 um rppd segments at 260 Ohm per square, within 5%" -body {
-    set hand [expr {4 * 260.0 * 20 / 1}]
+test size-8.5 "R1 against a hand calculation of its 20 um rppd segments at 260 Ohm per square, within 5%" -body {
+    set hand [expr {[sizingValue design(r1_units)] * 260.0 * 20 / 1}]
     set sized [sizingValue sizing(divider,r1)]
     puts "  R1 [format %.1f $sized] Ohm from the sizing, [format %.1f $hand] Ohm from 260 Ohm per square"
     expr {[relative $sized $hand] < 0.05}
@@ -325,11 +355,14 @@ test netlist-1.1 "the netlist repeats each device, carries no m= and holds the c
     set channel [open [file join [sizedDesign] netlist ldo_core.spice]]
     set text [read $channel]
     close $channel
-    list [regexp -all -line {^XMP_\d+ VOUT vg VDD VDD } $text] [regexp -all -line {^XM8_\d+ vg vg VDD VDD } $text] \
+    set found [list [regexp -all -line {^XMP_\d+ VOUT vg VDD VDD } $text] [regexp -all -line {^XM8_\d+ vg vg VDD VDD } $text] \
         [regexp -all {\sm=} $text] [regexp -all -line {^XCZ_\d+ FB VOUT cap_cmim} $text] \
         [regexp -all -line {^XMCG_1 vg cg VDD VDD } $text] [regexp -all -line {^XMCV_1 v1 cg VDD VDD } $text] \
-        [regexp -all -line {^XMCO_1 VOUT cn VSS VSS } $text] [regexp -all -line {^XMCN_\d+ \S+ pb \S+ VSS } $text]
-} -result {300 6 0 8 1 1 1 2}
+        [regexp -all -line {^XMCO_1 VOUT cn VSS VSS } $text] [regexp -all -line {^XMCN_\d+ \S+ pb \S+ VSS } $text]]
+    set wanted [list [sizingValue design(mp_fingers)] [sizingValue design(m8_fingers)] 0 [sizingValue design(cz_units)] \
+        1 1 1 [sizingValue design(clamp_stack)]]
+    expr {$found eq $wanted ? "same" : "found $found, wanted $wanted"}
+} -result same
 
 test netlist-1.2 "a missing sizing file fails" -body {
     ladexRun netlist -sizing [file join $::ladex::root tests cases no_such_sizing.tcl] -out [makeDirectory missing_out]

@@ -33,6 +33,7 @@ It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes it
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
+| `make second` | sizes, netlists and checks the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
 | `make datasheet-runs` | runs the full forms of the transient benches at tt into `build/datasheet/`, outside CI |
 | `make plots` | draws the full forms into `doc/*.png` with `doc/plot_benches.py`, which needs a Python with matplotlib (`PLOT_PYTHON`) |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
@@ -97,7 +98,7 @@ The tables describe arrays of single fingers, as the leaf cells are drawn. A dev
 
 ## Sizing and netlists
 
-`ladex size` sizes every device of the regulator from the tables and `designs/ldo.tcl`, which holds the targets and the fixed choices. It solves the regulator's operating point from the tables, with every mirror read at its own drain voltage, and takes the branch currents from it. It refuses a sizing that breaks one of its rules and names the row of the specification at stake. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the steps, the rules and the choices.
+`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and checks its prediction against the benches.
 
 | cell | ports | use |
 |---|---|---|
@@ -130,7 +131,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Sign-off
 
-Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`.
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`. `doc/results.rst` gives the worst figure of every row with its item, for the chosen design and for the hand design before it.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
 
@@ -163,5 +164,5 @@ The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) b
 | `designs/` | the regulator's targets and fixed choices |
 | `ladex/` | the tool |
 | `benches/` | ngspice decks |
-| `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes and the bench plots |
+| `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes, the sign-off results and the bench plots |
 | `tests/` | the project's own tests |
