@@ -6,7 +6,8 @@ LEAF_OUT ?= ../build/leaf
 LOGS := ../build/leaf_logs
 DRAW := $(wildcard leaf/draw_*.tcl)
 LEAF_CELLS := pass_finger cmim_unit rppd_unit \
-	mirror_core_p mirror_dummy_p mirror_pair_p mirror_core_n mirror_dummy_n mirror_pair_n
+	mirror_core_p mirror_dummy_p mirror_pair_p mirror_core_n mirror_dummy_n mirror_pair_n \
+	short_pmos short_nmos third_finger clamp_stack
 
 .PHONY: leaf draw
 

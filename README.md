@@ -2,7 +2,7 @@
 
 Ladex sizes low-dropout regulators on the IHP SG13G2 process. Its first design is a supply-noise-cancelling regulator that makes a quiet 1.0 V rail for a SAR ADC from a 1.2 V digital supply. The regulator follows Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*: a three-stage error amplifier with a diode-loaded third stage and bleed currents, a pMOS pass device, an rppd feedback divider and a cap_cmim zero capacitor.
 
-The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. The regulator's layout is to be tiled from four kinds of leaf cell drawn in Magic, of which the leaf cells exist so far. The project's sign-off command, `signoff`, judges what was built.
+The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. The regulator's layout is to be tiled from leaf cells drawn in Magic, and so far only the leaf cells exist. The project's sign-off command, `signoff`, judges what was built.
 
 ## What you need
 
@@ -143,7 +143,7 @@ The sign-off also plants two faults, each a patch in `tests/faults/` that says i
 
 ## Leaf cells
 
-The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit's tech file. Each `.mag` file is written by the hand-written Magic Tcl script beside it (`layout/leaf/draw_*.tcl`), which paints every rectangle itself and calls no kit generator. The scripts share `layout/leaf/common.tcl`, which sets the unit to microns, picks the output folder and holds the paint, port and save helpers. Saving stamps each cell with its outline as FIXED_BBOX and with the name of the script that drew it. The schematics in `cells/` are hand-written.
+The regulator is tiled from leaf cells drawn in Magic with the kit's tech file. Each `.mag` file is written by the hand-written Magic Tcl script beside it (`layout/leaf/draw_*.tcl`), which paints every rectangle itself and calls no kit generator. The scripts share `layout/leaf/common.tcl`, which sets the unit to microns, picks the output folder and holds the paint, port and save helpers. Saving stamps each cell with its outline as FIXED_BBOX and with the name of the script that drew it. The schematics in `cells/` are hand-written.
 
 | cell | contents | ports |
 |---|---|---|
@@ -151,8 +151,27 @@ The regulator is tiled from four kinds of leaf cell, drawn in Magic with the kit
 | `mirror_pair_p`, `mirror_pair_n` | two matched devices A and B, W = 2 um, L = 2 um each, with a dummy at each end and a well or substrate tie | DA, GA, DB, GB, S, B |
 | `cmim_unit` | one 20 um by 20 um cap_cmim plate | PLUS (top plate), MINUS |
 | `rppd_unit` | one rppd segment, 1 um wide and 20 um long, about 5.2 kOhm | A, B, BULK |
+| `short_pmos` | one sg13_lv_pmos, W = 2 um, L = 0.5 um, for M5 and the clamp's pMOS switches, with its n-well tie | D, G, S, B |
+| `short_nmos` | one sg13_lv_nmos, W = 2 um, L = 0.5 um, for the clamp's nMOS switches, with its substrate tie | D, G, S, B |
+| `third_finger` | one sg13_lv_nmos finger of M6 and M7, W = 0.75 um, L = 1 um, with its substrate tie | D, G, S, B |
+| `clamp_stack` | the clamp's pull-down, two sg13_lv_nmos of W = 0.15 um and L = 10 um in series under one gate, with their substrate tie | D, G, S, B |
 
 The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) between two end dummies (`mirror_dummy_p`, `mirror_dummy_n`), so that a tiling script can repeat the core and keep one dummy at each end.
+
+The four cells with ports D, G, S and B are placed in rows by a tiler that reaches each port from above with a metal3 wire. So that it can, each of these cells keeps to the rules below, and tests leaf-5 to leaf-7 check them on every drawing.
+
+| rule | value |
+|---|---|
+| port pad | a metal1 rectangle of at least 0.40 um by 0.40 um |
+| port column | an x-range of at least 0.40 um that no other port's pad shares |
+| column pitch | at least 0.60 um between the centres of two columns |
+| column margin | at least 0.30 um between a column and the left or right edge |
+| metals | metal1 and below only |
+| frame | width and height on a 0.01 um grid |
+| n-well margin | at least 0.30 um to the top and bottom edges |
+| diffusion margin | at least 0.18 um to the top and bottom edges |
+
+Body ties are drawn inside each cell and tied to B, which is a port of its own. The cells stay clean when two copies abut side by side, and the n-wells of abutted `short_pmos` cells merge.
 
 ## Folders
 
