@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist predict check signoff second datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist layout picture predict check signoff second datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -22,7 +22,7 @@ PREDICT := $(BUILD)/ldo/predict.tsv
 CHECK := $(BUILD)/ldo/check.tsv
 MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl
 
-all: leaf gmid size netlist predict signoff check second
+all: leaf gmid size netlist layout predict signoff check second
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -48,8 +48,20 @@ $(SIZING): designs/ldo.tcl $(SIZER) $(GMID)
 # Netlists and layout parameters
 netlist: $(NETLIST)
 
-$(NETLIST): $(SIZING) ladex/netlist.tcl ladex/kit.tcl
+$(NETLIST): $(SIZING) ladex/netlist.tcl ladex/floorplan.tcl ladex/kit.tcl
 	@$(call timed,netlist,$(TCLSH) ladex/ladex netlist)
+
+# Layout of ldo_core tiled from the layout parameters
+LAYOUT := $(BUILD)/layout/ldo_core.mag
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(NETLIST) ladex/floorplan.tcl layout/tile_core.tcl $(wildcard layout/leaf/*.mag)
+	@$(call timed,layout,$(TCLSH) ladex/ladex layout)
+
+# Picture of the layout for the layout guide
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/ldo_core.gds doc/ldo_core.png
 
 # Loop gain and supply rejection, predicted and checked
 predict: $(PREDICT)
@@ -63,7 +75,7 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 	@$(call timed,check,$(TCLSH) ladex/ladex check)
 
 # Sign-off
-signoff: $(NETLIST) | $(BUILD)
+signoff: $(NETLIST) $(LAYOUT) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
 
 # Second design for a 5 mA load, sized, netlisted and checked but not laid out
@@ -99,7 +111,7 @@ plots:
 	$(PLOT_PYTHON) doc/plot_benches.py $(DATASHEET) doc
 
 # Own tests
-test: $(GMID) $(NETLIST) | $(BUILD)
+test: $(GMID) $(NETLIST) $(LAYOUT) | $(BUILD)
 	@$(call timed,test,$(TCLSH) tests/all.tcl)
 
 pending:

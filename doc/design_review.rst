@@ -112,12 +112,12 @@ Findings of the second review
      - Metal between MP's drains and the divider's tap acts as ESR inside the loop and moves the crossover at ff, -40 C and 10 mA by a decade.
      - serious
      - R1 senses VOUT at the VOUT pin on a wire of its own, and the 10 mA path has at most 0.5 Ohm.
-     - Not built yet. The pm row after extraction with resistance (``ldo:spec:pm``).
+     - The tiling of ``ldo_core`` runs R1's VOUT on a Metal5 spine that joins the VOUT bus under the pin, and the layout guide estimates the path at about 0.28 Ohm from sheet and via resistances. One loop run on the core extracted with resistance, at tt, 27 C and 10 mA, gave 75.5 degrees against 84.2 on the schematic (the layout guide). The pm row after extraction with resistance waits for the whole regulator (``ldo:spec:pm``).
    * - 18
      - A full resistance extraction of the pass array does not fit the CI time, yet dropping the straps' resistance hides a drop of about 10 dB in the least rejection up to 100 MHz.
      - serious
      - Sign off on the project's own extraction with the pass array's network reduced and the straps kept, compared with the full extraction at tt by a second simulation outside CI.
-     - Not built yet (``ldo:spec:*``).
+     - Not built yet (``ldo:spec:*``). The first extraction of ``ldo_core`` with resistance made one loop run 5.6 times and one 50 us load step 11.6 times slower than the schematic (the layout guide).
 
 Findings of the sizing
 ----------------------

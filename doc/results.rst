@@ -141,3 +141,8 @@ The design file aims at 49 dB of T less G_ol at ss, 125 C and 10 mA. The chosen 
      - phase margin
 
 Fewer M8 fingers raise N, and gm8 at no load does not rise with it, so the pole at vg falls toward the crossover. Going from 6 to 4 fingers buys only 0.5 dB for 10 degrees, and from 4 to 2 fingers 2.7 dB for another 18 degrees. A larger minimum load buys only 1.2 degrees per 4 units, because gm8 at no load grows with the square root of the current in weak inversion, and at 16 units the quiescent current at tt reaches 60.5 uA, over the design's budget. The area and the off current are not the binding bounds here.
+
+After the layout of the core
+----------------------------
+
+Once ``ldo_core`` has a layout, signoff judges the pm row, whose bench instantiates the core alone, on the core's extracted netlist with capacitance only. In the whole sign-off run on the commit that tiles the core, the least phase margin is 49.34 degrees at ff, -40 C, no load and 10 mOhm, the item of the schematic's worst, where the schematic gave 55.77 degrees. The wiring's capacitance costs 6.4 degrees there and leaves the row 4.3 degrees of margin. Which node's capacitance costs most has not been measured yet. The other rows need ``ldo``, which is not laid out yet, so they stay on the schematic.

@@ -3,6 +3,7 @@
 package provide ladex::netlist 1.0
 package require ladex::kit
 package require ladex::size
+package require ladex::floorplan
 
 namespace eval ::ladex::netlist {
     variable nmos sg13_lv_nmos
@@ -116,6 +117,28 @@ proc ::ladex::netlist::core {design sizing} {
     lappend lines "XMCG_1 vg cg VDD VDD $pmos $switch"
     lappend lines "XMCO_1 VOUT cn VSS VSS $nmos $switch"
 
+    # Dummies of the mirror pairs
+    # Give every mirror pair of the layout its two end dummies, with drain, gate
+    # and source on the pair's source, and a filler where a pair has one unit.
+    lappend lines "* Dummies of the mirror pairs"
+    set layout [dict merge $design [dict create m5_fingers [dict get $sizing second,m5_fingers] mp_rows 1]]
+    set count 0
+    foreach {group cell members} [::ladex::floorplan::groups $layout] {
+        if {$cell ni {mirror_pair_n mirror_pair_p}} continue
+        set model [expr {$cell eq "mirror_pair_n" ? $nmos : $pmos}]
+        foreach pair $members {
+            set source [dict get $pair S]
+            set dummies 2
+            if {[dict get $pair DB] eq $source && [dict get $pair GB] eq $source} {
+                incr dummies
+            }
+            for {set i 0} {$i < $dummies} {incr i} {
+                incr count
+                lappend lines "XMD_$count $source $source $source [dict get $pair B] $model $unit"
+            }
+        }
+    }
+
     # Divider and zero capacitor
     lappend lines "* Divider and zero capacitor"
     lappend lines {*}[chain R1 $r1_units VOUT FB]
@@ -161,6 +184,8 @@ proc ::ladex::netlist::main {options} {
         lappend lines "set layout($key) [dict get $design $key]"
     }
     lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"
+    set rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]
+    lappend lines "set layout(mp_rows) $rows"
     set channel [open [file join $out ldo layout.tcl] w]
     puts $channel [join $lines \n]
     close $channel

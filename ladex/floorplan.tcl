@@ -1,0 +1,802 @@
+# Floor plan of ldo_core
+
+package provide ladex::floorplan 1.0
+
+namespace eval ::ladex::floorplan {
+    # Counts that the tiling reads, each a whole number
+    variable countKeys {
+        bias_units reference_units bleed1_units clamp_pullup_units clamp_stack m8_fingers k
+        pair_units tail_units bleed2_units minload_units mp_fingers r1_units r2_units cz_units
+        m5_fingers mp_rows
+    }
+
+    # Drawn geometry of the leaf cells, which layout.tcl must match
+    variable drawn {
+        finger_width 10 mp_length 0.2 unit_width 2 unit_length 2 m5_length 0.5
+        m6_width 0.75 m6_length 1 clamp_width 0.15 clamp_length 10 switch_length 0.5
+    }
+
+    # Wiring pitches and sizes in um
+    variable stubWidth 0.3
+    variable stubPitch 0.6
+    variable trackPitch 0.8
+    variable spinePitch 1.0
+    variable cellGap 2.5
+    variable rowWidth 90.0
+    variable fingerPitch 1.5
+    variable fingerHeight 11.6
+    variable strapWidth 2.0
+    variable strapPitch 3.64
+    variable busHeight 12.0
+    variable busGap 2.5
+
+    # Port order of ldo_core
+    variable ports {VDD VSS VREF IBIAS VOUT FB EAIN}
+}
+
+# Snap a coordinate to the 5 nm grid
+proc ::ladex::floorplan::snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Read and check a layout parameter file
+proc ::ladex::floorplan::readLayout {path} {
+    variable countKeys
+    variable drawn
+    if {![file exists $path]} {
+        error "no layout parameter file $path: run ladex netlist first"
+    }
+    set reader [interp create -safe]
+    set status [catch {
+        $reader invokehidden source $path
+        $reader eval {array get layout}
+    } result]
+    interp delete $reader
+    if {$status} {
+        error "$path does not read as a layout parameter file: $result"
+    }
+    set layout $result
+    foreach key $countKeys {
+        if {![dict exists $layout $key]} {
+            error "$path gives no layout($key)"
+        }
+        set value [dict get $layout $key]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "$path gives layout($key) = '$value', not a whole count"
+        }
+    }
+    foreach {key value} $drawn {
+        if {![dict exists $layout $key]} {
+            error "$path gives no layout($key)"
+        }
+        set given [dict get $layout $key]
+        if {![string is double -strict $given] || abs($given - $value) > 1e-9} {
+            error "$path gives layout($key) = '$given', but the leaf cells are drawn for $value"
+        }
+    }
+    if {[dict get $layout clamp_stack] != 2} {
+        error "$path gives layout(clamp_stack) = [dict get $layout clamp_stack], but the clamp_stack cell holds 2 devices"
+    }
+    foreach key {mp_fingers m8_fingers mp_rows r1_units r2_units pair_units m5_fingers} {
+        if {[dict get $layout $key] < 1} {
+            error "$path gives layout($key) = 0, at least 1 is needed"
+        }
+    }
+    return $layout
+}
+
+# Choose the rows of the pass array
+# Take the squarest array among those that divide the fingers evenly and let
+# M8 sit symmetrically.
+proc ::ladex::floorplan::arrayRows {mp m8} {
+    variable fingerPitch
+    variable fingerHeight
+    set total [expr {$mp + $m8}]
+    set best {}
+    for {set rows 1} {$rows <= $total} {incr rows} {
+        if {$total % $rows} continue
+        if {[catch {m8Places $rows [expr {$total / $rows}] $m8}]} continue
+        set side [expr {max($total / $rows * $fingerPitch, $rows * $fingerHeight)}]
+        if {$best eq "" || $side < [lindex $best 1]} {
+            set best [list $rows $side]
+        }
+    }
+    if {$best eq ""} {
+        error "m8_fingers = $m8 cannot sit symmetrically in an array of $total fingers"
+    }
+    return [lindex $best 0]
+}
+
+# Place M8 at the centre line of the pass array
+# Put the fingers in the middle row, or half in each of the two middle rows,
+# as one block centred on the array's vertical centre line.
+proc ::ladex::floorplan::m8Places {rows columns m8} {
+    if {$rows * $columns < $m8} {
+        error "m8_fingers = $m8 does not fit in $rows rows of $columns fingers"
+    }
+    if {$rows % 2} {
+        set split [list [expr {$rows / 2}] $m8]
+    } else {
+        if {$m8 % 2} {
+            error "m8_fingers = $m8 is odd, so it cannot split evenly between the two middle rows of $rows"
+        }
+        set split [list [expr {$rows / 2 - 1}] [expr {$m8 / 2}] [expr {$rows / 2}] [expr {$m8 / 2}]]
+    }
+    set places {}
+    foreach {row count} $split {
+        if {($columns - $count) % 2 || $count > $columns} {
+            error "m8_fingers = $m8 cannot sit symmetrically: $count fingers in a row of $columns"
+        }
+        set first [expr {($columns - $count) / 2}]
+        for {set column $first} {$column < $first + $count} {incr column} {
+            lappend places [list $row $column]
+        }
+    }
+    return $places
+}
+
+# Pair mirror units in order
+# Take the units two at a time. A last unit alone is paired with a dummy
+# device whose drain and gate sit on the source.
+proc ::ladex::floorplan::pairUnits {units source bulk} {
+    set pairs {}
+    for {set i 0} {$i < [llength $units]} {incr i 2} {
+        lassign [lindex $units $i] drainA gateA
+        if {$i + 1 < [llength $units]} {
+            lassign [lindex $units [expr {$i + 1}]] drainB gateB
+        } else {
+            set drainB $source
+            set gateB $source
+        }
+        lappend pairs [dict create DA $drainA GA $gateA DB $drainB GB $gateB S $source B $bulk]
+    }
+    return $pairs
+}
+
+# Repeat one unit
+proc ::ladex::floorplan::units {count drain gate} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list [list $drain $gate]
+    }
+    return $list
+}
+
+# List the groups of leaf cells
+# Each group is a cell name and a list of net maps, one for each instance,
+# in the order they are placed.
+proc ::ladex::floorplan::groups {layout} {
+    dict with layout {}
+    set groups {}
+
+    # Input pair and its load
+    set pair {}
+    set load {}
+    for {set i 0} {$i < $pair_units} {incr i} {
+        lappend pair [dict create DA x3 GA EAIN DB v1 GB VREF S tail B VSS]
+        lappend load [dict create DA x3 GA x3 DB v1 GB x3 S VDD B VDD]
+    }
+    lappend groups pair mirror_pair_n $pair
+
+    # Bias mirrors from IBIAS
+    set bias [concat [units $bias_units IBIAS IBIAS] [units $tail_units tail IBIAS] \
+        [units $bleed1_units n2 IBIAS] [units $reference_units pb IBIAS] [units $minload_units VOUT IBIAS]]
+    lappend groups bias_n mirror_pair_n [pairUnits $bias VSS VSS]
+
+    # Third stage, clamp switches and pull-down
+    set third {}
+    set half [expr {$k / 2}]
+    for {set i 0} {$i < $k} {incr i} {
+        if {$i == $half} {
+            lappend third [list third_finger [dict create D n2 G n2 S VSS B VSS]]
+        }
+        lappend third [list third_finger [dict create D vg G n2 S VSS B VSS]]
+    }
+    lappend third [list short_nmos [dict create D cn G cg S VSS B VSS]]
+    lappend third [list short_nmos [dict create D VOUT G cn S VSS B VSS]]
+    lappend third [list clamp_stack [dict create D cg G pb S VSS B VSS]]
+    lappend groups third mixed $third
+
+    # Load of the pair
+    lappend groups load mirror_pair_p $load
+
+    # Bias mirrors from pb
+    set pbias [concat [units $reference_units pb pb] [units $bleed2_units vg pb] [units $clamp_pullup_units cg pb]]
+    lappend groups bias_p mirror_pair_p [pairUnits $pbias VDD VDD]
+
+    # Second stage and clamp switches
+    set second {}
+    for {set i 0} {$i < $m5_fingers} {incr i} {
+        lappend second [dict create D n2 G v1 S VDD B VDD]
+    }
+    lappend second [dict create D cn G cg S VDD B VDD]
+    lappend second [dict create D v1 G cg S VDD B VDD]
+    lappend second [dict create D vg G cg S VDD B VDD]
+    lappend groups second short_pmos $second
+
+    # Divider, R1 and R2 interleaved
+    lappend groups divider rppd_unit [divider $r1_units $r2_units]
+    return $groups
+}
+
+# Interleave the divider units in one row
+# Spread the R1 units evenly among the R2 units. Each unit keeps its place
+# in its own chain, so the nets follow the chain, not the row.
+proc ::ladex::floorplan::divider {r1 r2} {
+    set chain1 {}
+    set previous VOUT
+    for {set i 1} {$i <= $r1} {incr i} {
+        set next [expr {$i == $r1 ? "FB" : "r1_$i"}]
+        lappend chain1 [dict create A $previous B $next BULK VSS]
+        set previous $next
+    }
+    set chain2 {}
+    set previous FB
+    for {set i 1} {$i <= $r2} {incr i} {
+        set next [expr {$i == $r2 ? "VSS" : "r2_$i"}]
+        lappend chain2 [dict create A $previous B $next BULK VSS]
+        set previous $next
+    }
+    set total [expr {$r1 + $r2}]
+    set slots {}
+    for {set j 0} {$j < $r1} {incr j} {
+        lappend slots [expr {int(round(($j + 0.5) * $total / double($r1) - 0.5))}]
+    }
+    set row {}
+    set taken1 0
+    set taken2 0
+    for {set slot 0} {$slot < $total} {incr slot} {
+        if {$slot in $slots} {
+            lappend row [lindex $chain1 $taken1]
+            incr taken1
+        } else {
+            lappend row [lindex $chain2 $taken2]
+            incr taken2
+        }
+    }
+    return $row
+}
+
+# Read a leaf cell's frame and ports from its .mag file
+proc ::ladex::floorplan::readCell {path} {
+    if {![file exists $path]} {
+        error "no leaf cell $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    set frame {}
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / double($denominator)}]
+        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            set frame [list $x0 $y0 $x1 $y1]
+        } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            lappend pins $name [list $layer $x0 $y0 $x1 $y1]
+        }
+    }
+    if {$frame eq ""} {
+        error "$path has no FIXED_BBOX"
+    }
+    set cell [dict create width [snap [expr {([lindex $frame 2] - [lindex $frame 0]) * $scale}]] \
+        height [snap [expr {([lindex $frame 3] - [lindex $frame 1]) * $scale}]]]
+    set ports {}
+    foreach {name rectangle} $pins {
+        lassign $rectangle layer x0 y0 x1 y1
+        dict set ports $name [list $layer [snap [expr {$x0 * $scale}]] [snap [expr {$y0 * $scale}]] \
+            [snap [expr {$x1 * $scale}]] [snap [expr {$y1 * $scale}]]]
+    }
+    dict set cell ports $ports
+    return $cell
+}
+
+# Collect drawing commands
+proc ::ladex::floorplan::paint {layer x0 y0 x1 y1} {
+    variable commands
+    lappend commands [list paint $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+
+proc ::ladex::floorplan::place {cell name x y {orientation ""}} {
+    variable commands
+    lappend commands [list use $cell $name [snap $x] [snap $y] $orientation]
+}
+
+proc ::ladex::floorplan::label {name index layer x0 y0 x1 y1} {
+    variable commands
+    lappend commands [list port $name $index $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+
+# Paint a square pad on a metal around a point
+proc ::ladex::floorplan::pad {layer x y {width 0.3} {height 0.3}} {
+    paint $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+}
+
+# Drop a via stack from a pin up to metal3
+proc ::ladex::floorplan::pinVias {layer x y {height 0.3}} {
+    switch -- $layer {
+        metal1 {
+            pad metal1 $x $y
+            pad via1 $x $y 0.2 0.2
+            pad metal2 $x $y 0.3 0.5
+        }
+        metal2 {
+            pad metal2 $x $y 0.3 $height
+        }
+        default {
+            error "a pin on $layer cannot take a stub"
+        }
+    }
+    pad via2 $x $y 0.2 0.2
+    pad metal3 $x $y
+}
+
+# Choose the x of each stub in one instance
+# Fill the pins in order of the right end of their free range, each at least
+# one stub pitch right of the one before.
+proc ::ladex::floorplan::stubPlaces {cell x pins} {
+    variable stubPitch
+    set width [dict get $cell width]
+    set ranges {}
+    foreach pin $pins {
+        lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
+        set low [expr {max($x + $px0 + 0.2, $x + 0.35)}]
+        set high [expr {min($x + $px1 - 0.2, $x + $width - 0.35)}]
+        lappend ranges [list $pin $low $high]
+    }
+    set places {}
+    set last -1e9
+    foreach range [lsort -real -index 2 $ranges] {
+        lassign $range pin low high
+        set at [expr {max($low, $last + $stubPitch)}]
+        if {$at > $high + 1e-9} {
+            error "no room for a stub on pin $pin of a [dict get $cell name] at x = [snap $x]"
+        }
+        dict set places $pin $at
+        set last $at
+    }
+    return $places
+}
+
+# Plan the whole layout
+# Return the drawing commands, the blocks with their outlines, and the facts
+# that the tests and the guide read.
+proc ::ladex::floorplan::plan {layout leaf} {
+    variable commands {}
+    variable ports
+    variable trackPitch
+    variable spinePitch
+    variable cellGap
+    variable rowWidth
+    variable fingerPitch
+    variable fingerHeight
+    variable strapWidth
+    variable strapPitch
+    variable busHeight
+    variable busGap
+    set cells {}
+    foreach name {pass_finger mirror_pair_n mirror_pair_p third_finger short_nmos short_pmos clamp_stack rppd_unit cmim_unit} {
+        set cell [readCell [file join $leaf $name.mag]]
+        dict set cell name $name
+        dict set cells $name $cell
+    }
+
+    # Split the groups into rows
+    set rows {}
+    foreach {group cellName members} [groups $layout] {
+        set row {}
+        set width 0
+        foreach member $members {
+            if {$cellName eq "mixed"} {
+                lassign $member name nets
+            } else {
+                set name $cellName
+                set nets $member
+            }
+            set cellWidth [dict get $cells $name width]
+            if {[llength $row] && $width + $cellGap + $cellWidth > $rowWidth} {
+                lappend rows [list $group $row]
+                set row {}
+                set width 0
+            }
+            lappend row [list $name $nets]
+            set width [expr {$width + $cellWidth + $cellGap}]
+        }
+        if {[llength $row]} {
+            lappend rows [list $group $row]
+        }
+    }
+
+    # Find the nets of each row and the nets that need a spine
+    set rowNets {}
+    set seen {}
+    lappend rowNets vg
+    dict lappend seen vg array
+    set index 0
+    foreach row $rows {
+        set nets {}
+        foreach member [lindex $row 1] {
+            foreach net [dict values [lindex $member 1]] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+        lappend rowNets [lsort $nets]
+        foreach net $nets {dict lappend seen $net $index}
+        incr index
+    }
+    set spineNets {}
+    dict for {net where} $seen {
+        if {[llength $where] > 1 || $net in $ports} {
+            lappend spineNets $net
+        }
+    }
+    foreach net {VDD FB VOUT} {
+        set spineNets [lsearch -all -inline -not -exact $spineNets $net]
+    }
+    set spineNets [concat VDD [lsort $spineNets] FB VOUT]
+
+    # Place the spines at the left
+    set spineX {}
+    set x 2.0
+    foreach net $spineNets {
+        if {$net eq "VOUT"} {set x [expr {$x + $spinePitch}]}
+        dict set spineX $net $x
+        set x [expr {$x + $spinePitch}]
+    }
+    set rowsX [snap [expr {$x + 3.0}]]
+    set arrayX [snap [expr {$rowsX + 1.5}]]
+
+    # Shape the pass array
+    set mp [dict get $layout mp_fingers]
+    set m8 [dict get $layout m8_fingers]
+    set arrayRows [dict get $layout mp_rows]
+    set total [expr {$mp + $m8}]
+    if {$total % $arrayRows} {
+        error "mp_rows = $arrayRows does not divide the [expr {$mp + $m8}] fingers of MP and M8"
+    }
+    set columns [expr {$total / $arrayRows}]
+    set m8Places [m8Places $arrayRows $columns $m8]
+
+    # Lay the power buses under the array
+    set voutBus [list 0.0 $busHeight]
+    set vddBus [list [expr {$busHeight + $busGap}] [expr {2 * $busHeight + $busGap}]]
+    set arrayY [snap [expr {[lindex $vddBus 1] + 2.0}]]
+    set arrayTop [snap [expr {$arrayY + $arrayRows * $fingerHeight}]]
+    set arrayRight [snap [expr {$arrayX + $columns * $fingerPitch}]]
+
+    # Tile the pass array
+    set m8Count 0
+    set mpCount 0
+    for {set r 0} {$r < $arrayRows} {incr r} {
+        set y [expr {$arrayY + $r * $fingerHeight}]
+        set flipped [expr {$r % 2}]
+        set orientation [expr {$flipped ? "v" : ""}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$arrayX + $c * $fingerPitch}]
+            set isM8 [expr {[list $r $c] in $m8Places}]
+            if {$isM8} {
+                place pass_finger m8_${r}_$c $x $y $orientation
+                incr m8Count
+            } else {
+                place pass_finger mp_${r}_$c $x $y $orientation
+                incr mpCount
+            }
+            arrayFinger $x $y $flipped $isM8
+        }
+        arrayBands $arrayX $arrayRight $y $flipped
+    }
+
+    # Join the gate rails at the left edge
+    # Rows pair up with their gate rails abutted, so each pair of rows has one
+    # rail on its shared edge.
+    set collector [expr {$arrayX - 0.8}]
+    set railYs {}
+    for {set r 0} {$r < $arrayRows} {incr r 2} {
+        set edge [expr {$arrayY + ($r + 1) * $fingerHeight}]
+        lappend railYs [expr {$r + 1 < $arrayRows ? $edge : $edge - 0.22}]
+    }
+    foreach rail $railYs {
+        paint metal1 [expr {$collector - 0.15}] [expr {$rail - 0.15}] $arrayX [expr {$rail + 0.15}]
+        pad via1 $collector $rail 0.2 0.2
+    }
+    paint metal2 [expr {$collector - 0.15}] [expr {[lindex $railYs 0] - 0.15}] \
+        [expr {$collector + 0.15}] $arrayTop
+
+    # Strap the array to the buses
+    # Stack metal4, metal5 and TopMetal1 in each strap. Via3 and TopVia1 sit in
+    # the strap's own band and via4 in the other band, since Magic keeps two
+    # vias that share a metal apart.
+    set straps {}
+    set strap 0
+    for {set sx [expr {$arrayX + 0.8}]} {$sx + $strapWidth <= $arrayRight - 0.5} {set sx [expr {$sx + $strapPitch}]} {
+        set net [expr {$strap % 2 ? "VOUT" : "VDD"}]
+        set bus [expr {$net eq "VDD" ? $vddBus : $voutBus}]
+        paint metal6 $sx [expr {[lindex $bus 0] + 0.5}] [expr {$sx + $strapWidth}] $arrayTop
+        paint via6 [expr {$sx + 0.05}] [expr {[lindex $bus 0] + 1.0}] [expr {$sx + $strapWidth - 0.05}] [expr {[lindex $bus 1] - 1.0}]
+        paint metal4 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
+        paint metal5 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
+        set other [expr {$net eq "VDD" ? "VOUT" : "VDD"}]
+        for {set r 0} {$r < $arrayRows} {incr r} {
+            set y [expr {$arrayY + $r * $fingerHeight}]
+            lassign [bandRange $y [expr {$r % 2}] $net] b0 b1
+            paint via3 [expr {$sx + 0.2}] [expr {$b0 + 0.15}] [expr {$sx + 1.8}] [expr {$b1 - 0.15}]
+            paint via5 [expr {$sx + 0.5}] [expr {$b0 + 0.15}] [expr {$sx + 1.5}] [expr {$b1 - 0.15}]
+            lassign [bandRange $y [expr {$r % 2}] $other] o0 o1
+            paint via4 [expr {$sx + 0.2}] [expr {$o0 + 0.15}] [expr {$sx + 1.8}] [expr {$o1 - 0.15}]
+        }
+        lappend straps $net
+        incr strap
+    }
+    set left [expr {[dict get $spineX VDD] - 1.5}]
+    paint metal7 $left [lindex $vddBus 0] $arrayRight [lindex $vddBus 1]
+    paint metal7 [expr {[dict get $spineX VOUT] - 1.5}] [lindex $voutBus 0] $arrayRight [lindex $voutBus 1]
+
+    # Route the array's gate net in the channel above it
+    set tracks {}
+    set y $arrayTop
+    set stubs [list [list vg $collector [expr {$arrayTop - 0.3}] metal2 0.3]]
+    set y [routeChannel $stubs $y [list vg] $spineX tracks]
+
+    # Place and route each row of cells
+    set blocks [list [list pass_array $arrayX $arrayY $arrayRight $arrayTop]]
+    set rowIndex 0
+    set right $arrayRight
+    set instances 0
+    foreach row $rows {
+        lassign $row group members
+        set rowY [expr {$y + 1.0}]
+        set height 0
+        foreach member $members {
+            set height [expr {max($height, [dict get $cells [lindex $member 0] height])}]
+        }
+        set x $rowsX
+        set previous {}
+        set stubs {}
+        foreach member $members {
+            lassign $member name nets
+            set cell [dict get $cells $name]
+            set rails {}
+            set pins {}
+            dict for {pin rectangle} [dict get $cell ports] {
+                lassign $rectangle layer px0 py0 px1 py1
+                if {$px0 <= 0 && $px1 >= [dict get $cell width]} {
+                    dict set rails $pin [dict get $nets $pin]
+                } else {
+                    lappend pins $pin
+                }
+            }
+            set abut [expr {$previous ne "" && [lindex $previous 0] eq $name && [lindex $previous 1] eq $rails}]
+            if {$previous ne "" && !$abut} {
+                set x [expr {$x + $cellGap}]
+            }
+            place $name ${group}_$instances $x $rowY
+            incr instances
+
+            # Start a run of rails with a stub left of it
+            if {!$abut} {
+                set offset 0.6
+                dict for {pin net} $rails {
+                    lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
+                    set railY [expr {$rowY + ($py0 + $py1) / 2.0}]
+                    paint $layer [expr {$x - $offset - 0.3}] [expr {$rowY + $py0}] $x [expr {$rowY + $py1}]
+                    lappend stubs [list $net [expr {$x - $offset}] $railY $layer [expr {$py1 - $py0}]]
+                    set offset [expr {$offset + 0.8}]
+                }
+            }
+
+            # Drop a stub on every other pin
+            dict for {pin at} [stubPlaces $cell $x $pins] {
+                lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
+                lappend stubs [list [dict get $nets $pin] $at [expr {$rowY + ($py0 + $py1) / 2.0}] $layer [expr {min(0.3, $py1 - $py0)}]]
+            }
+            set previous [list $name $rails]
+            set x [expr {$x + [dict get $cell width]}]
+        }
+        set right [expr {max($right, $x)}]
+        lappend blocks [list $group $rowsX $rowY $x [expr {$rowY + $height}]]
+        set y [routeChannel $stubs [expr {$rowY + $height}] [lindex $rowNets [expr {$rowIndex + 1}]] $spineX tracks]
+        incr rowIndex
+    }
+
+    # Tile the zero capacitor above the rows
+    set cz [dict get $layout cz_units]
+    set unit [dict get $cells cmim_unit width]
+    set perRow [expr {max(1, min($cz, int(floor($rowWidth / $unit))))}]
+    set czY [expr {$y + 2.0}]
+    set czTop $czY
+    set czRight $rowsX
+    for {set i 0} {$i < $cz} {incr i} {
+        set cx [expr {$rowsX + ($i % $perRow) * $unit}]
+        set cy [expr {$czY + ($i / $perRow) * $unit}]
+        place cmim_unit cz_$i $cx $cy
+        set czTop [expr {max($czTop, $cy + $unit)}]
+        set czRight [expr {max($czRight, $cx + $unit)}]
+    }
+    lappend blocks [list zero_capacitor $rowsX $czY $czRight $czTop]
+    set right [expr {max($right, $czRight)}]
+
+    # Join the plates to VOUT and FB
+    set vx [dict get $spineX VOUT]
+    set fx [dict get $spineX FB]
+    paint metal5 [expr {$vx - 0.15}] [expr {$czY + 1.0}] $rowsX [expr {$czY + 3.0}]
+    dict lappend tracks VOUT [expr {$czY + 2.0}]
+    set plusY [expr {$czY + $unit - 2.5}]
+    paint metal6 [expr {$fx - 1.0}] [expr {$plusY - 1.5}] $rowsX [expr {$plusY + 1.5}]
+    pad metal5 $fx $plusY 1.0 1.0
+    pad via5 $fx $plusY 0.8 0.8
+    dict lappend tracks FB $plusY
+
+    # Join VDD and VOUT spines to their buses
+    foreach {net bus} [list VDD $vddBus VOUT $voutBus] {
+        set sx [dict get $spineX $net]
+        set b0 [lindex $bus 0]
+        paint metal6 [expr {$sx - 1.5}] [expr {$b0 + 1.0}] [expr {$sx + 1.5}] [expr {$b0 + 6.3}]
+        paint via6 [expr {$sx - 1.0}] [expr {$b0 + 1.5}] [expr {$sx + 1.0}] [expr {$b0 + 3.5}]
+        pad metal5 $sx [expr {$b0 + 4.9}] 1.0 1.0
+        pad via5 $sx [expr {$b0 + 4.9}] 0.8 0.8
+        dict lappend tracks $net [expr {$b0 + 4.9}]
+    }
+
+    # Draw the spines
+    foreach net $spineNets {
+        if {![dict exists $tracks $net]} {
+            error "net $net has a spine but no track"
+        }
+        set ys [lsort -real [dict get $tracks $net]]
+        set sx [dict get $spineX $net]
+        paint metal5 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$sx + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    }
+
+    # Label the ports
+    set index 1
+    foreach net $ports {
+        switch -- $net {
+            VDD {
+                set sx [dict get $spineX VDD]
+                label VDD $index metal7 [expr {$sx - 1.5}] [lindex $vddBus 0] [expr {$sx + 1.5}] [lindex $vddBus 1]
+            }
+            VOUT {
+                set sx [dict get $spineX VOUT]
+                label VOUT $index metal7 [expr {$sx - 1.5}] [lindex $voutBus 0] [expr {$sx + 1.5}] [lindex $voutBus 1]
+            }
+            default {
+                set sx [dict get $spineX $net]
+                set low [lindex [lsort -real [dict get $tracks $net]] 0]
+                label $net $index metal5 [expr {$sx - 0.15}] [expr {$low - 0.15}] [expr {$sx + 0.15}] [expr {$low + 0.85}]
+            }
+        }
+        incr index
+    }
+
+    set outline [list [snap [expr {[dict get $spineX VDD] - 1.5}]] 0.000 [snap $right] [snap $czTop]]
+    return [dict create commands $commands blocks $blocks outline $outline \
+        array [dict create rows $arrayRows columns $columns x $arrayX y $arrayY right $arrayRight top $arrayTop \
+            m8 $m8Count mp $mpCount m8_places $m8Places straps $straps] \
+        spines $spineX]
+}
+
+# Find the band of a net in a row of the array
+proc ::ladex::floorplan::bandRange {y flipped net} {
+    variable fingerHeight
+    set low [expr {$net eq "VDD" ? 1.2 : 6.2}]
+    set high [expr {$net eq "VDD" ? 5.3 : 10.6}]
+    if {$flipped} {
+        return [list [expr {$y + $fingerHeight - $high}] [expr {$y + $fingerHeight - $low}]]
+    }
+    return [list [expr {$y + $low}] [expr {$y + $high}]]
+}
+
+# Strap one finger's source and drain to the bands
+proc ::ladex::floorplan::arrayFinger {x y flipped isM8} {
+    variable fingerHeight
+    set flip [list apply {{y flipped height low high} {
+        if {$flipped} {return [list [expr {$y + $height - $high}] [expr {$y + $height - $low}]]}
+        return [list [expr {$y + $low}] [expr {$y + $high}]]
+    }}]
+
+    # Tie the source strip to the VDD band
+    lassign [{*}$flip $y $flipped $fingerHeight 1.2 5.3] s0 s1
+    paint metal2 [expr {$x + 0.14}] $s0 [expr {$x + 0.61}] $s1
+    lassign [{*}$flip $y $flipped $fingerHeight 1.4 3.0] v0 v1
+    paint via1 [expr {$x + 0.225}] $v0 [expr {$x + 0.525}] $v1
+    lassign [{*}$flip $y $flipped $fingerHeight 3.4 5.1] v0 v1
+    paint via2 [expr {$x + 0.225}] $v0 [expr {$x + 0.525}] $v1
+
+    # Tie the drain to the gate rail for M8, or else to the VOUT band
+    if {$isM8} {
+        lassign [{*}$flip $y $flipped $fingerHeight 10.9 11.2] p0 p1
+        paint metal1 [expr {$x + 0.86}] $p0 [expr {$x + 1.39}] $p1
+        return
+    }
+    lassign [{*}$flip $y $flipped $fingerHeight 6.2 10.6] d0 d1
+    paint metal2 [expr {$x + 0.89}] $d0 [expr {$x + 1.36}] $d1
+    lassign [{*}$flip $y $flipped $fingerHeight 6.4 8.2] v0 v1
+    paint via1 [expr {$x + 0.975}] $v0 [expr {$x + 1.275}] $v1
+    lassign [{*}$flip $y $flipped $fingerHeight 8.6 10.4] v0 v1
+    paint via2 [expr {$x + 0.975}] $v0 [expr {$x + 1.275}] $v1
+}
+
+# Paint the VDD and VOUT bands of one row of the array
+proc ::ladex::floorplan::arrayBands {x0 x1 y flipped} {
+    foreach net {VDD VOUT} {
+        lassign [bandRange $y $flipped $net] b0 b1
+        paint metal3 $x0 $b0 $x1 $b1
+    }
+}
+
+# Route one channel
+# Give each net of the row a metal4 track above the row, join every stub to
+# its track, and carry spined nets to the left. Return the channel's top.
+proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
+    variable trackPitch
+    variable stubWidth
+    upvar 1 $tracksName tracks
+    set trackY {}
+    set i 0
+    foreach net [lsort $nets] {
+        dict set trackY $net [expr {$base + $trackPitch * ($i + 1)}]
+        incr i
+    }
+    set extent {}
+    foreach stub $stubs {
+        lassign $stub net x y layer height
+        if {![dict exists $trackY $net]} {
+            error "net $net has a stub but no track"
+        }
+        set ty [dict get $trackY $net]
+        pinVias $layer $x $y $height
+        paint metal3 [expr {$x - $stubWidth / 2}] [expr {$y - 0.15}] [expr {$x + $stubWidth / 2}] [expr {$ty + 0.15}]
+        pad via3 $x $ty 0.2 0.2
+        pad metal4 $x $ty
+        dict lappend extent $net $x
+    }
+    dict for {net ty} $trackY {
+        if {![dict exists $extent $net]} continue
+        set xs [dict get $extent $net]
+        if {[dict exists $spineX $net]} {
+            set sx [dict get $spineX $net]
+            lappend xs $sx
+            pad via4 $sx $ty 0.2 0.2
+            pad metal5 $sx $ty
+            dict lappend tracks $net $ty
+        }
+        set xs [lsort -real $xs]
+        paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.15}]
+    }
+    return [expr {$base + $trackPitch * ([llength $nets] + 1)}]
+}
+
+# Tile ldo_core in Magic
+# Run layout/tile_core.tcl with the kit's Magic set-up and keep its log beside
+# the layout, so that a refusal prints its message.
+proc ::ladex::floorplan::main {options} {
+    set parameters [file join $::ladex::root build ldo layout.tcl]
+    set out ""
+    foreach {key value} $options {
+        switch -- $key {
+            -parameters {set parameters [file normalize $value]}
+            -out {set out [file normalize $value]}
+            default {error "unknown option $key (use -parameters, -out)"}
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file exists $rc]} {
+        error "no IHP SG13G2 Magic set-up at $rc"
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the PATH"
+    }
+    set environment [list LAYOUT_PARAMETERS=$parameters]
+    if {$out ne ""} {lappend environment LAYOUT_OUT=$out}
+    set script [file join $::ladex::root layout tile_core.tcl]
+    set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
+    set lines [lsearch -all -inline [split $output \n] tile_core:*]
+    puts [join $lines \n]
+    if {$status || ![llength [lsearch -all $lines "tile_core: wrote*ldo_core.gds"]]} {
+        error "the tiling failed"
+    }
+}

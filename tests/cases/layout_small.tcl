@@ -1,0 +1,29 @@
+# Small made-up sizing for the tiling tests, hand-written
+
+set layout(finger_width) 10
+set layout(mp_length) 0.2
+set layout(unit_width) 2
+set layout(unit_length) 2
+set layout(m5_length) 0.5
+set layout(m6_width) 0.75
+set layout(m6_length) 1
+set layout(clamp_width) 0.15
+set layout(clamp_length) 10
+set layout(switch_length) 0.5
+set layout(bias_units) 2
+set layout(reference_units) 2
+set layout(bleed1_units) 2
+set layout(clamp_pullup_units) 2
+set layout(clamp_stack) 2
+set layout(m8_fingers) 2
+set layout(k) 4
+set layout(pair_units) 2
+set layout(tail_units) 2
+set layout(bleed2_units) 2
+set layout(minload_units) 0
+set layout(mp_fingers) 20
+set layout(r1_units) 2
+set layout(r2_units) 3
+set layout(cz_units) 2
+set layout(m5_fingers) 3
+set layout(mp_rows) 1

@@ -2,7 +2,7 @@
 
 Ladex sizes low-dropout regulators on the IHP SG13G2 process. Its first design is a supply-noise-cancelling regulator that makes a quiet 1.0 V rail for a SAR ADC from a 1.2 V digital supply. The regulator follows Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*: a three-stage error amplifier with a diode-loaded third stage and bleed currents, a pMOS pass device, an rppd feedback divider and a cap_cmim zero capacitor.
 
-The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. The regulator's layout is to be tiled from leaf cells drawn in Magic, and so far only the leaf cells exist. The project's sign-off command, `signoff`, judges what was built.
+The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. It tiles the layout of the regulator's core, `ldo_core`, from leaf cells drawn in Magic. The whole regulator, `ldo`, is not laid out yet. The project's sign-off command, `signoff`, judges what was built.
 
 ## What you need
 
@@ -24,13 +24,15 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone.
 
 | target | step |
 |---|---|
 | `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
 | `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
+| `make layout` | tiles `ldo_core` into `build/layout/ldo_core.mag` and `build/gds/ldo_core.gds` with `ladex layout` |
+| `make picture` | writes `doc/ldo_core.png` from the GDS with `layout/picture.py`, which needs `$PYTHON_EXE` with the klayout module |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
 | `make second` | sizes, netlists and checks the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
@@ -137,6 +139,10 @@ Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOF
 
 The sign-off also plants two faults, each a patch in `tests/faults/` that says in its first lines that it is a deliberate test bug. `diode_half.patch` halves M8 after the sizing and `cz_open.patch` removes CZ. Both change the sizing reader, so the netlist, the layout parameters and the prediction all see the fault. Each entry of `[[fault]]` runs one row, and an entry that does not catch stays open in `signoff/pending` with the figure it reached.
 
+## Layout of the core
+
+`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`: the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
+
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet, and every cell, view, fault and study of the plan that is not built yet, each with its reason. A row leaves the list only when nothing under it fails.
@@ -158,7 +164,7 @@ The regulator is tiled from leaf cells drawn in Magic with the kit's tech file. 
 
 The mirror pairs are built from a core cell (`mirror_core_p`, `mirror_core_n`) between two end dummies (`mirror_dummy_p`, `mirror_dummy_n`), so that a tiling script can repeat the core and keep one dummy at each end.
 
-The four cells with ports D, G, S and B are placed in rows by a tiler that reaches each port from above with a metal3 wire. So that it can, each of these cells keeps to the rules below, and tests leaf-5 to leaf-7 check them on every drawing.
+The four cells with ports D, G, S and B are placed in rows by the tiler of `ldo_core`, which reaches each port from above with a metal3 wire. So that it can, each of these cells keeps to the rules below, and tests leaf-5 to leaf-7 check them on every drawing.
 
 | rule | value |
 |---|---|
@@ -178,10 +184,11 @@ Body ties are drawn inside each cell and tied to B, which is a port of its own. 
 | folder | holds |
 |---|---|
 | `layout/leaf/` | the leaf cells and the Magic Tcl scripts that draw them |
+| `layout/` | the tiling script of `ldo_core` and the picture script |
 | `cells/` | their schematics, written apart from the layouts |
 | `signoff/` | the sign-off configuration, the specification and the open items |
 | `designs/` | the regulator's targets and fixed choices |
 | `ladex/` | the tool |
 | `benches/` | ngspice decks |
-| `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes, the sign-off results and the bench plots |
+| `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes, the layout guide, the sign-off results and the bench plots |
 | `tests/` | the project's own tests |
