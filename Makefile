@@ -56,7 +56,7 @@ LAYOUT := $(BUILD)/layout/ldo_core.mag
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(NETLIST) ladex/floorplan.tcl layout/tile_core.tcl $(wildcard layout/leaf/*.mag)
+$(LAYOUT): $(NETLIST) ladex/floorplan.tcl layout/tile_core.tcl layout/tile_top.tcl $(wildcard layout/leaf/*.mag)
 	@$(call timed,layout,$(TCLSH) ladex/ladex layout)
 
 # Picture of the layout for the layout guide

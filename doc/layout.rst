@@ -45,27 +45,44 @@ From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the p
      - 12 cmim_unit in three rows of four
      - 5393 um2
    * - ldo_core
-     - the outline, 105.3 um by 319.7 um
-     - 33660 um2
+     - the outline, 105.8 um by 319.7 um
+     - 33820 um2
 
-The outline is 84% of the 0.04 mm2 that the specification allows. The pass array takes 16% of it and the zero capacitor another 16%. Most of the rest is the channels and the space right of the shorter rows.
+The outline is 85% of the 0.04 mm2 that the specification allows. The pass array takes 16% of it and the zero capacitor another 16%. Most of the rest is the channels and the space right of the shorter rows.
 
 Building the layout
 -------------------
 
-You run ``make layout``. It runs ``layout/tile_core.tcl`` in Magic, which reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
+You run ``make layout``. It runs ``ladex layout``, which runs two Magic scripts. ``layout/tile_core.tcl`` reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``layout/tile_top.tcl`` places the core in ``ldo``, joins FB to EAIN and writes ``build/layout/ldo.mag``, ``build/gds/ldo.gds`` and the LEF view ``build/lef/ldo.lef``. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
 
-.. list-table:: Inputs and outputs of the tiling
+.. list-table:: Options of ``ladex layout``
    :header-rows: 1
 
-   * - variable
+   * - option
      - default
-   * - ``LAYOUT_PARAMETERS``
+   * - ``-parameters FILE``
      - ``build/ldo/layout.tcl``
-   * - ``LAYOUT_OUT``
-     - ``build/layout`` for the ``.mag`` and ``build/gds`` for the GDS, or one folder for both
+   * - ``-out FOLDER``
+     - ``build/layout`` for the ``.mag`` files, ``build/gds`` for the GDS and ``build/lef`` for the LEF, or one folder for all
 
 The tiling refuses a parameter file with a missing count or one that is no whole number, a drawn geometry (finger width or length, unit width or length) that differs from the leaf cells, a clamp stack other than two devices, a row count of the pass array that does not divide its fingers, and an M8 that cannot sit symmetrically about the array's centre line. Each message names the key.
+
+The regulator
+-------------
+
+``ldo`` holds the core and a TopMetal1 strap from the lowest end of the EAIN spine to the lowest end of the FB spine, which runs over the other spines where no TopMetal1 lies. Its ports are labelled in the top cell over the core's own.
+
+.. list-table:: Ports of ldo
+   :header-rows: 1
+
+   * - port
+     - layer
+   * - VDD, VOUT
+     - TopMetal2
+   * - VSS, VREF, IBIAS
+     - Metal5
+
+Magic writes the LEF with every layer obstructed except the pins. The committed ``lef/ldo.lef`` is a copy of the built one, and the sign-off compares the two on every run. After a change to the layout you copy ``build/lef/ldo.lef`` over it.
 
 The pass array
 --------------
@@ -146,10 +163,10 @@ Each row holds cells of one kind of well, placed left to right and wrapped at 90
 
 Every cell carries its own substrate or well tie, so every device has a tie within the cell, and all substrate ties are on VSS.
 
-Sign-off of the core
---------------------
+Sign-off of the layout
+----------------------
 
-``ldo_core`` passes the drc, lvs and pex items of ``signoff run signoff/ldo.toml``, as do the nine leaf cells. LVS matches 547 MOS devices, 10 rppd units and 12 cap_cmim units with the seven ports. The netlist that LVS compares carries the two end dummies of every mirror pair, so the schematic's figures include their junctions.
+``ldo_core`` and ``ldo`` pass the drc, lvs and pex items of ``signoff run signoff/ldo.toml``, as do the nine leaf cells, and the LEF of ``ldo`` passes the lef item. LVS matches 547 MOS devices, 10 rppd units and 12 cap_cmim units with the seven ports. The netlist that LVS compares carries the two end dummies of every mirror pair, so the schematic's figures include their junctions.
 
 Extraction with resistance
 --------------------------

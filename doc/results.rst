@@ -1,7 +1,7 @@
 Sign-off results
 ================
 
-This page gives the worst figure of every row of the specification as the whole sign-off run measured it, for the design that ``ladex size`` chose from ``designs/ldo.tcl`` and for the hand-sized design it replaced. Both designs are on the schematic, since the regulator is not laid out yet. The figures come from ``signoff run signoff/ldo.toml``, which you can read back from ``build/signoff/ldo/report.json`` after a run.
+This page gives the worst figure of every row of the specification as the whole sign-off run measured it. It first compares, on the schematic, the design that ``ladex size`` chose from ``designs/ldo.tcl`` with the hand-sized design it replaced, and then the chosen design on the schematic with the same design after extraction of its layout. The figures come from ``signoff run signoff/ldo.toml``, which you can read back from ``build/signoff/ldo/report.json`` after a run.
 
 The two runs
 ------------
@@ -16,8 +16,8 @@ The two runs
    * - after
      - the whole sign-off run on the commit that adds this page, with the counts that the search chose (M8 of 6 fingers, K of 30, a pair of 16 units, Ibleed2 of 2 units, CZ of 12 units, a minimum load of 8 units)
 
-Worst figure of each row
-------------------------
+Worst figure of each row on the schematic
+-----------------------------------------
 
 Each figure is the worst over the row's corners, temperatures, loads, ESR values and mismatch samples, with the item where it falls. The margin is the distance to the limit of the specification, in the row's unit.
 
@@ -142,7 +142,111 @@ The design file aims at 49 dB of T less G_ol at ss, 125 C and 10 mA. The chosen 
 
 Fewer M8 fingers raise N, and gm8 at no load does not rise with it, so the pole at vg falls toward the crossover. Going from 6 to 4 fingers buys only 0.5 dB for 10 degrees, and from 4 to 2 fingers 2.7 dB for another 18 degrees. A larger minimum load buys only 1.2 degrees per 4 units, because gm8 at no load grows with the square root of the current in weak inversion, and at 16 units the quiescent current at tt reaches 60.5 uA, over the design's budget. The area and the off current are not the binding bounds here.
 
-After the layout of the core
-----------------------------
+After extraction
+----------------
 
-Once ``ldo_core`` has a layout, signoff judges the pm row, whose bench instantiates the core alone, on the core's extracted netlist with capacitance only. In the whole sign-off run on the commit that tiles the core, the least phase margin is 49.34 degrees at ff, -40 C, no load and 10 mOhm, the item of the schematic's worst, where the schematic gave 55.77 degrees. The wiring's capacitance costs 6.4 degrees there and leaves the row 4.3 degrees of margin. Which node's capacitance costs most has not been measured yet. The other rows need ``ldo``, which is not laid out yet, so they stay on the schematic.
+Since ``ldo`` is laid out, signoff judges every row on the netlists that Magic extracts from the layout, with the capacitance of the wiring and without its resistance (``parasitics = "c"``, signoff's default). The table compares the worst figure of each row on the schematic, from the whole sign-off run of the commit that adds the search, with the worst after extraction, from the whole sign-off run of the commit that lays out ``ldo``. The margin is that of the extracted figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic
+     - extracted
+     - item after extraction
+     - margin
+   * - vout_low
+     - 0.99633 V
+     - 0.99705 V
+     - ss, -40 C, sample 30
+     - 17.1 mV
+   * - vout_high
+     - 1.01151 V
+     - 1.01090 V
+     - ff, 125 C, sample 28
+     - 9.1 mV
+   * - iq
+     - 53.19 uA
+     - 53.19 uA
+     - ff, -40 C
+     - 26.8 uA
+   * - psr_1m
+     - 47.05 dB
+     - 47.05 dB
+     - ss, 125 C, 10 mA, 10 mOhm
+     - 7.05 dB
+   * - psr_10m
+     - 42.86 dB
+     - 41.77 dB
+     - ff, -40 C, 10 mA, 100 mOhm
+     - 11.77 dB
+   * - pm
+     - 55.77 degrees
+     - 49.34 degrees
+     - ff, -40 C, no load, 10 mOhm
+     - 4.34 degrees
+   * - undershoot
+     - 6.67 mV
+     - 6.68 mV
+     - ff, 125 C, 10 mOhm
+     - 23.3 mV
+   * - vout_nobias (own row)
+     - 11.9 mV
+     - 11.9 mV
+     - ff, 125 C
+     - 88.1 mV
+   * - psr_dc_paper (stretch)
+     - 47.05 dB
+     - 47.05 dB
+     - ss, 125 C, 10 mA, 10 mOhm
+     - 1.05 dB
+   * - psr_2m_paper (stretch)
+     - 55.09 dB
+     - 50.08 dB
+     - ss, -40 C, 10 mA, 100 mOhm
+     - 1.08 dB
+   * - psr_10m_paper (stretch)
+     - 42.86 dB
+     - 41.77 dB
+     - ff, -40 C, 10 mA, 100 mOhm
+     - 3.77 dB
+   * - startup_peak (stretch)
+     - 1.0047 V
+     - 1.0047 V
+     - ss
+     - 45.3 mV
+   * - line_step (stretch)
+     - 0.281 mV
+     - 0.281 mV
+     - ss, 10 mA
+     - 9.72 mV
+
+Every row is met after extraction. Three rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
+
+* **pm** falls by 6.4 degrees. The extraction puts 214 fF of wiring on v1 and 206 fF on x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the pair, load and second-stage rows. The same capacitances added to the schematic as ideal capacitors to VSS give 49.76 degrees at the same item in one ``signoff sim`` run, against 49.34 degrees extracted, while the 337 fF that the extraction puts on vg alone gives 54.56 degrees. The long wires of v1 and x3 are therefore the cause. Rows of the load placed next to the rows of the pair would shorten them.
+* **psr_2m_paper** falls by 5.0 dB and its worst item moves to ss, -40 C, and **psr_10m** with psr_10m_paper by 1.1 dB. Both sit above the crossover, where the poles at v1 and x3 shape the rejection. Lumping the wiring capacitance of v1 and x3 to VSS in the schematic lowers the rejection at 2 MHz at ss, -40 C, 10 mA and 100 mOhm from 57.2 to 47.3 dB, more than the extraction does, since part of the extracted capacitance goes to VDD rather than to VSS.
+
+The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing. diode_half_pm is caught at 7.0 degrees, and cz_open_pm at -92.4 degrees. diode_half on psr_1m raises the rejection from 47.1 to 50.7 dB, and on psr_10m lowers it from 41.8 to 37.9 dB, still over its limit of 30 dB, so neither is caught.
+
+Resistance of the wiring
+------------------------
+
+The rows are not yet judged with the resistance of the wiring. One extraction of ``ldo_core`` with resistance made a loop run 5.6 times and a 50 us load step 11.6 times slower than the schematic (the layout guide), so the rows and fault entries would take several hours on two cores. Three ways to shrink the extracted network were tried on that extraction, none of which fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what it did
+     - result
+   * - 1
+     - An exact reduction of the extracted netlist at DC, merging parallel resistors and eliminating every node that only wiring touches when that adds no resistors
+     - 3 of 2,354 nodes removed. Only 603 nodes are free of devices and ports, and they join 4 to 80 resistors each, so eliminating them all would leave about 208,000 resistors.
+   * - 2
+     - Magic's resistance extraction with its network simplified and a threshold of 10 Ohm
+     - 1,881 resistors and 1,621 nodes, but Magic leaves out every net whose resistance is under the threshold, which drops the whole 10 mA path, whose estimate is 0.28 Ohm
+   * - 3
+     - The same with a threshold of 0.05, 0.5 and 2 Ohm, and tolerances from 1 to 1,000
+     - 5,744 to 7,819 resistors, but on 4,000 to 5,500 nodes, more than the 2,358 of the full extraction
+
+What would fit is a reduction that merges the fingers of each row of the pass array and keeps the straps and buses, which has not been built. Until it is, the resistance of the 10 mA path and of the straps inside the loop is estimated in the layout guide and measured at one item only, where a loop run on the core extracted with resistance gave 75.5 degrees against 84.2 on the schematic at tt, 27 C and 10 mA.

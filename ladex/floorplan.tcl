@@ -669,7 +669,7 @@ proc ::ladex::floorplan::plan {layout leaf} {
         incr index
     }
 
-    set outline [list [snap [expr {[dict get $spineX VDD] - 1.5}]] 0.000 [snap $right] [snap $czTop]]
+    set outline [list 0.000 0.000 [snap $right] [snap $czTop]]
     return [dict create commands $commands blocks $blocks outline $outline \
         array [dict create rows $arrayRows columns $columns x $arrayX y $arrayY right $arrayRight top $arrayTop \
             m8 $m8Count mp $mpCount m8_places $m8Places straps $straps] \
@@ -767,9 +767,9 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
     return [expr {$base + $trackPitch * ([llength $nets] + 1)}]
 }
 
-# Tile ldo_core in Magic
-# Run layout/tile_core.tcl with the kit's Magic set-up and keep its log beside
-# the layout, so that a refusal prints its message.
+# Tile ldo_core and place it in ldo
+# Run the two Magic scripts with the kit's set-up and print their progress, so
+# that a refusal shows its message.
 proc ::ladex::floorplan::main {options} {
     set parameters [file join $::ladex::root build ldo layout.tcl]
     set out ""
@@ -792,11 +792,13 @@ proc ::ladex::floorplan::main {options} {
     }
     set environment [list LAYOUT_PARAMETERS=$parameters]
     if {$out ne ""} {lappend environment LAYOUT_OUT=$out}
-    set script [file join $::ladex::root layout tile_core.tcl]
-    set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
-    set lines [lsearch -all -inline [split $output \n] tile_core:*]
-    puts [join $lines \n]
-    if {$status || ![llength [lsearch -all $lines "tile_core: wrote*ldo_core.gds"]]} {
-        error "the tiling failed"
+    foreach {script mark} {tile_core ldo_core.gds tile_top ldo.lef} {
+        set path [file join $::ladex::root layout $script.tcl]
+        set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} output]
+        set lines [lsearch -all -inline [split $output \n] $script:*]
+        puts [join $lines \n]
+        if {$status || ![llength [lsearch -all $lines "$script: wrote*$mark"]]} {
+            error "$script failed"
+        }
     }
 }

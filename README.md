@@ -2,7 +2,7 @@
 
 Ladex sizes low-dropout regulators on the IHP SG13G2 process. Its first design is a supply-noise-cancelling regulator that makes a quiet 1.0 V rail for a SAR ADC from a 1.2 V digital supply. The regulator follows Fig. 4 of *Low Drop-Out (LDO) Voltage Regulator with Improved Power Supply Rejection*: a three-stage error amplifier with a diode-loaded third stage and bleed currents, a pMOS pass device, an rppd feedback divider and a cap_cmim zero capacitor.
 
-The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. It tiles the layout of the regulator's core, `ldo_core`, from leaf cells drawn in Magic. The whole regulator, `ldo`, is not laid out yet. The project's sign-off command, `signoff`, judges what was built.
+The tool is a tclsh program. It builds device tables, sizes the regulator and writes its netlists. It tiles the layout of the regulator's core, `ldo_core`, from leaf cells drawn in Magic, places it in the whole regulator, `ldo`, and writes its LEF. The project's sign-off command, `signoff`, judges what was built.
 
 ## What you need
 
@@ -141,7 +141,7 @@ The sign-off also plants two faults, each a patch in `tests/faults/` that says i
 
 ## Layout of the core
 
-`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`: the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
+`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
 
 ## Open items
 
