@@ -179,18 +179,18 @@ One extraction of ``ldo_core`` with ``parasitics = "rc"`` by ``signoff extract``
    * - figure
      - value
    * - devices in the extracted netlist
-     - 569 (547 MOS, 22 passive), with 15,256 resistors and 560 capacitors
+     - 569 (547 MOS, 22 passive), with 17,000 resistors and 556 capacitors on 2,433 nodes
    * - time of the extraction
-     - 13.4 s
+     - 12.0 s
    * - one loop .ac run, schematic
      - 3.7 s
    * - one loop .ac run, extracted
-     - 20.7 s, 5.6 times the schematic
+     - 27.6 s, 7.5 times the schematic
    * - one 50 us load step, schematic
      - 22.7 s
    * - one 50 us load step, extracted core
-     - 263 s, 11.6 times the schematic
+     - 285 s, 12.6 times the schematic
 
-The extracted core's loop at that item gave 75.5 degrees of phase margin against 84.2 degrees on the schematic, so the wiring inside the loop moves the crossover.
+The loop of the core extracted with resistance has 75.4 degrees of phase margin at that item, against 84.2 degrees on the schematic and 68.4 degrees with capacitance only, so the wiring's resistance moves the crossover.
 
-The rows need about 320 .ac runs and 70 transients. At these times that is about 6,600 s of .ac and 18,400 s of transient, some 7 hours on one core and 3.5 hours on two, far over the hour that CI has. The whole regulator on the extracted netlists therefore needs a reduced extraction of the pass array, with the straps kept.
+The rows need about 320 .ac runs and 70 transients. At these times that is about 8,800 s of .ac and 20,000 s of transient, some 8 hours on one core and 4 hours on two, far over the hour that CI has. The rows in CI therefore run on the extraction with capacitance only, as the sign-off results explain.

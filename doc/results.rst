@@ -223,7 +223,7 @@ Since ``ldo`` is laid out, signoff judges every row on the netlists that Magic e
 
 Every row is met after extraction. Three rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
 
-* **pm** falls by 6.4 degrees. The extraction puts 214 fF of wiring on v1 and 206 fF on x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the pair, load and second-stage rows. The same capacitances added to the schematic as ideal capacitors to VSS give 49.76 degrees at the same item in one ``signoff sim`` run, against 49.34 degrees extracted, while the 337 fF that the extraction puts on vg alone gives 54.56 degrees. The long wires of v1 and x3 are therefore the cause. Rows of the load placed next to the rows of the pair would shorten them.
+* **pm** falls by 6.4 degrees. The extraction puts 214 fF of wiring on v1 and 206 fF on x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the pair, load and second-stage rows. The same capacitances added to the schematic as ideal capacitors to VSS give 49.76 degrees at the same item in one ``signoff sim`` run, against 49.34 degrees extracted, while the 337 fF that the extraction puts on vg alone gives 54.56 degrees. The wiring of v1 and x3 is therefore the cause. Of the 214 fF on v1, 66 fF couple it to x3, the two running on adjacent Metal4 tracks in the channels of the six rows of the pair and its load, and 60 fF go to VDD. A trial layout with the load and second-stage rows moved next to the pair's rows left both capacitances within 3% and gave 48.8 degrees, so the length of the spines is not what costs. A second trial kept v1 and x3 on the outermost tracks of every channel, which cut their coupling from 66 to 25 fF and raised the least phase margin to 51.47 degrees. It also lowered psr_10m to 40.07 dB and psr_2m_paper to 47.88 dB at tt, -40 C, 10 mA and 10 mOhm, under the paper's 49 dB, in a whole sign-off run of that trial. The coupling between the two outputs of the mirror load appears to help the rejection near 2 MHz, so the landed layout keeps the tracks in name order and the 4.3 degrees of margin.
 * **psr_2m_paper** falls by 5.0 dB and its worst item moves to ss, -40 C, and **psr_10m** with psr_10m_paper by 1.1 dB. Both sit above the crossover, where the poles at v1 and x3 shape the rejection. Lumping the wiring capacitance of v1 and x3 to VSS in the schematic lowers the rejection at 2 MHz at ss, -40 C, 10 mA and 100 mOhm from 57.2 to 47.3 dB, more than the extraction does, since part of the extracted capacitance goes to VDD rather than to VSS.
 
 The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing. diode_half_pm is caught at 7.0 degrees, and cz_open_pm at -92.4 degrees. diode_half on psr_1m raises the rejection from 47.1 to 50.7 dB, and on psr_10m lowers it from 41.8 to 37.9 dB, still over its limit of 30 dB, so neither is caught.
@@ -231,7 +231,7 @@ The fault entries run on the faulted layout, since their build tiles the layout 
 Resistance of the wiring
 ------------------------
 
-The rows are not yet judged with the resistance of the wiring. One extraction of ``ldo_core`` with resistance made a loop run 5.6 times and a 50 us load step 11.6 times slower than the schematic (the layout guide), so the rows and fault entries would take several hours on two cores. Three ways to shrink the extracted network were tried on that extraction, none of which fits.
+The rows are not yet judged with the resistance of the wiring. One extraction of ``ldo_core`` with resistance made a loop run 7.5 times and a 50 us load step 12.6 times slower than the schematic (the layout guide), so the rows and fault entries would take several hours on two cores. Four ways to shrink the extracted network were tried, none of which fits. Attempts 1 to 3 used the first extraction of the core, made before the straps took their stacked metals, with 15,256 resistors on 2,358 nodes.
 
 .. list-table::
    :header-rows: 1
@@ -248,5 +248,8 @@ The rows are not yet judged with the resistance of the wiring. One extraction of
    * - 3
      - The same with a threshold of 0.05, 0.5 and 2 Ohm, and tolerances from 1 to 1,000
      - 5,744 to 7,819 resistors, but on 4,000 to 5,500 nodes, more than the 2,358 of the full extraction
+   * - 4
+     - Magic's extraction with capacitance only, and the pass array's bands, straps, vias and buses laid in as resistors computed from the floor plan, with the fingers of each row merged into one device for each pair of nearest VDD and VOUT straps (124 devices and 1,156 resistors in place of 306 fingers). signoff accepted it through ``extracted``.
+     - At tt, 27 C, 10 mA and 10 mOhm it gave 50.5 dB of rejection at DC, 62.7 dB at 1 MHz and 68.5 degrees of phase margin, where the full extraction with resistance gave 48.1 dB, 67.7 dB and 75.4 degrees and the extraction with capacitance only 50.6 dB, 62.4 dB and 68.4 degrees. VOUT at full load was 2 mV lower than with the full extraction. The array's own resistance, 0.22 Ohm from pin to pin by this model against 0.26 Ohm in the full extraction, therefore moves these figures little. The resistance of the rest of the wiring moves them more, so the model missed every limit of the comparison and is not used.
 
-What would fit is a reduction that merges the fingers of each row of the pass array and keeps the straps and buses, which has not been built. Until it is, the resistance of the 10 mA path and of the straps inside the loop is estimated in the layout guide and measured at one item only, where a loop run on the core extracted with resistance gave 75.5 degrees against 84.2 on the schematic at tt, 27 C and 10 mA.
+What would fit is an extraction that keeps Magic's resistance outside the pass array and replaces only the array's network, since the fourth attempt shows that the wiring outside the array has to keep its resistance. That has not been built. Until it is, the resistance of the 10 mA path and of the straps inside the loop is estimated in the layout guide and measured at one item only, where a loop run on the core extracted with resistance gave 75.4 degrees against 84.2 on the schematic at tt, 27 C and 10 mA.
