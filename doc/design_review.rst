@@ -38,7 +38,7 @@ Findings of the first review
    * - 5
      - The loop gain spreads by about 15 dB over the corners. More gain at ss, 125 C pushes the crossover at ff, -40 C among the amplifier poles, and at 100 mOhm the ESR zero flattens the gain.
      - serious
-     - Gain at ss, 125 C and phase at ff, -40 C are to be sized in one pass at both ESR values. Today the sizing checks hand choices and predicts neither.
+     - Gain at ss, 125 C and phase at ff, -40 C are sized in one pass at both ESR values, by the search over the counts.
      - The pm row at both ESR values, every corner and every temperature, in the whole sign-off run on the schematic. ``ladex predict`` gives gain and phase per corner, load and ESR. The sizing's search ranks each candidate by the rejection at ss, 125 C and checks the margin at the cold corners in the same pass, and the chosen design at every item.
    * - 6
      - The diode_half fault raises psr_1m instead of failing it, because halving M8 doubles N and raises the loop gain.
@@ -49,7 +49,7 @@ Findings of the first review
      - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
      - serious
      - The fault entry cz_open_pm runs, and pm is predicted with CZ removed by applying the patch to a copy. An entry that does not catch stays listed. Placing the zero at the crossover of the item with least margin waits for the sizing from targets.
-     - The entry cz_open_pm in the whole sign-off run. On the design that the search chose it catches: pm goes to -94.1 degrees at ss, -40 C and no load, against a prediction of -91.6 degrees (the prediction guide). On the earlier hand design it did not catch, with pm falling only from 63.5 to 60.4 degrees.
+     - The entry cz_open_pm in the whole sign-off run. On the design that the search chose it catches: pm goes to -94.1 degrees at ss, -40 C and no load, against a prediction of -91.6 degrees (the prediction guide). On the earlier design with fixed counts it did not catch, with pm falling only from 63.5 to 60.4 degrees.
    * - 8
      - With the bias absent or late, one first cut drove VOUT to 1.199 V and held it above 1.05 V for about 25 ms.
      - serious

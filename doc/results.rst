@@ -1,7 +1,7 @@
 Sign-off results
 ================
 
-This page gives the worst figure of every row of the specification as the whole sign-off run measured it. It first compares, on the schematic, the design that ``ladex size`` chose from ``designs/ldo.tcl`` with the hand-sized design it replaced, and then the chosen design on the schematic with the same design after extraction of its layout. The figures come from ``signoff run signoff/ldo.toml``, which you can read back from ``build/signoff/ldo/report.json`` after a run.
+This page gives the worst figure of every row of the specification as the whole sign-off run measured it. It first compares, on the schematic, the design that ``ladex size`` chose from ``designs/ldo.tcl`` with the earlier design whose counts the design file fixed, and then the chosen design on the schematic with the same design after extraction of its layout. The figures come from ``signoff run signoff/ldo.toml``, which you can read back from ``build/signoff/ldo/report.json`` after a run.
 
 The two runs
 ------------
@@ -12,7 +12,7 @@ The two runs
    * - run
      - design
    * - before
-     - the whole sign-off run on commit 7fc6a0f, with the counts fixed by hand in the design file (M8 of 6 fingers, K of 20, a pair of 8 units, Ibleed2 of 4 units, CZ of 8 units, no minimum load)
+     - the whole sign-off run on commit 7fc6a0f, with the counts fixed as choices in the design file (M8 of 6 fingers, K of 20, a pair of 8 units, Ibleed2 of 4 units, CZ of 8 units, no minimum load)
    * - after
      - the whole sign-off run on the commit that adds this page, with the counts that the search chose (M8 of 6 fingers, K of 30, a pair of 16 units, Ibleed2 of 2 units, CZ of 12 units, a minimum load of 8 units)
 
@@ -109,7 +109,7 @@ Each figure is the worst over the row's corners, temperatures, loads, ESR values
      - ss, 10 mA
      - 9.72 mV
 
-The search spent part of the hand design's phase margin on rejection. A K of 30 in place of 20 raises N and with it the loop gain at full load, so the rejection at ss, 125 C and 10 mA rises by 2.8 dB and the stretch row psr_dc_paper is now met. The cost is 7.7 degrees of phase margin at ff, -40 C and no load, where the pole at vg is lowest, and 4.5 dB of rejection at 10 MHz at ff, -40 C. The minimum load of 8 units draws 10.5 to 11.1 uA at the five corner sets by the sizing's quiescent sum, and the smaller Ibleed2 gives some of it back, so the worst quiescent current rises by 8.8 uA. The pair of 16 units keeps the predicted offset under its budget.
+The search spent part of the earlier design's phase margin on rejection. A K of 30 in place of 20 raises N and with it the loop gain at full load, so the rejection at ss, 125 C and 10 mA rises by 2.8 dB and the stretch row psr_dc_paper is now met. The cost is 7.7 degrees of phase margin at ff, -40 C and no load, where the pole at vg is lowest, and 4.5 dB of rejection at 10 MHz at ff, -40 C. The minimum load of 8 units draws 10.5 to 11.1 uA at the five corner sets by the sizing's quiescent sum, and the smaller Ibleed2 gives some of it back, so the worst quiescent current rises by 8.8 uA. The pair of 16 units keeps the predicted offset under its budget.
 
 The aim of 49 dB
 ----------------

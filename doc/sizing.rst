@@ -209,7 +209,7 @@ The rejection aim
 
 The search does not reach the 49 dB aim. What stops it is the phase margin at no load at ff, -40 C. Every candidate that rejects more misses the margin budget there, as the report lists. Halving M8 to two fingers (N = 150) reaches 50.3 dB but only 28 degrees, and a smaller tail reaches 48.5 dB with 31 degrees. Neither the quiescent budget, the off current against the minimum load nor the area stops the search before the margin does.
 
-On the schematic the chosen design rejects 47.05 dB at ss, 125 C and 10 mA, against 44.25 dB for the hand-chosen design before it, so the stretch row psr_dc_paper at 46 dB is now met (see the results).
+On the schematic the chosen design rejects 47.05 dB at ss, 125 C and 10 mA, against 44.25 dB for the earlier design with fixed counts, so the stretch row psr_dc_paper at 46 dB is now met (see the results).
 
 The second design
 -----------------
@@ -273,5 +273,5 @@ Each kind of figure that the sizing reports is compared once with a second simul
      - gds against a direct operating point at MP's full-load point, within 5%
      - gmid-6.1
    * - the search
-     - a made-up table whose best candidate is known by hand
+     - a made-up table whose best candidate is worked out from the table
      - search-1.1 to search-1.6

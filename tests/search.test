@@ -16,7 +16,7 @@ proc madeUpResult {table candidate} {
 
 # Two names of three values each. Starting from a = 2, b = 2, the search
 # first moves a to 3, where the rejection is highest, then b to 1, where the
-# phase margin is highest among equal rejections. By hand the best is
+# phase margin is highest among equal rejections. Worked out from the table, the best is
 # a = 3, b = 1: the most rejection, up to the 49 dB aim, and then the most
 # margin. a = 1, b = 3 rejects more but misses a budget.
 set table {
@@ -25,7 +25,7 @@ set table {
     {3 1} {48 61 40 0}   {3 2} {48 57 40 0}   {3 3} {48 52 41 0}
 }
 
-test search-1.1 "the search over a made-up table finds the candidate best by hand, a = 3 and b = 1" -body {
+test search-1.1 "the search over a made-up table finds the best candidate worked out from the table, a = 3 and b = 1" -body {
     set ranked [::ladex::search::run {a {1 2 3} b {1 2 3}} [list madeUpResult $table]]
     puts "  [llength $ranked] candidates tried"
     dict get [lindex $ranked 0] candidate

@@ -133,7 +133,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Sign-off
 
-Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`. `doc/results.rst` gives the worst figure of every row with its item, for the chosen design and for the hand design before it.
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`. `doc/results.rst` gives the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
 
