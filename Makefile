@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist layout picture predict check signoff second datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist layout extraction compare-extraction picture predict check signoff second datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -22,7 +22,7 @@ PREDICT := $(BUILD)/ldo/predict.tsv
 CHECK := $(BUILD)/ldo/check.tsv
 MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl
 
-all: leaf gmid size netlist layout predict signoff check second
+all: leaf gmid size netlist layout extraction predict signoff check second
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -59,6 +59,26 @@ layout: $(LAYOUT)
 $(LAYOUT): $(NETLIST) ladex/floorplan.tcl layout/tile_core.tcl layout/tile_top.tcl $(wildcard layout/leaf/*.mag)
 	@$(call timed,layout,$(TCLSH) ladex/ladex layout)
 
+# Extraction with the pass array's network reduced
+# Extract with Magic's full resistance first, then reduce the array's part.
+EXTRACTED := $(BUILD)/reduced/ldo.spice
+FULL_EXTRACTION := -D core_extracted= -D ldo_extracted= -D wiring=rc
+
+extraction: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) ladex/extraction.tcl
+	@$(call timed,extraction,signoff extract signoff/ldo.toml ldo_core ldo $(FULL_EXTRACTION) \
+		--out $(BUILD)/signoff_extract --to $(BUILD)/extracted && $(TCLSH) ladex/ladex extraction)
+
+# Comparison of the reduced extraction with the full one, outside CI
+COMPARE := --corner tt --samples 0 --at temp=27 --at iload=10m --at esr=10m
+
+compare-extraction: $(EXTRACTED)
+	mkdir -p $(BUILD)/compare
+	signoff sim signoff/ldo.toml psr loop $(COMPARE) --out $(BUILD)/compare/reduced > $(BUILD)/compare/reduced.txt
+	signoff sim signoff/ldo.toml psr loop $(COMPARE) $(FULL_EXTRACTION) --out $(BUILD)/compare/full > $(BUILD)/compare/full.txt
+	$(TCLSH) ladex/ladex compare $(BUILD)/compare/reduced.txt $(BUILD)/compare/full.txt $(BUILD)/compare/report.txt
+
 # Picture of the layout for the layout guide
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/ldo_core.gds doc/ldo_core.png
@@ -75,7 +95,7 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 	@$(call timed,check,$(TCLSH) ladex/ladex check)
 
 # Sign-off
-signoff: $(NETLIST) $(LAYOUT) | $(BUILD)
+signoff: $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
 
 # Second design for a 5 mA load, sized, netlisted and checked but not laid out
@@ -111,7 +131,7 @@ plots:
 	$(PLOT_PYTHON) doc/plot_benches.py $(DATASHEET) doc
 
 # Own tests
-test: $(GMID) $(NETLIST) $(LAYOUT) | $(BUILD)
+test: $(GMID) $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)
 	@$(call timed,test,$(TCLSH) tests/all.tcl)
 
 pending:

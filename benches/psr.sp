@@ -11,6 +11,11 @@ xoutput VOUT ldo_output esr={esr}
 
 .control
 
+* Print the output at the operating point
+op
+let vout_v = v(vout)
+print vout_v
+
 * Sweep from 1 Hz to 100 MHz
 ac dec 20 1 100meg
 

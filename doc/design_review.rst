@@ -64,7 +64,7 @@ Findings of the first review
      - CI would not finish within 60 minutes with one PSP device per finger of a 740-finger pass device and the full matrix of runs.
      - serious
      - Fingers of 5 to 10 um, at most 300 of them, transient windows of 50 us or less, the two ADC-rail stretch rows at each corner's own temperature, a short load list, and step times printed by CI. The leaf cell ``pass_finger`` is 10 um wide.
-     - CI prints the time of each step on every run. Every row and fault entry runs on the extracted netlists with wiring capacitance in CI. Their resistance is not in CI, because it made a loop run 7.5 times and a load step 12.6 times slower (the sign-off results).
+     - CI prints the time of each step on every run. Every row and fault entry runs in CI on the extracted netlists with the wiring's resistance and capacitance, the pass array's network reduced (the layout guide).
    * - 11
      - A table with one device per length cannot hold a VSB axis, and M1 and M2 sit at 0.27 to 0.50 V of VSB.
      - minor
@@ -102,7 +102,7 @@ Findings of the second review
      - Laying out the core before the sizing chooses its devices would redo the layout, the extraction and the LEF whenever a length changes or a device is added.
      - serious
      - The work runs in the order predictions, transient benches with the clamp, sizing from targets, then layout. Leaf geometries are inputs of the sizing.
-     - The order of the work. CI prints the time of each step with every bench and fault entry on the extracted netlists with wiring capacitance.
+     - The order of the work. CI prints the time of each step with every bench and fault entry on the reduced extractions.
    * - 16
      - The clamp loses when the bias comes late. A fully-on M5 drives n2 high and M7 sinks more from vg than one pMOS on vg can hold, and a device on n2 would have to sink about half a milliampere.
      - serious
@@ -112,12 +112,12 @@ Findings of the second review
      - Metal between MP's drains and the divider's tap acts as ESR inside the loop and moves the crossover at ff, -40 C and 10 mA by a decade.
      - serious
      - R1 senses VOUT at the VOUT pin on a wire of its own, and the 10 mA path has at most 0.5 Ohm.
-     - The tiling of ``ldo_core`` runs R1's VOUT on a Metal5 spine that joins the VOUT bus under the pin, and the layout guide estimates the path at about 0.28 Ohm from sheet and via resistances. One loop run on the core extracted with resistance, at tt, 27 C and 10 mA, gave 75.4 degrees against 84.2 on the schematic (the layout guide). The pm row after extraction with wiring capacitance keeps 4.3 degrees of margin. With resistance it is not judged (the sign-off results).
+     - The tiling of ``ldo_core`` runs R1's VOUT on a Metal5 spine that joins the VOUT bus under the pin, and the layout guide estimates the path at about 0.28 Ohm from sheet and via resistances. One loop run on the core extracted with resistance, at tt, 27 C and 10 mA, gave 75.4 degrees against 84.2 on the schematic (the layout guide). The pm row runs on the core extracted with resistance in every sign-off run (the sign-off results).
    * - 18
      - A full resistance extraction of the pass array does not fit the CI time, yet dropping the straps' resistance hides a drop of about 10 dB in the least rejection up to 100 MHz.
      - serious
      - Sign off on the project's own extraction with the pass array's network reduced and the straps kept, compared with the full extraction at tt by a second simulation outside CI.
-     - Not built. The extraction of ``ldo_core`` with resistance made one loop run 7.5 times and one 50 us load step 12.6 times slower than the schematic (the layout guide). Four reductions were tried and none fits, as the sign-off results record, so the rows run with wiring capacitance only.
+     - ``ladex extraction`` reduces the array's network and keeps the rest of Magic's extraction with resistance. ``make compare-extraction`` holds it within 1 dB, 2 degrees and 1 mV of the full extraction at tt, 27 C, 10 mA and 10 mOhm (the sign-off results). Test extraction-5.1, the resistance from pin to pin within 5%, is a listed miss at 14% low.
 
 Findings of the sizing
 ----------------------

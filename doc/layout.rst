@@ -1,7 +1,7 @@
 Layout guide
 ============
 
-``ldo_core`` is tiled from the leaf cells by a Magic Tcl script, from the counts that the sizing chose. This page shows the floor plan, tells you how the tiling runs and what it refuses, how the nets are wired, and what the first extraction of the core measured.
+``ldo_core`` is tiled from the leaf cells by a Magic Tcl script, from the counts that the sizing chose. This page shows the floor plan, tells you how the tiling runs and what it refuses, how the nets are wired, and how the layout is extracted for the rows.
 
 The floor plan
 --------------
@@ -45,10 +45,10 @@ From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the p
      - 12 cmim_unit in three rows of four
      - 5393 um2
    * - ldo_core
-     - the outline, 105.8 um by 319.7 um
-     - 33820 um2
+     - the outline, 112.6 um by 338.5 um
+     - 38111 um2
 
-The outline is 85% of the 0.04 mm2 that the specification allows. The pass array takes 16% of it and the zero capacitor another 16%. Most of the rest is the channels and the space right of the shorter rows.
+The outline is 95% of the 0.04 mm2 that the specification allows. The pass array takes 14% of it and the zero capacitor another 14%. Most of the rest is the channels, the wide wiring of the ground and the space right of the shorter rows.
 
 Building the layout
 -------------------
@@ -104,9 +104,9 @@ The table gives the estimate of the resistance from the VDD pin through MP to th
      - VDD side
      - VOUT side
    * - TopMetal2 bus, 12 um tall
-     - from the pin to the array (20.5 um for VDD, 5.5 um for VOUT), then half of the 76.5 um along it
-     - 54
-     - 40
+     - from the pin to the array (26.5 um for VDD, 6.4 um for VOUT), then half of the 76.5 um along it
+     - 59
+     - 41
    * - TopVia2
      - 5 cuts under each strap, 11 VDD and 10 VOUT straps
      - 20
@@ -133,8 +133,8 @@ The table gives the estimate of the resistance from the VDD pin through MP to th
      - 18
    * - total
      -
-     - 133
-     - 143
+     - 138
+     - 144
 
 The whole path is therefore about 0.28 Ohm, under the budget of 0.5 Ohm for the 10 mA path. The estimate is rough. It adds the far end of each bus to the top of the straps, so the average finger sees less.
 
@@ -161,6 +161,30 @@ Each row holds cells of one kind of well, placed left to right and wrapped at 90
      - Metal5
      - lowest end of the net's spine
 
+Most tracks and spines are 0.3 um wide. The nets that carry current are wider, as the table shows.
+
+.. list-table:: Wide wiring
+   :header-rows: 1
+
+   * - net
+     - track
+     - spine
+     - why
+   * - VSS
+     - 2.0 um
+     - 2.0 um
+     - it returns the third stage's current, up to 0.2 mA at full load, and a thin return degenerates M7
+   * - vg
+     - 1.0 um
+     - 2.0 um
+     - it carries M8's current from M7 to the gate rails, and its resistance moves the rejection at 1 MHz
+   * - VDD, VOUT
+     - 0.3 um
+     - 2.0 um
+     - the divider's current on a thin VOUT spine would shift VOUT by about 1.4 mV
+
+The gate rails of the pass array join on a Metal2 collector 1 um wide.
+
 Every cell carries its own substrate or well tie, so every device has a tie within the cell, and all substrate ties are on VSS.
 
 Sign-off of the layout
@@ -171,26 +195,31 @@ Sign-off of the layout
 Extraction with resistance
 --------------------------
 
-One extraction of ``ldo_core`` with ``parasitics = "rc"`` by ``signoff extract``, on one core, gave the figures below. The timing runs used the loop bench at tt, 27 C, 10 mA and 10 mOhm, and the short load step of 50 us at tt, 27 C and 10 mOhm, each in ngspice with one thread, once on the schematic and once with the extracted core in its place.
+The rows run on an extraction of the project's own, which ``make extraction`` writes into ``build/reduced/``. It first extracts ``ldo_core`` and ``ldo`` with Magic's full resistance through ``signoff extract``, and then ``ladex extraction`` reduces the network.
 
-.. list-table::
+* It takes the 306 pass fingers out and lays in 124 devices, each the fingers of one row that share their nearest VDD and VOUT straps, with a resistor network of the array's bands, straps, vias and buses computed from the floor plan and the kit's typical sheet and via resistances.
+* It keeps Magic's network on VSS, on VOUT and on the nets of the divider and the zero capacitor. The third stage's current on VSS degenerates M7, the divider's current on VOUT sets the output, and the wiring of FB shapes the rejection near 1 MHz.
+* It joins the pieces of every other net, VDD and the amplifier's nodes among them, into one node each, with their capacitance kept.
+
+signoff's ``extracted`` setting points each cell at the result, and signoff checks that it matches the schematic. An empty ``core_extracted`` and ``ldo_extracted`` with ``wiring=rc``, given to signoff with ``-D``, run Magic's full extraction instead.
+
+.. list-table:: Extractions of the core, on one core
    :header-rows: 1
 
    * - figure
-     - value
-   * - devices in the extracted netlist
-     - 569 (547 MOS, 22 passive), with 17,000 resistors and 556 capacitors on 2,433 nodes
-   * - time of the extraction
-     - 12.0 s
-   * - one loop .ac run, schematic
-     - 3.7 s
-   * - one loop .ac run, extracted
-     - 27.6 s, 7.5 times the schematic
-   * - one 50 us load step, schematic
-     - 22.7 s
-   * - one 50 us load step, extracted core
-     - 285 s, 12.6 times the schematic
+     - full extraction
+     - reduced extraction
+   * - resistors
+     - 17,000 on 2,433 nodes, measured on the layout before its wide wiring
+     - 5,199 of Magic's and 1,156 laid in
+   * - time to write
+     - 12.0 s for ldo_core
+     - about 1 s more for both cells
+   * - one loop .ac run
+     - 27.6 s against 3.7 s on the schematic, on an idle machine
+     - 9.3 s against 5.6 s on the schematic, on a busy machine
+   * - one 50 us load step of ldo
+     - 285 s against 22.7 s on the schematic, on an idle machine
+     - 58.5 s against 30.0 s on the schematic, on a busy machine
 
-The loop of the core extracted with resistance has 75.4 degrees of phase margin at that item, against 84.2 degrees on the schematic and 68.4 degrees with capacitance only, so the wiring's resistance moves the crossover.
-
-The rows need about 320 .ac runs and 70 transients. At these times that is about 8,800 s of .ac and 20,000 s of transient, some 8 hours on one core and 4 hours on two, far over the hour that CI has. The rows in CI therefore run on the extraction with capacitance only, as the sign-off results explain.
+``make compare-extraction`` runs the psr and loop benches at tt, 27 C, 10 mA and 10 mOhm once on the reduced extraction and once on the full one. ``ladex compare`` then holds the rejection at DC and at 1 MHz within 1 dB, the phase margin within 2 degrees and VOUT within 1 mV, writes ``build/compare/report.txt`` and fails when a figure misses. It runs outside CI, and the sign-off results give its figures.

@@ -145,7 +145,7 @@ Fewer M8 fingers raise N, and gm8 at no load does not rise with it, so the pole 
 After extraction
 ----------------
 
-Since ``ldo`` is laid out, signoff judges every row on the netlists that Magic extracts from the layout, with the capacitance of the wiring and without its resistance (``parasitics = "c"``, signoff's default). The table compares the worst figure of each row on the schematic, from the whole sign-off run of the commit that adds the search, with the worst after extraction, from the whole sign-off run of the commit that lays out ``ldo``. The margin is that of the extracted figure.
+Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They are the project's own extractions with resistance and capacitance, with the pass array's network reduced (the layout guide). The table compares the worst figure of each row on the schematic, from the whole sign-off run of the commit that adds the search, with the worst after extraction, from a whole sign-off run of the commit that adds the reduced extraction. The margin is that of the extracted figure.
 
 .. list-table::
    :header-rows: 1
@@ -157,81 +157,86 @@ Since ``ldo`` is laid out, signoff judges every row on the netlists that Magic e
      - margin
    * - vout_low
      - 0.99633 V
-     - 0.99705 V
-     - ss, -40 C, sample 30
-     - 17.1 mV
+     - 0.99682 V
+     - ss, -40 C, sample 24
+     - 16.8 mV
    * - vout_high
      - 1.01151 V
-     - 1.01090 V
-     - ff, 125 C, sample 28
-     - 9.1 mV
+     - 1.01110 V
+     - ff, 125 C, sample 4
+     - 8.9 mV
    * - iq
      - 53.19 uA
-     - 53.19 uA
+     - 52.76 uA
      - ff, -40 C
-     - 26.8 uA
+     - 27.2 uA
    * - psr_1m
      - 47.05 dB
-     - 47.05 dB
+     - 46.27 dB
      - ss, 125 C, 10 mA, 10 mOhm
-     - 7.05 dB
+     - 6.27 dB
    * - psr_10m
      - 42.86 dB
-     - 41.77 dB
+     - 41.58 dB
      - ff, -40 C, 10 mA, 100 mOhm
-     - 11.77 dB
+     - 11.58 dB
    * - pm
      - 55.77 degrees
-     - 49.34 degrees
+     - 49.09 degrees
      - ff, -40 C, no load, 10 mOhm
-     - 4.34 degrees
+     - 4.09 degrees
    * - undershoot
      - 6.67 mV
-     - 6.68 mV
+     - 6.99 mV
      - ff, 125 C, 10 mOhm
-     - 23.3 mV
+     - 23.0 mV
    * - vout_nobias (own row)
      - 11.9 mV
-     - 11.9 mV
+     - 12.8 mV
      - ff, 125 C
-     - 88.1 mV
+     - 87.2 mV
    * - psr_dc_paper (stretch)
      - 47.05 dB
-     - 47.05 dB
+     - 46.27 dB
      - ss, 125 C, 10 mA, 10 mOhm
-     - 1.05 dB
+     - 0.27 dB
    * - psr_2m_paper (stretch)
      - 55.09 dB
-     - 50.08 dB
+     - 49.84 dB
      - ss, -40 C, 10 mA, 100 mOhm
-     - 1.08 dB
+     - 0.84 dB
    * - psr_10m_paper (stretch)
      - 42.86 dB
-     - 41.77 dB
+     - 41.58 dB
      - ff, -40 C, 10 mA, 100 mOhm
-     - 3.77 dB
+     - 3.58 dB
    * - startup_peak (stretch)
      - 1.0047 V
-     - 1.0047 V
+     - 1.0050 V
      - ss
-     - 45.3 mV
+     - 45.0 mV
    * - line_step (stretch)
      - 0.281 mV
-     - 0.281 mV
+     - 0.305 mV
      - ss, 10 mA
-     - 9.72 mV
+     - 9.69 mV
 
-Every row is met after extraction. Three rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
+Every row is met after extraction, the stretch rows too. Four rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
 
-* **pm** falls by 6.4 degrees. The extraction puts 214 fF of wiring on v1 and 206 fF on x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the pair, load and second-stage rows. The same capacitances added to the schematic as ideal capacitors to VSS give 49.76 degrees at the same item in one ``signoff sim`` run, against 49.34 degrees extracted, while the 337 fF that the extraction puts on vg alone gives 54.56 degrees. The wiring of v1 and x3 is therefore the cause. Of the 214 fF on v1, 66 fF couple it to x3, the two running on adjacent Metal4 tracks in the channels of the six rows of the pair and its load, and 60 fF go to VDD. A trial layout with the load and second-stage rows moved next to the pair's rows left both capacitances within 3% and gave 48.8 degrees, so the length of the spines is not what costs. A second trial kept v1 and x3 on the outermost tracks of every channel, which cut their coupling from 66 to 25 fF and raised the least phase margin to 51.47 degrees. It also lowered psr_10m to 40.07 dB and psr_2m_paper to 47.88 dB at tt, -40 C, 10 mA and 10 mOhm, under the paper's 49 dB, in a whole sign-off run of that trial. The coupling between the two outputs of the mirror load appears to help the rejection near 2 MHz, so the landed layout keeps the tracks in name order and the 4.3 degrees of margin.
-* **psr_2m_paper** falls by 5.0 dB and its worst item moves to ss, -40 C, and **psr_10m** with psr_10m_paper by 1.1 dB. Both sit above the crossover, where the poles at v1 and x3 shape the rejection. Lumping the wiring capacitance of v1 and x3 to VSS in the schematic lowers the rejection at 2 MHz at ss, -40 C, 10 mA and 100 mOhm from 57.2 to 47.3 dB, more than the extraction does, since part of the extracted capacitance goes to VDD rather than to VSS.
+* **pm** falls by 6.7 degrees. In an earlier extraction with capacitance only, of the layout before its wide wiring, 214 fF of wiring sat on v1 and 206 fF on x3, the two outputs of the first stage, against far less device capacitance. The same capacitances added to the schematic as ideal capacitors to VSS gave 49.76 degrees at the same item in one ``signoff sim`` run, against 49.34 degrees extracted then, while the 337 fF on vg alone gave 54.56 degrees. The wiring of v1 and x3 is therefore the cause. Of the 214 fF on v1, 66 fF coupled it to x3 on adjacent Metal4 tracks. A trial layout with the load and second-stage rows next to the pair's rows left both within 3% and gave 48.8 degrees. A second trial kept v1 and x3 on the outermost tracks of every channel, which cut their coupling to 25 fF and raised the margin to 51.47 degrees, but lowered psr_2m_paper to 47.88 dB, under the paper's 49 dB, in a whole sign-off run of that trial. The landed layout keeps the tracks in name order.
+* **psr_2m_paper** falls by 5.2 dB and its worst item moves to ss, -40 C, and **psr_10m** with psr_10m_paper by 1.3 dB. Both sit above the crossover, where the poles at v1 and x3 shape the rejection. Lumping their wiring capacitance to VSS in the schematic lowered the rejection at 2 MHz at ss, -40 C, 10 mA and 100 mOhm from 57.2 to 47.3 dB, more than the extraction does, since part of the extracted capacitance goes to VDD.
+* **psr_dc_paper** and psr_1m fall by 0.8 dB, which the ground's resistance explains (below). The stretch row keeps 0.27 dB.
 
-The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing. diode_half_pm is caught at 7.0 degrees, and cz_open_pm at -92.4 degrees. diode_half on psr_1m raises the rejection from 47.1 to 50.7 dB, and on psr_10m lowers it from 41.8 to 37.9 dB, still over its limit of 30 dB, so neither is caught.
+The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing and extracts it. diode_half_pm is caught at -3.8 degrees and cz_open_pm at -92.5 degrees. diode_half raises psr_1m from 46.3 to 50.8 dB and lowers psr_10m from 41.6 to 37.8 dB, still over its limit of 30 dB, so neither of those is caught.
 
 Resistance of the wiring
 ------------------------
 
-The rows are not yet judged with the resistance of the wiring. One extraction of ``ldo_core`` with resistance made a loop run 7.5 times and a 50 us load step 12.6 times slower than the schematic (the layout guide), so the rows and fault entries would take several hours on two cores. Four ways to shrink the extracted network were tried, none of which fits. Attempts 1 to 3 used the first extraction of the core, made before the straps took their stacked metals, with 15,256 resistors on 2,358 nodes.
+A full extraction with resistance is too slow for CI. On the first layout it made a loop run 7.5 times and a 50 us load step 12.6 times slower than the schematic (the layout guide), so the rows and fault entries would have taken several hours on two cores.
+
+The wiring outside the pass array turned out to matter more than the array. At tt, 27 C, 10 mA and 10 mOhm, the full extraction of the first layout gave 48.1 dB of rejection at DC, 67.7 dB at 1 MHz and 75.4 degrees, where the extraction with capacitance only gave 50.6 dB, 62.4 dB and 68.4 degrees. Joining the pieces of one net at a time into one node showed the cause. Joining VSS alone gave back the figures of the capacitance-only extraction, while joining VDD or VOUT moved them little. The ground's tracks and spine were 0.3 um wide, and the third stage returns up to 0.2 mA through them at full load, which degenerates M7. The layout now widens the ground's tracks and spine to 2 um, the tracks of vg to 1 um and the spines of vg, VDD and VOUT to 2 um (the layout guide). That costs 4,300 um2 of area, and the core now takes 95% of its budget.
+
+Five ways to shrink the extracted network were tried. Attempts 1 to 3 used the first extraction of the core, with 15,256 resistors on 2,358 nodes.
 
 .. list-table::
    :header-rows: 1
@@ -241,15 +246,53 @@ The rows are not yet judged with the resistance of the wiring. One extraction of
      - result
    * - 1
      - An exact reduction of the extracted netlist at DC, merging parallel resistors and eliminating every node that only wiring touches when that adds no resistors
-     - 3 of 2,354 nodes removed. Only 603 nodes are free of devices and ports, and they join 4 to 80 resistors each, so eliminating them all would leave about 208,000 resistors.
+     - 3 of 2,354 nodes removed. Only 603 nodes are free of devices and ports, and they join 4 to 80 resistors each.
    * - 2
      - Magic's resistance extraction with its network simplified and a threshold of 10 Ohm
-     - 1,881 resistors and 1,621 nodes, but Magic leaves out every net whose resistance is under the threshold, which drops the whole 10 mA path, whose estimate is 0.28 Ohm
+     - 1,881 resistors, but Magic leaves out every net whose resistance is under the threshold, which drops the whole 10 mA path
    * - 3
-     - The same with a threshold of 0.05, 0.5 and 2 Ohm, and tolerances from 1 to 1,000
-     - 5,744 to 7,819 resistors, but on 4,000 to 5,500 nodes, more than the 2,358 of the full extraction
+     - The same with thresholds of 0.05 to 2 Ohm and tolerances from 1 to 1,000
+     - 5,744 to 7,819 resistors on 4,000 to 5,500 nodes, more than the full extraction
    * - 4
-     - Magic's extraction with capacitance only, and the pass array's bands, straps, vias and buses laid in as resistors computed from the floor plan, with the fingers of each row merged into one device for each pair of nearest VDD and VOUT straps (124 devices and 1,156 resistors in place of 306 fingers). signoff accepted it through ``extracted``.
-     - At tt, 27 C, 10 mA and 10 mOhm it gave 50.5 dB of rejection at DC, 62.7 dB at 1 MHz and 68.5 degrees of phase margin, where the full extraction with resistance gave 48.1 dB, 67.7 dB and 75.4 degrees and the extraction with capacitance only 50.6 dB, 62.4 dB and 68.4 degrees. VOUT at full load was 2 mV lower than with the full extraction. The array's own resistance, 0.22 Ohm from pin to pin by this model against 0.26 Ohm in the full extraction, therefore moves these figures little. The resistance of the rest of the wiring moves them more, so the model missed every limit of the comparison and is not used.
+     - Magic's capacitance-only extraction with the pass array's resistance laid in from the floor plan
+     - 50.5 dB, 62.7 dB and 68.5 degrees against 48.1 dB, 67.7 dB and 75.4 degrees with full resistance, so the resistance outside the array is missing
+   * - 5
+     - Magic's full extraction with the array's network reduced as in attempt 4, Magic's networks on VSS, VOUT and the divider's nets kept, and every other net joined into one node, on the layout with wide wiring
+     - within every limit of the comparison, and used
 
-What would fit is an extraction that keeps Magic's resistance outside the pass array and replaces only the array's network, since the fourth attempt shows that the wiring outside the array has to keep its resistance. That has not been built. Until it is, the resistance of the 10 mA path and of the straps inside the loop is estimated in the layout guide and measured at one item only, where a loop run on the core extracted with resistance gave 75.4 degrees against 84.2 on the schematic at tt, 27 C and 10 mA.
+``make compare-extraction`` on the commit that adds the reduced extraction gave the figures below, at tt, 27 C, 10 mA and 10 mOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - reduced
+     - full
+     - difference
+     - limit
+   * - rejection at DC
+     - 49.73 dB
+     - 49.87 dB
+     - -0.15 dB
+     - 1 dB
+   * - rejection at 1 MHz
+     - 63.47 dB
+     - 62.93 dB
+     - +0.55 dB
+     - 1 dB
+   * - phase margin
+     - 70.95 degrees
+     - 70.62 degrees
+     - +0.33 degrees
+     - 2 degrees
+   * - VOUT at the operating point
+     - 0.99981 V
+     - 0.99985 V
+     - -0.04 mV
+     - 1 mV
+
+Two partial reductions missed. Joining VSS as well raised the error at 1 MHz to -1.7 dB and at the phase margin to -2.9 degrees. Joining the divider's nets raised the error at 1 MHz to +1.07 dB.
+
+The array's own resistance in the reduced extraction, 0.231 Ohm from the VDD pin to the VOUT pin with the fingers shorted, is 14% under the 0.268 Ohm of Magic's full extraction. Test extraction-5.1, which asks for 5%, stays as a listed miss. The comparison above holds in spite of it, since the array's resistance moves the figures little.
+
+In the whole sign-off run on the reduced extraction, the spec check took 553 s and the fault entries 205 s on eight cores.

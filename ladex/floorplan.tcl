@@ -32,6 +32,14 @@ namespace eval ::ladex::floorplan {
 
     # Port order of ldo_core
     variable ports {VDD VSS VREF IBIAS VOUT FB EAIN}
+
+    # Widen the ground's tracks and spine, which return the third stage's
+    # current, up to 0.2 mA at full load, so that they do not degenerate M7.
+    # Widen the spines of VDD and VOUT too, since the divider's current on a
+    # thin VOUT spine would shift VOUT by millivolts, and the wiring of vg,
+    # which carries M8's current from M7 to the array's gate rails.
+    variable wide {VSS 2.0 vg 1.0}
+    variable wideSpines {VSS 2.0 VDD 2.0 VOUT 2.0 vg 2.0}
 }
 
 # Snap a coordinate to the 5 nm grid
@@ -441,8 +449,10 @@ proc ::ladex::floorplan::plan {layout leaf} {
     set x 2.0
     foreach net $spineNets {
         if {$net eq "VOUT"} {set x [expr {$x + $spinePitch}]}
+        set extra [expr {([spineWidth $net] - 0.3) / 2.0}]
+        set x [expr {$x + $extra}]
         dict set spineX $net $x
-        set x [expr {$x + $spinePitch}]
+        set x [expr {$x + $spinePitch + $extra}]
     }
     set rowsX [snap [expr {$x + 3.0}]]
     set arrayX [snap [expr {$rowsX + 1.5}]]
@@ -497,17 +507,18 @@ proc ::ladex::floorplan::plan {layout leaf} {
         lappend railYs [expr {$r + 1 < $arrayRows ? $edge : $edge - 0.22}]
     }
     foreach rail $railYs {
-        paint metal1 [expr {$collector - 0.15}] [expr {$rail - 0.15}] $arrayX [expr {$rail + 0.15}]
-        pad via1 $collector $rail 0.2 0.2
+        paint metal1 [expr {$collector - 0.5}] [expr {$rail - 0.3}] $arrayX [expr {$rail + 0.3}]
+        pad via1 $collector $rail 0.7 0.2
     }
-    paint metal2 [expr {$collector - 0.15}] [expr {[lindex $railYs 0] - 0.15}] \
-        [expr {$collector + 0.15}] $arrayTop
+    paint metal2 [expr {$collector - 0.5}] [expr {[lindex $railYs 0] - 0.3}] \
+        [expr {$collector + 0.5}] $arrayTop
 
     # Strap the array to the buses
     # Stack metal4, metal5 and TopMetal1 in each strap. Via3 and TopVia1 sit in
     # the strap's own band and via4 in the other band, since Magic keeps two
     # vias that share a metal apart.
     set straps {}
+    set strapX {}
     set strap 0
     for {set sx [expr {$arrayX + 0.8}]} {$sx + $strapWidth <= $arrayRight - 0.5} {set sx [expr {$sx + $strapPitch}]} {
         set net [expr {$strap % 2 ? "VOUT" : "VDD"}]
@@ -526,6 +537,7 @@ proc ::ladex::floorplan::plan {layout leaf} {
             paint via4 [expr {$sx + 0.2}] [expr {$o0 + 0.15}] [expr {$sx + 1.8}] [expr {$o1 - 0.15}]
         }
         lappend straps $net
+        lappend strapX [snap $sx]
         incr strap
     }
     set left [expr {[dict get $spineX VDD] - 1.5}]
@@ -645,7 +657,8 @@ proc ::ladex::floorplan::plan {layout leaf} {
         }
         set ys [lsort -real [dict get $tracks $net]]
         set sx [dict get $spineX $net]
-        paint metal5 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$sx + 0.15}] [expr {[lindex $ys end] + 0.15}]
+        set half [expr {[spineWidth $net] / 2.0}]
+        paint metal5 [expr {$sx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$sx + $half}] [expr {[lindex $ys end] + $half}]
     }
 
     # Label the ports
@@ -672,7 +685,8 @@ proc ::ladex::floorplan::plan {layout leaf} {
     set outline [list 0.000 0.000 [snap $right] [snap $czTop]]
     return [dict create commands $commands blocks $blocks outline $outline \
         array [dict create rows $arrayRows columns $columns x $arrayX y $arrayY right $arrayRight top $arrayTop \
-            m8 $m8Count mp $mpCount m8_places $m8Places straps $straps] \
+            m8 $m8Count mp $mpCount m8_places $m8Places straps $straps strap_x $strapX \
+            vdd_bus $vddBus vout_bus $voutBus] \
         spines $spineX]
 }
 
@@ -733,10 +747,13 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
     variable stubWidth
     upvar 1 $tracksName tracks
     set trackY {}
-    set i 0
+    set top $base
+    set below 0.15
     foreach net [lsort $nets] {
-        dict set trackY $net [expr {$base + $trackPitch * ($i + 1)}]
-        incr i
+        set half [expr {[width $net] / 2.0}]
+        set top [expr {$top + max($trackPitch, $below + $half + 0.5)}]
+        dict set trackY $net $top
+        set below $half
     }
     set extent {}
     foreach stub $stubs {
@@ -762,9 +779,28 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
             dict lappend tracks $net $ty
         }
         set xs [lsort -real $xs]
-        paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.15}]
+        set half [expr {[width $net] / 2.0}]
+        paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + $half}]
     }
-    return [expr {$base + $trackPitch * ([llength $nets] + 1)}]
+    return [expr {$top + max($trackPitch, $below + 0.65)}]
+}
+
+# Width of a net's spine
+proc ::ladex::floorplan::spineWidth {net} {
+    variable wideSpines
+    if {[dict exists $wideSpines $net]} {
+        return [dict get $wideSpines $net]
+    }
+    return 0.3
+}
+
+# Width of a net's tracks
+proc ::ladex::floorplan::width {net} {
+    variable wide
+    if {[dict exists $wide $net]} {
+        return [dict get $wide $net]
+    }
+    return 0.3
 }
 
 # Tile ldo_core and place it in ldo

@@ -17,3 +17,4 @@ package ifneeded ladex::transient 1.0 [list source [file join $dir transient.tcl
 package ifneeded ladex::mismatch 1.0 [list source [file join $dir mismatch.tcl]]
 package ifneeded ladex::search 1.0 [list source [file join $dir search.tcl]]
 package ifneeded ladex::floorplan 1.0 [list source [file join $dir floorplan.tcl]]
+package ifneeded ladex::extraction 1.0 [list source [file join $dir extraction.tcl]]

@@ -1,0 +1,477 @@
+# Extraction with the pass array's network reduced
+
+package provide ladex::extraction 1.0
+package require ladex::floorplan
+
+namespace eval ::ladex::extraction {
+    # Typical sheet resistances in Ohm a square and via resistances in Ohm a
+    # cut, from the kit's Magic extraction file
+    variable sheet {metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018 metal7 0.011}
+    variable cut {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+
+    # Cut size, space and border in um, as Magic's GDS output draws them
+    # Via1 to via4 take the wider space once a region holds four cuts a side.
+    variable cutRule {
+        via1 {0.19 0.22 0.005} via2 {0.19 0.22 0.005} via3 {0.19 0.22 0.005} via4 {0.19 0.22 0.005}
+        via5 {0.42 0.42 0.1} via6 {0.9 1.06 0.0}
+    }
+
+    # Models that end the node list of a device line
+    variable models {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
+}
+
+# List the indices of a list of a given length
+proc ::ladex::extraction::indices {count} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {lappend list $i}
+    return $list
+}
+
+# Count the cuts that Magic draws in a via region
+proc ::ladex::extraction::cuts {via width height} {
+    variable cutRule
+    lassign [dict get $cutRule $via] size space border
+    if {$via in {via1 via2 via3 via4} && $width >= 1.43 && $height >= 1.43} {
+        set space 0.29
+    }
+    set count 1
+    foreach length [list $width $height] {
+        set n [expr {int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9))}]
+        if {$n < 1} {
+            error "a $via region of $width um by $height um holds no cut"
+        }
+        set count [expr {$count * $n}]
+    }
+    return $count
+}
+
+# Resistance of a via region
+proc ::ladex::extraction::viaResistance {via width height} {
+    variable cut
+    return [expr {[dict get $cut $via] / double([cuts $via $width $height])}]
+}
+
+# Resistance of a wire
+proc ::ladex::extraction::wire {layer length width} {
+    variable sheet
+    return [expr {[dict get $sheet $layer] * abs($length) / double($width)}]
+}
+
+# Read a flat extracted netlist
+# Return the subcircuit line and the element lines with their line numbers,
+# joining continuation lines. Stop on anything that is not a device,
+# resistor or capacitor line, and on a resistor that is not a positive number.
+proc ::ladex::extraction::readNetlist {path} {
+    if {![file exists $path]} {
+        error "no extracted netlist $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set header ""
+    set ends 0
+    set elements {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $elements]} {
+                error "$path line $number: a continuation with nothing before it"
+            }
+            lset elements end 1 "[lindex $elements end 1] [string range $line 1 end]"
+            continue
+        }
+        if {$ends} {
+            error "$path line $number: '$line' after .ends"
+        }
+        switch -regexp -- $line {
+            {^\.subckt\s} {
+                if {$header ne ""} {error "$path line $number: a second .subckt"}
+                set header [regsub -all {\s+} $line " "]
+            }
+            {^\.ends} {set ends 1}
+            {^[RrCc]\S*\s} {
+                if {$header eq ""} {error "$path line $number: an element before .subckt"}
+                set fields [regsub -all {\s+} $line " "]
+                if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]] || [lindex $fields 3] <= 0} {
+                    error "$path line $number: '$line' is no resistor or capacitor of a positive value"
+                }
+                lappend elements [list $number $fields]
+            }
+            {^[Xx]\S*\s} {
+                if {$header eq ""} {error "$path line $number: an element before .subckt"}
+                lappend elements [list $number [regsub -all {\s+} $line " "]]
+            }
+            default {error "$path line $number: '$line' does not read as a device, resistor or capacitor"}
+        }
+    }
+    if {$header eq ""} {error "$path has no .subckt line"}
+    if {!$ends} {error "$path has no .ends line (truncated)"}
+    return [list $header $elements]
+}
+
+# Join the pieces of some nets into one node each
+# Rename every piece NET__... of the named nets to NET, and drop the
+# resistors and capacitors whose two ends become one node.
+proc ::ladex::extraction::collapse {elements nets} {
+    variable models
+    set kept {}
+    set dropped 0.0
+    foreach element $elements {
+        lassign $element number line
+        set fields [split $line " "]
+        set last [expr {[string match {[Xx]*} $line] ? [llength $fields] - 1 : 2}]
+        for {set i 1} {$i <= $last} {incr i} {
+            set token [lindex $fields $i]
+            if {[string first = $token] >= 0 || $token in $models} break
+            set base [lindex [split [string map {__ \x01} $token] \x01] 0]
+            if {$base in $nets} {lset fields $i $base}
+        }
+        if {[string match {[RrCc]*} $line] && [lindex $fields 1] eq [lindex $fields 2]} {
+            if {[string match {[Cc]*} $line]} {set dropped [expr {$dropped + [lindex $fields 3]}]}
+            continue
+        }
+        lappend kept [list $number [join $fields " "]]
+    }
+    return [list $kept $dropped]
+}
+
+# Reduce the pass array's network in a flat extraction with resistance
+# Join the pieces of every net but VSS, VOUT and the nets of the divider and
+# zero capacitor into one node, then
+# replace the pass fingers with one device for each group of fingers that
+# shares its nearest VDD and VOUT straps, joined to a resistor network of the
+# array's bands, straps, vias and buses drawn from the floor plan, which meets
+# Magic's VOUT at the pin. Keep Magic's network on those nets, since the
+# third stage's current on VSS degenerates M7, the divider's current on VOUT
+# sets the output, and the wiring of the divider and the zero capacitor
+# shapes the rejection near 1 MHz.
+proc ::ladex::extraction::reduce {path plan} {
+    lassign [readNetlist $path] header elements
+    set ports [lrange [split $header " "] 2 end]
+    foreach port {VDD VOUT} {
+        if {$port ni $ports} {error "$path: the subcircuit has no port $port"}
+    }
+
+    # Find the gate net of the pass fingers
+    set gate ""
+    foreach element $elements {
+        set fields [split [lindex $element 1] " "]
+        if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
+            set gate [lindex [split [string map {__ \x01} [lindex $fields 2]] \x01] 0]
+            break
+        }
+    }
+    if {$gate eq ""} {error "$path has no pass finger"}
+    set kept [list VSS VOUT 0]
+    set joined {}
+    foreach element $elements {
+        set line [lindex $element 1]
+        set fields [split $line " "]
+        set last [expr {[string match {[Xx]*} $line] ? [llength $fields] - 1 : 2}]
+        set passive [expr {[lsearch -regexp $fields {^(rppd|cap_cmim)$}] >= 0}]
+        for {set i 1} {$i <= $last} {incr i} {
+            set token [lindex $fields $i]
+            if {[string first = $token] >= 0 || $token in $::ladex::extraction::models} break
+            set base [lindex [split [string map {__ \x01} $token] \x01] 0]
+            if {$passive} {
+                lappend kept $base
+            } elseif {$base ni $joined} {
+                lappend joined $base
+            }
+        }
+    }
+    set joined [lmap base $joined {expr {[string toupper $base] in [string toupper $kept] ? [continue] : $base}}]
+    lassign [collapse $elements $joined] elements dropped
+
+    # Take the pass fingers out
+    set fingers {}
+    set kept {}
+    foreach element $elements {
+        lassign $element number line
+        set fields [split $line " "]
+        if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
+            lassign $fields name drain gateNet source bulk
+            set drainBase [lindex [split [string map {__ \x01} $drain] \x01] 0]
+            if {$source ne "VDD" || $bulk ne "VDD" || $gateNet ne $gate || $drainBase ni [list VOUT $gate]} {
+                error "$path line $number: a pass finger on $drain $gateNet $source $bulk, not on VOUT or $gate, $gate, VDD and VDD"
+            }
+            lappend fingers [list [expr {$drain eq $gate ? "m8" : "mp"}] [lrange $fields 5 end]]
+        } else {
+            lappend kept $line
+        }
+    }
+    set array [dict get $plan array]
+    set rows [dict get $array rows]
+    set columns [dict get $array columns]
+    set m8Places [dict get $array m8_places]
+    set mpCount [llength [lsearch -all -index 0 $fingers mp]]
+    set m8Count [llength [lsearch -all -index 0 $fingers m8]]
+    if {$mpCount != [dict get $array mp] || $m8Count != [dict get $array m8]} {
+        error "$path has $mpCount MP and $m8Count M8 fingers, but the floor plan has [dict get $array mp] and [dict get $array m8]"
+    }
+    set model [lindex [lsearch -inline -index 0 $fingers mp] 1]
+
+    # Place the straps and their nets
+    set straps {}
+    foreach x [dict get $array strap_x] net [dict get $array straps] {
+        lappend straps [list [expr {$x + 1.0}] $net]
+    }
+    set arrayX [dict get $array x]
+    set arrayY [dict get $array y]
+    set lines {}
+    set resistors 0
+    set add [list apply {{from to value} {
+        upvar 1 lines lines resistors resistors
+        incr resistors
+        lappend lines [format "Rarray%d %s %s %.6g" $resistors $from $to $value]
+    }}]
+
+    # Join each net's straps along its bus to the pin
+    set leads {}
+    foreach net {VDD VOUT} busKey {vdd_bus vout_bus} {
+        lassign [dict get $array $busKey] b0 b1
+        set previousX [dict get $plan spines $net]
+        set previous $net
+        foreach strap $straps index [indices [llength $straps]] {
+            lassign $strap sx strapNet
+            if {$strapNet ne $net} continue
+            set node "array_bus_${net}_$index"
+            {*}$add $previous $node [wire metal7 [expr {$sx - $previousX}] [expr {$b1 - $b0}]]
+            set previous $node
+            set previousX $sx
+
+            # Drop through TopVia2 and up the strap's lead to the array
+            set lead "array_lead_$index"
+            {*}$add $node $lead [expr {[viaResistance via6 1.9 [expr {$b1 - $b0 - 2.0}]] + [wire metal6 [expr {$arrayY - ($b0 + $b1) / 2.0}] 2.0]}]
+            dict set leads $index $lead
+        }
+    }
+
+    # Build each strap's three metals and their vias at every row
+    foreach strap $straps index [indices [llength $straps]] {
+        lassign $strap sx net
+        set other [expr {$net eq "VDD" ? "VOUT" : "VDD"}]
+        set below [dict get $leads $index]
+        set belowY $arrayY
+        set previous [dict create metal4 $below metal5 $below metal6 $below]
+        for {set r 0} {$r < $rows} {incr r} {
+            set y [expr {$arrayY + $r * 11.6}]
+            lassign [::ladex::floorplan::bandRange $y [expr {$r % 2}] $net] b0 b1
+            lassign [::ladex::floorplan::bandRange $y [expr {$r % 2}] $other] o0 o1
+            set own [expr {($b0 + $b1) / 2.0}]
+            set nodes {}
+            foreach layer {metal4 metal5 metal6} {
+                set node "array_${layer}_${index}_$r"
+                {*}$add [dict get $previous $layer] $node [wire $layer [expr {$own - $belowY}] 2.0]
+                dict set nodes $layer $node
+            }
+            {*}$add [dict get $nodes metal4] [dict get $nodes metal5] [viaResistance via4 1.6 [expr {$o1 - $o0 - 0.3}]]
+            {*}$add [dict get $nodes metal5] [dict get $nodes metal6] [viaResistance via5 1.0 [expr {$b1 - $b0 - 0.3}]]
+            {*}$add [dict get $nodes metal4] "array_band_${net}_${r}_$index" [viaResistance via3 1.6 [expr {$b1 - $b0 - 0.3}]]
+            set previous $nodes
+            set belowY $own
+        }
+    }
+
+    # Run each band along its row between the straps of its net
+    foreach net {VDD VOUT} height {4.1 4.4} {
+        set mine [lsearch -all -index 1 $straps $net]
+        for {set r 0} {$r < $rows} {incr r} {
+            foreach a [lrange $mine 0 end-1] b [lrange $mine 1 end] {
+                set xa [lindex $straps $a 0]
+                set xb [lindex $straps $b 0]
+                {*}$add "array_band_${net}_${r}_$a" "array_band_${net}_${r}_$b" [wire metal3 [expr {$xb - $xa}] $height]
+            }
+        }
+    }
+
+    # Group the fingers by their nearest straps
+    # Give each finger its contacts, its Metal1 and Metal2 strips and its via1
+    # and via2 cuts, plus the band from the finger to its strap, and put the
+    # fingers of a group in parallel. The channel's current enters the Metal1
+    # strip along its length, so a strip counts a third of its length to the
+    # via1 cuts, from both sides for the drain, whose cuts sit mid-strip.
+    set groups {}
+    set contacts [expr {17.0 / int(floor((9.72 + 0.18) / 0.34))}]
+    set strips {
+        VDD {metal1 7.94 metal2 2.05}
+        VOUT {metal1 2.25 metal2 2.2}
+    }
+    foreach net {VDD VOUT} {
+        lassign [dict get $strips $net] - m1 - m2
+        set first [expr {$net eq "VDD" ? [viaResistance via1 0.3 1.6] + [viaResistance via2 0.3 1.7] \
+            : [viaResistance via1 0.3 1.8] + [viaResistance via2 0.3 1.8]}]
+        dict set fingerSide $net [expr {$contacts + [wire metal1 [expr {$m1 / 3.0}] 0.53] + [wire metal2 $m2 0.47] + $first}]
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set kind [expr {[list $r $c] in $m8Places ? "m8" : "mp"}]
+            set x [expr {$arrayX + $c * 1.5 + 0.75}]
+            set ends {}
+            foreach net {VDD VOUT} height {4.1 4.4} {
+                set nearest ""
+                foreach index [lsearch -all -index 1 $straps $net] {
+                    set distance [expr {abs([lindex $straps $index 0] - $x)}]
+                    if {$nearest eq "" || $distance < [lindex $nearest 1]} {
+                        set nearest [list $index $distance]
+                    }
+                }
+                lassign $nearest index distance
+                dict set ends $net [list $index [expr {[dict get $fingerSide $net] + [wire metal3 $distance $height]}]]
+            }
+            set key [list $r $kind [lindex [dict get $ends VDD] 0] [lindex [dict get $ends VOUT] 0]]
+            dict lappend groups $key [list [lindex [dict get $ends VDD] 1] [lindex [dict get $ends VOUT] 1]]
+        }
+    }
+    set devices 0
+    dict for {key members} $groups {
+        lassign $key r kind sourceStrap drainStrap
+        set conductance {0.0 0.0}
+        foreach member $members {
+            lassign $member rs rd
+            lset conductance 0 [expr {[lindex $conductance 0] + 1.0 / $rs}]
+            lset conductance 1 [expr {[lindex $conductance 1] + 1.0 / $rd}]
+        }
+        incr devices
+        set source "array_source_$devices"
+        {*}$add "array_band_VDD_${r}_$sourceStrap" $source [expr {1.0 / [lindex $conductance 0]}]
+        if {$kind eq "m8"} {
+            set drain $gate
+        } else {
+            set drain "array_drain_$devices"
+            {*}$add "array_band_VOUT_${r}_$drainStrap" $drain [expr {1.0 / [lindex $conductance 1]}]
+        }
+        lappend lines "Xarray$devices $drain $gate $source $source [join $model { }] m=[llength $members]"
+    }
+
+    set counts [dict create fingers [llength $fingers] devices $devices resistors $resistors \
+        kept [llength [lsearch -all -regexp $kept {^[Rr]}]] dropped $dropped]
+    return [list $header $kept $lines $counts]
+}
+
+# Write a reduced netlist
+proc ::ladex::extraction::write {path source header kept lines} {
+    set cell [lindex [split $header " "] 1]
+    set channel [open $path w]
+    puts $channel "* $cell, Magic's extraction from [file tail $source] with the pass array's network reduced by ladex extraction"
+    puts $channel $header
+    puts $channel [join $kept \n]
+    puts $channel "* Pass array, its bands, straps, vias and buses"
+    puts $channel [join $lines \n]
+    puts $channel ".ends $cell"
+    close $channel
+}
+
+# Reduce the extractions of ldo_core and ldo
+proc ::ladex::extraction::main {options} {
+    set in [file join $::ladex::root build extracted]
+    set out [file join $::ladex::root build reduced]
+    set parameters [file join $::ladex::root build ldo layout.tcl]
+    set cells {ldo_core ldo}
+    foreach {key value} $options {
+        switch -- $key {
+            -in {set in $value}
+            -out {set out $value}
+            -parameters {set parameters $value}
+            -cells {set cells $value}
+            default {error "unknown option $key (use -in, -out, -parameters, -cells)"}
+        }
+    }
+    set start [clock milliseconds]
+    set layout [::ladex::floorplan::readLayout $parameters]
+    set plan [::ladex::floorplan::plan $layout [file join $::ladex::root layout leaf]]
+    file mkdir $out
+    foreach cell $cells {
+        set source [file join $in $cell.spice]
+        lassign [reduce $source $plan] header kept lines counts
+        write [file join $out $cell.spice] $source $header $kept $lines
+        puts [format "extraction: %s, %d pass fingers into %d devices, %d resistors of Magic kept and %d laid in, %.3g F of coupling inside the joined nets dropped" \
+            $cell [dict get $counts fingers] [dict get $counts devices] [dict get $counts kept] \
+            [dict get $counts resistors] [dict get $counts dropped]]
+    }
+    puts [format "extraction: wrote %s in %.1f s" $out [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# Limits of the comparison with the full extraction
+namespace eval ::ladex::extraction {
+    variable limits {psr_dc_db {1.0 dB} psr_1m_db {1.0 dB} pm_deg {2.0 degrees} vout_v {0.001 V}}
+}
+
+# Read the figures that signoff sim printed
+# Take each "BENCH ...: name=value, ..." line of the psr and loop benches.
+# Stop on a line of those benches that does not read, and on a figure that
+# appears twice.
+proc ::ladex::extraction::figures {path} {
+    if {![file exists $path]} {
+        error "no figures file $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set figures {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^(psr|loop) [^:]*: (.*)$} $line -> bench list]} continue
+        foreach pair [split $list ,] {
+            set pair [string trim $pair]
+            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+                error "$path line $number: '$pair' does not read as name=number"
+            }
+            if {[dict exists $figures $name]} {
+                error "$path line $number: $name appears twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Compare the reduced extraction's figures with the full one's
+# Return a report and the list of figures that miss their limit. A figure
+# that either file lacks fails the comparison.
+proc ::ladex::extraction::compare {reducedPath fullPath} {
+    variable limits
+    set reduced [figures $reducedPath]
+    set full [figures $fullPath]
+    set lines [list [format "%-12s %12s %12s %12s %12s" figure reduced full difference limit]]
+    set misses {}
+    foreach {name limit} $limits {
+        lassign $limit bound unit
+        foreach {which figures} [list reduced $reduced full $full] {
+            if {![dict exists $figures $name]} {
+                error "the $which extraction's figures have no $name"
+            }
+        }
+        set difference [expr {[dict get $reduced $name] - [dict get $full $name]}]
+        set verdict [expr {abs($difference) <= $bound ? "within" : "misses"}]
+        if {$verdict eq "misses"} {lappend misses $name}
+        lappend lines [format "%-12s %12.6g %12.6g %+12.4g %12s %s" $name [dict get $reduced $name] \
+            [dict get $full $name] $difference "$bound $unit" $verdict]
+    }
+    return [list [join $lines \n] $misses]
+}
+
+# Compare two runs of signoff sim and write the report
+proc ::ladex::extraction::compareMain {options} {
+    if {[llength $options] != 3} {
+        error "usage: ladex compare REDUCED_FIGURES FULL_FIGURES REPORT"
+    }
+    lassign $options reducedPath fullPath reportPath
+    lassign [compare $reducedPath $fullPath] text misses
+    if {[llength $misses]} {
+        append text "\ncompare: the reduced extraction misses at [join $misses {, }], so it is not to be used"
+    } else {
+        append text "\ncompare: the reduced extraction is within every limit"
+    }
+    set channel [open $reportPath w]
+    puts $channel $text
+    close $channel
+    puts $text
+    if {[llength $misses]} {
+        error "the reduced extraction misses at [join $misses {, }]"
+    }
+}

@@ -1,0 +1,5 @@
+* extraction with a zero resistor, hand-written
+.subckt ldo_core VDD VSS VREF IBIAS VOUT FB EAIN
+R1 VDD VDD__a 1.5
+R2 VDD__a VDD__b 0
+.ends ldo_core

@@ -24,7 +24,7 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. On a clean clone with two cores, `make all` takes about 33 minutes, of which the sign-off takes 25 and the gm/ID tables 3, and `make test` takes another 2 minutes. CI prints these times on every run.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. On a clean clone with two cores, `make all` takes about 33 minutes, of which the sign-off takes 25 and the gm/ID tables 3, and `make test` takes another 2 minutes. CI prints these times on every run.
 
 | target | step |
 |---|---|
@@ -32,6 +32,8 @@ It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes it
 | `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
 | `make layout` | tiles `ldo_core` into `build/layout/ldo_core.mag` and `build/gds/ldo_core.gds` with `ladex layout` |
+| `make extraction` | extracts `ldo_core` and `ldo` with resistance and writes the reduced extractions that the rows run on into `build/reduced/` with `ladex extraction` |
+| `make compare-extraction` | compares the reduced extraction with the full one at tt, 27 C, 10 mA and 10 mOhm with `ladex compare`, outside CI |
 | `make picture` | writes `doc/ldo_core.png` from the GDS with `layout/picture.py`, which needs `$PYTHON_EXE` with the klayout module |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
@@ -141,7 +143,7 @@ The sign-off also plants two faults, each a patch in `tests/faults/` that says i
 
 ## Layout of the core
 
-`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
+`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `make extraction` extracts both cells with resistance and reduces the pass array's part of the network, so that every row runs on the extracted netlists within the time of CI. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
 
 ## Open items
 
