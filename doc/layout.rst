@@ -181,7 +181,7 @@ Most tracks and spines are 0.3 um wide. The nets that carry current are wider, a
    * - VDD, VOUT
      - 0.3 um
      - 2.0 um
-     - the divider's current on a thin VOUT spine would shift VOUT by about 1.4 mV
+     - the divider's current on a thin VOUT spine moved VOUT by about 3 mV in the full extraction
 
 The gate rails of the pass array join on a Metal2 collector 1 um wide.
 

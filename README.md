@@ -24,7 +24,7 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. On a clean clone with two cores, `make all` takes about 33 minutes, of which the sign-off takes 25 and the gm/ID tables 3, and `make test` takes another 2 minutes. CI prints these times on every run.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. It builds the layouts and the reduced extractions from source, and every row of the sign-off runs on the extracted netlists. On a clean clone with two cores, `make all` took 45 minutes in CI, of which the sign-off took 35, the gm/ID tables 3 and the two checks of the prediction 6, and `make test` took another 2 minutes. CI prints these times on every run.
 
 | target | step |
 |---|---|
