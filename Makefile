@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist layout extraction compare-extraction picture predict check signoff second datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -67,8 +67,14 @@ FULL_EXTRACTION := -D core_extracted= -D ldo_extracted= -D wiring=rc
 extraction: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) ladex/extraction.tcl
-	@$(call timed,extraction,signoff extract signoff/ldo.toml ldo_core ldo $(FULL_EXTRACTION) \
-		--out $(BUILD)/signoff_extract --to $(BUILD)/extracted && $(TCLSH) ladex/ladex extraction)
+	@$(call timed,extraction,$(MAKE) -s reextract)
+
+# Extract the layout as it stands, with no prerequisites
+# The fault entries call this after they tile the faulted layout, so that make
+# never looks at the tables or the sizing of the copy.
+reextract:
+	signoff extract signoff/ldo.toml ldo_core ldo $(FULL_EXTRACTION) --out $(BUILD)/signoff_extract --to $(BUILD)/extracted
+	$(TCLSH) ladex/ladex extraction
 
 # Comparison of the reduced extraction with the full one, outside CI
 COMPARE := --corner tt --samples 0 --at temp=27 --at iload=10m --at esr=10m

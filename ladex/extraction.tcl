@@ -112,22 +112,42 @@ proc ::ladex::extraction::readNetlist {path} {
     return [list $header $elements]
 }
 
+# Name the net that a node is a piece of
+# Magic names the pieces of a net NET__..., and the net's own node NET.
+proc ::ladex::extraction::base {node} {
+    set at [string first __ $node]
+    return [expr {$at < 0 ? $node : [string range $node 0 [expr {$at - 1}]]}]
+}
+
+# List the positions of the nodes in an element's fields
+# Take the two ends of a resistor or capacitor, and every field of a device
+# up to its model or its first parameter.
+proc ::ladex::extraction::nodePositions {fields} {
+    variable models
+    if {![string match {[Xx]*} [lindex $fields 0]]} {
+        return {1 2}
+    }
+    set positions {}
+    for {set i 1} {$i < [llength $fields]} {incr i} {
+        set token [lindex $fields $i]
+        if {[string first = $token] >= 0 || $token in $models} break
+        lappend positions $i
+    }
+    return $positions
+}
+
 # Join the pieces of some nets into one node each
 # Rename every piece NET__... of the named nets to NET, and drop the
 # resistors and capacitors whose two ends become one node.
 proc ::ladex::extraction::collapse {elements nets} {
-    variable models
     set kept {}
     set dropped 0.0
     foreach element $elements {
         lassign $element number line
         set fields [split $line " "]
-        set last [expr {[string match {[Xx]*} $line] ? [llength $fields] - 1 : 2}]
-        for {set i 1} {$i <= $last} {incr i} {
-            set token [lindex $fields $i]
-            if {[string first = $token] >= 0 || $token in $models} break
-            set base [lindex [split [string map {__ \x01} $token] \x01] 0]
-            if {$base in $nets} {lset fields $i $base}
+        foreach i [nodePositions $fields] {
+            set net [base [lindex $fields $i]]
+            if {$net in $nets} {lset fields $i $net}
         }
         if {[string match {[RrCc]*} $line] && [lindex $fields 1] eq [lindex $fields 2]} {
             if {[string match {[Cc]*} $line]} {set dropped [expr {$dropped + [lindex $fields 3]}]}
@@ -160,7 +180,7 @@ proc ::ladex::extraction::reduce {path plan} {
     foreach element $elements {
         set fields [split [lindex $element 1] " "]
         if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
-            set gate [lindex [split [string map {__ \x01} [lindex $fields 2]] \x01] 0]
+            set gate [base [lindex $fields 2]]
             break
         }
     }
@@ -168,18 +188,14 @@ proc ::ladex::extraction::reduce {path plan} {
     set kept [list VSS VOUT 0]
     set joined {}
     foreach element $elements {
-        set line [lindex $element 1]
-        set fields [split $line " "]
-        set last [expr {[string match {[Xx]*} $line] ? [llength $fields] - 1 : 2}]
+        set fields [split [lindex $element 1] " "]
         set passive [expr {[lsearch -regexp $fields {^(rppd|cap_cmim)$}] >= 0}]
-        for {set i 1} {$i <= $last} {incr i} {
-            set token [lindex $fields $i]
-            if {[string first = $token] >= 0 || $token in $::ladex::extraction::models} break
-            set base [lindex [split [string map {__ \x01} $token] \x01] 0]
+        foreach i [nodePositions $fields] {
+            set net [base [lindex $fields $i]]
             if {$passive} {
-                lappend kept $base
-            } elseif {$base ni $joined} {
-                lappend joined $base
+                lappend kept $net
+            } elseif {$net ni $joined} {
+                lappend joined $net
             }
         }
     }
@@ -194,8 +210,7 @@ proc ::ladex::extraction::reduce {path plan} {
         set fields [split $line " "]
         if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
             lassign $fields name drain gateNet source bulk
-            set drainBase [lindex [split [string map {__ \x01} $drain] \x01] 0]
-            if {$source ne "VDD" || $bulk ne "VDD" || $gateNet ne $gate || $drainBase ni [list VOUT $gate]} {
+            if {$source ne "VDD" || $bulk ne "VDD" || $gateNet ne $gate || [base $drain] ni [list VOUT $gate]} {
                 error "$path line $number: a pass finger on $drain $gateNet $source $bulk, not on VOUT or $gate, $gate, VDD and VDD"
             }
             lappend fingers [list [expr {$drain eq $gate ? "m8" : "mp"}] [lrange $fields 5 end]]

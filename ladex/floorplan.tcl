@@ -231,20 +231,8 @@ proc ::ladex::floorplan::groups {layout} {
 # Spread the R1 units evenly among the R2 units. Each unit keeps its place
 # in its own chain, so the nets follow the chain, not the row.
 proc ::ladex::floorplan::divider {r1 r2} {
-    set chain1 {}
-    set previous VOUT
-    for {set i 1} {$i <= $r1} {incr i} {
-        set next [expr {$i == $r1 ? "FB" : "r1_$i"}]
-        lappend chain1 [dict create A $previous B $next BULK VSS]
-        set previous $next
-    }
-    set chain2 {}
-    set previous FB
-    for {set i 1} {$i <= $r2} {incr i} {
-        set next [expr {$i == $r2 ? "VSS" : "r2_$i"}]
-        lappend chain2 [dict create A $previous B $next BULK VSS]
-        set previous $next
-    }
+    set chain1 [chain r1 $r1 VOUT FB]
+    set chain2 [chain r2 $r2 FB VSS]
     set total [expr {$r1 + $r2}]
     set slots {}
     for {set j 0} {$j < $r1} {incr j} {
@@ -263,6 +251,19 @@ proc ::ladex::floorplan::divider {r1 r2} {
         }
     }
     return $row
+}
+
+# List the units of one resistor chain from one net to another
+# Name the nets between the units as the netlist writer does.
+proc ::ladex::floorplan::chain {name count from to} {
+    set units {}
+    set previous $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "${name}_$i"}]
+        lappend units [dict create A $previous B $next BULK VSS]
+        set previous $next
+    }
+    return $units
 }
 
 # Read a leaf cell's frame and ports from its .mag file

@@ -121,7 +121,7 @@ proc ::ladex::netlist::core {design sizing} {
     # Give every mirror pair of the layout its two end dummies, with drain, gate
     # and source on the pair's source, and a filler where a pair has one unit.
     lappend lines "* Dummies of the mirror pairs"
-    set layout [dict merge $design [dict create m5_fingers [dict get $sizing second,m5_fingers] mp_rows 1]]
+    set layout [dict merge $design [dict create m5_fingers [dict get $sizing second,m5_fingers]]]
     set count 0
     foreach {group cell members} [::ladex::floorplan::groups $layout] {
         if {$cell ni {mirror_pair_n mirror_pair_p}} continue
