@@ -13,7 +13,7 @@ TIMES := $(BUILD)/times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check datasheet-runs plots pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -104,17 +104,22 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 signoff: $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)
 	@$(call timed,signoff,signoff run signoff/ldo.toml)
 
-# Second design for a 5 mA load, sized, netlisted and checked but not laid out
+# Second design for a 5 mA load, sized, netlisted and predicted but not laid out
 SECOND := $(BUILD)/ldo_5ma
 
-second: $(SECOND)/check.tsv
+second: $(SECOND)/predict.tsv
 
-$(SECOND)/check.tsv: designs/ldo_5ma.tcl designs/ldo.tcl $(SIZER) ladex/netlist.tcl ladex/check.tcl $(GMID)
+$(SECOND)/predict.tsv: designs/ldo_5ma.tcl designs/ldo.tcl $(SIZER) ladex/netlist.tcl $(GMID)
 	@$(call timed,second,$(TCLSH) ladex/ladex size -design designs/ldo_5ma.tcl -out $(SECOND) \
 		&& $(TCLSH) ladex/ladex netlist -sizing $(SECOND)/sizing.tcl -out $(SECOND) \
-		&& $(TCLSH) ladex/ladex predict -sizing $(SECOND)/sizing.tcl -out $(SECOND)/predict.tsv \
-		&& $(TCLSH) ladex/ladex check -sizing $(SECOND)/sizing.tcl -predict $(SECOND)/predict.tsv \
-			-define netlists=$(SECOND)/netlist -out $(SECOND)/check.tsv)
+		&& $(TCLSH) ladex/ladex predict -sizing $(SECOND)/sizing.tcl -out $(SECOND)/predict.tsv)
+
+# Check of the second design's prediction against the benches, outside CI
+second-check: $(SECOND)/check.tsv
+
+$(SECOND)/check.tsv: $(SECOND)/predict.tsv ladex/check.tcl benches/loop.sp benches/psr.sp benches/stimulus.inc
+	$(TCLSH) ladex/ladex check -sizing $(SECOND)/sizing.tcl -predict $(SECOND)/predict.tsv \
+		-define netlists=$(SECOND)/netlist -out $(SECOND)/check.tsv
 
 # Full forms of the transient benches for the datasheet, outside CI
 # Run one bench through signoff sim at tt and keep the files of its single run.

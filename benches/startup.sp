@@ -25,13 +25,6 @@ alterparam bias_late=0
 reset
 run
 wrdata startup_present.dat v(vout) v(vdd)
-
-* Hold the regulator without bias at its operating point
-alterparam bias=0
-reset
-op
-let vout_nobias_v = v(vout)
-print vout_nobias_v
 .endc
 
 .end

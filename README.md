@@ -37,7 +37,8 @@ It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes it
 | `make picture` | writes `doc/ldo_core.png` from the GDS with `layout/picture.py`, which needs `$PYTHON_EXE` with the klayout module |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
-| `make second` | sizes, netlists and checks the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
+| `make second` | sizes, netlists and predicts the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
+| `make second-check` | compares the 5 mA design's prediction with the loop and psr benches, outside CI |
 | `make datasheet-runs` | runs the full forms of the transient benches at tt into `build/datasheet/`, outside CI |
 | `make plots` | draws the full forms into `doc/*.png` with `doc/plot_benches.py`, which needs a Python with matplotlib (`PLOT_PYTHON`) |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
@@ -102,7 +103,7 @@ The tables describe arrays of single fingers, as the leaf cells are drawn. A dev
 
 ## Sizing and netlists
 
-`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and checks its prediction against the benches.
+`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
 
 | cell | ports | use |
 |---|---|---|
@@ -121,7 +122,8 @@ Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every co
 | `psr` | `ldo` | psr_dc_db, psr_min_db (least from 1 Hz to 1 MHz), psr_1m_db, psr_2m_db and psr_10m_db, through `ladex psr` |
 | `load_step` | `ldo` | undershoot_mv, overshoot_mv and settle_us for a 0 to 10 mA step in 100 ns and back, through `ladex transient` |
 | `line_step` | `ldo` | deviation_mv for a 1.2 to 1.3 V supply step in 1 us and back, through `ladex transient` |
-| `startup` | `ldo` | vout_peak_v and t_settle_us with the bias late and on time, and vout_nobias_v without bias, through `ladex transient` |
+| `startup` | `ldo` | vout_peak_v and t_settle_us with the bias late and on time, through `ladex transient` |
+| `nobias` | `ldo` | vout_nobias_v, the output at the operating point without bias |
 
 The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
 
