@@ -23,6 +23,19 @@ test transient-1.1 "a first-order regulator of 1 Ohm under a 10 mA step dips wit
         [expr {abs([dict get $figures overshoot_mv]) < 0.01}]
 } -result {1 1 1}
 
+# VOUT rings after each load edge as (I / C wd) exp(-alpha t) sin(wd t),
+# which peaks at I sqrt(L/C) exp(-alpha t) = 7.115 mV at t = 1.361 us, above
+# 1.0 V after the release and below it after the step up, as the deck's
+# header works out.
+test transient-1.2 "a ringing regulator under a 10 mA step overshoots by +7.115 mV and dips by 7.115 mV, each within 1%" -body {
+    set folder [spiceFolder "ringing regulator" ".include [file join $::ladex::root tests cases transient_ring.sp]"]
+    set figures [::ladex::transient::measure load_step [file join $folder step.dat]]
+    puts "  [join [lmap {name value} $figures {format "%s %.4f" $name $value}] {, }]"
+    set overshoot [dict get $figures overshoot_mv]
+    list [expr {$overshoot > 0}] [expr {[relative [expr {abs($overshoot)}] 7.115] < 0.01}] \
+        [expr {[relative [dict get $figures undershoot_mv] 7.115] < 0.01}]
+} -result {1 1 1}
+
 # VOUT = 1 - exp(-t / 2 us) after a supply edge at 0 settles to 1% in
 # 2 us ln(100) = 9.21 us.
 test transient-2.1 "an exponential of 2 us settles within 1% of 9.21 us and peaks at its final value" -body {
