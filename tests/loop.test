@@ -171,6 +171,31 @@ test loop-3.3 "a crossing past -180 degrees reads a negative margin and gain mar
     list [format %.2f [dict get $figures pm_deg]] [format %.2f [dict get $figures gm_db]]
 } -result {-20.00 -4.64}
 
+# Least margin at the upward crossing
+#
+# On the same |T|, hold the phase at -135 degrees from 7.94 to 12.59 kHz
+# (10^3.9 to 10^4.1), so the first crossing has 45 degrees. Let it fall 35
+# degrees to -170 at 19.95 kHz (10^4.3). The upward crossing at 10^4.1667
+# lies a third of the way along, at -135 - 35/3 = -146.67 degrees, so its
+# margin is 33.33 degrees. Past 10^4.3 the phase either climbs to -110 at
+# 31.6 kHz (10^4.5), which gives the second downward crossing 70 degrees, or
+# falls to -150, which gives it 30. The phase stays above -180 throughout.
+set upwardPhases {{0 0} {3 -90} {3.9 -135} {4.1 -135} {4.3 -170}}
+
+test loop-3.4 "three crossings, the least on the way up: 33.33 degrees at 14.68 kHz" -body {
+    set phases [list {*}$upwardPhases {4.5 -110} {6 -110}]
+    set figures [::ladex::loop::measure [piecewiseLoop least_upward.dat $twoCrossingGain $phases]]
+    printFigures $figures
+    list [format %.2f [dict get $figures pm_deg]] [format %.0f [dict get $figures ugf_hz]] [dict exists $figures gm_db]
+} -result {33.33 14678 0}
+
+test loop-3.5 "three crossings, the least on the way down after 33.33 degrees on the way up: 30 degrees at 35.48 kHz" -body {
+    set phases [list {*}$upwardPhases {4.5 -150} {6 -150}]
+    set figures [::ladex::loop::measure [piecewiseLoop least_after_upward.dat $twoCrossingGain $phases]]
+    printFigures $figures
+    list [format %.2f [dict get $figures pm_deg]] [format %.0f [dict get $figures ugf_hz]] [dict exists $figures gm_db]
+} -result {30.00 35481 0}
+
 # Positive feedback with |T| near 0 dB at the lowest frequency
 # Start at 180 degrees, which a swapped pair gives, with |T| just above and
 # just below 0 dB. Both must fail on the sense of the loop, not on the gain.
