@@ -181,7 +181,7 @@ Most tracks and spines are 0.3 um wide. The nets that carry current are wider, a
    * - VDD, VOUT
      - 0.3 um
      - 2.0 um
-     - the divider's current on a thin VOUT spine moved VOUT by about 3 mV in the full extraction
+     - the divider's current flows in R1's VOUT spine, and a drop along a thin spine moves the regulated VOUT
 
 The gate rails of the pass array join on a Metal2 collector 1 um wide.
 
@@ -210,8 +210,8 @@ signoff's ``extracted`` setting points each cell at the result, and signoff chec
      - full extraction
      - reduced extraction
    * - resistors
-     - 17,000 on 2,433 nodes, measured on the layout before its wide wiring
-     - 5,199 of Magic's and 1,156 laid in
+     - 16,703 in ``build/extracted/ldo_core.spice``, which ``make extraction`` writes
+     - 5,199 of Magic's kept and 1,156 laid in, as ``make extraction`` prints
    * - time to write
      - 12.0 s for ldo_core
      - about 1 s more for both cells

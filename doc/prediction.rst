@@ -73,7 +73,7 @@ The two forms
    * - Z_TOT(s)
      - (R_FB1 // 1/(s C_Z) + R_FB2) // 1/(s C_L) // R_L, reading the paper's beta(s) inside Z_TOT as the feedback network's impedance
 
-Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 there, and neither equation has the output resistance of MP or the ESR. The paper's form is printed so that you can see how far the printed equations are from the circuit, and nothing is sized with it.
+Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 there, and neither equation has the output resistance of MP or the ESR. Eq. (5) also keeps its crossover nearly fixed as the load falls. A2 and A3 are ratios of transconductances, g_m5 / g_m6 and g_m7 / g_m8, and R_L is VOUT over the load current, so the conductances of the bleeds, MBL1 at n2 and MBL2 at vg, never enter the loop gain, while in the circuit they weigh more against g_m6 and g_m8 as the load falls. In ``build/ldo/predict.tsv`` from ``make predict``, the paper's crossover therefore stays between about 0.3 and 1.6 MHz at every corner set and load, and at every corner set it lies higher at 100 uA than at 1 mA, while the extended form's crossover falls with the load, to about 2 kHz at ff_125 and no load. The paper's form is printed so that you can see how far the printed equations are from the circuit, and nothing is sized with it.
 
 **The extended form** is a small-signal nodal model of every device of ``ldo_core``, solved at each frequency. ``ladex predict`` writes the netlist in memory from the sizing, solves the operating point from the tables (see the sizing notes), and gives each MOS its gm, gds and gmb between drain and source and its capacitances from gate to source, gate to drain, gate to bulk and drain to bulk, all with their overlap parts. Resistor units in series merge into R1 and R2, CZ sits across R1, and the output capacitor with its ESR and the ideal load sit at VOUT. The model therefore holds every term that the paper leaves out.
 
@@ -123,7 +123,7 @@ The extended form is to stay within 2 dB of the loop gain at DC, 5 degrees of ph
 Errors of the current design
 ----------------------------
 
-The table gives the worst error of each figure over the 40 items, from a ``make check`` run on the design that ``ladex size`` chose from ``designs/ldo.tcl``, with the tables of this landing.
+The table gives the worst error of each figure over the 40 items, from a ``make check`` run on commit ab5bb50, on the design that ``ladex size`` chose from ``designs/ldo.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -171,43 +171,35 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
 
 The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.3 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
 
-Faults predicted and simulated
-------------------------------
+Faults predicted
+----------------
 
-You can predict a faulted design by applying its patch to a copy of the project and running ``ladex predict`` there. The simulated figures come from the fault entries of the whole sign-off run, each the worst over its row's corners, temperatures, loads and ESR values. The predicted figure is the extended form's at the same item.
+You predict a faulted design by applying its patch to a copy of the project and running ``ladex predict`` there on the project's sizing and tables. In the copy you run ``patch -p1 < tests/faults/diode_half.patch``, or ``cz_open.patch``, and then ``tclsh ladex/ladex predict -sizing SIZING -gmid TABLES -out FILE``, with SIZING the project's ``build/ldo/sizing.tcl`` and TABLES its ``build/gmid``. The patch changes the sizing reader, so the prediction sees the fault as the netlist and the layout do. The table gives the extended form from such runs at the item where each entry's row is worst without the fault, beside the same item of ``make predict``. The sign-off's fault entries simulate each fault on the faulted layout, and the sign-off results give their figures.
 
 .. list-table::
    :header-rows: 1
 
    * - entry
      - item
-     - predicted
-     - simulated
-     - design without the fault
-     - caught
+     - predicted with the fault
+     - predicted without it
    * - diode_half on psr_1m
      - ss_125, 10 mA, 10 mOhm
      - 57.4 dB
-     - 57.5 dB
      - 47.1 dB
-     - no, the rejection rises
    * - diode_half on psr_10m
      - ff_m40, 10 mA, 100 mOhm
-     - 39.2 dB
-     - 38.8 dB
+     - 39.0 dB
      - 42.9 dB
-     - no, 30 dB is the limit
    * - diode_half on pm
      - ff_m40, no load, 10 mOhm
      - 29.2 degrees
-     - 29.0 degrees
-     - 55.8 degrees
-     - yes
+     - 55.9 degrees
    * - cz_open on pm
-     - ss_m40, no load, 100 mOhm
-     - -91.6 degrees
-     - -94.1 degrees
-     - 71.0 degrees
-     - yes
+     - ff_m40, no load, 10 mOhm
+     - -87.9 degrees
+     - 55.9 degrees
 
-Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches. In the design that the search chose, the crossover at no load lies above the zero of CZ, so removing CZ leaves the loop without its phase lead and the phase margin goes negative at every item of the row. The simulated figures come from the fault entries of the whole sign-off run for pm, and from ``signoff sim`` runs of the psr bench on the faulted copy for the two psr rows, because signoff does not judge a fault on a row that is still open on the layout.
+Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At 10 MHz the rejection falls by a few dB, which leaves psr_10m over its limit of 30 dB. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches.
+
+Removing CZ costs little at the crossover. At ff_m40, no load and 10 mOhm, the faulted prediction's loop gain in its ``predict.tsv`` falls through 0 dB near 360 kHz with about 50 degrees of margin, some 5 degrees less than with CZ. It falls on to about -29 dB near 3 MHz and then rises again at about 20 dB a decade with a phase near +90 degrees, and crosses 0 dB once more near 80 MHz. The margin is the least over every crossing, so that second crossing gives the -87.9 degrees, and at every item of the row the figure comes from a crossing between 65 and 80 MHz. A rise of this kind is what the probe reads when a capacitance at EAIN draws its current from FB through the divider alone, which is all that FB sees without CZ. The pm entry of cz_open therefore rests on that second crossing and not on the loss at the crossover.

@@ -156,12 +156,12 @@ Offset
 
 The tool predicts the sigma of VOUT from the spread of the units. At every run it places 400 separate rppd units, nMOS mirror units and pMOS mirror units in one deck under the kit's mismatch models at tt, with a fixed seed, and measures the relative spread of their currents: 0.386%, 1.66% and 1.52% in the current run. Over gm/ID at the spread run's bias, the MOS spreads become spreads of threshold. Each of M1 to M4 is ``pair_units`` separate units, so its spread falls as the square root of their count. The pair and the load, referred to the input through gm3 over gm1, add as squares at the input and reach VOUT over the feedback factor. The divider's ratio adds its own spread at VOUT, 0.4 times the unit spread over the square root of the units on each side.
 
-For the chosen design the prediction is 1.62 mV. The 30 mismatch samples of the vout rows in the whole sign-off run on the schematic spread by 1.71 to 1.75 mV at the three corners, 1.73 mV on average, so the prediction is about 7% low. Thirty samples fix a sigma to about 13%. The divider takes about 1.0 mV of the prediction and the pair and its load the rest, so a larger pair alone cannot bring the measured sigma far under the budget.
+For the chosen design the prediction is 1.62 mV. The 30 mismatch samples of the vout rows in the whole sign-off run on commit ab5bb50, on the schematic, spread by 1.71 to 1.75 mV at the three corners, 1.73 mV on average, so the prediction is about 7% low. Thirty samples fix a sigma to about 13%. The divider takes about 1.0 mV of the prediction and the pair and its load the rest, so a larger pair alone cannot bring the measured sigma far under the budget.
 
 Area
 ----
 
-The estimate counts the drawn leaf cells at their areas from the sign-off run: 17.4 um2 for a pass finger, 24.8 um2 for each device of a mirror pair with its share of the dummies, 449.4 um2 for a cmim unit and 43.6 um2 for an rppd unit. Devices without a drawn leaf cell yet, M5, M6, M7, the switches and the clamp's pull-down, count as 6 um2 a finger. The sum is multiplied by 1.5 for the wiring between the cells. The layout will replace the estimate.
+The estimate counts the drawn leaf cells at their areas from the sign-off run: 17.4 um2 for a pass finger, 24.8 um2 for each device of a mirror pair with its share of the dummies, 449.4 um2 for a cmim unit and 43.6 um2 for an rppd unit. M5, M6, M7, the switches and the clamp's pull-down count as 6 um2 a finger, although their leaf cells are drawn now. The sum is multiplied by 1.5 for the wiring between the cells. For the chosen design the sizing report gives 20,704 um2, while ``make layout`` draws an outline of 38,111 um2 (the layout guide), so the search sees room that the floor plan does not have. The design review lists this as finding 28, and ``signoff/pending`` holds it under ``ladex:size``.
 
 The chosen design
 -----------------

@@ -11,7 +11,7 @@ Without the bias the tail current M0 is off, so v1 falls, M5 turns fully on and 
 There are three places to stop this chain.
 
 - A pull-up on vg alone must beat a fully-on M7, which is far stronger than any device sized like a bias unit.
-- A pull-down on n2 must sink what a fully-on M5 gives. The ten fingers of M5 carry about 1.1 mA at tt with 1.2 V on their gate, from the tables.
+- A pull-down on n2 must sink what a fully-on M5 gives, many times its biased current.
 - A pull-up on v1 turns M5 off at the start of the chain. It only has to beat the leakage of the unbiased first stage.
 
 The clamp therefore pulls v1 to VDD, which turns M5 off and lets n2 and M7 fall, and holds vg at VDD as well, so that MP stays off whatever M7 leaks. A third switch empties VOUT, since MP itself still leaks several microamperes at ff and 125 C with its gate at VDD, which the divider alone would turn into a few hundred millivolts at VOUT.
@@ -19,7 +19,7 @@ The clamp therefore pulls v1 to VDD, which turns M5 off and lets n2 and M7 fall,
 The clamp
 ---------
 
-The clamp senses the bias at pb, the gate node of the pMOS bias mirror. With the bias flowing pb sits about 0.5 V under VDD. Without it nothing pulls pb down, and it rises to within about 0.2 V of VDD.
+The clamp senses the bias at pb, the gate node of the pMOS bias mirror. With the bias flowing, pb sits the VSG of that mirror's diode under VDD. Without it nothing pulls pb down, and it rises toward VDD, to between 1.00 and 1.06 V at the five corner sets in the sizing report.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The clamp senses the bias at pb, the gate node of the pMOS bias mirror. With the
      - nMOS of 2 um by 0.5 um from VOUT to VSS, gate cn
      - empties VOUT of MP's leakage
 
-While the bias flows, cg sits within 12 mV of VDD, every switch is off, and the clamp draws only the current of the weak stack. When the bias goes, MCP loses its current, the stack pulls cg to VSS, and all three switches turn on.
+While the bias flows, cg sits close to VDD, within the 0.1 V that the sizing holds at every corner set, every switch is off, and the clamp draws only the current of the weak stack. When the bias goes, MCP loses its current, the stack pulls cg to VSS, and all three switches turn on.
 
 Sizing the clamp
 ----------------
@@ -86,35 +86,19 @@ The start-up bench
    * - full
      - 50 us and 1 ms
      - 150 us and 1.2 ms
-     - ``make datasheet-runs``, outside CI
+     - ``make datasheet-runs``, on the schematic and outside CI
 
 The bias reaches the regulator through ``ldo_stimulus`` in ``benches/stimulus.inc``, whose parameters ``bias`` and ``bias_late`` the start-up bench sets. Every other bench uses the same stimulus with the bias present.
 
 ``vout_nobias`` is a row of ``signoff/ldo.toml`` itself, beside the rows of the specification. It holds VOUT without bias at 0.1 V or less at every corner and temperature.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-The worst figures of the whole sign-off run on the schematic are these.
+The sign-off judges startup_peak and vout_nobias on the extracted netlists at every corner, and vout_nobias at every temperature too. The sign-off results give the worst figure of each with its item.
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - worst figure
-     - where
-   * - startup_peak (stretch)
-     - at most 1.05 V
-     - 1.0066 V
-     - ss, 125 C
-   * - vout_nobias
-     - at most 0.1 V
-     - 11.5 mV
-     - ff, 125 C
-
-The plot shows a late-bias start-up at ss and 125 C, the corner of the highest peak, from the run ``signoff sim signoff/ldo.toml startup --schematic --corner ss --at temp=125`` that ``make datasheet-runs`` keeps. Until the bias arrives at 20 us, cg stays at VSS, v1 and vg follow VDD, n2 stays low and VOUT stays near 0 V. Once the bias flows, cg rises to VDD, the switches open, and the loop brings VOUT up to 1.0 V, limited by how fast MP can charge the 1 uF.
+The plot shows a late-bias start-up at ss and 125 C on the schematic, from the run ``signoff sim signoff/ldo.toml startup --schematic --corner ss --at temp=125`` that ``make datasheet-runs`` keeps. Until the bias arrives at 20 us, cg stays at VSS, v1 and vg follow VDD, n2 stays low and VOUT stays near 0 V. Once the bias flows, cg rises to VDD, the switches open, and the loop brings VOUT up to 1.0 V, limited by how fast MP can charge the 1 uF.
 
 .. image:: startup_nodes.png
 
-With the bias present, adding the clamp's switches moved no row of the specification by more than 0.2 mV, 0.05 dB or 0.05 degrees, except vout_high, which fell by 1.1 mV at ff and 125 C, since MCO's leakage adds to the minimum load there. These figures compare two whole sign-off runs on the schematic, before and after the change.
+With the bias present the clamp's switches are off, and only their leakage reaches the rows of the specification. It matters most for vout_high at ff and 125 C, where MCO's leakage adds to the minimum load and pulls VOUT down.
