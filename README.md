@@ -14,6 +14,9 @@ The tool is a tclsh program. It builds device tables, sizes the regulator and wr
 | KLayout | the kit's DRC deck, run by `signoff` |
 | Netgen | LVS, called by `signoff` |
 | tclsh 8.6 with tcllib | the tool and its tests |
+| GNU make and patch | the build, and the fault entries' patches |
+| Python 3 with the klayout module | `make picture`, through `$PYTHON_EXE` |
+| Python 3 with matplotlib | `make plots`, through `PLOT_PYTHON` |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 Set `PDK_ROOT` to the folder that holds the kit (the Makefile takes `/opt/pdk` when it is unset) and `PDK=ihp-sg13g2`.
@@ -24,34 +27,50 @@ You run the whole job from the project's root with
 
     make all
 
-It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. It builds the layouts and the reduced extractions from source, and every row of the sign-off runs on the extracted netlists. On a clean clone with two cores, `make all` took 45 minutes in CI, of which the sign-off took 35, the gm/ID tables 3 and the two checks of the prediction 6, and `make test` took another 2 minutes. CI prints these times on every run.
+It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. It builds the layouts and the reduced extractions from source, and every row of the sign-off runs on the extracted netlists.
+
+CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the time of each step at its end. `make times` prints the times that make's steps have written into `build/times.txt` in your own tree. One run of `.ci/run` on a clean clone with two cores took 2,600 s. It ran on the first design that met every binding row after extraction, before the row pm_mismatch was added, and its steps took these times.
+
+| step | time |
+|---|---|
+| gm/ID tables | 181 s |
+| sizing, netlists, layout, extraction and prediction | 40 s |
+| sign-off rows | 1,390 s |
+| sign-off fault entries | 544 s |
+| checks of the prediction of both designs | 325 s |
+| `make test` | 117 s |
+
+The row pm_mismatch adds 30 mismatch samples of the loop bench at each of three corners to every sign-off run, so the present tree takes longer.
 
 | target | step |
 |---|---|
 | `make gmid` | writes the gm/ID tables into `build/gmid/` with `ladex gmid` |
 | `make size` | sizes the regulator into `build/ldo/` with `ladex size` |
 | `make netlist` | writes `build/netlist/ldo_core.spice` and `ldo.spice` with `ladex netlist` |
-| `make layout` | tiles `ldo_core` into `build/layout/ldo_core.mag` and `build/gds/ldo_core.gds` with `ladex layout` |
+| `make layout` | tiles `ldo_core` into `build/layout/ldo_core.mag` and `build/gds/ldo_core.gds` with `ladex layout`, then places it in `ldo` and writes `build/layout/ldo.mag`, `build/gds/ldo.gds` and the LEF `build/lef/ldo.lef` |
 | `make extraction` | extracts `ldo_core` and `ldo` with resistance and writes the reduced extractions that the rows run on into `build/reduced/` with `ladex extraction` |
+| `make reextract` | extracts the layout as it stands with `signoff extract` and reduces it with `ladex extraction`, without looking at any prerequisite. The fault entries call it after they tile the faulted layout |
 | `make compare-extraction` | compares the reduced extraction with the full one at tt, 27 C, 10 mA and 10 mOhm with `ladex compare`, outside CI |
 | `make picture` | writes `doc/ldo_core.png` from the GDS with `layout/picture.py`, which needs `$PYTHON_EXE` with the klayout module |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
 | `make second` | sizes, netlists and predicts the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
 | `make second-check` | compares the 5 mA design's prediction with the loop and psr benches, outside CI |
-| `make datasheet-runs` | runs the full forms of the transient benches at tt into `build/datasheet/`, outside CI |
+| `make datasheet-runs` | runs the full forms of the transient benches at tt, and the short start-up at ss and 125 C, on the schematic into `build/datasheet/`, outside CI |
 | `make plots` | draws the full forms into `doc/*.png` with `doc/plot_benches.py`, which needs a Python with matplotlib (`PLOT_PYTHON`) |
 | `make leaf` | redraws the leaf cells from their scripts into `build/leaf/`, which the sign-off compares with the committed ones |
 | `make -C layout draw` | redraws the committed leaf cells after you change a script |
 | `make signoff` | runs `signoff run signoff/ldo.toml` |
-| `make test` | runs the project's own tests |
+| `make test` | builds the gm/ID tables, the netlists, the layout and the reduced extraction when they are missing or out of date, then runs the project's own tests |
 | `make pending` | prints the open items |
+| `make times` | prints `build/times.txt`, the time of each step that make has run |
+| `make clean` | removes `build/` and `spec/` |
 
 You run the project's own tests with
 
     make test
 
-The tests read the gm/ID tables and the netlists, so `make test` builds those first when they are missing. You run one test file, or some cases of it, with tcltest's options, for example
+The tests read the gm/ID tables, the netlists, the layout and the reduced extraction, so `make test` builds those first when they are missing or out of date. You run one test file, or some cases of it, with tcltest's options, for example
 
     tclsh tests/all.tcl -file size.test -match size-8.*
     tclsh tests/size.test -match size-8.9
@@ -103,7 +122,7 @@ The tables describe arrays of single fingers, as the leaf cells are drawn. A dev
 
 ## Sizing and netlists
 
-`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. `doc/sizing.rst` describes the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
+`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. The sizing notes describe the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
 
 | cell | ports | use |
 |---|---|---|
@@ -129,23 +148,23 @@ The loop bench drives a voltage probe between FB and EAIN and writes the loop ga
 
 The psr bench puts 1 V of ripple on VDD, sweeps from 1 Hz to 100 MHz and writes VOUT over VDD to `psr.dat`. `ladex psr` reads it and prints the rejection in dB at 1 Hz, 1, 2 and 10 MHz, interpolated against the logarithm of the frequency, and the least rejection from 1 Hz to 1 MHz, band edges included. It refuses a sweep that does not reach a figure's frequency.
 
-The transient benches keep their windows at 50 us or less with a largest step of 20 ns, and measure settling only within the window. `ladex transient` finds the edges from the stimulus it reads beside VOUT, and takes settling as the time after which VOUT stays within 1% of the step's own deviation, or of its final value for a start-up, until the end of the segment, with at least the last tenth of the segment settled. A step that never settles, a dip still falling when the load is released or a peak still rising at the end fails the run and names the figure. The full forms, with 1 ms of recovery after the load step and the bias 50 us and 1 ms late, run with `make datasheet-runs`. `doc/startup.rst` describes the start-up bench and the clamp that holds MP off until the bias arrives.
+The transient benches keep their windows at 50 us or less with a largest step of 20 ns, and measure settling only within the window. `ladex transient` finds the edges from the stimulus it reads beside VOUT, and takes settling as the time after which VOUT stays within 1% of the step's own deviation, or of its final value for a start-up, until the end of the segment, with at least the last tenth of the segment settled. A step that never settles, a dip still falling when the load is released or a peak still rising at the end fails the run and names the figure. The full forms, with 1 ms of recovery after the load step and the bias 50 us and 1 ms late, run with `make datasheet-runs`. The start-up notes describe the start-up bench and the clamp that holds MP off until the bias arrives.
 
 ## Prediction
 
-`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim` and prints the error of both forms. `doc/prediction.rst` describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
+`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim` and prints the error of both forms. The prediction guide describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
 
 ## Sign-off
 
-Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes minutes, and its report is `build/signoff/ldo/report.json`. `doc/results.rst` gives the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes more than half an hour on two cores (see Running), and its report is `build/signoff/ldo/report.json`. The sign-off results give the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
 
-The sign-off also plants two faults, each a patch in `tests/faults/` that says in its first lines that it is a deliberate test bug. `diode_half.patch` halves M8 after the sizing and `cz_open.patch` removes CZ. Both change the sizing reader, so the netlist, the layout parameters and the prediction all see the fault. Each entry of `[[fault]]` runs one row, and an entry that does not catch stays open in `signoff/pending` with the figure it reached.
+The sign-off also plants two faults, each a patch in `tests/faults/` that says in its first lines that it is a deliberate test bug. `diode_half.patch` halves M8 after the sizing and `cz_open.patch` removes CZ. Both change the sizing reader, so the netlist, the layout parameters and the prediction all see the fault. Each entry of `[[fault]]` writes the faulted netlist, tiles the faulted layout and extracts it with `make reextract`, then runs one row on it. An entry that does not catch stays open in `signoff/pending` with the figure it reached.
 
 ## Layout of the core
 
-`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `make extraction` extracts both cells with resistance and reduces the pass array's part of the network, so that every row runs on the extracted netlists within the time of CI. `doc/layout.rst` shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance and the first extraction's figures.
+`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `make extraction` extracts both cells with resistance and reduces the pass array's part of the network, so that every row runs on the extracted netlists within the time of CI. The layout guide shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance, and the size and run times of the full and the reduced extraction.
 
 ## Open items
 
@@ -160,7 +179,7 @@ The regulator is tiled from leaf cells drawn in Magic with the kit's tech file. 
 | `pass_finger` | one sg13_lv_pmos finger of the pass device, W = 10 um, L = 0.2 um, with its n-well tie on the source | D, G, S |
 | `mirror_pair_p`, `mirror_pair_n` | two matched devices A and B, W = 2 um, L = 2 um each, with a dummy at each end and a well or substrate tie | DA, GA, DB, GB, S, B |
 | `cmim_unit` | one 20 um by 20 um cap_cmim plate | PLUS (top plate), MINUS |
-| `rppd_unit` | one rppd segment, 1 um wide and 20 um long, about 5.2 kOhm | A, B, BULK |
+| `rppd_unit` | one rppd segment, 1 um wide and 20 um long, 5.21 kOhm at tt_27 and 4.65 to 5.83 kOhm over the corner sets, as `ladex size` measures it into `build/ldo/sizing.tcl` | A, B, BULK |
 | `short_pmos` | one sg13_lv_pmos, W = 2 um, L = 0.5 um, for M5 and the clamp's pMOS switches, with its n-well tie | D, G, S, B |
 | `short_nmos` | one sg13_lv_nmos, W = 2 um, L = 0.5 um, for the clamp's nMOS switches, with its substrate tie | D, G, S, B |
 | `third_finger` | one sg13_lv_nmos finger of M6 and M7, W = 0.75 um, L = 1 um, with its substrate tie | D, G, S, B |
@@ -188,11 +207,14 @@ Body ties are drawn inside each cell and tied to B, which is a port of its own. 
 | folder | holds |
 |---|---|
 | `layout/leaf/` | the leaf cells and the Magic Tcl scripts that draw them |
-| `layout/` | the tiling script of `ldo_core` and the picture script |
+| `layout/` | the tiling scripts of `ldo_core` (`tile_core.tcl`) and `ldo` (`tile_top.tcl`), the picture script, and the Makefile that draws the leaf cells |
 | `cells/` | their schematics, written apart from the layouts |
+| `lef/` | the committed LEF of `ldo`, which the sign-off compares with the built one |
 | `signoff/` | the sign-off configuration, the specification and the open items |
 | `designs/` | the regulator's targets and fixed choices |
 | `ladex/` | the tool |
 | `benches/` | ngspice decks |
 | `doc/` | the design review table, the sizing notes, the prediction guide, the start-up notes, the layout guide, the sign-off results and the bench plots |
-| `tests/` | the project's own tests |
+| `tests/` | the project's own tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `.ci/` | `run`, the CI script |
+| `build/` | everything that make writes, never committed |
