@@ -44,7 +44,9 @@ proc ::ladex::predict::esrs {design} {
 #
 # VDD is the excitation. In the closed loop EAIN is FB, and the loop probe
 # adds its 1 V between them, so one matrix serves both the rejection and the
-# loop gain. In the open loop EAIN is held at ground.
+# loop gain. In the open loop EAIN is held at ground. EAIN's own row is kept
+# apart as well, so that the current that a probe at FB drives into M1's gate
+# can be read.
 proc ::ladex::predict::compile {model} {
     variable ::ladex::model::grounds
     set nodes {}
@@ -65,10 +67,10 @@ proc ::ladex::predict::compile {model} {
     # Add one entry of the full admittance, split by mode
     set zero [lrepeat $n [lrepeat $n 0.0]]
     foreach name {closedG closedC openG openC} {set $name $zero}
-    foreach name {psrG psrC loopG loopC openPsrG openPsrC} {set $name [lrepeat $n 0.0]}
+    foreach name {psrG psrC loopG loopC openPsrG openPsrC eainG eainC} {set $name [lrepeat $n 0.0]}
     set add {{index row column value kind} {
         upvar closedG closedG closedC closedC openG openG openC openC
-        upvar psrG psrG psrC psrC loopG loopG loopC loopC openPsrG openPsrG openPsrC openPsrC
+        upvar psrG psrG psrC psrC loopG loopG loopC loopC openPsrG openPsrG openPsrC openPsrC eainG eainG eainC eainC
         if {$row in $::ladex::model::grounds || $column in $::ladex::model::grounds || $row eq "VDD"} return
         set suffix [expr {$kind eq "g" ? "G" : "C"}]
         set closedRow [dict get $index [expr {$row eq "EAIN" ? "FB" : $row}]]
@@ -88,6 +90,9 @@ proc ::ladex::predict::compile {model} {
         }
         lset closed$suffix $closedRow $closedColumn \
             [expr {[lindex [set closed$suffix] $closedRow $closedColumn] + $value}]
+        if {$row eq "EAIN"} {
+            lset eain$suffix $closedColumn [expr {[lindex [set eain$suffix] $closedColumn] + $value}]
+        }
         if {$row ne "EAIN" && $column ne "EAIN"} {
             set openRow [dict get $index $row]
             set openColumn [dict get $index $column]
@@ -111,7 +116,8 @@ proc ::ladex::predict::compile {model} {
         }
     }
     return [dict create nodes $nodes index $index closedG $closedG closedC $closedC openG $openG openC $openC \
-        psrG $psrG psrC $psrC loopG $loopG loopC $loopC openPsrG $openPsrG openPsrC $openPsrC]
+        psrG $psrG psrC $psrC loopG $loopG loopC $loopC openPsrG $openPsrG openPsrC $openPsrC \
+        eainG $eainG eainC $eainC]
 }
 
 # Solve the extended form at one frequency
@@ -121,7 +127,6 @@ proc ::ladex::predict::extendedPoint {compiled cload esr frequency} {
     dict with compiled {}
     set omega [expr {2 * acos(-1) * $frequency}]
     set out [dict get $index VOUT]
-    set fb [dict get $index FB]
 
     # Add the output capacitor in series with its ESR
     set x [expr {$omega * $cload * $esr}]
@@ -139,20 +144,39 @@ proc ::ladex::predict::extendedPoint {compiled cload esr frequency} {
         lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $yIm}]
         if {$mode eq "closed"} {
             set sides [list [list $psrG [lmap value $psrC {expr {$omega * $value}}]] \
-                [list $loopG [lmap value $loopC {expr {$omega * $value}}]]]
+                [list $loopG [lmap value $loopC {expr {$omega * $value}}]] [injection $index]]
         } else {
             set sides [list [list $openPsrG [lmap value $openPsrC {expr {$omega * $value}}]]]
         }
         lappend results {*}[::ladex::linear::solve $matrixRe $matrixIm $sides]
     }
-    lassign $results closedPsr closedLoop openPsr
+    lassign $results closedPsr closedLoop closedCurrent openPsr
     set h [list [lindex $closedPsr 0 $out] [lindex $closedPsr 1 $out]]
     set gol [list [lindex $openPsr 0 $out] [lindex $openPsr 1 $out]]
+    return [list [loopGain $compiled $omega $closedLoop $closedCurrent] $h $gol]
+}
 
-    # Read T = -v(fb) / v(eain), with v(eain) = v(fb) + 1
-    lassign [list [lindex $closedLoop 0 $fb] [lindex $closedLoop 1 $fb]] fbRe fbIm
-    set t [complexDivide [list [expr {-$fbRe}] [expr {-$fbIm}]] [list [expr {$fbRe + 1.0}] $fbIm]]
-    return [list $t $h $gol]
+# Give the right-hand side of 1 A driven into FB
+proc ::ladex::predict::injection {index} {
+    set n [dict size $index]
+    set unit [lrepeat $n 0.0]
+    lset unit [dict get $index FB] 1.0
+    return [list $unit [lrepeat $n 0.0]]
+}
+
+# Combine the voltage and the current injection into the loop gain
+# Read Tv = -v(fb) / v(eain) with v(eain) = v(fb) + 1 from the voltage probe,
+# and the share y of 1 A driven into FB that enters M1's gate, and give the
+# loop gain (Tv (1 - y) - y) / (1 + y (Tv + 1)), as the loop bench does.
+proc ::ladex::predict::loopGain {compiled omega voltage current} {
+    set fb [dict get $compiled index FB]
+    lassign [list [lindex $voltage 0 $fb] [lindex $voltage 1 $fb]] fbRe fbIm
+    set tv [complexDivide [list [expr {-$fbRe}] [expr {-$fbIm}]] [list [expr {$fbRe + 1.0}] $fbIm]]
+    set share {0.0 0.0}
+    foreach g [dict get $compiled eainG] c [dict get $compiled eainC] re [lindex $current 0] im [lindex $current 1] {
+        set share [complexAdd $share [complexMultiply [list $g [expr {$omega * $c}]] [list $re $im]]]
+    }
+    return [::ladex::loop::combine $tv $share]
 }
 
 # Solve the loop gain T alone at one frequency, with the closed-loop matrix
@@ -160,7 +184,6 @@ proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
     dict with compiled {}
     set omega [expr {2 * acos(-1) * $frequency}]
     set out [dict get $index VOUT]
-    set fb [dict get $index FB]
     set x [expr {$omega * $cload * $esr}]
     set matrixRe $closedG
     set matrixIm {}
@@ -169,10 +192,9 @@ proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
     }
     lset matrixRe $out $out [expr {[lindex $matrixRe $out $out] + $omega * $cload * $x / (1 + $x * $x)}]
     lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $omega * $cload / (1 + $x * $x)}]
-    set answer [lindex [::ladex::linear::solve $matrixRe $matrixIm \
-        [list [list $loopG [lmap value $loopC {expr {$omega * $value}}]]]] 0]
-    lassign [list [lindex $answer 0 $fb] [lindex $answer 1 $fb]] fbRe fbIm
-    return [complexDivide [list [expr {-$fbRe}] [expr {-$fbIm}]] [list [expr {$fbRe + 1.0}] $fbIm]]
+    lassign [::ladex::linear::solve $matrixRe $matrixIm \
+        [list [list $loopG [lmap value $loopC {expr {$omega * $value}}]] [injection $index]]] voltage current
+    return [loopGain $compiled $omega $voltage $current]
 }
 
 # Find the first crossover of the loop gain and its phase margin

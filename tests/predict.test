@@ -41,6 +41,19 @@ test predict-1.3 "a model without a feedback node fails" -body {
     ::ladex::predict::compile [dict create stamps {{g VOUT VSS 1e-5 MP}}]
 } -returnCodes error -result "the model has no node FB"
 
+# The made-up regulator with 1 nF from EAIN to VSS and no output capacitor
+# FB's source side is A = 0.6 mS / 21 uS = 28.57 behind Zo = R2 // (R1 +
+# 1 / 11 uS) = 41.14 kOhm, and the gate load draws s 1 nF v(EAIN). Where
+# w 1 nF Zo = 1, at 3868.4 Hz, the loop gain is A / (1 + j), 26.11 dB at
+# -45.0 degrees, while the voltage reading alone is A + j = 29.12 dB at
+# +2.0 degrees.
+test predict-1.4 "the loop gain of the made-up regulator with a load on EAIN is the double injection's, not the voltage reading's" -body {
+    set loaded [dict create stamps [concat [dict get $madeUp stamps] {{c EAIN VSS 1e-9 M1}}]]
+    lassign [::ladex::predict::extendedPoint [::ladex::predict::compile $loaded] 0 0 3868.4] t
+    set loop [::ladex::predict::loopPoint [::ladex::predict::compile $loaded] 0 0 3868.4]
+    list [decibels $t] [decibels $loop]
+} -result {{26.11 -45.0} {26.11 -45.0}}
+
 # Made-up symbols for the paper's form
 # gm1 ro = 100, the second and third stages gain 1, gmp RL = 1, beta = 0.6
 # without CZ, so Eq. (5) gives T = 60 (35.56 dB) at DC, and Eq. (4) gives no
