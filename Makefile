@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 TCLSH ?= tclsh
-JOBS ?= 2
+export JOBS ?= 2
 
 BUILD := build
 TIMES := $(BUILD)/times.txt

@@ -84,8 +84,9 @@ proc ::ladex::check::parse {text} {
     return $result
 }
 
-# Run both benches through signoff at every corner set, load and ESR
-proc ::ladex::check::simulate {config design defines} {
+# List the signoff sim runs of both benches at every corner set, load and ESR
+# Give each as its bench, its process corner, its temperatures and its command.
+proc ::ladex::check::commands {config design defines jobs} {
     set loads [lmap value [::ladex::predict::loads $design] {spiceNumber $value}]
     set esrs [lmap value [::ladex::predict::esrs $design] {spiceNumber $value}]
     set corners {}
@@ -93,18 +94,28 @@ proc ::ladex::check::simulate {config design defines} {
         lassign $entry process temp
         dict lappend corners $process $temp
     }
-    set text ""
+    set runs {}
     foreach bench {loop psr} {
         dict for {corner temps} $corners {
-            set command [list signoff sim $config $bench --schematic --corner $corner --samples 0 \
+            set command [list signoff sim $config $bench -j $jobs --schematic --corner $corner --samples 0 \
                 --at temp=[join $temps ,] --at iload=[join $loads ,] --at esr=[join $esrs ,]]
             foreach define $defines {lappend command -D $define}
-            puts "check: $bench at $corner, [join $temps { and }] C"
-            if {[catch {exec {*}$command 2>@1} output]} {
-                error "signoff sim failed on $bench at $corner: [string range $output end-400 end]"
-            }
-            append text $output \n
+            lappend runs [list $bench $corner $temps $command]
         }
+    }
+    return $runs
+}
+
+# Run both benches through signoff and give what it printed
+proc ::ladex::check::simulate {config design defines jobs} {
+    set text ""
+    foreach run [commands $config $design $defines $jobs] {
+        lassign $run bench corner temps command
+        puts "check: $bench at $corner, [join $temps { and }] C on $jobs jobs"
+        if {[catch {exec {*}$command 2>@1} output]} {
+            error "signoff sim failed on $bench at $corner: [string range $output end-400 end]"
+        }
+        append text $output \n
     }
     return $text
 }
@@ -201,6 +212,7 @@ proc ::ladex::check::main {options} {
     set out [file join $::ladex::root build ldo check.tsv]
     set results ""
     set defines {}
+    set jobs {}
     foreach {key value} $options {
         switch -- $key {
             -define {lappend defines $value}
@@ -208,9 +220,14 @@ proc ::ladex::check::main {options} {
             -sizing {set sizingFile $value}
             -predict {set predictFile $value}
             -results {set results $value}
+            -jobs {set jobs [list $value]}
             -out {set out $value}
-            default {error "unknown option $key (use -config, -define, -sizing, -predict, -results, -out)"}
+            default {error "unknown option $key (use -config, -define, -sizing, -predict, -results, -jobs, -out)"}
         }
+    }
+    if {$results eq ""} {
+        ::ladex::kit::where
+        set jobs [::ladex::kit::jobs {*}$jobs]
     }
     lassign [::ladex::netlist::readSizing $sizingFile] design sizing
     set predicted [::ladex::predict::readTsv $predictFile]
@@ -230,7 +247,7 @@ proc ::ladex::check::main {options} {
 
     # Simulate, or read a saved simulation
     if {$results eq ""} {
-        set text [simulate $config $design $defines]
+        set text [simulate $config $design $defines $jobs]
     } else {
         if {![file exists $results]} {error "no simulation results $results"}
         set channel [open $results]

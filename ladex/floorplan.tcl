@@ -817,17 +817,16 @@ proc ::ladex::floorplan::main {options} {
             default {error "unknown option $key (use -parameters, -out)"}
         }
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    package require ladex::kit
+    lassign [::ladex::kit::where] kit pdkRoot
+    set rc [file join $pdkRoot $kit libs.tech magic $kit.magicrc]
     if {![file exists $rc]} {
         error "no IHP SG13G2 Magic set-up at $rc"
     }
     if {[auto_execok magic] eq ""} {
         error "magic is not on the PATH"
     }
-    set environment [list LAYOUT_PARAMETERS=$parameters]
+    set environment [list PDK=$kit PDK_ROOT=$pdkRoot LAYOUT_PARAMETERS=$parameters]
     if {$out ne ""} {lappend environment LAYOUT_OUT=$out}
     foreach {script mark} {tile_core ldo_core.gds tile_top ldo.lef} {
         set path [file join $::ladex::root layout $script.tcl]

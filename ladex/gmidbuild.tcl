@@ -31,20 +31,17 @@ proc ::ladex::gmidbuild::main {options} {
     set sets $::ladex::kit::sets
     lassign [::ladex::kit::where] kit pdkRoot
     set out [file join $::ladex::root build gmid]
-    set jobs [expr {[info exists ::env(LADEX_JOBS)] ? $::env(LADEX_JOBS) : [processors]}]
+    set jobs {}
     set chosen [dict keys $sets]
     foreach {key value} $options {
         switch -- $key {
-            -kit {set kit $value}
             -out {set out [file normalize $value]}
-            -jobs {set jobs $value}
+            -jobs {set jobs [list $value]}
             -sets {set chosen $value}
-            default {error "unknown option $key (use -kit, -out, -jobs, -sets)"}
+            default {error "unknown option $key (use -out, -jobs, -sets)"}
         }
     }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "-jobs must be a whole number of at least 1, not '$jobs'"
-    }
+    set jobs [::ladex::kit::jobs {*}$jobs]
     foreach name $chosen {
         if {![dict exists $sets $name]} {
             error "unknown corner set $name (known: [dict keys $sets])"
@@ -54,13 +51,7 @@ proc ::ladex::gmidbuild::main {options} {
     if {![file exists [file join $models cornerMOSlv.lib]]} {
         error "kit $kit has no cornerMOSlv.lib under $pdkRoot/$kit/libs.tech/ngspice/models"
     }
-    run $chosen $kit $pdkRoot $out $jobs
-}
-
-# Count the processors
-proc ::ladex::gmidbuild::processors {} {
-    if {[catch {exec getconf _NPROCESSORS_ONLN} count]} {return 2}
-    return $count
+    run $chosen $out $jobs
 }
 
 # Write the deck of one set
@@ -122,7 +113,7 @@ proc ::ladex::gmidbuild::deck {name process temp} {
 }
 
 # Run every set, a few at a time
-proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
+proc ::ladex::gmidbuild::run {chosen out jobs} {
     set sets $::ladex::kit::sets
     variable pending
     variable running
@@ -138,7 +129,7 @@ proc ::ladex::gmidbuild::run {chosen kit pdkRoot out jobs} {
         file mkdir $folder
         lassign [deck $name $process $temp] text files
         write [file join $folder gmid.sp] $text
-        set command [::ladex::kit::prepare $folder $kit $pdkRoot]
+        set command [::ladex::kit::prepare $folder]
         lappend pending [list $name $folder $files $command]
     }
     puts "gmid: [llength $chosen] sets on $jobs jobs, tables in $out"

@@ -3,7 +3,11 @@
 package provide ladex::kit 1.0
 
 namespace eval ::ladex::kit {
+    # The one kit, and the root folder and number of jobs when the
+    # environment gives none
     variable kit ihp-sg13g2
+    variable defaultRoot /opt/pdk
+    variable defaultJobs 2
 
     # Corner sets: process, temperature and passive corner
     variable sets {
@@ -21,13 +25,46 @@ namespace eval ::ladex::kit {
     }
 }
 
-# Give the kit name and its root folder
-# Take only the root from the environment, because a shell set up for
-# another kit still names that kit in PDK.
+# Give the kit name and its root folder from PDK and PDK_ROOT
+# Take an unset PDK as the kit and an unset PDK_ROOT as /opt/pdk, as the
+# Makefile does. A login shell set up for another kit names that kit in PDK,
+# so a set PDK must name this one.
 proc ::ladex::kit::where {} {
     variable kit
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [list $kit $pdkRoot]
+    variable defaultRoot
+    set name $kit
+    if {[info exists ::env(PDK)]} {set name $::env(PDK)}
+    if {$name ne $kit} {
+        error "PDK is '$name', not $kit: set PDK=$kit"
+    }
+    set root $defaultRoot
+    if {[info exists ::env(PDK_ROOT)]} {set root $::env(PDK_ROOT)}
+    if {$root eq ""} {
+        error "PDK_ROOT is empty: set it to the folder that holds $kit"
+    }
+    if {![file isdirectory [file join $root $kit]]} {
+        error "PDK_ROOT is '$root', which holds no $kit folder"
+    }
+    return [list $kit $root]
+}
+
+# Give the number of runs to keep going at once
+# Take the -jobs value when one is given, else JOBS, else two.
+proc ::ladex::kit::jobs {args} {
+    variable defaultJobs
+    if {[llength $args]} {
+        lassign $args value
+        set name -jobs
+    } elseif {[info exists ::env(JOBS)]} {
+        set value $::env(JOBS)
+        set name JOBS
+    } else {
+        return $defaultJobs
+    }
+    if {![regexp {^[0-9]+$} $value] || $value < 1} {
+        error "$name is '$value', not a whole number of at least 1"
+    }
+    return [scan $value %d]
 }
 
 # Give the instance parameters of a passive unit
@@ -41,10 +78,8 @@ proc ::ladex::kit::unitParameters {name} {
 }
 
 # Write the kit's ngspice start-up with one thread into a run folder
-proc ::ladex::kit::prepare {folder {kit ""} {pdkRoot ""}} {
-    lassign [where] defaultKit defaultRoot
-    if {$kit eq ""} {set kit $defaultKit}
-    if {$pdkRoot eq ""} {set pdkRoot $defaultRoot}
+proc ::ladex::kit::prepare {folder} {
+    lassign [where] kit pdkRoot
     set source [file join $pdkRoot $kit libs.tech ngspice .spiceinit]
     if {![file exists $source]} {
         error "kit $kit has no ngspice .spiceinit under $pdkRoot/$kit/libs.tech/ngspice"
@@ -60,8 +95,8 @@ proc ::ladex::kit::prepare {folder {kit ""} {pdkRoot ""}} {
 }
 
 # Run one deck in its own folder and return what ngspice printed
-proc ::ladex::kit::ngspice {folder deck {name deck.sp} {kit ""} {pdkRoot ""}} {
-    set command [prepare $folder $kit $pdkRoot]
+proc ::ladex::kit::ngspice {folder deck {name deck.sp}} {
+    set command [prepare $folder]
     set channel [open [file join $folder $name] w]
     puts $channel $deck
     close $channel

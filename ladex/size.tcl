@@ -587,6 +587,7 @@ proc ::ladex::size::main {options} {
             default {error "unknown option $key (use -design, -gmid, -out)"}
         }
     }
+    lassign [::ladex::kit::where] kit pdkRoot
     package require ladex::search
     set read [readDesign $designFile]
     puts "size: design $designFile"

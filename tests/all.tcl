@@ -40,6 +40,15 @@ if {[file exists $listFile]} {
     close $channel
 }
 
+# Report the kit the tests run on, or why PDK and PDK_ROOT are refused
+lappend auto_path [file join [file dirname $here] ladex]
+package require ladex::kit
+if {[catch {::ladex::kit::where} kit]} {
+    puts "kit: $kit"
+} else {
+    puts "kit: [lindex $kit 0] under [lindex $kit 1]"
+}
+
 # Run the test files that -file and -notfile select
 foreach testFile [lsort [::tcltest::getMatchingFiles]] {
     puts "running [file tail $testFile]"

@@ -221,9 +221,9 @@ test gmid-5.5 "a missing corner set fails" -body {
 } -returnCodes error -match glob -result "no tables for corner set 'ss_125'*(found: tt_27)"
 
 test gmid-5.6 "the kit name nokit fails" -body {
-    set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -kit nokit -out [makeDirectory nokit_out]} output]
+    set status [catch {exec env PDK=nokit tclsh [file join $::ladex::root ladex ladex] gmid -out [makeDirectory nokit_out]} output]
     list $status $output
-} -result [list 1 "ladex gmid: kit nokit has no cornerMOSlv.lib under [lindex [::ladex::kit::where] 1]/nokit/libs.tech/ngspice/models"]
+} -result [list 1 "ladex gmid: PDK is 'nokit', not ihp-sg13g2: set PDK=ihp-sg13g2"]
 
 test gmid-5.7 "an unknown corner set fails" -body {
     set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -sets tt_99 -out [makeDirectory unknown_out]} output]

@@ -19,7 +19,17 @@ The tool is a tclsh program. It builds device tables, sizes the regulator and wr
 | Python 3 with matplotlib | `make plots`, through `PLOT_PYTHON` |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
-Set `PDK_ROOT` to the folder that holds the kit (the Makefile takes `/opt/pdk` when it is unset) and `PDK=ihp-sg13g2`.
+## Settings
+
+The tool reads three variables of the environment. Your login shell may set `PDK` for another kit, so set `PDK=ihp-sg13g2` before you run `ladex` or the tests by hand. The Makefile sets `PDK` itself and passes `PDK_ROOT` and `JOBS` through.
+
+| variable | read by | when unset | refused |
+|---|---|---|---|
+| `PDK` | `ladex gmid`, `size`, `layout` and `check`, and the tests' ngspice runs | `ihp-sg13g2` | any other name |
+| `PDK_ROOT` | the same commands | `/opt/pdk` | an empty value, or a folder without `ihp-sg13g2` in it |
+| `JOBS` | `ladex gmid`, for the ngspice runs it keeps going at once, and `ladex check`, for the cores it gives `signoff sim -j` | 2 | anything but a whole number of at least 1 |
+
+Each of these commands checks them before it starts a run, and names the variable it refuses. A `-jobs N` option of `ladex gmid` or `ladex check` wins over `JOBS`.
 
 ## Running
 
@@ -81,7 +91,7 @@ On a fresh machine, `bash .ci/run` installs what is missing (tcllib, make, patch
 
 ## gm/ID tables
 
-`ladex gmid` runs ngspice once for each corner and temperature set and writes one table per polarity and finger width into `build/gmid/SET/`. Each run loads cornerMOSlv once, places one single-finger device per finger width, channel length and source-bulk voltage, and sweeps VGS and VDS with `.dc`. The sets run in parallel, one thread and one run folder each (`-jobs N`, two by default in the Makefile), and the command prints the time of each set.
+`ladex gmid` runs ngspice once for each corner and temperature set and writes one table per polarity and finger width into `build/gmid/SET/`. Each run loads cornerMOSlv once, places one single-finger device per finger width, channel length and source-bulk voltage, and sweeps VGS and VDS with `.dc`. The sets run in parallel, one thread and one run folder each, as many at once as `JOBS` or `-jobs N` says, and the command prints the time of each set.
 
 | set | process | temperature |
 |---|---|---|
@@ -152,7 +162,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Prediction
 
-`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim` and prints the error of both forms. The prediction guide describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
+`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim`, on `JOBS` cores, and prints the error of both forms. The prediction guide describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
 
 ## Sign-off
 
