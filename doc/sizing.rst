@@ -39,7 +39,43 @@ A design file holds one line per value.
    * - ``base FILE``
      - start from another design file, whose lines the later ones may each replace once
 
-A name with both a range and a choice keeps the choice, which must lie in the range. A missing or unknown name, a name given twice, a word or a fraction where a count belongs, a range that holds no value, or a file that Tcl cannot read stops the command with a message that names the line's value.
+A name with both a range and a choice keeps the choice, which must lie in the range. A missing or unknown name, a name given twice, a word or a fraction where a count belongs, a range that holds no value, or a file that Tcl cannot read stops the command with a message that names the file, the line and the line's value. A refusal in a base file names the base file and its line.
+
+Each name of a quantity carries its own unit, and a count or a ratio carries none. The command refuses a missing or different unit, and a value that is zero or negative where the quantity cannot be.
+
+.. list-table:: Units
+   :header-rows: 1
+
+   * - unit
+     - names
+     - more than zero
+   * - ``A``
+     - ``ibias``, ``iload_max``, ``iq_max``, ``clamp_iq_max``
+     - yes
+   * - ``V``
+     - ``vdd``, ``vout``, ``vref``, ``offset_max``, ``vg_headroom``
+     - yes
+   * - ``F``
+     - ``cload``
+     - yes
+   * - ``Ohm``
+     - ``esr_low``, ``esr_high``
+     - yes
+   * - ``um``
+     - the drawn widths and lengths, such as ``finger_width`` and ``mp_length``
+     - yes
+   * - ``um2``
+     - ``area_max``
+     - yes
+   * - ``dB``
+     - ``rejection_min``, ``rejection_aim``
+     - no
+   * - ``deg``
+     - ``pm_min``
+     - no
+   * - none
+     - the counts, ``mp_gm_gds_min`` and ``m7_leak_margin``
+     - no
 
 .. list-table:: Budgets
    :header-rows: 1

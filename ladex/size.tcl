@@ -24,6 +24,17 @@ namespace eval ::ladex::size {
     }
     variable minLoadRatio 3
 
+    # Unit of each name given with one, every other name being a count or a ratio
+    variable units {
+        vdd V vout V vref V ibias A iload_max A cload F esr_low Ohm esr_high Ohm
+        iq_max A pm_min deg rejection_min dB rejection_aim dB offset_max V area_max um2 clamp_iq_max A
+        finger_width um mp_length um unit_width um unit_length um m5_length um m6_width um m6_length um
+        clamp_width um clamp_length um switch_length um vg_headroom V
+    }
+
+    # Quantities that must be more than zero, by unit
+    variable positive {A "a current" V "a voltage" F "a capacitance" Ohm "a resistance" um "a length" um2 "an area"}
+
     # Keys that a sizing file gives the netlist writer
     variable netlistKeys {
         finger_width mp_length unit_width unit_length m5_length m6_width m6_length clamp_width clamp_length
@@ -51,25 +62,10 @@ proc ::ladex::size::readDesign {path} {
     variable targets
     variable fixed
     variable searched
-    if {![file exists $path]} {
-        error "no design file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set ::ladex::size::recorded {}
     set ::ladex::size::inherited {}
     set ::ladex::size::folder [file dirname $path]
-    set reader [interp create -safe]
-    foreach kind {target choice range} {
-        interp alias $reader $kind {} ::ladex::size::record $kind
-    }
-    interp alias $reader base {} ::ladex::size::base
-    set status [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$status} {
-        error "$path does not read as a design file: $message"
-    }
+    readLines $path 1
     set values {}
     set grid {}
     foreach {slot entry} $::ladex::size::recorded {
@@ -105,6 +101,48 @@ proc ::ladex::size::readDesign {path} {
     return [dict create values $values grid $grid]
 }
 
+# Run the lines of one design file in a safe interpreter
+# Run one command at a time, so that a refusal names its line. A refusal
+# from a base file already names that file's line and passes through. Only
+# the outer file may start from a base.
+proc ::ladex::size::readLines {path outer} {
+    if {![file exists $path]} {
+        error "no design file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    foreach kind {target choice range} {
+        interp alias $reader $kind {} ::ladex::size::record $kind
+    }
+    if {$outer} {
+        interp alias $reader base {} ::ladex::size::base
+    }
+    set command ""
+    set number 0
+    set status 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} {set first $number}
+        append command $line \n
+        if {![info complete $command]} continue
+        set status [catch {$reader eval $command} message options]
+        if {$status} break
+        set command ""
+    }
+    if {!$status && [string trim $command] ne ""} {
+        set status [catch {$reader eval $command} message options]
+    }
+    interp delete $reader
+    if {$status && [dict get $options -errorcode] eq {LADEX DESIGN}} {
+        return -options $options $message
+    }
+    if {$status} {
+        return -code error -errorcode {LADEX DESIGN} "$path line $first: $message"
+    }
+}
+
 # Record one line of the design file
 proc ::ladex::size::record {kind name args} {
     variable targets
@@ -138,6 +176,7 @@ proc ::ladex::size::record {kind name args} {
         if {$name in $counts && ![string is integer -strict $value]} {
             error "$kind $name is '$value', not a whole number"
         }
+        checkUnit $kind $name $value [lrange $args 1 end]
     }
     set slot [expr {$kind eq "target" ? $name : "$name,$kind"}]
     if {[dict exists $::ladex::size::recorded $slot]} {
@@ -149,6 +188,29 @@ proc ::ladex::size::record {kind name args} {
     dict set ::ladex::size::recorded $slot [list $kind $value]
 }
 
+# Refuse a unit other than the name's own, and a quantity that must be positive but is not
+proc ::ladex::size::checkUnit {kind name value words} {
+    variable units
+    variable positive
+    set unit [expr {[dict exists $units $name] ? [dict get $units $name] : ""}]
+    if {[llength $words] > 1} {
+        error "$kind $name has '[join $words]' after its value, more than one unit"
+    }
+    set given [lindex $words 0]
+    if {$unit eq "" && $given ne ""} {
+        error "$kind $name is a count or a ratio and takes no unit, not '$given'"
+    }
+    if {$unit ne "" && $given eq ""} {
+        error "$kind $name gives no unit, but its unit is $unit"
+    }
+    if {$given ne $unit} {
+        error "$kind $name is given in $given, but its unit is $unit"
+    }
+    if {[dict exists $positive $unit] && $value <= 0} {
+        error "$kind $name is $value $unit, but [dict get $positive $unit] must be more than zero"
+    }
+}
+
 # Start from another design file, whose lines the later ones may replace once
 proc ::ladex::size::base {file} {
     if {[llength $::ladex::size::recorded]} {
@@ -158,18 +220,7 @@ proc ::ladex::size::base {file} {
     if {![file exists $path]} {
         error "no base design file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set reader [interp create -safe]
-    foreach kind {target choice range} {
-        interp alias $reader $kind {} ::ladex::size::record $kind
-    }
-    set status [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$status} {
-        error "base $file does not read as a design file: $message"
-    }
+    readLines $path 0
     set ::ladex::size::inherited [dict keys $::ladex::size::recorded]
 }
 

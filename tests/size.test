@@ -140,7 +140,7 @@ test size-6.6 "a quiescent budget of 5 uA stops the sizing and names the budget"
 
 test size-7.1 "a garbled design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases ldo_garbled.tcl]
-} -match glob -result "1 {*does not read as a design file: missing close-brace}"
+} -match glob -result "1 {*ldo_garbled.tcl line 4: missing close-brace}"
 
 test size-7.2 "a missing design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases no_such_design.tcl]
@@ -173,6 +173,89 @@ test size-7.8 "a design file that fixes a device outside its range fails" -body 
 test size-7.9 "a range with no values fails" -body {
     ladexRun size -design [designVariant empty {"range k 10 30 5\n" "range k 30 10 5\n"}]
 } -match glob -result "1 {*range k runs from 30 to 10 by 5, which holds no value}"
+
+# Values and units refused where the design file gives them
+# Read a variant of the design and give the status and the message, with the
+# variant's path written as DESIGN.
+proc designRead {name edits} {
+    set path [designVariant $name $edits]
+    set status [catch {::ladex::size::readDesign $path} message]
+    if {!$status} {set message [dict get $message values]}
+    list $status [string map [list $path DESIGN] $message]
+}
+
+# Give the number of a line of the regulator's design file
+proc designLine {text} {
+    set channel [open [file join $::ladex::root designs ldo.tcl]]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [expr {[lsearch -exact $lines $text] + 1}]
+}
+
+set number 0
+foreach {old new message} {
+    "target ibias 2e-6 A" "target ibias -2e-6 A" "target ibias is -2e-6 A, but a current must be more than zero"
+    "target iload_max 10e-3 A" "target iload_max -10e-3 A" "target iload_max is -10e-3 A, but a current must be more than zero"
+    "target ibias 2e-6 A" "target ibias 0 A" "target ibias is 0 A, but a current must be more than zero"
+    "target vdd 1.2 V" "target vdd 0 V" "target vdd is 0 V, but a voltage must be more than zero"
+    "target cload 1e-6 F" "target cload 0 F" "target cload is 0 F, but a capacitance must be more than zero"
+    "target esr_low 0.01 Ohm" "target esr_low -0.01 Ohm" "target esr_low is -0.01 Ohm, but a resistance must be more than zero"
+    "target area_max 40000 um2" "target area_max -1 um2" "target area_max is -1 um2, but an area must be more than zero"
+    "choice m6_width 0.75 um" "choice m6_width 0 um" "choice m6_width is 0 um, but a length must be more than zero"
+    "target ibias 2e-6 A" "target ibias 2 V" "target ibias is given in V, but its unit is A"
+    "target vdd 1.2 V" "target vdd 1.2" "target vdd gives no unit, but its unit is V"
+    "target vdd 1.2 V" "target vdd 1.2 V V" "target vdd has 'V V' after its value, more than one unit"
+    "target mp_gm_gds_min 5" "target mp_gm_gds_min 5 V" "target mp_gm_gds_min is a count or a ratio and takes no unit, not 'V'"
+} {
+    incr number
+    test size-9.$number "the design line '$new' is refused, naming the key, the file and the line" -body {
+        designRead value_$number [list "$old\n" "$new\n"]
+    } -result [list 1 "DESIGN line [designLine $old]: $message"]
+}
+
+test size-9.20 "a count given with a unit is refused" -body {
+    designRead count_unit {"choice k 20\n" "choice k 20 um\n"}
+} -match glob -result {1 {DESIGN line *: choice k is a count or a ratio and takes no unit, not 'um'}}
+
+test size-9.21 "a current of 1e-15 A, just above zero, is read" -body {
+    lassign [designRead tiny_bias {"target ibias 2e-6 A\n" "target ibias 1e-15 A\n"}] status values
+    list $status [dict get $values ibias]
+} -result {0 1e-15}
+
+test size-9.22 "a budget in dB and a margin in degrees may be zero or negative" -body {
+    lassign [designRead low_budgets {"target rejection_min 43 dB\n" "target rejection_min -3 dB\n" "target pm_min 50 deg\n" "target pm_min 0 deg\n"}] status values
+    list $status [dict get $values rejection_min] [dict get $values pm_min]
+} -result {0 -3 0}
+
+test size-9.23 "the regulator's design and the 5 mA design read" -body {
+    set read [::ladex::size::readDesign [file join $::ladex::root designs ldo.tcl]]
+    set second [::ladex::size::readDesign [file join $::ladex::root designs ldo_5ma.tcl]]
+    list [dict get $read values iload_max] [dict get $second values iload_max] [dict get $second values iq_max]
+} -result {10e-3 5e-3 40e-6}
+
+test size-9.24 "a negative load in a design on a base names the design's own line" -body {
+    set channel [open [file join $::ladex::root designs ldo.tcl]]
+    makeFile [read $channel] base_design.tcl
+    close $channel
+    set path [makeFile "# on a base\nbase base_design.tcl\ntarget iload_max -5e-3 A\n" on_base.tcl]
+    list [catch {::ladex::size::readDesign $path} message] $message
+} -result [list 1 "[file join [temporaryDirectory] on_base.tcl] line 3: target iload_max is -5e-3 A, but a current must be more than zero"]
+
+test size-9.25 "a negative load in a base file names the base file and its line" -body {
+    set channel [open [file join $::ladex::root designs ldo.tcl]]
+    set text [string map {"target iload_max 10e-3 A" "target iload_max -10e-3 A"} [read $channel]]
+    close $channel
+    makeFile $text negative_base.tcl
+    set path [makeFile "# on a base\nbase negative_base.tcl\ntarget iq_max 40e-6 A\n" on_negative_base.tcl]
+    list [catch {::ladex::size::readDesign $path} message] $message
+} -result [list 1 "[file join [temporaryDirectory] negative_base.tcl] line [designLine {target iload_max 10e-3 A}]: target iload_max is -10e-3 A, but a current must be more than zero"]
+
+test size-9.26 "ladex size refuses a negative bias current before it runs anything" -body {
+    set path [designVariant negative_bias {"target ibias 2e-6 A\n" "target ibias -2e-6 A\n"}]
+    set out [file join [temporaryDirectory] negative_bias_out]
+    lassign [ladexRun size -design $path -out $out] status output
+    list $status $output [file exists $out]
+} -result [list 1 "ladex size: [file join [temporaryDirectory] negative_bias.tcl] line [designLine {target ibias 2e-6 A}]: target ibias is -2e-6 A, but a current must be more than zero" 0]
 
 # Sizing figures against a second simulation
 test size-8.1 "MP's off current at ff, 125 C against a direct operating point, within 5%" -body {

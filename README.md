@@ -132,7 +132,7 @@ The tables describe arrays of single fingers, as the leaf cells are drawn. A dev
 
 ## Sizing and netlists
 
-`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. The sizing notes describe the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
+`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It refuses a target or choice whose unit is not the name's own, and a current, voltage, capacitance, resistance, length or area that is not more than zero, naming the file, the line and the name. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. The sizing notes describe the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
 
 | cell | ports | use |
 |---|---|---|
