@@ -6,7 +6,7 @@ Sizing notes
 Running the sizing
 ------------------
 
-You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``. The command reads the design file and the tables, measures one rppd unit and one cap_cmim unit in ngspice at each corner set, measures the spread of the units under the kit's mismatch models, searches, and writes ``build/ldo/sizing.tcl`` and ``build/ldo/sizing_report.txt``. It prints the number of candidates it tried and the time the search took. ``ladex netlist`` then writes the netlists and ``build/ldo/layout.tcl`` from the sizing.
+You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``, with ``PDK=ihp-sg13g2`` set. The command reads the design file, opens the tables of every finger width the design uses at every corner set, so that a table cut short stops it at once, then measures one rppd unit and one cap_cmim unit in ngspice at each corner set, measures the spread of the units under the kit's mismatch models, searches, and writes ``build/ldo/sizing.tcl`` and ``build/ldo/sizing_report.txt``. It prints the number of candidates it tried and the time the search took. ``ladex netlist`` then writes the netlists and ``build/ldo/layout.tcl`` from the sizing.
 
 .. list-table:: Options
    :header-rows: 1

@@ -33,10 +33,13 @@ proc ::ladex::gmid::path {corner device {folder ""} {width 10}} {
 }
 
 # Load a table of one corner set, polarity and finger width
+# Read the table itself whenever its cache does not match it, so that the
+# table's own checks name what is wrong with it.
 proc ::ladex::gmid::openTable {corner device {folder ""} {width 10}} {
     set file [path $corner $device $folder $width]
-    if {[cacheFresh $file]} {
-        return [readCache $file]
+    set handle [readCache $file]
+    if {$handle ne ""} {
+        return $handle
     }
     return [readTable $file]
 }
@@ -46,16 +49,12 @@ proc ::ladex::gmid::cacheFolder {file} {
     return "[file rootname $file].cache"
 }
 
-# Tell whether a table's cache is at least as new as the table
-proc ::ladex::gmid::cacheFresh {file} {
-    set index [file join [cacheFolder $file] axes.tcl]
-    return [expr {[file exists $index] && [file mtime $index] >= [file mtime $file]}]
-}
-
 # Write a table's cache, one file of points per channel length
 # Read the table once through readTable, so that the cache holds only what
 # passed its checks, and keep each length apart, since a lookup touches at
-# most two of them.
+# most two of them. Record the size and time of the table and the size and
+# point count of each length, so that a table or a length file changed
+# later is noticed.
 proc ::ladex::gmid::writeCache {file} {
     set handle [readTable $file]
     upvar #0 $handle table
@@ -65,31 +64,55 @@ proc ::ladex::gmid::writeCache {file} {
     foreach {key values} [array get table point,*] {
         lappend slices([lindex [split $key ,] 1]) $key $values
     }
-    foreach il [array names slices] {
-        set channel [open [file join $folder l$il.tcl] w]
+    set index [array get table axis,*]
+    foreach key {device corner temp width_um} {
+        if {[info exists table($key)]} {lappend index $key $table($key)}
+    }
+    foreach il [lsort -integer [array names slices]] {
+        set slice [file join $folder l$il.tcl]
+        set channel [open $slice w]
         puts $channel $slices($il)
         close $channel
+        lappend index slice,$il [list [file size $slice] [expr {[llength $slices($il)] / 2}]]
     }
+    lappend index source [list [file size $file] [file mtime $file]]
     set channel [open [file join $folder axes.tcl] w]
-    puts $channel [array get table axis,*]
-    foreach key {device corner temp width_um} {
-        if {[info exists table($key)]} {puts $channel [list $key $table($key)]}
-    }
+    puts $channel $index
     close $channel
     dropTable $handle
 }
 
 # Open a table from its cache, loading the points of each length when first needed
+# Give no handle when the cache is missing or does not match the table.
 proc ::ladex::gmid::readCache {file} {
     variable count
+    set folder [cacheFolder $file]
+    set indexFile [file join $folder axes.tcl]
+    if {![file exists $indexFile]} {
+        return ""
+    }
+    set channel [open $indexFile]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict get $text source} source] || $source ne [list [file size $file] [file mtime $file]]} {
+        return ""
+    }
+    if {[catch {llength [dict get $text axis,l]} lengths]} {
+        return ""
+    }
+    for {set il 0} {$il < $lengths} {incr il} {
+        set slice [file join $folder l$il.tcl]
+        if {![dict exists $text slice,$il] || ![file exists $slice]
+                || [file size $slice] != [lindex [dict get $text slice,$il] 0]} {
+            return ""
+        }
+    }
     set handle ::ladex::gmid::handle[incr count]
     upvar #0 $handle table
     array unset table
-    set channel [open [file join [cacheFolder $file] axes.tcl]]
-    array set table [read $channel]
-    close $channel
+    array set table $text
     set table(file) $file
-    set table(cache) [cacheFolder $file]
+    set table(cache) $folder
     return $handle
 }
 
@@ -101,8 +124,12 @@ proc ::ladex::gmid::loadLength {handle il} {
         error "the cache of $table(file) has no points for L = [lindex $table(axis,l) $il] um: run ladex gmid again"
     }
     set channel [open $slice]
-    array set table [read $channel]
+    set points [read $channel]
     close $channel
+    if {[catch {expr {[llength $points] / 2}} found] || $found != [lindex $table(slice,$il) 1]} {
+        error "the cache of $table(file) holds a damaged file $slice: run ladex gmid again"
+    }
+    array set table $points
     set table(loaded,$il) 1
 }
 
@@ -117,9 +144,10 @@ proc ::ladex::gmid::table {folder corner device width} {
 }
 
 # Read a table file into a handle
+# Take the axes from the header's axis lines and refuse a row off them, so
+# that a table cut at a line end shows as rows missing from its axes.
 proc ::ladex::gmid::readTable {file} {
     variable columns
-    variable quantities
     variable count
     if {[catch {open $file} channel]} {
         error "cannot read table $file: $channel"
@@ -130,14 +158,28 @@ proc ::ladex::gmid::readTable {file} {
     upvar #0 $handle table
     array unset table
     set table(file) $file
+    set lines [split $text \n]
+
+    # Refuse a last line without its line end
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "$file line [llength $lines]: the last line has no line end, so the table is cut inside it"
+    }
+
+    # Read the header and the rows
     set number 0
     set header 0
-    foreach line [split $text \n] {
+    set last 0
+    foreach line $lines {
         incr number
         if {$line eq ""} continue
         if {[string index $line 0] eq "#"} {
+            if {$header} {
+                error "$file line $number: a comment after the column line"
+            }
             if {[regexp {^# (device|corner|temp|width_um) (\S+)$} $line -> key value]} {
                 set table($key) $value
+            } elseif {[regexp {^# axis (l_um|vsb|vgs|vds) (.*)$} $line -> name values]} {
+                axisLine $file $number [string map {l_um l} $name] $values table on
             }
             continue
         }
@@ -145,6 +187,11 @@ proc ::ladex::gmid::readTable {file} {
         if {!$header} {
             if {$fields ne $columns} {
                 error "$file line $number: the column line is '$line', not '[join $columns { }]'"
+            }
+            foreach axis {l vsb vgs vds} {
+                if {![info exists table(axis,$axis)]} {
+                    error "$file line $number: no axis line for [axisKey $axis] above the column line: run ladex gmid again"
+                }
             }
             set header 1
             continue
@@ -160,48 +207,86 @@ proc ::ladex::gmid::readTable {file} {
             }
         }
         set values [lassign $fields l vsb vgs vds]
-        set seen(l,$l) 1
-        set seen(vsb,$vsb) 1
-        set seen(vgs,$vgs) 1
-        set seen(vds,$vds) 1
-        set key [list $l $vsb $vgs $vds]
-        if {[info exists rows($key)]} {
+        foreach axis {l vsb vgs vds} {
+            if {![info exists on($axis,[set $axis])]} {
+                error "$file line $number: [axisKey $axis] = [set $axis] is not on the table's axis line"
+            }
+        }
+        set key $on(l,$l),$on(vsb,$vsb),$on(vgs,$vgs),$on(vds,$vds)
+        if {[info exists table(point,$key)]} {
             error "$file line $number: a second row for L = $l, VSB = $vsb, VGS = $vgs, VDS = $vds"
         }
-        set rows($key) $values
+        set table(point,$key) $values
+        set last $number
     }
     if {!$header} {
         error "$file holds no column line: not a gm/ID table"
     }
-    if {[array size rows] == 0} {
+    if {$last == 0} {
         error "$file holds no rows"
     }
 
-    # Sort each axis and check that the grid is whole
+    # Refuse a grid with points missing, naming the first of them
     set size 1
     foreach axis {l vsb vgs vds} {
-        set values {}
-        foreach entry [array names seen $axis,*] {
-            lappend values [lindex [split $entry ,] 1]
-        }
-        set table(axis,$axis) [lsort -real -unique $values]
         set size [expr {$size * [llength $table(axis,$axis)]}]
     }
-    if {$size != [array size rows]} {
-        error "$file holds [array size rows] rows, but its axes span $size points: the grid has holes"
-    }
-    foreach axis {l vsb vgs vds} {
-        set position 0
-        foreach value $table(axis,$axis) {
-            set at($axis,$value) $position
-            incr position
-        }
-    }
-    foreach {key values} [array get rows] {
-        lassign $key l vsb vgs vds
-        set table(point,$at(l,$l),$at(vsb,$vsb),$at(vgs,$vgs),$at(vds,$vds)) $values
+    set found [llength [array names table point,*]]
+    if {$found != $size} {
+        error "$file line $last: the table ends after $found of the $size rows that its axes span, [firstMissing $handle]"
     }
     return $handle
+}
+
+# Read one axis line of a table's header
+proc ::ladex::gmid::axisLine {file number axis values tableName onName} {
+    upvar 1 $tableName table $onName on
+    if {[info exists table(axis,$axis)]} {
+        error "$file line $number: a second axis line for [axisKey $axis]"
+    }
+    set values [regexp -all -inline {\S+} $values]
+    if {![llength $values]} {
+        error "$file line $number: the axis line for [axisKey $axis] holds no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$file line $number: the axis line for [axisKey $axis] holds '$value', not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    if {$sorted ne $values || [llength [lsort -real -unique $values]] != [llength $values]} {
+        error "$file line $number: the axis line for [axisKey $axis] does not rise value by value"
+    }
+    set table(axis,$axis) $values
+    set position 0
+    foreach value $values {
+        set on($axis,$value) $position
+        incr position
+    }
+}
+
+# Name the first point of a table's grid that no row gives
+proc ::ladex::gmid::firstMissing {handle} {
+    upvar #0 $handle table
+    set il 0
+    foreach l $table(axis,l) {
+        set ib 0
+        foreach vsb $table(axis,vsb) {
+            set ig 0
+            foreach vgs $table(axis,vgs) {
+                set id 0
+                foreach vds $table(axis,vds) {
+                    if {![info exists table(point,$il,$ib,$ig,$id)]} {
+                        return "first missing L = $l, VSB = $vsb, VGS = $vgs, VDS = $vds"
+                    }
+                    incr id
+                }
+                incr ig
+            }
+            incr ib
+        }
+        incr il
+    }
 }
 
 # Give the position of a grid value on its axis

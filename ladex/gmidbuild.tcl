@@ -54,6 +54,29 @@ proc ::ladex::gmidbuild::main {options} {
     run $chosen $out $jobs
 }
 
+# Give the axes of the tables of one finger width, written as the rows write them
+proc ::ladex::gmidbuild::axes {width} {
+    variable lengths
+    variable bulks
+    variable vgsStep
+    variable vdsStep
+    variable vmax
+    variable lowDrain
+    set vgs [sweep 0 $vmax $vgsStep]
+    lassign $lowDrain start stop step
+    set vds [lsort -real -unique [concat [sweep 0 $vmax $vdsStep] [sweep $start $stop $step]]]
+    return [dict create l_um [dict get $lengths $width] vsb $bulks vgs $vgs vds $vds]
+}
+
+# List the points of a linear sweep as the rows write them
+proc ::ladex::gmidbuild::sweep {start stop step} {
+    set points {}
+    for {set i 0} {$start + $i * $step <= $stop + 1e-9} {incr i} {
+        lappend points [format %.4g [expr {$start + $i * $step}]]
+    }
+    return $points
+}
+
 # Write the deck of one set
 proc ::ladex::gmidbuild::deck {name process temp} {
     variable devices
@@ -183,8 +206,8 @@ proc ::ladex::gmidbuild::collect {name} {
         set status "ngspice exited with an error, see [file join $folder ngspice.out]"
     }
     close $log
-    if {$status eq "ok"} {
-        set status [convert $name $folder $files]
+    if {$status eq "ok" && [catch {convert $name $folder $files} status]} {
+        set status "the tables of the run do not read: $status"
     }
     dict unset running $name
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -256,8 +279,16 @@ proc ::ladex::gmidbuild::convert {name folder files} {
     }
     foreach {kind model} $devices {
         foreach width $widths {
-            if {![llength $rows($kind,$width)]} {
+            set count [llength $rows($kind,$width)]
+            if {!$count} {
                 return "the run gave no rows for $kind of $width um fingers"
+            }
+            set expected 1
+            dict for {axis values} [axes $width] {
+                set expected [expr {$expected * [llength $values]}]
+            }
+            if {$count != $expected} {
+                return "the run gave $count rows for $kind of $width um fingers, not the $expected of its axes"
             }
         }
     }
@@ -271,7 +302,11 @@ proc ::ladex::gmidbuild::convert {name folder files} {
                 "# width_um $width" \
                 "# Values per um of width of a single finger. For pmos, vgs, vds and vsb are VSG, VSD and VBS, and id flows from source to drain." \
                 "# Capacitances include the overlap parts (cgsol, cgdol), and cdd the drain junction. vdss is the saturation voltage." \
-                [join $columns \t]]
+                "# The axis lines list every value of each axis, and the rows fill the whole grid."]
+            dict for {axis values} [axes $width] {
+                lappend header "# axis $axis [join $values]"
+            }
+            lappend header [join $columns \t]
             set table [file join [file dirname $folder] [::ladex::gmid::tableName $kind $width]]
             write $table "[join $header \n]\n[join $rows($kind,$width) \n]\n"
             ::ladex::gmid::writeCache $table

@@ -35,6 +35,9 @@ namespace eval ::ladex::size {
     # Quantities that must be more than zero, by unit
     variable positive {A "a current" V "a voltage" F "a capacitance" Ohm "a resistance" um "a length" um2 "an area"}
 
+    # Finger widths of the devices, each with tables of its own
+    variable widthKeys {finger_width unit_width m6_width clamp_width}
+
     # Keys that a sizing file gives the netlist writer
     variable netlistKeys {
         finger_width mp_length unit_width unit_length m5_length m6_width m6_length clamp_width clamp_length
@@ -222,6 +225,12 @@ proc ::ladex::size::base {file} {
     }
     readLines $path 0
     set ::ladex::size::inherited [dict keys $::ladex::size::recorded]
+}
+
+# List the finger widths whose tables a design reads
+proc ::ladex::size::widths {values} {
+    variable widthKeys
+    return [lsort -real -unique [lmap key $widthKeys {dict get $values $key}]]
 }
 
 # Give the flat design of one candidate, with the divider's units
@@ -643,12 +652,16 @@ proc ::ladex::size::main {options} {
     set read [readDesign $designFile]
     puts "size: design $designFile"
 
-    # Check that the tables are there before the passive runs
+    # Open every table the design reads before the passive runs
+    set widths [widths [dict get $read values]]
     foreach name [dict keys $::ladex::kit::sets] {
         foreach device {nmos pmos} {
-            ::ladex::gmid::path $name $device $gmidFolder
+            foreach width $widths {
+                ::ladex::gmid::table $gmidFolder $name $device $width
+            }
         }
     }
+    puts "size: tables of [join $widths {, }] um fingers read at [join [dict keys $::ladex::kit::sets] {, }]"
     file mkdir $out
     set units [passives $out]
     puts "size: passive units measured at [join [dict keys $units] {, }]"

@@ -192,10 +192,10 @@ test gmid-5.3 "a garbled number fails" -body {
     ::ladex::gmid::openTable tt_27 nmos $folder
 } -returnCodes error -match glob -result "*line 201: * is '*x-*', not a number"
 
-test gmid-5.4 "a table with a row left out fails" -body {
+test gmid-5.4 "a table with a row left out fails and names the missing point" -body {
     set folder [brokenCopy {apply {{lines} {lreplace $lines 300 300}}}]
     ::ladex::gmid::openTable tt_27 nmos $folder
-} -returnCodes error -match glob -result "*the grid has holes"
+} -returnCodes error -match glob -result "*the table ends after 755 of the 756 rows that its axes span, first missing L = *"
 
 test gmid-5.8 "a table with a wrong column line fails" -body {
     set folder [brokenCopy {apply {{lines} {
@@ -229,5 +229,143 @@ test gmid-5.7 "an unknown corner set fails" -body {
     set status [catch {exec tclsh [file join $::ladex::root ladex ladex] gmid -sets tt_99 -out [makeDirectory unknown_out]} output]
     list $status $output
 } -result {1 {ladex gmid: unknown corner set tt_99 (known: tt_27 ss_125 ss_m40 ff_m40 ff_125)}}
+
+# Tables cut short or written without their axes
+# Write a copy of the excerpt's nmos table cut after a number of characters,
+# and give its folder and the number of the line that the cut ends in.
+proc cutCopy {length} {
+    set folder [makeDirectory cut_[clock clicks]]
+    file mkdir [file join $folder tt_27]
+    set channel [open [file join $::excerpt tt_27 nmos.tsv]]
+    set text [string range [read $channel] 0 $length-1]
+    close $channel
+    set channel [open [file join $folder tt_27 nmos.tsv] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $folder [llength [split [string trimright $text \n] \n]]]
+}
+
+# Give the position just after the line end of a table line, counted from 1
+proc lineEnd {number} {
+    set channel [open [file join $::excerpt tt_27 nmos.tsv]]
+    set text [read $channel]
+    close $channel
+    set at -1
+    for {set i 0} {$i < $number} {incr i} {
+        set at [string first \n $text $at+1]
+    }
+    return [expr {$at + 1}]
+}
+
+# Count the header lines of the excerpt, the column line included
+proc headerLines {} {
+    set channel [open [file join $::excerpt tt_27 nmos.tsv]]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [expr {[lsearch -regexp $lines {^l_um}] + 1}]
+}
+
+test gmid-7.1 "a table cut inside the last field of a row fails at load and names the line" -body {
+    set line [expr {[headerLines] + 300}]
+    lassign [cutCopy [expr {[lineEnd $line] - 3}]] folder last
+    list $last [catch {::ladex::gmid::openTable tt_27 nmos $folder} message] $message
+} -match glob -result [list [expr {[headerLines] + 300}] 1 "*/tt_27/nmos.tsv line [expr {[headerLines] + 300}]: the last line has no line end, so the table is cut inside it"]
+
+test gmid-7.2 "a table cut to half its lines, at a length, fails at load and names the line where it ends" -body {
+    set line [expr {[headerLines] + 378}]
+    lassign [cutCopy [lineEnd $line]] folder
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line [expr {[headerLines] + 378}]: the table ends after 378 of the 756 rows that its axes span, first missing L = 0.5, VSB = 0, VGS = 0.4, VDS = 0.2"
+
+test gmid-7.3 "a table cut at a line end within a length fails at load and names the line where it ends" -body {
+    set line [expr {[headerLines] + 100}]
+    lassign [cutCopy [lineEnd $line]] folder
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line [expr {[headerLines] + 100}]: the table ends after 100 of the 756 rows that its axes span, first missing *"
+
+test gmid-7.4 "a cache written before the table was cut does not hide the cut" -body {
+    set folder [brokenCopy {apply {{lines} {set lines}}}]
+    set file [file join $folder tt_27 nmos.tsv]
+    ::ladex::gmid::writeCache $file
+    set time [file mtime $file]
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open $file w]
+    puts $channel [join [lrange $lines 0 [headerLines]+377] \n]
+    close $channel
+    file mtime $file $time
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line [expr {[headerLines] + 378}]: the table ends after 378 of the 756 rows*"
+
+test gmid-7.5 "a cache with a cut length file is passed over for the table, which gives the same value" -body {
+    set folder [brokenCopy {apply {{lines} {set lines}}}]
+    set file [file join $folder tt_27 nmos.tsv]
+    ::ladex::gmid::writeCache $file
+    set slice [file join $folder tt_27 nmos.cache l1.tcl]
+    set size [file size $slice]
+    set channel [open $slice r+]
+    chan truncate $channel [expr {$size / 2}]
+    close $channel
+    set handle [::ladex::gmid::openTable tt_27 nmos $folder]
+    set value [::ladex::gmid::lookup $handle id 0.5 0.61 0.33 0.2]
+    set reference [::ladex::gmid::readTable [file join $::excerpt tt_27 nmos.tsv]]
+    list [info exists ${handle}(cache)] [expr {$value == [::ladex::gmid::lookup $reference id 0.5 0.61 0.33 0.2]}]
+} -result {0 1}
+
+test gmid-7.6 "a length file of the cache damaged after the table was opened fails at its first lookup" -body {
+    set folder [brokenCopy {apply {{lines} {set lines}}}]
+    set file [file join $folder tt_27 nmos.tsv]
+    ::ladex::gmid::writeCache $file
+    set handle [::ladex::gmid::openTable tt_27 nmos $folder]
+    set slice [file join $folder tt_27 nmos.cache l1.tcl]
+    set channel [open $slice]
+    set points [read $channel]
+    close $channel
+    set channel [open $slice w]
+    puts $channel [lrange $points 0 end-2]
+    close $channel
+    ::ladex::gmid::lookup $handle id 0.5 0.61 0.33 0.2
+} -returnCodes error -match glob -result "the cache of */tt_27/nmos.tsv holds a damaged file */l1.tcl: run ladex gmid again"
+
+test gmid-7.7 "a row off the table's axis line fails and names the line" -body {
+    set folder [brokenCopy {apply {{lines} {
+        set at [expr {[headerLines] + 4}]
+        set fields [split [lindex $lines $at] \t]
+        lset fields 2 0.43
+        lset lines $at [join $fields \t]
+        set lines
+    }}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line [expr {[headerLines] + 5}]: vgs = 0.43 is not on the table's axis line"
+
+test gmid-7.8 "a table without axis lines fails at its column line" -body {
+    set folder [brokenCopy {apply {{lines} {lsearch -all -inline -not -regexp $lines {^# axis }}}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line [expr {[headerLines] - 4}]: no axis line for l_um above the column line: run ladex gmid again"
+
+test gmid-7.9 "an axis line that does not rise value by value fails and names the line" -body {
+    set folder [brokenCopy {apply {{lines} {
+        set at [lsearch -regexp $lines {^# axis l_um }]
+        lset lines $at "# axis l_um 0.5 0.2"
+        set lines
+    }}}]
+    ::ladex::gmid::openTable tt_27 nmos $folder
+} -returnCodes error -match glob -result "*/tt_27/nmos.tsv line *: the axis line for l_um does not rise value by value"
+
+test gmid-7.10 "every built table carries the axes of its finger width in its header" -body {
+    package require ladex::gmidbuild
+    set wrong {}
+    foreach width [dict keys $::ladex::gmidbuild::lengths] {
+        set channel [open [::ladex::gmid::path ss_m40 pmos $built $width]]
+        set header {}
+        while {[gets $channel line] >= 0 && [string index $line 0] eq "#"} {
+            if {[regexp {^# axis (\S+) (.*)$} $line -> axis values]} {dict set header $axis $values}
+        }
+        close $channel
+        if {$header ne [::ladex::gmidbuild::axes $width]} {lappend wrong $width}
+    }
+    set wrong
+} -result {}
 
 cleanupTests

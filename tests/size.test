@@ -125,7 +125,7 @@ test size-6.3 "a fixed design with a 60 um M7 of 2 um fingers is refused for its
 test size-6.4 "a finger width the tables do not hold fails" -body {
     set design [designVariant odd_width {"choice m6_width 0.75 um\n" "choice m6_width 4 um\n"}]
     ladexRun size -design $design -out [makeDirectory odd_width_out]
-} -match glob -result "1 {*no nmos table of 4 um fingers for corner set 'ss_125'*}"
+} -match glob -result "1 {*no nmos table of 4 um fingers for corner set 'tt_27'*}"
 
 test size-6.5 "an aim of 60 dB that no candidate reaches still sizes" -body {
     set design [designVariant far_aim {"target rejection_aim 49 dB\n" "target rejection_aim 60 dB\n"}]
@@ -256,6 +256,72 @@ test size-9.26 "ladex size refuses a negative bias current before it runs anythi
     lassign [ladexRun size -design $path -out $out] status output
     list $status $output [file exists $out]
 } -result [list 1 "ladex size: [file join [temporaryDirectory] negative_bias.tcl] line [designLine {target ibias 2e-6 A}]: target ibias is -2e-6 A, but a current must be more than zero" 0]
+
+# Tables cut short, refused before the passive runs
+# Link the built tables into a new folder, with one table replaced by a copy
+# that the edit cuts, and give the folder and the line the cut ends in. Keep
+# a copy of the table's cache when asked, with the table's time restored.
+proc cutTables {set name edit {keepCache 0}} {
+    set folder [makeDirectory tables_[clock clicks]]
+    foreach setFolder [glob -types d [file join $::ladex::root build gmid *]] {
+        set tail [file tail $setFolder]
+        file mkdir [file join $folder $tail]
+        foreach entry [glob -nocomplain -directory $setFolder *.tsv *.cache] {
+            file link -symbolic [file join $folder $tail [file tail $entry]] $entry
+        }
+    }
+    set original [file join $::ladex::root build gmid $set $name]
+    set copy [file join $folder $set $name]
+    set cache [file rootname $copy].cache
+    file delete $copy $cache
+    if {$keepCache} {
+        file copy [file rootname $original].cache $cache
+    }
+    set channel [open $original]
+    set text [{*}$edit [read $channel]]
+    close $channel
+    set channel [open $copy w]
+    puts -nonewline $channel $text
+    close $channel
+    if {$keepCache} {
+        file mtime $copy [file mtime $original]
+    }
+    return [list $folder [llength [split [string trimright $text \n] \n]]]
+}
+
+# Size from the cut tables and give the status, the last line and whether
+# the passive runs started
+proc sizeFromTables {folder} {
+    set out [file join [temporaryDirectory] cut_out_[clock clicks]]
+    lassign [ladexRun size -gmid $folder -out $out] status output
+    set lines [split $output \n]
+    list $status [lindex $lines end] [llength [lsearch -all $lines "size: passive units*"]] [file exists [file join $out sizing.tcl]]
+}
+
+test size-10.1 "a table cut inside a line is refused before the passive runs, naming the file and the line" -body {
+    lassign [cutTables ss_m40 nmos_w0.75.tsv {apply {{text} {string range $text 0 [expr {[string length $text] / 2}]}}}] folder last
+    lassign [sizeFromTables $folder] status message passives written
+    list $status [string match "ladex size: */ss_m40/nmos_w0.75.tsv line $last: *" $message] $passives $written
+} -result {1 1 0 0}
+
+test size-10.2 "a table cut to half its lines is refused before the passive runs, naming the file and the line where it ends" -body {
+    lassign [cutTables ff_125 nmos_w0.15.tsv {apply {{text} {
+        set lines [split $text \n]
+        return "[join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]\n"
+    }}}] folder last
+    lassign [sizeFromTables $folder] status message passives written
+    list $status [string match "ladex size: */ff_125/nmos_w0.15.tsv line $last: the table ends after * rows that its axes span, first missing *" $message] $passives $written
+} -result {1 1 0 0}
+
+test size-10.3 "a table cut at a length behind a cache of the whole table is refused before the passive runs" -body {
+    lassign [cutTables ff_125 pmos.tsv {apply {{text} {
+        set lines [split $text \n]
+        set first [lsearch -regexp $lines {^0\.5\t}]
+        return "[join [lrange $lines 0 $first-1] \n]\n"
+    }}} 1] folder last
+    lassign [sizeFromTables $folder] status message passives written
+    list $status [string match "ladex size: */ff_125/pmos.tsv line $last: the table ends after * rows that its axes span, first missing L = 0.5, *" $message] $passives $written
+} -result {1 1 0 0}
 
 # Sizing figures against a second simulation
 test size-8.1 "MP's off current at ff, 125 C against a direct operating point, within 5%" -body {

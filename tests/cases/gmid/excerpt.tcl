@@ -10,25 +10,23 @@ set keep {
     vds {0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6}
 }
 
-# Copy the header and the kept rows of each table
+# Copy the header with the kept axes and the kept rows of each table
 foreach device {nmos pmos} {
     set source [file join $root build gmid tt_27 $device.tsv]
     set target [file join $root tests cases gmid tt_27 $device.tsv]
     file mkdir [file dirname $target]
     set in [open $source]
-    set out [open $target w]
-    puts $out "# excerpt of build/gmid/tt_27/$device.tsv written by tests/cases/gmid/excerpt.tcl"
+    set header [list "# excerpt of build/gmid/tt_27/$device.tsv written by tests/cases/gmid/excerpt.tcl"]
+    set rows {}
     set columns {}
-    set count 0
     while {[gets $in line] >= 0} {
         if {[string index $line 0] eq "#"} {
-            puts $out $line
+            if {![string match "# axis *" $line]} {lappend header $line}
             continue
         }
         set fields [split $line \t]
         if {$columns eq ""} {
-            set columns $fields
-            puts $out $line
+            set columns $line
             continue
         }
         set wanted 1
@@ -36,11 +34,18 @@ foreach device {nmos pmos} {
             if {[lsearch -real [dict get $keep $name] $field] < 0} {set wanted 0; break}
         }
         if {$wanted} {
-            puts $out $line
-            incr count
+            lappend rows $line
+            foreach name {l_um vsb vgs vds} field [lrange $fields 0 3] {dict set seen $name $field 1}
         }
     }
     close $in
+
+    # Write the axes as the kept rows spell them
+    foreach name {l_um vsb vgs vds} {
+        lappend header "# axis $name [lsort -real [dict keys [dict get $seen $name]]]"
+    }
+    set out [open $target w]
+    puts $out [join [concat $header [list $columns] $rows] \n]
     close $out
-    puts "excerpt: $count rows of $device into $target"
+    puts "excerpt: [llength $rows] rows of $device into $target"
 }

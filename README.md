@@ -118,6 +118,8 @@ Every value is per um of width of one finger. The widths are those that the regu
 | `cgg`, `cgs`, `cgd` | gate capacitances, with the overlap parts that the operating point leaves out |
 | `cdd` | drain capacitance, with the gate-drain overlap and the drain junction |
 
+Each table's header lists every value of its four axes in `# axis` lines, and the rows fill that whole grid. The reader refuses a table whose last line has no line end, a row off the axes and a table that ends before its grid is full, and names the file and the line, with the first missing point. Beside each table, a folder of the same name ending in `.cache` holds its points, one length to a file, for quick loading. The reader uses it only while the table's size and time match those recorded in it, and reads the table itself otherwise.
+
 The package `ladex::gmid` reads a table and interpolates linearly in all four axes. It never extrapolates. A request outside the table is an error that names the axis and the table's range.
 
 | call | returns |
@@ -132,7 +134,7 @@ The tables describe arrays of single fingers, as the leaf cells are drawn. A dev
 
 ## Sizing and netlists
 
-`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It refuses a target or choice whose unit is not the name's own, and a current, voltage, capacitance, resistance, length or area that is not more than zero, naming the file, the line and the name. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. The sizing notes describe the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
+`ladex size` chooses the regulator's devices from the targets of `designs/ldo.tcl`, which gives the supply, the load, the budgets and the range of each count the tool may choose. It refuses a target or choice whose unit is not the name's own, and a current, voltage, capacitance, resistance, length or area that is not more than zero, naming the file, the line and the name. It then opens the tables of every finger width the design uses, at every corner set and for both polarities, before its first ngspice run. It searches the counts one at a time, predicts each candidate with the extended form at the corner sets, loads and ESR values that bind, refuses a candidate that breaks a rule or misses a budget, and checks the best at every item. It solves the operating point from the tables, with every mirror read at its own drain voltage, and predicts the sigma of VOUT from a mismatch run of the units. `ladex netlist` writes the two cells from the sizing. The sizing notes describe the design file, the search, the rules and the chosen design. A second design, `designs/ldo_5ma.tcl`, sizes the same regulator for a 5 mA load, and `make second` sizes it, writes its netlists and predicts it. `make second-check` checks that prediction against the benches, outside CI.
 
 | cell | ports | use |
 |---|---|---|
