@@ -32,7 +32,74 @@ proc ::ladex::loop::main {options} {
 
 # Measure loop gain, crossover, phase margin and gain margin
 proc ::ladex::loop::measure {file} {
-    return [measureRows [::ladex::wrdata::readComplex $file loop] $file]
+    return [measureRows [loopRows $file] $file]
+}
+
+# Combine the two injections of a loop file into rows of the loop gain
+#
+# The file holds tv = -v(fb)/v(eain) with voltage injected, and the share
+# y = -i(vprobe) of a current injected into FB that enters EAIN. For a
+# single loop, T = (tv (1 - y) - y) / (1 + y (tv + 1)), which is the
+# double-injection loop gain (tv ti - 1) / (tv + ti + 2) with ti = 1/y - 1,
+# written so that y = 0 gives T = tv.
+proc ::ladex::loop::loopRows {file} {
+
+    # Refuse the voltage reading alone
+    lassign [::ladex::wrdata::readHeader $file loop] lineNumber fields
+    lassign $fields first second third
+    if {[llength $fields] == 3 && $first eq "frequency" && $second eq $third} {
+        error "$file line $lineNumber: '[join $fields]' is one vector, a voltage reading alone, which misreads the margin where EAIN loads FB, so the loop bench must write tv and share (wrdata loop.dat tv share)"
+    }
+
+    set rows {}
+    foreach row [::ladex::wrdata::readVectors $file loop {tv share}] {
+        lassign $row lineNumber frequency tvReal tvImaginary shareReal shareImaginary
+        set tv [list $tvReal $tvImaginary]
+        set share [list $shareReal $shareImaginary]
+
+        # Refuse a point where the two injections give no loop gain
+        if {[catch {combine $tv $share} gain]} {
+            error "$file line $lineNumber: the loop gain cannot be formed from tv and share ($gain)"
+        }
+        lappend rows [list $lineNumber $frequency {*}$gain]
+    }
+    return $rows
+}
+
+# Give T = (tv (1 - y) - y) / (1 + y (tv + 1)) as a real and imaginary pair
+proc ::ladex::loop::combine {tv share} {
+    set numerator [subtract [multiply $tv [subtract {1.0 0.0} $share]] $share]
+    set denominator [add {1.0 0.0} [multiply $share [add $tv {1.0 0.0}]]]
+    if {[lindex $denominator 0] == 0 && [lindex $denominator 1] == 0} {
+        error "1 + share (tv + 1) is zero"
+    }
+    return [divide $numerator $denominator]
+}
+
+# Complex arithmetic on real and imaginary pairs
+proc ::ladex::loop::add {a b} {
+    lassign $a aRe aIm
+    lassign $b bRe bIm
+    return [list [expr {$aRe + $bRe}] [expr {$aIm + $bIm}]]
+}
+
+proc ::ladex::loop::subtract {a b} {
+    lassign $a aRe aIm
+    lassign $b bRe bIm
+    return [list [expr {$aRe - $bRe}] [expr {$aIm - $bIm}]]
+}
+
+proc ::ladex::loop::multiply {a b} {
+    lassign $a aRe aIm
+    lassign $b bRe bIm
+    return [list [expr {$aRe * $bRe - $aIm * $bIm}] [expr {$aRe * $bIm + $aIm * $bRe}]]
+}
+
+proc ::ladex::loop::divide {a b} {
+    lassign $a aRe aIm
+    lassign $b bRe bIm
+    set scale [expr {$bRe * $bRe + $bIm * $bIm}]
+    return [list [expr {($aRe * $bRe + $aIm * $bIm) / $scale}] [expr {($aIm * $bRe - $aRe * $bIm) / $scale}]]
 }
 
 # Measure rows of frequency, real and imaginary parts, named by their source
@@ -83,13 +150,13 @@ proc ::ladex::loop::measureRows {rows file} {
     set startGain [lindex $gains 0]
     set startPhase [lindex $phases 0]
     if {abs($startPhase) > 180.0 - $phaseWindow} {
-        error "$file: the loop phase at $lowest Hz is [format %.1f $startPhase] degrees, not within $phaseWindow of 0, so the feedback is positive (a reversed probe or swapped nodes read -T)"
+        error "$file: the loop phase at $lowest Hz is [format %.1f $startPhase] degrees, not within $phaseWindow of 0, so the feedback is positive (swapped amplifier inputs read -T, and a probe turned round reads -T/(1 + 2T))"
     }
     if {abs($startPhase) > $phaseWindow} {
         error "$file: the loop phase at $lowest Hz is [format %.1f $startPhase] degrees, not within $phaseWindow of 0, so the sense of the loop is unclear (start the sweep below the first pole)"
     }
     if {$startGain <= 0} {
-        error "$file: |T| is [format %.2f $startGain] dB at $lowest Hz, the lowest frequency, not above 0 dB (a reversed probe reads 1/T)"
+        error "$file: |T| is [format %.2f $startGain] dB at $lowest Hz, the lowest frequency, not above 0 dB (a loop file whose tv is written the wrong way round, -v(eain)/v(fb), reads 1/T)"
     }
 
     # Find every 0 dB crossing and keep the one of least margin

@@ -50,6 +50,22 @@ proc ::ladex::wrdata::checkRow {file lineNumber fields names} {
     }
 }
 
+# Check the rows below the header, each a list of the parts named
+proc ::ladex::wrdata::readRows {file lines parts} {
+    set rows {}
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry lineNumber fields
+        checkRow $file $lineNumber $fields $parts
+        lappend rows [list $lineNumber {*}$fields]
+    }
+    return $rows
+}
+
+# Give the line number and fields of the header of a wrdata file
+proc ::ladex::wrdata::readHeader {file kind} {
+    return [lindex [readLines $file $kind] 0]
+}
+
 # Read a wrdata file of one complex vector
 proc ::ladex::wrdata::readComplex {file kind} {
     set lines [readLines $file $kind]
@@ -60,15 +76,26 @@ proc ::ladex::wrdata::readComplex {file kind} {
     if {[llength $fields] != 3 || $first ne "frequency" || $second ne $third} {
         error "$file line $lineNumber: '[join $fields]' is not a wrdata header of one complex vector, such as 'frequency $kind $kind' (set wr_vecnames and wr_singlescale before wrdata)"
     }
+    return [readRows $file $lines {frequency real imaginary}]
+}
 
-    # Check the frequency, real and imaginary fields of each row
-    set rows {}
-    foreach entry [lrange $lines 1 end] {
-        lassign $entry lineNumber fields
-        checkRow $file $lineNumber $fields {frequency real imaginary}
-        lappend rows [list $lineNumber {*}$fields]
+# Read a wrdata file of complex vectors against frequency, in the order named
+# Each row holds the frequency, then the real and imaginary parts of each vector.
+proc ::ladex::wrdata::readVectors {file kind names} {
+    set lines [readLines $file $kind]
+
+    # Check the wrdata header
+    lassign [lindex $lines 0] lineNumber fields
+    set header frequency
+    set parts frequency
+    foreach name $names {
+        lappend header $name $name
+        lappend parts "$name real" "$name imaginary"
     }
-    return $rows
+    if {$fields ne $header} {
+        error "$file line $lineNumber: '[join $fields]' is not the wrdata header '[join $header]' of the complex vectors [join $names {, }] (set wr_vecnames and wr_singlescale before wrdata)"
+    }
+    return [readRows $file $lines $parts]
 }
 
 # Read a wrdata file of real vectors against time, in the order named
@@ -79,11 +106,5 @@ proc ::ladex::wrdata::readReal {file kind names} {
     if {$fields ne $header} {
         error "$file line $lineNumber: '[join $fields]' is not the wrdata header '[join $header]' (set wr_vecnames and wr_singlescale before wrdata)"
     }
-    set rows {}
-    foreach entry [lrange $lines 1 end] {
-        lassign $entry lineNumber fields
-        checkRow $file $lineNumber $fields $header
-        lappend rows [list $lineNumber {*}$fields]
-    }
-    return $rows
+    return [readRows $file $lines $header]
 }

@@ -33,6 +33,11 @@ set twoPole60 {a0 1000 p1 100 p2 150k}
 set twoPole45 {a0 1000 p1 100 p2 70.71k}
 set threePole {a0 4 p 1k}
 
+# The networks draw no current at EAIN, so their share is 0 and the loop
+# gain is the voltage reading. loop_loaded.sp works out by hand a network
+# whose EAIN does draw current, and loop_reversed_probe.sp one whose FB
+# draws none.
+
 # Run one network deck and return its loop file
 proc loopFile {deck parameters} {
     set values [join [lmap {name value} $parameters {string cat $name = $value}]]
@@ -103,9 +108,9 @@ test loop-1.6 "at 10 points a decade each margin reads within 0.2 degree" -body 
 } -result {}
 
 # Wrong probe and wrong feedback
-test loop-2.1 "two poles with the probe reversed fail" -body {
+test loop-2.1 "two poles with the probe reversed read -T/(1 + 2T) and fail" -body {
     ::ladex::loop::measure [loopFile loop_reversed_probe $twoPole60]
-} -returnCodes error -match glob -result "*|T| is -60.00 dB at * Hz, the lowest frequency, not above 0 dB (a reversed probe reads 1/T)"
+} -returnCodes error -match glob -result "*the loop phase at 1.0* Hz is 180.0 degrees, not within 45.0 of 0, so the feedback is positive*"
 
 test loop-2.2 "two poles with positive feedback fail" -body {
     ::ladex::loop::measure [loopFile loop_positive_feedback $twoPole60]
@@ -122,15 +127,16 @@ proc lineAt {corners log} {
 }
 
 # Write a loop file, 10 points a decade, from dB and phase corners against log frequency
+# Give it a share of 0, so that the loop gain is the curve as written.
 proc piecewiseLoop {name gains phases} {
     set radian [expr {acos(-1) / 180.0}]
-    set lines [list " frequency       loop            loop"]
+    set lines [list " frequency tv tv share share"]
     for {set step [expr {round([lindex $gains 0 0] * 10)}]} {$step <= round([lindex $gains end 0] * 10)} {incr step} {
         set log [expr {$step / 10.0}]
         set magnitude [expr {10.0 ** ([lineAt $gains $log] / 20.0)}]
         set phase [expr {[lineAt $phases $log] * $radian}]
-        lappend lines [format " %.8e %.8e %.8e " [expr {10.0 ** $log}] \
-            [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+        lappend lines [format " %.8e %.8e %.8e %.8e %.8e " [expr {10.0 ** $log}] \
+            [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}] 0.0 0.0]
     }
     return [makeFile [join $lines \n] $name]
 }
@@ -207,6 +213,19 @@ foreach {name start} {2.3 0.5 2.4 -0.5} {
     } -returnCodes error -match glob -result "*the loop phase at * Hz is 180.0 degrees, not within 45.0 of 0, so the feedback is positive*"
 }
 
+# Negative feedback with |T| near 0 dB at the lowest frequency
+# Start at 0 degrees with |T| just above and just below 0 dB. Only the
+# second must fail, on the gain.
+test loop-2.5 "negative feedback starting at 0.5 dB reads its crossing at 1.122 Hz with 179.25 degrees" -body {
+    # Fall at 10 dB a decade through 0 dB at 10^0.05 Hz, where the phase is -0.75 degrees
+    set figures [::ladex::loop::measure [piecewiseLoop start_above.dat {{0 0.5} {6 -59.5}} {{0 0} {6 -90}}]]
+    printFigures $figures
+    list [format %.3f [dict get $figures ugf_hz]] [format %.2f [dict get $figures pm_deg]]
+} -result {1.122 179.25}
+test loop-2.6 "negative feedback starting at -0.5 dB fails on the gain" -body {
+    ::ladex::loop::measure [piecewiseLoop start_below.dat {{0 -0.5} {6 -60.5}} {{0 0} {6 -90}}]
+} -returnCodes error -match glob -result "*|T| is -0.50 dB at 1.0* Hz, the lowest frequency, not above 0 dB (a loop file whose tv is written the wrong way round, -v(eain)/v(fb), reads 1/T)"
+
 # Write a copy of the 60 degree file with its lines edited
 proc brokenLoop {name edit} {
     set channel [open [knownLoop good60]]
@@ -226,7 +245,7 @@ test loop-4.2 "an empty file fails" -body {
 test loop-4.3 "a truncated line fails" -body {
     set file [brokenLoop truncated.dat {apply {{lines} {lset lines 40 [string range [lindex $lines 40] 0 30]; set lines}}}]
     ::ladex::loop::measure $file
-} -returnCodes error -match glob -result "*truncated.dat line 41: 2 fields, not 3 (truncated or garbled line)"
+} -returnCodes error -match glob -result "*truncated.dat line 41: 2 fields, not 5 (truncated or garbled line)"
 
 test loop-4.4 "a garbled number fails" -body {
     set file [brokenLoop garbled.dat {apply {{lines} {lset lines 20 [string map {e+ x+} [lindex $lines 20]]; set lines}}}]
@@ -236,7 +255,7 @@ test loop-4.4 "a garbled number fails" -body {
 test loop-4.5 "a value that is not a number fails" -body {
     set file [brokenLoop nan.dat {apply {{lines} {lset lines 30 [lreplace [lindex $lines 30] 1 1 nan]; set lines}}}]
     ::ladex::loop::measure $file
-} -returnCodes error -match glob -result "*nan.dat line 31: the real part is 'nan', not a number"
+} -returnCodes error -match glob -result "*nan.dat line 31: the tv real part is 'nan', not a number"
 
 test loop-4.6 "a file cut off inside its last line fails" -body {
     set file [file join [temporaryDirectory] cut.dat]
@@ -270,11 +289,84 @@ test loop-4.9 "frequencies that do not rise fail" -body {
 
 test loop-4.10 "a file without the wrdata header fails" -body {
     ::ladex::loop::measure [brokenLoop bare.dat {apply {{lines} {lrange $lines 1 end}}}]
-} -returnCodes error -match glob -result "*bare.dat line 1: * is not a wrdata header of one complex vector*"
+} -returnCodes error -match glob -result "*bare.dat line 1: * is not the wrdata header 'frequency tv tv share share' of the complex vectors tv, share*"
 
 test loop-4.11 "a sweep that starts above the first pole fails" -body {
     ::ladex::loop::measure [brokenLoop late.dat {apply {{lines} {lreplace $lines 1 30}}}]
 } -returnCodes error -match glob -result "*late.dat: the loop phase at * Hz is -84.* degrees, not within 45.0 of 0, so the sense of the loop is unclear (start the sweep below the first pole)"
+
+# Files of the voltage reading alone and garbled shares
+test loop-4.12 "a file of tv alone, the old one-vector form, fails" -body {
+    ::ladex::loop::measure [brokenLoop tv_only.dat {apply {{lines} {
+        lmap line $lines {lrange $line 0 2}
+    }}}]
+} -returnCodes error -match glob -result "*tv_only.dat line 1: 'frequency tv tv' is one vector, a voltage reading alone, which misreads the margin where EAIN loads FB, so the loop bench must write tv and share (wrdata loop.dat tv share)"
+
+test loop-4.13 "a file of the old form named loop fails" -body {
+    ::ladex::loop::measure [brokenLoop old_form.dat {apply {{lines} {
+        lset lines 0 {frequency loop loop}
+        lmap line $lines {lrange $line 0 2}
+    }}}]
+} -returnCodes error -match glob -result "*old_form.dat line 1: 'frequency loop loop' is one vector, a voltage reading alone*"
+
+test loop-4.14 "a garbled share fails" -body {
+    ::ladex::loop::measure [brokenLoop share_garbled.dat {apply {{lines} {
+        lset lines 25 [lreplace [lindex $lines 25] 3 3 0.0x1]
+        set lines
+    }}}]
+} -returnCodes error -match glob -result "*share_garbled.dat line 26: the share real part is '0.0x1', not a number"
+
+test loop-4.15 "a share that is not a number fails" -body {
+    ::ladex::loop::measure [brokenLoop share_nan.dat {apply {{lines} {
+        lset lines 35 [lreplace [lindex $lines 35] 4 4 -nan]
+        set lines
+    }}}]
+} -returnCodes error -match glob -result "*share_nan.dat line 36: the share imaginary part is '-nan', not a number"
+
+test loop-4.16 "the vectors in the other order fail" -body {
+    ::ladex::loop::measure [brokenLoop swapped.dat {apply {{lines} {lset lines 0 {frequency share share tv tv}; set lines}}}]
+} -returnCodes error -match glob -result "*swapped.dat line 1: 'frequency share share tv tv' is not the wrdata header 'frequency tv tv share share'*"
+
+test loop-4.17 "a share that leaves no loop gain fails" -body {
+    # Set tv = 1 and share = -0.5, so that 1 + share (tv + 1) is 0
+    ::ladex::loop::measure [brokenLoop singular.dat {apply {{lines} {
+        lset lines 10 [list [lindex $lines 10 0] 1.0 0.0 -0.5 0.0]
+        set lines
+    }}}]
+} -returnCodes error -match glob -result "*singular.dat line 11: the loop gain cannot be formed from tv and share (1 + share (tv + 1) is zero)"
+
+# EAIN loaded through the probe
+# Write a copy of the loaded network's file with the share set to 0, which
+# is what the voltage injection alone would read.
+proc voltageReading {file name} {
+    set channel [open $file]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set edited [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend edited [join [lreplace $line 3 4 0.0 0.0]]
+    }
+    return [makeFile [join $edited \n] $name]
+}
+
+test loop-6.1 "a loaded EAIN reads the two-pole margin within 1 degree of 45.08 and the crossover within 2% of 70.71 kHz" -body {
+    set figures [::ladex::loop::measure [loopFile loop_loaded $twoPole45]]
+    printFigures $figures
+    list [expr {abs([dict get $figures pm_deg] - 45.08) < 1.0}] \
+        [expr {[relative [dict get $figures ugf_hz] 70.71e3] < 0.02}]
+} -result {1 1}
+
+test loop-6.2 "the voltage reading alone of a loaded EAIN misses its margin by more than 10 degrees" -body {
+    set figures [::ladex::loop::measure [voltageReading [loopFile loop_loaded $twoPole45] voltage_only.dat]]
+    printFigures $figures
+    expr {abs([dict get $figures pm_deg] - 45.08) > 10.0 || [relative [dict get $figures ugf_hz] 70.71e3] > 0.02}
+} -result 1
+
+test loop-6.3 "the voltage reading alone of a loaded EAIN falls through 0 dB at 55.86 kHz with 90.18 degrees" -body {
+    set figures [::ladex::loop::measure [voltageReading [loopFile loop_loaded $twoPole45] voltage_alone.dat]]
+    list [expr {abs([dict get $figures pm_deg] - 90.18) < 1.0}] \
+        [expr {[relative [dict get $figures ugf_hz] 55.86e3] < 0.02}]
+} -result {1 1}
 
 # Command line
 proc ladexLoop {args} {

@@ -8,6 +8,7 @@ set plantFolder [file join $::ladex::root tests plants]
 set plants {
     overshoot_sign  {file transient.test case transient-1.2}
     rising_crossing {file loop.test case loop-3.4}
+    voltage_only    {file loop.test case loop-6.1}
 }
 
 # Copy the product and its tests into a fresh folder of the build tree

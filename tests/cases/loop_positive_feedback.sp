@@ -2,12 +2,14 @@
 *
 * Set a0, p1 and p2 (poles in Hz) with .param ahead of this deck.
 * This is loop_two_pole.sp with a non-inverting gain stage, as a swapped
-* pair of amplifier inputs gives, so -v(fb)/v(eain) reads -T.
+* pair of amplifier inputs gives, so -v(fb)/v(eain) reads -T. The share
+* is 0, so the loop gain read is -T too.
 
 * Write 2 pi out, since numparam in ngspice 45 has no pi.
 .param twopi = 6.283185307179586
 
 vprobe eain fb dc 0 ac 1
+iprobe 0 fb dc 0 ac 0
 
 * Non-inverting gain and first pole
 eamp amp 0 eain 0 {a0}
@@ -21,9 +23,18 @@ c2 fb 0 {1 / (twopi * 1k * p2)}
 
 .control
 set num_threads=1
+
+* Inject voltage, then current, as the loop bench does
 ac dec 10 1 100meg
-let loop = -v(fb)/v(eain)
+let tv = -v(fb)/v(eain)
+set first = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 10 1 100meg
+let tv = {$first}.tv
+let share = -i(vprobe)
+
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat loop
+wrdata loop.dat tv share
 .endc
