@@ -156,7 +156,7 @@ Each bench is a plain ngspice deck in `benches/` that `signoff` runs at every co
 | `startup` | `ldo` | vout_peak_v and t_settle_us with the bias late and on time, through `ladex transient` |
 | `nobias` | `ldo` | vout_nobias_v, the output at the operating point without bias |
 
-The loop bench drives a voltage probe between FB and EAIN and writes the loop gain to `loop.dat` in its run folder. `ladex loop` reads that file, unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
+The loop bench opens the loop between FB and EAIN and injects a voltage and then a current at that break. It writes both readings to `loop.dat` in its run folder, the voltage ratio `tv` and the `share` of the injected current that enters EAIN. `ladex loop` combines the two into the loop gain, which stays exact where the gate of M1 draws current from FB near the crossover. It then unwraps the phase, finds every 0 dB crossing and prints the least phase margin. It refuses a file that is cut short or garbled, a file of the voltage reading alone, a sweep with no crossing, and a loop whose phase at the lowest frequency shows positive feedback, which is what a probe placed the wrong way round gives.
 
 The psr bench puts 1 V of ripple on VDD, sweeps from 1 Hz to 100 MHz and writes VOUT over VDD to `psr.dat`. `ladex psr` reads it and prints the rejection in dB at 1 Hz, 1, 2 and 10 MHz, interpolated against the logarithm of the frequency, and the least rejection from 1 Hz to 1 MHz, band edges included. It refuses a sweep that does not reach a figure's frequency.
 
