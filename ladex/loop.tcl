@@ -200,20 +200,3 @@ proc ::ladex::loop::interpolate {values i fraction} {
     set high [lindex $values $i+1]
     return [expr {$low + $fraction * ($high - $low)}]
 }
-
-# Combine the voltage and the current injection into the loop gain
-# Take Tv, the voltage reading -v(fb)/v(eain), and y, the share of a current
-# driven into FB that enters the EAIN side, each a real and imaginary pair,
-# and give (Tv (1 - y) - y) / (1 + y (Tv + 1)). This is the exact loop gain
-# of a single loop at that break, and equals Tv where EAIN draws no current.
-proc ::ladex::loop::combine {tv share} {
-    lassign $tv a b
-    lassign $share c d
-    set numeratorRe [expr {$a * (1.0 - $c) + $b * $d - $c}]
-    set numeratorIm [expr {$b * (1.0 - $c) - $a * $d - $d}]
-    set denominatorRe [expr {1.0 + $c * ($a + 1.0) - $d * $b}]
-    set denominatorIm [expr {$c * $b + $d * ($a + 1.0)}]
-    set size [expr {$denominatorRe * $denominatorRe + $denominatorIm * $denominatorIm}]
-    return [list [expr {($numeratorRe * $denominatorRe + $numeratorIm * $denominatorIm) / $size}] \
-        [expr {($numeratorIm * $denominatorRe - $numeratorRe * $denominatorIm) / $size}]]
-}
