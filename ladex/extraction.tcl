@@ -158,33 +158,29 @@ proc ::ladex::extraction::collapse {elements nets} {
     return [list $kept $dropped]
 }
 
-# Reduce the pass array's network in a flat extraction with resistance
-# Join the pieces of every net but VSS, VOUT and the nets of the divider and
-# zero capacitor into one node, then
-# replace the pass fingers with one device for each group of fingers that
-# shares its nearest VDD and VOUT straps, joined to a resistor network of the
-# array's bands, straps, vias and buses drawn from the floor plan, which meets
-# Magic's VOUT at the pin. Keep Magic's network on those nets, since the
-# third stage's current on VSS degenerates M7, the divider's current on VOUT
-# sets the output, and the wiring of the divider and the zero capacitor
-# shapes the rejection near 1 MHz.
-proc ::ladex::extraction::reduce {path plan} {
-    lassign [readNetlist $path] header elements
-    set ports [lrange [split $header " "] 2 end]
-    foreach port {VDD VOUT} {
-        if {$port ni $ports} {error "$path: the subcircuit has no port $port"}
-    }
+# Tell whether the fields of an element are those of a pass finger
+proc ::ladex::extraction::isPassFinger {fields} {
+    return [expr {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields}]
+}
 
-    # Find the gate net of the pass fingers
+# Find the gate net of the pass fingers
+proc ::ladex::extraction::passGate {path elements} {
     set gate ""
     foreach element $elements {
         set fields [split [lindex $element 1] " "]
-        if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
+        if {[isPassFinger $fields]} {
             set gate [base [lindex $fields 2]]
             break
         }
     }
     if {$gate eq ""} {error "$path has no pass finger"}
+    return $gate
+}
+
+# List the nets to join into one node each
+# Take every net but VSS, VOUT and the nets of the divider and zero
+# capacitor, in whatever case Magic writes them.
+proc ::ladex::extraction::joinedNets {elements} {
     set kept [list VSS VOUT 0]
     set joined {}
     foreach element $elements {
@@ -199,16 +195,20 @@ proc ::ladex::extraction::reduce {path plan} {
             }
         }
     }
-    set joined [lmap base $joined {expr {[string toupper $base] in [string toupper $kept] ? [continue] : $base}}]
-    lassign [collapse $elements $joined] elements dropped
+    return [lmap base $joined {expr {[string toupper $base] in [string toupper $kept] ? [continue] : $base}}]
+}
 
-    # Take the pass fingers out
+# Take the pass fingers out of the elements
+# Check each finger's nets and the counts of MP and M8 against the floor
+# plan. Return the fingers, each as m8 or mp with its model and parameters,
+# and the lines of the other elements.
+proc ::ladex::extraction::takeFingers {path elements gate array} {
     set fingers {}
     set kept {}
     foreach element $elements {
         lassign $element number line
         set fields [split $line " "]
-        if {[lindex $fields 5] eq "sg13_lv_pmos" && "w=10u" in $fields && "l=0.2u" in $fields} {
+        if {[isPassFinger $fields]} {
             lassign $fields name drain gateNet source bulk
             if {$source ne "VDD" || $bulk ne "VDD" || $gateNet ne $gate || [base $drain] ni [list VOUT $gate]} {
                 error "$path line $number: a pass finger on $drain $gateNet $source $bulk, not on VOUT or $gate, $gate, VDD and VDD"
@@ -218,61 +218,68 @@ proc ::ladex::extraction::reduce {path plan} {
             lappend kept $line
         }
     }
-    set array [dict get $plan array]
-    set rows [dict get $array rows]
-    set columns [dict get $array columns]
-    set m8Places [dict get $array m8_places]
     set mpCount [llength [lsearch -all -index 0 $fingers mp]]
     set m8Count [llength [lsearch -all -index 0 $fingers m8]]
     if {$mpCount != [dict get $array mp] || $m8Count != [dict get $array m8]} {
         error "$path has $mpCount MP and $m8Count M8 fingers, but the floor plan has [dict get $array mp] and [dict get $array m8]"
     }
-    set model [lindex [lsearch -inline -index 0 $fingers mp] 1]
+    return [list $fingers $kept]
+}
 
-    # Place the straps and their nets
+# Give the centre and net of each strap of the array
+proc ::ladex::extraction::strapCentres {array} {
     set straps {}
     foreach x [dict get $array strap_x] net [dict get $array straps] {
         lappend straps [list [expr {$x + 1.0}] $net]
     }
-    set arrayX [dict get $array x]
-    set arrayY [dict get $array y]
-    set lines {}
-    set resistors 0
-    set add [list apply {{from to value} {
-        upvar 1 lines lines resistors resistors
-        incr resistors
-        lappend lines [format "Rarray%d %s %s %.6g" $resistors $from $to $value]
-    }}]
+    return $straps
+}
 
-    # Join each net's straps along its bus to the pin
+# Add a resistor to the array's network
+proc ::ladex::extraction::addResistor {networkName from to value} {
+    upvar 1 $networkName network
+    dict incr network resistors
+    dict lappend network lines [format "Rarray%d %s %s %.6g" [dict get $network resistors] $from $to $value]
+}
+
+# Join each net's straps along its bus to the pin
+# Return the node at the foot of each strap's lead.
+proc ::ladex::extraction::layBuses {networkName array spines straps} {
+    upvar 1 $networkName network
+    set arrayY [dict get $array y]
     set leads {}
     foreach net {VDD VOUT} busKey {vdd_bus vout_bus} {
         lassign [dict get $array $busKey] b0 b1
-        set previousX [dict get $plan spines $net]
+        set previousX [dict get $spines $net]
         set previous $net
         foreach strap $straps index [indices [llength $straps]] {
             lassign $strap sx strapNet
             if {$strapNet ne $net} continue
             set node "array_bus_${net}_$index"
-            {*}$add $previous $node [wire metal7 [expr {$sx - $previousX}] [expr {$b1 - $b0}]]
+            addResistor network $previous $node [wire metal7 [expr {$sx - $previousX}] [expr {$b1 - $b0}]]
             set previous $node
             set previousX $sx
 
             # Drop through TopVia2 and up the strap's lead to the array
             set lead "array_lead_$index"
-            {*}$add $node $lead [expr {[viaResistance via6 1.9 [expr {$b1 - $b0 - 2.0}]] + [wire metal6 [expr {$arrayY - ($b0 + $b1) / 2.0}] 2.0]}]
+            addResistor network $node $lead [expr {[viaResistance via6 1.9 [expr {$b1 - $b0 - 2.0}]] + [wire metal6 [expr {$arrayY - ($b0 + $b1) / 2.0}] 2.0]}]
             dict set leads $index $lead
         }
     }
+    return $leads
+}
 
-    # Build each strap's three metals and their vias at every row
+# Build each strap's three metals and their vias at every row
+proc ::ladex::extraction::stackStraps {networkName array straps leads} {
+    upvar 1 $networkName network
+    set arrayY [dict get $array y]
     foreach strap $straps index [indices [llength $straps]] {
         lassign $strap sx net
         set other [expr {$net eq "VDD" ? "VOUT" : "VDD"}]
         set below [dict get $leads $index]
         set belowY $arrayY
         set previous [dict create metal4 $below metal5 $below metal6 $below]
-        for {set r 0} {$r < $rows} {incr r} {
+        for {set r 0} {$r < [dict get $array rows]} {incr r} {
             set y [expr {$arrayY + $r * 11.6}]
             lassign [::ladex::floorplan::bandRange $y [expr {$r % 2}] $net] b0 b1
             lassign [::ladex::floorplan::bandRange $y [expr {$r % 2}] $other] o0 o1
@@ -280,51 +287,64 @@ proc ::ladex::extraction::reduce {path plan} {
             set nodes {}
             foreach layer {metal4 metal5 metal6} {
                 set node "array_${layer}_${index}_$r"
-                {*}$add [dict get $previous $layer] $node [wire $layer [expr {$own - $belowY}] 2.0]
+                addResistor network [dict get $previous $layer] $node [wire $layer [expr {$own - $belowY}] 2.0]
                 dict set nodes $layer $node
             }
-            {*}$add [dict get $nodes metal4] [dict get $nodes metal5] [viaResistance via4 1.6 [expr {$o1 - $o0 - 0.3}]]
-            {*}$add [dict get $nodes metal5] [dict get $nodes metal6] [viaResistance via5 1.0 [expr {$b1 - $b0 - 0.3}]]
-            {*}$add [dict get $nodes metal4] "array_band_${net}_${r}_$index" [viaResistance via3 1.6 [expr {$b1 - $b0 - 0.3}]]
+            addResistor network [dict get $nodes metal4] [dict get $nodes metal5] [viaResistance via4 1.6 [expr {$o1 - $o0 - 0.3}]]
+            addResistor network [dict get $nodes metal5] [dict get $nodes metal6] [viaResistance via5 1.0 [expr {$b1 - $b0 - 0.3}]]
+            addResistor network [dict get $nodes metal4] "array_band_${net}_${r}_$index" [viaResistance via3 1.6 [expr {$b1 - $b0 - 0.3}]]
             set previous $nodes
             set belowY $own
         }
     }
+}
 
-    # Run each band along its row between the straps of its net
+# Run each band along its row between the straps of its net
+proc ::ladex::extraction::runBands {networkName array straps} {
+    upvar 1 $networkName network
     foreach net {VDD VOUT} height {4.1 4.4} {
         set mine [lsearch -all -index 1 $straps $net]
-        for {set r 0} {$r < $rows} {incr r} {
+        for {set r 0} {$r < [dict get $array rows]} {incr r} {
             foreach a [lrange $mine 0 end-1] b [lrange $mine 1 end] {
                 set xa [lindex $straps $a 0]
                 set xb [lindex $straps $b 0]
-                {*}$add "array_band_${net}_${r}_$a" "array_band_${net}_${r}_$b" [wire metal3 [expr {$xb - $xa}] $height]
+                addResistor network "array_band_${net}_${r}_$a" "array_band_${net}_${r}_$b" [wire metal3 [expr {$xb - $xa}] $height]
             }
         }
     }
+}
 
-    # Group the fingers by their nearest straps
-    # Give each finger its contacts, its Metal1 and Metal2 strips and its via1
-    # and via2 cuts, plus the band from the finger to its strap, and put the
-    # fingers of a group in parallel. The channel's current enters the Metal1
-    # strip along its length, so a strip counts a third of its length to the
-    # via1 cuts, from both sides for the drain, whose cuts sit mid-strip.
-    set groups {}
+# Give the resistance of one finger's side from its channel to the band
+# Count its contacts, its Metal1 and Metal2 strips and its via1 and via2
+# cuts. The channel's current enters the Metal1 strip along its length, so a
+# strip counts a third of its length to the via1 cuts, from both sides for
+# the drain, whose cuts sit mid-strip.
+proc ::ladex::extraction::fingerSides {} {
     set contacts [expr {17.0 / int(floor((9.72 + 0.18) / 0.34))}]
     set strips {
         VDD {metal1 7.94 metal2 2.05}
         VOUT {metal1 2.25 metal2 2.2}
     }
+    set sides {}
     foreach net {VDD VOUT} {
         lassign [dict get $strips $net] - m1 - m2
         set first [expr {$net eq "VDD" ? [viaResistance via1 0.3 1.6] + [viaResistance via2 0.3 1.7] \
             : [viaResistance via1 0.3 1.8] + [viaResistance via2 0.3 1.8]}]
-        dict set fingerSide $net [expr {$contacts + [wire metal1 [expr {$m1 / 3.0}] 0.53] + [wire metal2 $m2 0.47] + $first}]
+        dict set sides $net [expr {$contacts + [wire metal1 [expr {$m1 / 3.0}] 0.53] + [wire metal2 $m2 0.47] + $first}]
     }
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set kind [expr {[list $r $c] in $m8Places ? "m8" : "mp"}]
-            set x [expr {$arrayX + $c * 1.5 + 0.75}]
+    return $sides
+}
+
+# Group the fingers by their nearest straps
+# Give each finger its side's resistance plus the band from the finger to
+# its strap, on VDD and on VOUT, keyed by its row, kind and straps.
+proc ::ladex::extraction::fingerGroups {array straps} {
+    set fingerSide [fingerSides]
+    set groups {}
+    for {set r 0} {$r < [dict get $array rows]} {incr r} {
+        for {set c 0} {$c < [dict get $array columns]} {incr c} {
+            set kind [expr {[list $r $c] in [dict get $array m8_places] ? "m8" : "mp"}]
+            set x [expr {[dict get $array x] + $c * 1.5 + 0.75}]
             set ends {}
             foreach net {VDD VOUT} height {4.1 4.4} {
                 set nearest ""
@@ -341,6 +361,13 @@ proc ::ladex::extraction::reduce {path plan} {
             dict lappend groups $key [list [lindex [dict get $ends VDD] 1] [lindex [dict get $ends VOUT] 1]]
         }
     }
+    return $groups
+}
+
+# Put the fingers of each group in parallel as one device on its bands
+# Return the count of devices.
+proc ::ladex::extraction::groupDevices {networkName groups gate model} {
+    upvar 1 $networkName network
     set devices 0
     dict for {key members} $groups {
         lassign $key r kind sourceStrap drainStrap
@@ -352,19 +379,51 @@ proc ::ladex::extraction::reduce {path plan} {
         }
         incr devices
         set source "array_source_$devices"
-        {*}$add "array_band_VDD_${r}_$sourceStrap" $source [expr {1.0 / [lindex $conductance 0]}]
+        addResistor network "array_band_VDD_${r}_$sourceStrap" $source [expr {1.0 / [lindex $conductance 0]}]
         if {$kind eq "m8"} {
             set drain $gate
         } else {
             set drain "array_drain_$devices"
-            {*}$add "array_band_VOUT_${r}_$drainStrap" $drain [expr {1.0 / [lindex $conductance 1]}]
+            addResistor network "array_band_VOUT_${r}_$drainStrap" $drain [expr {1.0 / [lindex $conductance 1]}]
         }
-        lappend lines "Xarray$devices $drain $gate $source $source [join $model { }] m=[llength $members]"
+        dict lappend network lines "Xarray$devices $drain $gate $source $source [join $model { }] m=[llength $members]"
     }
+    return $devices
+}
 
-    set counts [dict create fingers [llength $fingers] devices $devices resistors $resistors \
+# Reduce the pass array's network in a flat extraction with resistance
+# Join the pieces of every net but VSS, VOUT and the nets of the divider and
+# zero capacitor into one node, then
+# replace the pass fingers with one device for each group of fingers that
+# shares its nearest VDD and VOUT straps, joined to a resistor network of the
+# array's bands, straps, vias and buses drawn from the floor plan, which meets
+# Magic's VOUT at the pin. Keep Magic's network on those nets, since the
+# third stage's current on VSS degenerates M7, the divider's current on VOUT
+# sets the output, and the wiring of the divider and the zero capacitor
+# shapes the rejection near 1 MHz.
+proc ::ladex::extraction::reduce {path plan} {
+    lassign [readNetlist $path] header elements
+    set ports [lrange [split $header " "] 2 end]
+    foreach port {VDD VOUT} {
+        if {$port ni $ports} {error "$path: the subcircuit has no port $port"}
+    }
+    set gate [passGate $path $elements]
+    lassign [collapse $elements [joinedNets $elements]] elements dropped
+    set array [dict get $plan array]
+    lassign [takeFingers $path $elements $gate $array] fingers kept
+    set model [lindex [lsearch -inline -index 0 $fingers mp] 1]
+
+    # Array's network and devices
+    set straps [strapCentres $array]
+    set network [dict create lines {} resistors 0]
+    set leads [layBuses network $array [dict get $plan spines] $straps]
+    stackStraps network $array $straps $leads
+    runBands network $array $straps
+    set devices [groupDevices network [fingerGroups $array $straps] $gate $model]
+
+    set counts [dict create fingers [llength $fingers] devices $devices resistors [dict get $network resistors] \
         kept [llength [lsearch -all -regexp $kept {^[Rr]}]] dropped $dropped]
-    return [list $header $kept $lines $counts]
+    return [list $header $kept [dict get $network lines] $counts]
 }
 
 # Write a reduced netlist

@@ -373,27 +373,64 @@ proc ::ladex::floorplan::stubPlaces {cell x pins} {
 # that the tests and the guide read.
 proc ::ladex::floorplan::plan {layout leaf} {
     variable commands {}
-    variable ports
-    variable trackPitch
-    variable spinePitch
-    variable cellGap
-    variable rowWidth
-    variable fingerPitch
-    variable fingerHeight
-    variable strapWidth
-    variable strapPitch
-    variable busHeight
-    variable busGap
+    set cells [leafCells $leaf]
+    set rows [splitRows [groups $layout] $cells]
+    set rowNets [rowNets $rows]
+    set spineNets [spineNets $rowNets]
+    lassign [placeSpines $spineNets] spineX x
+    set rowsX [snap [expr {$x + 3.0}]]
+
+    # Pass array
+    set shape [shapeArray $layout [snap [expr {$rowsX + 1.5}]]]
+    lassign [tileArray $shape] m8Count mpCount
+    set collector [joinGateRails $shape]
+    lassign [strapArray $shape] straps strapX
+    paintBuses $shape $spineX
+
+    # Route the array's gate net in the channel above it
+    set arrayTop [dict get $shape top]
+    set tracks {}
+    set stubs [list [list vg $collector [expr {$arrayTop - 0.3}] metal2 0.3]]
+    set y [routeChannel $stubs $arrayTop [list vg] $spineX tracks]
+
+    # Rows and the zero capacitor
+    set blocks [list [list pass_array [dict get $shape x] [dict get $shape y] [dict get $shape right] $arrayTop]]
+    lassign [placeRows $rows $rowNets $cells $rowsX $y [dict get $shape right] $spineX tracks] rowBlocks right y
+    lappend blocks {*}$rowBlocks
+    set capacitor [tileCapacitor [dict get $layout cz_units] $cells $rowsX $y]
+    lappend blocks $capacitor
+    lassign $capacitor - - czY czRight czTop
+    set right [expr {max($right, $czRight)}]
+
+    # Wiring and ports
+    joinPlates $spineX $rowsX $czY [dict get $cells cmim_unit width] tracks
+    joinSpinesToBuses $spineX $shape tracks
+    drawSpines $spineNets $spineX $tracks
+    labelPorts $spineX $tracks $shape
+
+    set outline [list 0.000 0.000 [snap $right] [snap $czTop]]
+    return [dict create commands $commands blocks $blocks outline $outline \
+        array [arrayFacts $shape $m8Count $mpCount $straps $strapX] spines $spineX]
+}
+
+# Read the leaf cells that the plan places
+proc ::ladex::floorplan::leafCells {leaf} {
     set cells {}
     foreach name {pass_finger mirror_pair_n mirror_pair_p third_finger short_nmos short_pmos clamp_stack rppd_unit cmim_unit} {
         set cell [readCell [file join $leaf $name.mag]]
         dict set cell name $name
         dict set cells $name $cell
     }
+    return $cells
+}
 
-    # Split the groups into rows
+# Split the groups into rows
+# Start a new row wherever the next cell would pass the row's width.
+proc ::ladex::floorplan::splitRows {groups cells} {
+    variable cellGap
+    variable rowWidth
     set rows {}
-    foreach {group cellName members} [groups $layout] {
+    foreach {group cellName members} $groups {
         set row {}
         set width 0
         foreach member $members {
@@ -416,13 +453,13 @@ proc ::ladex::floorplan::plan {layout leaf} {
             lappend rows [list $group $row]
         }
     }
+    return $rows
+}
 
-    # Find the nets of each row and the nets that need a spine
-    set rowNets {}
-    set seen {}
-    lappend rowNets vg
-    dict lappend seen vg array
-    set index 0
+# List the nets of the pass array and of each row
+# The array leads the list with its gate net vg.
+proc ::ladex::floorplan::rowNets {rows} {
+    set rowNets [list vg]
     foreach row $rows {
         set nets {}
         foreach member [lindex $row 1] {
@@ -431,21 +468,35 @@ proc ::ladex::floorplan::plan {layout leaf} {
             }
         }
         lappend rowNets [lsort $nets]
-        foreach net $nets {dict lappend seen $net $index}
-        incr index
+    }
+    return $rowNets
+}
+
+# Choose the nets that need a spine
+# Give a spine to every port and to every net of more than one row or of a
+# row and the array, in order with VDD first and FB and VOUT last.
+proc ::ladex::floorplan::spineNets {rowNets} {
+    variable ports
+    set seen {}
+    foreach nets $rowNets {
+        foreach net $nets {dict incr seen $net}
     }
     set spineNets {}
-    dict for {net where} $seen {
-        if {[llength $where] > 1 || $net in $ports} {
+    dict for {net count} $seen {
+        if {$count > 1 || $net in $ports} {
             lappend spineNets $net
         }
     }
     foreach net {VDD FB VOUT} {
         set spineNets [lsearch -all -inline -not -exact $spineNets $net]
     }
-    set spineNets [concat VDD [lsort $spineNets] FB VOUT]
+    return [concat VDD [lsort $spineNets] FB VOUT]
+}
 
-    # Place the spines at the left
+# Place the spines at the left
+# Return the x of each spine and the x past the last one.
+proc ::ladex::floorplan::placeSpines {spineNets} {
+    variable spinePitch
     set spineX {}
     set x 2.0
     foreach net $spineNets {
@@ -455,10 +506,15 @@ proc ::ladex::floorplan::plan {layout leaf} {
         dict set spineX $net $x
         set x [expr {$x + $spinePitch + $extra}]
     }
-    set rowsX [snap [expr {$x + 3.0}]]
-    set arrayX [snap [expr {$rowsX + 1.5}]]
+    return [list $spineX $x]
+}
 
-    # Shape the pass array
+# Shape the pass array above the power buses
+proc ::ladex::floorplan::shapeArray {layout arrayX} {
+    variable fingerPitch
+    variable fingerHeight
+    variable busHeight
+    variable busGap
     set mp [dict get $layout mp_fingers]
     set m8 [dict get $layout m8_fingers]
     set arrayRows [dict get $layout mp_rows]
@@ -475,15 +531,33 @@ proc ::ladex::floorplan::plan {layout leaf} {
     set arrayY [snap [expr {[lindex $vddBus 1] + 2.0}]]
     set arrayTop [snap [expr {$arrayY + $arrayRows * $fingerHeight}]]
     set arrayRight [snap [expr {$arrayX + $columns * $fingerPitch}]]
+    return [dict create rows $arrayRows columns $columns x $arrayX y $arrayY right $arrayRight top $arrayTop \
+        m8_places $m8Places vdd_bus $vddBus vout_bus $voutBus]
+}
 
-    # Tile the pass array
+# Give the facts of the pass array that the tiling, the extraction and the tests read
+proc ::ladex::floorplan::arrayFacts {shape m8Count mpCount straps strapX} {
+    dict with shape {}
+    return [dict create rows $rows columns $columns x $x y $y right $right top $top \
+        m8 $m8Count mp $mpCount m8_places $m8_places straps $straps strap_x $strapX \
+        vdd_bus $vdd_bus vout_bus $vout_bus]
+}
+
+# Tile the pass array
+# Return the counts of M8 and MP fingers placed.
+proc ::ladex::floorplan::tileArray {shape} {
+    variable fingerPitch
+    variable fingerHeight
+    set arrayX [dict get $shape x]
+    set arrayY [dict get $shape y]
+    set m8Places [dict get $shape m8_places]
     set m8Count 0
     set mpCount 0
-    for {set r 0} {$r < $arrayRows} {incr r} {
+    for {set r 0} {$r < [dict get $shape rows]} {incr r} {
         set y [expr {$arrayY + $r * $fingerHeight}]
         set flipped [expr {$r % 2}]
         set orientation [expr {$flipped ? "v" : ""}]
-        for {set c 0} {$c < $columns} {incr c} {
+        for {set c 0} {$c < [dict get $shape columns]} {incr c} {
             set x [expr {$arrayX + $c * $fingerPitch}]
             set isM8 [expr {[list $r $c] in $m8Places}]
             if {$isM8} {
@@ -495,12 +569,19 @@ proc ::ladex::floorplan::plan {layout leaf} {
             }
             arrayFinger $x $y $flipped $isM8
         }
-        arrayBands $arrayX $arrayRight $y $flipped
+        arrayBands $arrayX [dict get $shape right] $y $flipped
     }
+    return [list $m8Count $mpCount]
+}
 
-    # Join the gate rails at the left edge
-    # Rows pair up with their gate rails abutted, so each pair of rows has one
-    # rail on its shared edge.
+# Join the gate rails at the left edge
+# Rows pair up with their gate rails abutted, so each pair of rows has one
+# rail on its shared edge. Return the x of the collector that joins them.
+proc ::ladex::floorplan::joinGateRails {shape} {
+    variable fingerHeight
+    set arrayRows [dict get $shape rows]
+    set arrayX [dict get $shape x]
+    set arrayY [dict get $shape y]
     set collector [expr {$arrayX - 0.8}]
     set railYs {}
     for {set r 0} {$r < $arrayRows} {incr r 2} {
@@ -512,24 +593,33 @@ proc ::ladex::floorplan::plan {layout leaf} {
         pad via1 $collector $rail 0.7 0.2
     }
     paint metal2 [expr {$collector - 0.5}] [expr {[lindex $railYs 0] - 0.3}] \
-        [expr {$collector + 0.5}] $arrayTop
+        [expr {$collector + 0.5}] [dict get $shape top]
+    return $collector
+}
 
-    # Strap the array to the buses
-    # Stack metal4, metal5 and TopMetal1 in each strap. Via3 and TopVia1 sit in
-    # the strap's own band and via4 in the other band, since Magic keeps two
-    # vias that share a metal apart.
+# Strap the array to the buses
+# Stack metal4, metal5 and TopMetal1 in each strap. Via3 and TopVia1 sit in
+# the strap's own band and via4 in the other band, since Magic keeps two
+# vias that share a metal apart. Return the net and the x of each strap.
+proc ::ladex::floorplan::strapArray {shape} {
+    variable fingerHeight
+    variable strapWidth
+    variable strapPitch
+    set arrayY [dict get $shape y]
+    set arrayTop [dict get $shape top]
+    set arrayRight [dict get $shape right]
     set straps {}
     set strapX {}
     set strap 0
-    for {set sx [expr {$arrayX + 0.8}]} {$sx + $strapWidth <= $arrayRight - 0.5} {set sx [expr {$sx + $strapPitch}]} {
+    for {set sx [expr {[dict get $shape x] + 0.8}]} {$sx + $strapWidth <= $arrayRight - 0.5} {set sx [expr {$sx + $strapPitch}]} {
         set net [expr {$strap % 2 ? "VOUT" : "VDD"}]
-        set bus [expr {$net eq "VDD" ? $vddBus : $voutBus}]
+        set bus [expr {$net eq "VDD" ? [dict get $shape vdd_bus] : [dict get $shape vout_bus]}]
         paint metal6 $sx [expr {[lindex $bus 0] + 0.5}] [expr {$sx + $strapWidth}] $arrayTop
         paint via6 [expr {$sx + 0.05}] [expr {[lindex $bus 0] + 1.0}] [expr {$sx + $strapWidth - 0.05}] [expr {[lindex $bus 1] - 1.0}]
         paint metal4 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
         paint metal5 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
         set other [expr {$net eq "VDD" ? "VOUT" : "VDD"}]
-        for {set r 0} {$r < $arrayRows} {incr r} {
+        for {set r 0} {$r < [dict get $shape rows]} {incr r} {
             set y [expr {$arrayY + $r * $fingerHeight}]
             lassign [bandRange $y [expr {$r % 2}] $net] b0 b1
             paint via3 [expr {$sx + 0.2}] [expr {$b0 + 0.15}] [expr {$sx + 1.8}] [expr {$b1 - 0.15}]
@@ -541,79 +631,97 @@ proc ::ladex::floorplan::plan {layout leaf} {
         lappend strapX [snap $sx]
         incr strap
     }
+    return [list $straps $strapX]
+}
+
+# Paint the VDD and VOUT buses from their spines to the array's right edge
+proc ::ladex::floorplan::paintBuses {shape spineX} {
+    lassign [dict get $shape vdd_bus] vdd0 vdd1
+    lassign [dict get $shape vout_bus] vout0 vout1
     set left [expr {[dict get $spineX VDD] - 1.5}]
-    paint metal7 $left [lindex $vddBus 0] $arrayRight [lindex $vddBus 1]
-    paint metal7 [expr {[dict get $spineX VOUT] - 1.5}] [lindex $voutBus 0] $arrayRight [lindex $voutBus 1]
+    paint metal7 $left $vdd0 [dict get $shape right] $vdd1
+    paint metal7 [expr {[dict get $spineX VOUT] - 1.5}] $vout0 [dict get $shape right] $vout1
+}
 
-    # Route the array's gate net in the channel above it
-    set tracks {}
-    set y $arrayTop
-    set stubs [list [list vg $collector [expr {$arrayTop - 0.3}] metal2 0.3]]
-    set y [routeChannel $stubs $y [list vg] $spineX tracks]
-
-    # Place and route each row of cells
-    set blocks [list [list pass_array $arrayX $arrayY $arrayRight $arrayTop]]
+# Place and route each row of cells
+# Route the channel above each row. Return the rows' blocks, the right edge
+# and the top of the last channel.
+proc ::ladex::floorplan::placeRows {rows rowNets cells rowsX y right spineX tracksName} {
+    upvar 1 $tracksName tracks
+    set blocks {}
     set rowIndex 0
-    set right $arrayRight
     set instances 0
     foreach row $rows {
         lassign $row group members
         set rowY [expr {$y + 1.0}]
-        set height 0
-        foreach member $members {
-            set height [expr {max($height, [dict get $cells [lindex $member 0] height])}]
-        }
-        set x $rowsX
-        set previous {}
-        set stubs {}
-        foreach member $members {
-            lassign $member name nets
-            set cell [dict get $cells $name]
-            set rails {}
-            set pins {}
-            dict for {pin rectangle} [dict get $cell ports] {
-                lassign $rectangle layer px0 py0 px1 py1
-                if {$px0 <= 0 && $px1 >= [dict get $cell width]} {
-                    dict set rails $pin [dict get $nets $pin]
-                } else {
-                    lappend pins $pin
-                }
-            }
-            set abut [expr {$previous ne "" && [lindex $previous 0] eq $name && [lindex $previous 1] eq $rails}]
-            if {$previous ne "" && !$abut} {
-                set x [expr {$x + $cellGap}]
-            }
-            place $name ${group}_$instances $x $rowY
-            incr instances
-
-            # Start a run of rails with a stub left of it
-            if {!$abut} {
-                set offset 0.6
-                dict for {pin net} $rails {
-                    lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
-                    set railY [expr {$rowY + ($py0 + $py1) / 2.0}]
-                    paint $layer [expr {$x - $offset - 0.3}] [expr {$rowY + $py0}] $x [expr {$rowY + $py1}]
-                    lappend stubs [list $net [expr {$x - $offset}] $railY $layer [expr {$py1 - $py0}]]
-                    set offset [expr {$offset + 0.8}]
-                }
-            }
-
-            # Drop a stub on every other pin
-            dict for {pin at} [stubPlaces $cell $x $pins] {
-                lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
-                lappend stubs [list [dict get $nets $pin] $at [expr {$rowY + ($py0 + $py1) / 2.0}] $layer [expr {min(0.3, $py1 - $py0)}]]
-            }
-            set previous [list $name $rails]
-            set x [expr {$x + [dict get $cell width]}]
-        }
+        lassign [placeRow $group $members $cells $rowsX $rowY $instances] stubs x height
+        incr instances [llength $members]
         set right [expr {max($right, $x)}]
         lappend blocks [list $group $rowsX $rowY $x [expr {$rowY + $height}]]
         set y [routeChannel $stubs [expr {$rowY + $height}] [lindex $rowNets [expr {$rowIndex + 1}]] $spineX tracks]
         incr rowIndex
     }
+    return [list $blocks $right $y]
+}
 
-    # Tile the zero capacitor above the rows
-    set cz [dict get $layout cz_units]
+# Place one row of cells from the left
+# Abut cells of the same kind whose rails carry the same nets. Return the
+# stubs of the row's pins, its right end and its height.
+proc ::ladex::floorplan::placeRow {group members cells x rowY instances} {
+    variable cellGap
+    set height 0
+    foreach member $members {
+        set height [expr {max($height, [dict get $cells [lindex $member 0] height])}]
+    }
+    set previous {}
+    set stubs {}
+    foreach member $members {
+        lassign $member name nets
+        set cell [dict get $cells $name]
+        set rails {}
+        set pins {}
+        dict for {pin rectangle} [dict get $cell ports] {
+            lassign $rectangle layer px0 py0 px1 py1
+            if {$px0 <= 0 && $px1 >= [dict get $cell width]} {
+                dict set rails $pin [dict get $nets $pin]
+            } else {
+                lappend pins $pin
+            }
+        }
+        set abut [expr {$previous ne "" && [lindex $previous 0] eq $name && [lindex $previous 1] eq $rails}]
+        if {$previous ne "" && !$abut} {
+            set x [expr {$x + $cellGap}]
+        }
+        place $name ${group}_$instances $x $rowY
+        incr instances
+
+        # Start a run of rails with a stub left of it
+        if {!$abut} {
+            set offset 0.6
+            dict for {pin net} $rails {
+                lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
+                set railY [expr {$rowY + ($py0 + $py1) / 2.0}]
+                paint $layer [expr {$x - $offset - 0.3}] [expr {$rowY + $py0}] $x [expr {$rowY + $py1}]
+                lappend stubs [list $net [expr {$x - $offset}] $railY $layer [expr {$py1 - $py0}]]
+                set offset [expr {$offset + 0.8}]
+            }
+        }
+
+        # Drop a stub on every other pin
+        dict for {pin at} [stubPlaces $cell $x $pins] {
+            lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
+            lappend stubs [list [dict get $nets $pin] $at [expr {$rowY + ($py0 + $py1) / 2.0}] $layer [expr {min(0.3, $py1 - $py0)}]]
+        }
+        set previous [list $name $rails]
+        set x [expr {$x + [dict get $cell width]}]
+    }
+    return [list $stubs $x $height]
+}
+
+# Tile the zero capacitor above the rows
+# Return its block.
+proc ::ladex::floorplan::tileCapacitor {cz cells rowsX y} {
+    variable rowWidth
     set unit [dict get $cells cmim_unit width]
     set perRow [expr {max(1, min($cz, int(floor($rowWidth / $unit))))}]
     set czY [expr {$y + 2.0}]
@@ -626,10 +734,12 @@ proc ::ladex::floorplan::plan {layout leaf} {
         set czTop [expr {max($czTop, $cy + $unit)}]
         set czRight [expr {max($czRight, $cx + $unit)}]
     }
-    lappend blocks [list zero_capacitor $rowsX $czY $czRight $czTop]
-    set right [expr {max($right, $czRight)}]
+    return [list zero_capacitor $rowsX $czY $czRight $czTop]
+}
 
-    # Join the plates to VOUT and FB
+# Join the capacitor's plates to VOUT and FB
+proc ::ladex::floorplan::joinPlates {spineX rowsX czY unit tracksName} {
+    upvar 1 $tracksName tracks
     set vx [dict get $spineX VOUT]
     set fx [dict get $spineX FB]
     paint metal5 [expr {$vx - 0.15}] [expr {$czY + 1.0}] $rowsX [expr {$czY + 3.0}]
@@ -639,9 +749,12 @@ proc ::ladex::floorplan::plan {layout leaf} {
     pad metal5 $fx $plusY 1.0 1.0
     pad via5 $fx $plusY 0.8 0.8
     dict lappend tracks FB $plusY
+}
 
-    # Join VDD and VOUT spines to their buses
-    foreach {net bus} [list VDD $vddBus VOUT $voutBus] {
+# Join the VDD and VOUT spines to their buses
+proc ::ladex::floorplan::joinSpinesToBuses {spineX shape tracksName} {
+    upvar 1 $tracksName tracks
+    foreach {net bus} [list VDD [dict get $shape vdd_bus] VOUT [dict get $shape vout_bus]] {
         set sx [dict get $spineX $net]
         set b0 [lindex $bus 0]
         paint metal6 [expr {$sx - 1.5}] [expr {$b0 + 1.0}] [expr {$sx + 1.5}] [expr {$b0 + 6.3}]
@@ -650,8 +763,10 @@ proc ::ladex::floorplan::plan {layout leaf} {
         pad via5 $sx [expr {$b0 + 4.9}] 0.8 0.8
         dict lappend tracks $net [expr {$b0 + 4.9}]
     }
+}
 
-    # Draw the spines
+# Draw each spine over the span of its tracks
+proc ::ladex::floorplan::drawSpines {spineNets spineX tracks} {
     foreach net $spineNets {
         if {![dict exists $tracks $net]} {
             error "net $net has a spine but no track"
@@ -661,18 +776,24 @@ proc ::ladex::floorplan::plan {layout leaf} {
         set half [expr {[spineWidth $net] / 2.0}]
         paint metal5 [expr {$sx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$sx + $half}] [expr {[lindex $ys end] + $half}]
     }
+}
 
-    # Label the ports
+# Label the ports
+# Label VDD and VOUT on their buses and every other port at the foot of its spine.
+proc ::ladex::floorplan::labelPorts {spineX tracks shape} {
+    variable ports
     set index 1
     foreach net $ports {
         switch -- $net {
             VDD {
                 set sx [dict get $spineX VDD]
-                label VDD $index metal7 [expr {$sx - 1.5}] [lindex $vddBus 0] [expr {$sx + 1.5}] [lindex $vddBus 1]
+                lassign [dict get $shape vdd_bus] b0 b1
+                label VDD $index metal7 [expr {$sx - 1.5}] $b0 [expr {$sx + 1.5}] $b1
             }
             VOUT {
                 set sx [dict get $spineX VOUT]
-                label VOUT $index metal7 [expr {$sx - 1.5}] [lindex $voutBus 0] [expr {$sx + 1.5}] [lindex $voutBus 1]
+                lassign [dict get $shape vout_bus] b0 b1
+                label VOUT $index metal7 [expr {$sx - 1.5}] $b0 [expr {$sx + 1.5}] $b1
             }
             default {
                 set sx [dict get $spineX $net]
@@ -682,13 +803,6 @@ proc ::ladex::floorplan::plan {layout leaf} {
         }
         incr index
     }
-
-    set outline [list 0.000 0.000 [snap $right] [snap $czTop]]
-    return [dict create commands $commands blocks $blocks outline $outline \
-        array [dict create rows $arrayRows columns $columns x $arrayX y $arrayY right $arrayRight top $arrayTop \
-            m8 $m8Count mp $mpCount m8_places $m8Places straps $straps strap_x $strapX \
-            vdd_bus $vddBus vout_bus $voutBus] \
-        spines $spineX]
 }
 
 # Find the band of a net in a row of the array

@@ -61,7 +61,6 @@ proc ::ladex::model::micron {value} {
 # units in series merge into one conductance. Devices whose geometry the
 # tables do not hold are left out and listed.
 proc ::ladex::model::build {design sizing tables set op} {
-    variable grounds
     set voltages [dict get $op nodes]
     set stamps {}
     set skipped {}
@@ -76,49 +75,16 @@ proc ::ladex::model::build {design sizing tables set op} {
                 set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
                 set width [micron [dict get $parameters w]]
                 set length [micron [dict get $parameters l]]
-                lassign $pins drain gate source bulk
-                if {[catch {::ladex::gmid::path $set $kind $tables $width}]} {
+                set table [deviceTable $tables $set $kind $width $length]
+                if {$table eq ""} {
                     lappend skipped $name
                     continue
                 }
-                set table [::ladex::gmid::table $tables $set $kind $width]
-                upvar #0 $table data
-                set lengthAxis $data(axis,l)
-                if {$length < [lindex $lengthAxis 0] || $length > [lindex $lengthAxis end]} {
-                    lappend skipped $name
-                    continue
+                lassign [stampMos $device $table $kind $width $length $voltages] values deviceStamps
+                dict for {quantity value} $values {
+                    dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + $value}]
                 }
-                foreach pin $pins {
-                    if {![dict exists $voltages $pin]} {
-                        error "the operating point gives no voltage for node $pin of $name"
-                    }
-                }
-                set vd [dict get $voltages $drain]
-                set vg [dict get $voltages $gate]
-                set vs [dict get $voltages $source]
-                set vb [dict get $voltages $bulk]
-                set sign [expr {$kind eq "nmos" ? 1.0 : -1.0}]
-
-                # Swap drain and source of a device biased backwards
-                if {$sign * ($vd - $vs) < 0} {
-                    lassign [list $drain $source $vd $vs] source drain vs vd
-                }
-                set vgs [expr {max(0.0, $sign * ($vg - $vs))}]
-                set vds [expr {$sign * ($vd - $vs)}]
-                set vsb [expr {max(0.0, $sign * ($vs - $vb))}]
-                lassign [::ladex::gmid::lookup $table {gm gds gmb cgg cgs cgd cdd} $length $vgs $vds $vsb] \
-                    gm gds gmb cgg cgs cgd cdd
-                foreach quantity {gm gds gmb cgg cgs cgd cdd} {
-                    set $quantity [expr {[set $quantity] * $width * $count}]
-                    dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + [set $quantity]}]
-                }
-                lappend stamps [list vccs $drain $source $gate $source $gm $base] \
-                    [list vccs $drain $source $bulk $source $gmb $base] \
-                    [list g $drain $source $gds $base] \
-                    [list c $gate $source $cgs $base] \
-                    [list c $gate $drain $cgd $base] \
-                    [list c $gate $bulk [expr {max(0.0, $cgg - $cgs - $cgd)}] $base] \
-                    [list c $drain $bulk [expr {max(0.0, $cdd - $cgd)}] $base]
+                lappend stamps {*}$deviceStamps
             }
             rppd {
                 if {$count != 1} {
@@ -138,8 +104,70 @@ proc ::ladex::model::build {design sizing tables set op} {
             }
         }
     }
+    foreach resistor [mergeSeries $resistors $stamps $voltages] {
+        lassign $resistor a b value
+        lappend stamps [list g $a $b [expr {1.0 / $value}] R]
+    }
+    return [dict create stamps $stamps skipped $skipped totals $totals]
+}
 
-    # Merge resistors in series through nodes that nothing else touches
+# Give the table of a MOS device, or "" where the tables hold no such width or length
+proc ::ladex::model::deviceTable {tables set kind width length} {
+    if {[catch {::ladex::gmid::path $set $kind $tables $width}]} {
+        return ""
+    }
+    set table [::ladex::gmid::table $tables $set $kind $width]
+    upvar #0 $table data
+    set lengthAxis $data(axis,l)
+    if {$length < [lindex $lengthAxis 0] || $length > [lindex $lengthAxis end]} {
+        return ""
+    }
+    return $table
+}
+
+# Stamp one MOS device at its operating point
+# Return its small-signal values, scaled by its width and count, and its
+# stamps.
+proc ::ladex::model::stampMos {device table kind width length voltages} {
+    dict with device {}
+    foreach pin $pins {
+        if {![dict exists $voltages $pin]} {
+            error "the operating point gives no voltage for node $pin of $name"
+        }
+    }
+    lassign $pins drain gate source bulk
+    set vd [dict get $voltages $drain]
+    set vg [dict get $voltages $gate]
+    set vs [dict get $voltages $source]
+    set vb [dict get $voltages $bulk]
+    set sign [expr {$kind eq "nmos" ? 1.0 : -1.0}]
+
+    # Swap drain and source of a device biased backwards
+    if {$sign * ($vd - $vs) < 0} {
+        lassign [list $drain $source $vd $vs] source drain vs vd
+    }
+    set vgs [expr {max(0.0, $sign * ($vg - $vs))}]
+    set vds [expr {$sign * ($vd - $vs)}]
+    set vsb [expr {max(0.0, $sign * ($vs - $vb))}]
+    lassign [::ladex::gmid::lookup $table {gm gds gmb cgg cgs cgd cdd} $length $vgs $vds $vsb] \
+        gm gds gmb cgg cgs cgd cdd
+    set values {}
+    foreach quantity {gm gds gmb cgg cgs cgd cdd} {
+        set $quantity [expr {[set $quantity] * $width * $count}]
+        dict set values $quantity [set $quantity]
+    }
+    set stamps [list [list vccs $drain $source $gate $source $gm $base] \
+        [list vccs $drain $source $bulk $source $gmb $base] \
+        [list g $drain $source $gds $base] \
+        [list c $gate $source $cgs $base] \
+        [list c $gate $drain $cgd $base] \
+        [list c $gate $bulk [expr {max(0.0, $cgg - $cgs - $cgd)}] $base] \
+        [list c $drain $bulk [expr {max(0.0, $cdd - $cgd)}] $base]]
+    return [list $values $stamps]
+}
+
+# Merge resistors in series through nodes that nothing else touches
+proc ::ladex::model::mergeSeries {resistors stamps voltages} {
     set touched {}
     foreach stamp $stamps {
         foreach node [nodesOf $stamp] {dict incr touched $node}
@@ -162,11 +190,7 @@ proc ::ladex::model::build {design sizing tables set op} {
         }
         if {!$merged} break
     }
-    foreach resistor $resistors {
-        lassign $resistor a b value
-        lappend stamps [list g $a $b [expr {1.0 / $value}] R]
-    }
-    return [dict create stamps $stamps skipped $skipped totals $totals]
+    return $resistors
 }
 
 # Give a value of a nested dictionary, or zero where it has none

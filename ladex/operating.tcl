@@ -128,106 +128,144 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
     set m5 [expr {[dict exists $sizing m5_fingers] ? [dict get $sizing m5_fingers] : ""}]
     set key [list [dict remove $design cz_units] $m5 $tables $set $load $ohms]
     if {[info exists solved($key)]} {return $solved($key)}
-    set solved($key) [solveNew $design $sizing $tables $set $load $ohms]
+    set solved($key) [solveRegulator $design $sizing $tables $set $load $ohms]
 }
 
-# Solve an operating point that no earlier call has solved
-proc ::ladex::operating::solveNew {design sizing tables set load ohms} {
-    dict with design {}
-    set table [list ::ladex::gmid::table $tables $set]
-    set unitN [{*}$table nmos $unit_width]
-    set unitP [{*}$table pmos $unit_width]
-    set passP [{*}$table pmos $finger_width]
-    set stageN [{*}$table nmos $m6_width]
-    set mpWidth [expr {$mp_fingers * $finger_width}]
-    set m8Width [expr {$m8_fingers * $finger_width}]
-    set m7Width [expr {$k * $m6_width}]
-    set pairWidth [expr {$pair_units * $unit_width}]
-    set tailWidth [expr {$tail_units * $unit_width}]
-    set referenceWidth [expr {$reference_units * $unit_width}]
-    set beta [expr {double($r2_units) / ($r1_units + $r2_units)}]
+# Solve the regulator's operating point, which no earlier call has solved
+# Each step reads the point after the design, so that the point's VOUT
+# replaces the design's aim of the same name.
+proc ::ladex::operating::solveRegulator {design sizing tables set load ohms} {
+    set beta [expr {double([dict get $design r2_units]) / ([dict get $design r1_units] + [dict get $design r2_units])}]
     set sized [dict exists $sizing m5_fingers]
+    set point [solveReference $design $tables $set]
 
-    # Bias diode
-    set vb [::ladex::gmid::solve $unitN id [expr {$ibias / $bias_units / $unit_width}] $unit_length 0 0 1]
+    # Clamp, off while the bias flows
+    set detector [clamp $design $tables $set [dict get $point pb]]
+    dict set point cg [dict get $detector cg]
+    dict set point cn 0.0
 
-    # Reference branch, MBN into the pMOS diode MBP
+    # Start from VOUT on its aim and the pair at half the tail
+    dict set point vout [expr {[dict get $design vref] / $beta}]
+    dict set point i1 [expr {[dict get $design tail_units] * [dict get $design ibias] / [dict get $design bias_units] / 2}]
+    for {set outer 0} {$outer < 2} {incr outer} {
+        set point [dict merge $point [solvePassDevice $design $tables $set $load $ohms $point]]
+        set point [dict merge $point [solveGainStages $design $sizing $tables $set $point]]
+        set point [dict merge $point [balanceInputPair $design $tables $set $sized $point]]
+        if {!$sized} break
+        dict set point vout [expr {[dict get $point eain] / $beta}]
+    }
+    return [gatherPoint $design $set $load $beta $point $detector]
+}
+
+# Solve the bias diode and the reference branch, MBN into the pMOS diode MBP
+proc ::ladex::operating::solveReference {design tables set} {
+    dict with design {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set referenceWidth [expr {$reference_units * $unit_width}]
+    set vb [biasVoltage $design $tables $set]
     set balance [list apply {{unitN unitP width l vb vdd pb} {
         expr {[::ladex::operating::current $unitN $width $l $vb $pb]
             - [::ladex::operating::current $unitP $width $l [expr {$vdd - $pb}] [expr {$vdd - $pb}]]}
     }} $unitN $unitP $referenceWidth $unit_length $vb $vdd]
     set pb [bisect $balance 0.0 $vdd "reference node voltage"]
     set reference [current $unitN $referenceWidth $unit_length $vb $pb]
+    return [dict create vb $vb pb $pb reference $reference]
+}
 
-    # Clamp, off while the bias flows
-    set detector [clamp $design $tables $set $pb]
-    set cg [dict get $detector cg]
-    set cn 0.0
-    set switchP [{*}$table pmos $unit_width]
-    set switchN [{*}$table nmos $unit_width]
+# Solve the pass device's current and gate at the point's VOUT
+proc ::ladex::operating::solvePassDevice {design tables set load ohms point} {
+    dict with design {}
+    dict with point {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set switchN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set passP [::ladex::gmid::table $tables $set pmos $finger_width]
+    set mpWidth [expr {$mp_fingers * $finger_width}]
+    set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
+    set discharge [current $switchN $unit_width $switch_length [expr {$cn}] $vout]
+    set minimum [expr {$minload_units > 0 ? [current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout] : 0.0}]
+    set iMP [expr {$load + $divider + $discharge + $minimum}]
+    set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
+    set vg [expr {$vdd - $vsgP}]
+    return [dict create divider $divider minimum $minimum iMP $iMP vsgP $vsgP vg $vg]
+}
 
-    set vout [expr {$vref / $beta}]
-    set x3 [expr {$vdd - 0.4}]
-    set i1 [expr {$tail_units * $ibias / $bias_units / 2}]
-    for {set outer 0} {$outer < 2} {incr outer} {
+# Solve the third and second stages back from the pass device's gate
+# M8 and Ibleed2 set M7's current, M7 sets n2, n2 sets M6 and Ibleed1, and a
+# sized M5 then sets v1.
+proc ::ladex::operating::solveGainStages {design sizing tables set point} {
+    dict with design {}
+    dict with point {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set switchP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set passP [::ladex::gmid::table $tables $set pmos $finger_width]
+    set stageN [::ladex::gmid::table $tables $set nmos $m6_width]
+    set m8Width [expr {$m8_fingers * $finger_width}]
+    set m7Width [expr {$k * $m6_width}]
 
-        # Divider and pass device
-        set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
-        set discharge [current $switchN $unit_width $switch_length [expr {$cn}] $vout]
-        set minimum [expr {$minload_units > 0 ? [current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout] : 0.0}]
-        set iMP [expr {$load + $divider + $discharge + $minimum}]
-        set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
-        set vg [expr {$vdd - $vsgP}]
+    # M8 at the gate voltage of MP, as a diode
+    set i8 [current $passP $m8Width $mp_length $vsgP $vsgP]
 
-        # M8 at the gate voltage of MP, as a diode
-        set i8 [current $passP $m8Width $mp_length $vsgP $vsgP]
+    # Ibleed2 into vg
+    set bleed2 [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]
 
-        # Ibleed2 into vg
-        set bleed2 [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]
+    # M7 sinks M8, Ibleed2 and the clamp's leakage into vg
+    set holdG [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
+    set i7 [expr {$i8 + $bleed2 + $holdG}]
+    set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width}] $m6_length $vg 0]
 
-        # M7 sinks M8, Ibleed2 and the clamp's leakage into vg
-        set holdG [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
-        set i7 [expr {$i8 + $bleed2 + $holdG}]
-        set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width}] $m6_length $vg 0]
+    # M6 and Ibleed1 at n2
+    set i6 [current $stageN $m6_width $m6_length $n2 $n2]
+    set bleed1 [current $unitN [expr {$bleed1_units * $unit_width}] $unit_length $vb $n2]
+    set i5 [expr {$i6 + $bleed1}]
+    set stages [dict create i8 $i8 bleed2 $bleed2 i7 $i7 n2 $n2 i6 $i6 bleed1 $bleed1 i5 $i5]
 
-        # M6 and Ibleed1 at n2
-        set i6 [current $stageN $m6_width $m6_length $n2 $n2]
-        set bleed1 [current $unitN [expr {$bleed1_units * $unit_width}] $unit_length $vb $n2]
-        set i5 [expr {$i6 + $bleed1}]
-
-        # M5 sets v1
-        if {$sized} {
-            set m5Width [expr {[dict get $sizing m5_fingers] * $unit_width}]
-            set v1 [expr {$vdd - [::ladex::gmid::solve $unitP id [expr {$i5 / $m5Width}] $m5_length [expr {$vdd - $n2}] 0]}]
-        }
-
-        # Balance the pair against the load mirror
-        # Without a sized M5, put v1 on the level of the M3 diode, as the
-        # sizing of M5 asks, which leaves the input at VREF.
-        for {set inner 0} {$inner < 4} {incr inner} {
-            set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
-            set x3 [expr {$vdd - $vsg3}]
-            if {!$sized} {set v1 $x3}
-            set i4 [expr {[current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
-                + [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
-            set right [list apply {{unitN width l vref v1 i4 tail} {
-                expr {[::ladex::operating::current $unitN $width $l [expr {$vref - $tail}] [expr {$v1 - $tail}] $tail] - $i4}
-            }} $unitN $pairWidth $unit_length $vref $v1 $i4]
-            set tail [bisect $right 0.0 [expr {$vref - 0.05}] "tail node voltage"]
-            set itail [current $unitN $tailWidth $unit_length $vb $tail]
-            # Step half way, since the mirror moves i4 almost one to one with i1
-            set i1 [expr {($i1 + $itail - $i4) / 2.0}]
-            if {$i1 <= 0} {
-                error "the load mirror takes all of the tail at $set"
-            }
-            set vgs1 [::ladex::gmid::solve $unitN id [expr {$i1 / $pairWidth}] $unit_length [expr {$x3 - $tail}] $tail]
-            set eain [expr {$tail + $vgs1}]
-        }
-        if {!$sized} break
-        set vout [expr {$eain / $beta}]
+    # M5 sets v1
+    if {[dict exists $sizing m5_fingers]} {
+        set m5Width [expr {[dict get $sizing m5_fingers] * $unit_width}]
+        dict set stages v1 [expr {$vdd - [::ladex::gmid::solve $unitP id [expr {$i5 / $m5Width}] $m5_length [expr {$vdd - $n2}] 0]}]
     }
+    return $stages
+}
 
-    # Gather the figures
+# Balance the input pair against its load mirror
+# Without a sized M5, put v1 on the level of the M3 diode, as the sizing of
+# M5 asks, which leaves the input at VREF.
+proc ::ladex::operating::balanceInputPair {design tables set sized point} {
+    dict with design {}
+    dict with point {}
+    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
+    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set switchP [::ladex::gmid::table $tables $set pmos $unit_width]
+    set pairWidth [expr {$pair_units * $unit_width}]
+    set tailWidth [expr {$tail_units * $unit_width}]
+    for {set inner 0} {$inner < 4} {incr inner} {
+        set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
+        set x3 [expr {$vdd - $vsg3}]
+        if {!$sized} {set v1 $x3}
+        set i4 [expr {[current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
+            + [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
+        set right [list apply {{unitN width l vref v1 i4 tail} {
+            expr {[::ladex::operating::current $unitN $width $l [expr {$vref - $tail}] [expr {$v1 - $tail}] $tail] - $i4}
+        }} $unitN $pairWidth $unit_length $vref $v1 $i4]
+        set tail [bisect $right 0.0 [expr {$vref - 0.05}] "tail node voltage"]
+        set itail [current $unitN $tailWidth $unit_length $vb $tail]
+        # Step half way, since the mirror moves i4 almost one to one with i1
+        set i1 [expr {($i1 + $itail - $i4) / 2.0}]
+        if {$i1 <= 0} {
+            error "the load mirror takes all of the tail at $set"
+        }
+        set vgs1 [::ladex::gmid::solve $unitN id [expr {$i1 / $pairWidth}] $unit_length [expr {$x3 - $tail}] $tail]
+        set eain [expr {$tail + $vgs1}]
+    }
+    return [dict create vsg3 $vsg3 x3 $x3 v1 $v1 i4 $i4 tail $tail itail $itail i1 $i1 eain $eain]
+}
+
+# Gather the figures of a solved point and give every node of the netlist its voltage
+proc ::ladex::operating::gatherPoint {design set load beta point detector} {
+    dict with design {}
+    dict with point {}
     set op [dict create set $set load $load vout $vout eain $eain vb $vb pb $pb reference $reference \
         divider $divider mp $iMP vg $vg m8 $i8 bleed2 $bleed2 m7 $i7 n2 $n2 m6 $i6 bleed1 $bleed1 m5 $i5 \
         v1 $v1 tail_node $tail tail $itail m1 $i1 m2 $i4 x3 $x3 vsg3 $vsg3]
@@ -236,7 +274,7 @@ proc ::ladex::operating::solveNew {design sizing tables set load ohms} {
     dict set op cg $cg
     dict set op supply [expr {$ibias + $itail + $reference + $i7 + $i5 + $iMP + [dict get $detector current]}]
 
-    # Give every node of the netlist its voltage
+    # Nodes
     set nodes [dict create VDD $vdd VSS 0.0 VREF $vref IBIAS $vb tail $tail x3 $x3 v1 $v1 \
         n2 $n2 vg $vg VOUT $vout FB [expr {$vout * $beta}] EAIN $eain pb $pb cg $cg cn $cn]
     set index 0
