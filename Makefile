@@ -10,8 +10,14 @@ BUILD := build
 TIMES := $(BUILD)/times.txt
 
 # Time a step and append it to the list that CI prints
+# Pass a step that calls make through a variable, never as $(MAKE) itself,
+# since make runs a line that names $(MAKE) even in a dry run and the time
+# would be appended.
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
+
+# Remove a target whose recipe fails after it changed the target
+.DELETE_ON_ERROR:
 
 .PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check datasheet-runs plots pending times clean
 
@@ -28,8 +34,10 @@ $(BUILD):
 	mkdir -p $(BUILD)
 
 # Leaf cells
+DRAW_LEAF = $(MAKE) -C layout leaf
+
 leaf: | $(BUILD)
-	@$(call timed,leaf,$(MAKE) -C layout leaf)
+	@$(call timed,leaf,$(DRAW_LEAF))
 
 # gm/ID tables
 gmid: $(GMID)
@@ -64,17 +72,20 @@ $(LAYOUT): $(NETLIST) ladex/floorplan.tcl layout/tile_core.tcl layout/tile_top.t
 EXTRACTED := $(BUILD)/reduced/ldo.spice
 FULL_EXTRACTION := -D core_extracted= -D ldo_extracted= -D wiring=rc
 
+# Extract and reduce, for the rule and for reextract
+REEXTRACT = signoff extract signoff/ldo.toml ldo_core ldo $(FULL_EXTRACTION) --out $(BUILD)/signoff_extract --to $(BUILD)/extracted \
+	&& $(TCLSH) ladex/ladex extraction
+
 extraction: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) ladex/extraction.tcl
-	@$(call timed,extraction,$(MAKE) -s reextract)
+	@$(call timed,extraction,$(REEXTRACT))
 
 # Extract the layout as it stands, with no prerequisites
 # The fault entries call this after they tile the faulted layout, so that make
 # never looks at the tables or the sizing of the copy.
 reextract:
-	signoff extract signoff/ldo.toml ldo_core ldo $(FULL_EXTRACTION) --out $(BUILD)/signoff_extract --to $(BUILD)/extracted
-	$(TCLSH) ladex/ladex extraction
+	$(REEXTRACT)
 
 # Comparison of the reduced extraction with the full one, outside CI
 COMPARE := --corner tt --samples 0 --at temp=27 --at iload=10m --at esr=10m

@@ -53,7 +53,7 @@ The outline is 95% of the 0.04 mm2 that the specification allows. The pass array
 Building the layout
 -------------------
 
-You run ``make layout``. It runs ``ladex layout``, which runs two Magic scripts. ``layout/tile_core.tcl`` reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``layout/tile_top.tcl`` places the core in ``ldo``, joins FB to EAIN and writes ``build/layout/ldo.mag``, ``build/gds/ldo.gds`` and the LEF view ``build/lef/ldo.lef``. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
+You run ``make layout``. It runs ``ladex layout``, which runs two Magic scripts. ``layout/tile_core.tcl`` reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``layout/tile_top.tcl`` places the core in ``ldo``, joins FB to EAIN and writes ``build/layout/ldo.mag``, ``build/gds/ldo.gds`` and the LEF view ``build/lef/ldo.lef``. Both scripts write into a scratch folder, and ``ladex layout`` moves the views to these names only when both succeeded, ``ldo_core.mag`` last, since make takes it as the target. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
 
 .. list-table:: Options of ``ladex layout``
    :header-rows: 1

@@ -3,6 +3,7 @@
 package provide ladex::check 1.0
 package require ladex::kit
 package require ladex::predict
+package require ladex::output
 
 namespace eval ::ladex::check {
     # Figure, bench, how the error is taken, and the goal of the extended form
@@ -262,10 +263,6 @@ proc ::ladex::check::main {options} {
         lassign $row form set load esr figure predicted simulated error
         lappend lines [join [list $form $set $load $esr $figure [format %.6g $predicted] [format %.6g $simulated] [format %.4g $error]] \t]
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel [join $lines \n]
-    close $channel
     lassign [report $rows] text misses
     lappend text ""
     if {[llength $misses]} {
@@ -275,9 +272,7 @@ proc ::ladex::check::main {options} {
         lappend text "check: the extended form meets its goals at every item"
     }
     set summary [file rootname $out]_worst.txt
-    set channel [open $summary w]
-    puts $channel [join $text \n]
-    close $channel
+    ::ladex::output::writeFiles [list $summary "[join $text \n]\n" $out "[join $lines \n]\n"]
     puts [join $text \n]
     puts "check: wrote $out and $summary"
 }

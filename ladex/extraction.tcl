@@ -2,6 +2,7 @@
 
 package provide ladex::extraction 1.0
 package require ladex::floorplan
+package require ladex::output
 
 namespace eval ::ladex::extraction {
     # Typical sheet resistances in Ohm a square and via resistances in Ohm a
@@ -426,17 +427,12 @@ proc ::ladex::extraction::reduce {path plan} {
     return [list $header $kept [dict get $network lines] $counts]
 }
 
-# Write a reduced netlist
-proc ::ladex::extraction::write {path source header kept lines} {
+# Give the text of a reduced netlist
+proc ::ladex::extraction::text {source header kept lines} {
     set cell [lindex [split $header " "] 1]
-    set channel [open $path w]
-    puts $channel "* $cell, Magic's extraction from [file tail $source] with the pass array's network reduced by ladex extraction"
-    puts $channel $header
-    puts $channel [join $kept \n]
-    puts $channel "* Pass array, its bands, straps, vias and buses"
-    puts $channel [join $lines \n]
-    puts $channel ".ends $cell"
-    close $channel
+    return [join [list \
+        "* $cell, Magic's extraction from [file tail $source] with the pass array's network reduced by ladex extraction" \
+        $header [join $kept \n] "* Pass array, its bands, straps, vias and buses" [join $lines \n] ".ends $cell" ""] \n]
 }
 
 # Reduce the extractions of ldo_core and ldo
@@ -457,15 +453,20 @@ proc ::ladex::extraction::main {options} {
     set start [clock milliseconds]
     set layout [::ladex::floorplan::readLayout $parameters]
     set plan [::ladex::floorplan::plan $layout [file join $::ladex::root layout leaf]]
-    file mkdir $out
+
+    # Reduce every cell before any is written
+    set files {}
     foreach cell $cells {
         set source [file join $in $cell.spice]
         lassign [reduce $source $plan] header kept lines counts
-        write [file join $out $cell.spice] $source $header $kept $lines
+        lappend files [file join $out $cell.spice] [text $source $header $kept $lines]
         puts [format "extraction: %s, %d pass fingers into %d devices, %d resistors of Magic kept and %d laid in, %.3g F of coupling inside the joined nets dropped" \
             $cell [dict get $counts fingers] [dict get $counts devices] [dict get $counts kept] \
             [dict get $counts resistors] [dict get $counts dropped]]
     }
+
+    # Write them in the order given, ldo, the target of make, last
+    ::ladex::output::writeFiles $files
     puts [format "extraction: wrote %s in %.1f s" $out [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
@@ -541,9 +542,7 @@ proc ::ladex::extraction::compareMain {options} {
     } else {
         append text "\ncompare: the reduced extraction is within every limit"
     }
-    set channel [open $reportPath w]
-    puts $channel $text
-    close $channel
+    ::ladex::output::writeFiles [list $reportPath "$text\n"]
     puts $text
     if {[llength $misses]} {
         error "the reduced extraction misses at [join $misses {, }]"

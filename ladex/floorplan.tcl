@@ -940,15 +940,63 @@ proc ::ladex::floorplan::main {options} {
     if {[auto_execok magic] eq ""} {
         error "magic is not on the PATH"
     }
-    set environment [list PDK=$kit PDK_ROOT=$pdkRoot LAYOUT_PARAMETERS=$parameters]
-    if {$out ne ""} {lappend environment LAYOUT_OUT=$out}
-    foreach {script mark} {tile_core ldo_core.gds tile_top ldo.lef} {
-        set path [file join $::ladex::root layout $script.tcl]
-        set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} output]
-        set lines [lsearch -all -inline [split $output \n] $script:*]
-        puts [join $lines \n]
-        if {$status || ![llength [lsearch -all $lines "$script: wrote*$mark"]]} {
-            error "$script failed"
-        }
+    tile $rc $parameters $out [list PDK=$kit PDK_ROOT=$pdkRoot]
+}
+
+# Tile ldo_core and ldo in a scratch folder and move the views into place
+# Check the parameters and every final name first. Move the views only when
+# both of Magic's scripts succeeded, ldo_core.mag, the target of make, last.
+proc ::ladex::floorplan::tile {rc parameters out kitEnvironment} {
+    # Load the writer here, since Magic's scripts source this file without
+    # ladex's packages on their path.
+    package require ladex::output
+    readLayout $parameters
+    if {$out eq ""} {
+        set build [file join $::ladex::root build]
+        set folders [dict create mag [file join $build layout] gds [file join $build gds] lef [file join $build lef]]
+    } else {
+        set folders [dict create mag $out gds $out lef $out]
     }
+    set finals {}
+    foreach {name kind} {ldo_core.gds gds ldo.gds gds ldo.lef lef ldo.mag mag ldo_core.mag mag} {
+        lappend finals $name [file join [dict get $folders $kind] $name]
+    }
+    ::ladex::output::check [dict values $finals]
+
+    # Run both scripts into the scratch folder
+    # Give tile_top the core's final folder, which ldo.mag must name.
+    set scratch [::ladex::output::partial [file join [dict get $folders mag] tile]]
+    file delete -force $scratch
+    file mkdir $scratch
+    set environment [concat $kitEnvironment [list LAYOUT_PARAMETERS=$parameters LAYOUT_OUT=$scratch \
+        LAYOUT_CORE_FOLDER=[dict get $folders mag]]]
+    try {
+        foreach {script mark} {tile_core ldo_core.gds tile_top ldo.lef} {
+            set path [file join $::ladex::root layout $script.tcl]
+            set status [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} output]
+            set lines [split [string map {"\nchild process exited abnormally" ""} $output] \n]
+            puts [join [lsearch -all -inline $lines $script:*] \n]
+            if {$status || ![llength [lsearch -all $lines "$script: wrote*$mark"]]} {
+                error "$script failed: [magicReason $lines $script]"
+            }
+        }
+        set moves {}
+        dict for {name final} $finals {
+            lappend moves [file join $scratch $name] $final
+        }
+        ::ladex::output::place $moves
+    } finally {
+        file delete -force $scratch
+    }
+    puts "layout: moved ldo_core and ldo into [join [lsort -unique [dict values $folders]] {, }]"
+}
+
+# Give the last lines that Magic printed after it loaded a script
+proc ::ladex::floorplan::magicReason {lines script} {
+    set start [lsearch -glob $lines "Loading \"*$script.tcl\" from command line."]
+    set said [lsearch -all -inline -not -regexp [lrange $lines [expr {$start + 1}] end] {^\s*$}]
+    if {![llength $said]} {
+        return "Magic printed nothing after it loaded $script.tcl"
+    }
+    return [join [lrange $said end-4 end] \n]
 }

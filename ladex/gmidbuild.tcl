@@ -3,6 +3,7 @@
 package provide ladex::gmidbuild 1.0
 package require ladex::kit
 package require ladex::gmid
+package require ladex::output
 
 namespace eval ::ladex::gmidbuild {
     variable devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
@@ -315,9 +316,7 @@ proc ::ladex::gmidbuild::convert {name folder files} {
     return ok
 }
 
-# Write a file at once
+# Write a file whole
 proc ::ladex::gmidbuild::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    ::ladex::output::writeFiles [list $path $text]
 }

@@ -4,10 +4,20 @@ package provide ladex::netlist 1.0
 package require ladex::kit
 package require ladex::size
 package require ladex::floorplan
+package require ladex::output
 
 namespace eval ::ladex::netlist {
     variable nmos sg13_lv_nmos
     variable pmos sg13_lv_pmos
+
+    # Values of a sizing file that are counts or drawn sizes
+    # Every other value need only be a number. The design may leave out the
+    # minimum load, so its count alone may be zero.
+    variable counts [concat \
+        [lmap key [concat $::ladex::size::counts r1_units r2_units] {string cat design($key)}] \
+        {sizing(second,m5_fingers) sizing(pass,fingers)}]
+    variable optionalCounts {design(minload_units)}
+    variable sizes [lmap key [dict keys $::ladex::floorplan::drawn] {string cat design($key)}]
 }
 
 # Read a sizing file into a dictionary
@@ -30,10 +40,35 @@ proc ::ladex::netlist::readSizing {path} {
             error "$path gives no design($key)"
         }
     }
+    checkValues $path design $design
+    checkValues $path sizing $sizing
     if {![dict exists $sizing second,m5_fingers]} {
         error "$path gives no sizing(second,m5_fingers)"
     }
     return [list $design $sizing]
+}
+
+# Check that every value of one array of a sizing file is a number of its kind
+proc ::ladex::netlist::checkValues {path array values} {
+    variable counts
+    variable optionalCounts
+    variable sizes
+    dict for {key value} $values {
+        set name $array\($key)
+        if {$name in $optionalCounts} {
+            if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                error "$path gives $name = '$value', not a whole count"
+            }
+        } elseif {$name in $counts} {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                error "$path gives $name = '$value', not a whole positive count"
+            }
+        } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$path gives $name = '$value', not a number"
+        } elseif {$name in $sizes && $value <= 0} {
+            error "$path gives $name = '$value', not a positive size"
+        }
+    }
 }
 
 # Repeat one device as separate instances
@@ -163,22 +198,15 @@ proc ::ladex::netlist::main {options} {
     }
     lassign [readSizing $sizingFile] design sizing
     set header "* Written by ladex netlist from [file tail $sizingFile]. Do not edit."
-    file mkdir [file join $out netlist] [file join $out ldo]
 
-    # Write ldo_core
-    set channel [open [file join $out netlist ldo_core.spice] w]
-    puts $channel "$header\n"
-    puts $channel [join [core $design $sizing] \n]
-    close $channel
+    # Build ldo_core
+    set core "$header\n\n[join [core $design $sizing] \n]\n"
 
-    # Write ldo, which joins FB and EAIN with a strap
-    set channel [open [file join $out netlist ldo.spice] w]
-    puts $channel "$header\n"
-    puts $channel [join [list ".subckt ldo VDD VSS VREF IBIAS VOUT" \
-        "Xcore VDD VSS VREF IBIAS VOUT FB FB ldo_core" ".ends ldo"] \n]
-    close $channel
+    # Build ldo, which joins FB and EAIN with a strap
+    set top "$header\n\n[join [list ".subckt ldo VDD VSS VREF IBIAS VOUT" \
+        "Xcore VDD VSS VREF IBIAS VOUT FB FB ldo_core" ".ends ldo"] \n]\n"
 
-    # Write the layout parameters
+    # Build the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
     foreach key $::ladex::size::netlistKeys {
         lappend lines "set layout($key) [dict get $design $key]"
@@ -186,8 +214,11 @@ proc ::ladex::netlist::main {options} {
     lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"
     set rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]
     lappend lines "set layout(mp_rows) $rows"
-    set channel [open [file join $out ldo layout.tcl] w]
-    puts $channel [join $lines \n]
-    close $channel
+
+    # Write all three, ldo_core last, since make takes it as the target
+    ::ladex::output::writeFiles [list \
+        [file join $out netlist ldo.spice] $top \
+        [file join $out ldo layout.tcl] "[join $lines \n]\n" \
+        [file join $out netlist ldo_core.spice] $core]
     puts "netlist: wrote [file join $out netlist ldo_core.spice], ldo.spice and [file join $out ldo layout.tcl]"
 }

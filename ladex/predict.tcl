@@ -6,6 +6,7 @@ package require ladex::netlist
 package require ladex::operating
 package require ladex::model
 package require ladex::linear
+package require ladex::output
 package require ladex::loop
 package require ladex::psr
 
@@ -505,10 +506,7 @@ proc ::ladex::predict::main {options} {
         lappend results {*}$partial
         puts [format "predict: %s done, %.1f s" $set [expr {([clock milliseconds] - $start) / 1000.0}]]
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::ladex::output::writeFiles [list $out "[join $lines \n]\n"]
 
     # Print the summary figures
     set skipped [lsort -unique [concat {*}[lmap result $results {dict get $result skipped}]]]

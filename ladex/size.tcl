@@ -4,6 +4,7 @@ package provide ladex::size 1.0
 package require ladex::gmid
 package require ladex::kit
 package require ladex::operating
+package require ladex::output
 
 namespace eval ::ladex::size {
     variable targets {
@@ -578,13 +579,9 @@ proc ::ladex::size::write {design sizing report folder source} {
         }
         lappend lines "set sizing($key) [format %.6g $value]"
     }
-    file mkdir $folder
-    set channel [open [file join $folder sizing.tcl] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder sizing_report.txt] w]
-    puts $channel $report
-    close $channel
+    ::ladex::output::writeFiles [list \
+        [file join $folder sizing_report.txt] "$report\n" \
+        [file join $folder sizing.tcl] "[join $lines \n]\n"]
 }
 
 # Format the report

@@ -4,6 +4,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile_top.tcl
 # It reads ldo_core.mag from build/layout, or from $LAYOUT_OUT where that is set,
 # and writes ldo.mag there, ldo.gds into build/gds and ldo.lef into build/lef.
+# ldo.mag names the folder of ldo_core.mag, or $LAYOUT_CORE_FOLDER where that
+# is set, since ladex layout tiles into a scratch folder and moves the views.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -50,6 +52,9 @@ erase *
 box values 0 0 0 0
 getcell ldo_core
 identify core
+if {[info exists env(LAYOUT_CORE_FOLDER)]} {
+    cellname filepath ldo_core [file normalize $env(LAYOUT_CORE_FOLDER)]
+}
 say "placed ldo_core, [dict get $cell width] um x [dict get $cell height] um"
 
 # Strap FB to EAIN on TopMetal1
