@@ -88,13 +88,8 @@ reextract:
 	$(REEXTRACT)
 
 # Comparison of the reduced extraction with the full one, outside CI
-COMPARE := --corner tt --samples 0 --at temp=27 --at iload=10m --at esr=10m
-
 compare-extraction: $(EXTRACTED)
-	mkdir -p $(BUILD)/compare
-	signoff sim signoff/ldo.toml psr loop $(COMPARE) --out $(BUILD)/compare/reduced > $(BUILD)/compare/reduced.txt
-	signoff sim signoff/ldo.toml psr loop $(COMPARE) $(FULL_EXTRACTION) --out $(BUILD)/compare/full > $(BUILD)/compare/full.txt
-	$(TCLSH) ladex/ladex compare $(BUILD)/compare/reduced.txt $(BUILD)/compare/full.txt $(BUILD)/compare/report.txt
+	$(TCLSH) ladex/ladex compare -out $(BUILD)/compare
 
 # Picture of the layout for the layout guide
 picture: $(LAYOUT)

@@ -2,6 +2,7 @@
 
 package provide ladex::extraction 1.0
 package require ladex::floorplan
+package require ladex::kit
 package require ladex::output
 
 namespace eval ::ladex::extraction {
@@ -470,9 +471,23 @@ proc ::ladex::extraction::main {options} {
     puts [format "extraction: wrote %s in %.1f s" $out [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
-# Limits of the comparison with the full extraction
+# Limits and items of the comparison with the full extraction
+# Compare at the typical item and at the items where the rows keep least
+# margin, each on the figures that decide its row.
 namespace eval ::ladex::extraction {
-    variable limits {psr_dc_db {1.0 dB} psr_1m_db {1.0 dB} pm_deg {2.0 degrees} vout_v {0.001 V}}
+    variable limits {
+        psr_dc_db {1.0 dB} psr_1m_db {1.0 dB} psr_2m_db {1.0 dB} psr_10m_db {1.0 dB}
+        pm_deg {2.0 degrees} vout_v {0.001 V}
+    }
+    variable items {
+        typical {benches {psr loop} corner tt at {temp=27 iload=10m esr=10m}
+            figures {psr_dc_db psr_1m_db pm_deg vout_v}}
+        pm_least {benches loop corner ff at {temp=-40 iload=0 esr=10m} figures pm_deg}
+        psr_dc_least {benches psr corner ss at {temp=125 iload=10m esr=10m} figures {psr_dc_db vout_v}}
+        psr_2m_least {benches psr corner ss at {temp=-40 iload=10m esr=100m} figures {psr_2m_db vout_v}}
+        psr_10m_least {benches psr corner ff at {temp=-40 iload=10m esr=100m} figures {psr_10m_db vout_v}}
+    }
+    variable fullExtraction {core_extracted= ldo_extracted= wiring=rc}
 }
 
 # Read the figures that signoff sim printed
@@ -506,16 +521,21 @@ proc ::ladex::extraction::figures {path} {
 }
 
 # Compare the reduced extraction's figures with the full one's
-# Return a report and the list of figures that miss their limit. A figure
-# that either file lacks fails the comparison.
-proc ::ladex::extraction::compare {reducedPath fullPath} {
+# Return a report and the list of figures that miss their limit, over the
+# figures named or else every one that has a limit. A figure that either file
+# lacks fails the comparison.
+proc ::ladex::extraction::compare {reducedPath fullPath {names ""}} {
     variable limits
+    if {$names eq ""} {set names [dict keys $limits]}
     set reduced [figures $reducedPath]
     set full [figures $fullPath]
     set lines [list [format "%-12s %12s %12s %12s %12s" figure reduced full difference limit]]
     set misses {}
-    foreach {name limit} $limits {
-        lassign $limit bound unit
+    foreach name $names {
+        if {![dict exists $limits $name]} {
+            error "no limit of the comparison for $name"
+        }
+        lassign [dict get $limits $name] bound unit
         foreach {which figures} [list reduced $reduced full $full] {
             if {![dict exists $figures $name]} {
                 error "the $which extraction's figures have no $name"
@@ -530,21 +550,75 @@ proc ::ladex::extraction::compare {reducedPath fullPath} {
     return [list [join $lines \n] $misses]
 }
 
-# Compare two runs of signoff sim and write the report
+# Run one item of the comparison on one extraction through signoff sim
+# Keep what signoff sim printed in a file of its own, written whole.
+proc ::ladex::extraction::simulate {config item entry which folder jobs} {
+    variable fullExtraction
+    set command [list signoff sim $config {*}[dict get $entry benches] --corner [dict get $entry corner] \
+        --samples 0 -j $jobs --out [file join $folder $item.$which]]
+    foreach setting [dict get $entry at] {lappend command --at $setting}
+    if {$which eq "full"} {
+        foreach define $fullExtraction {lappend command -D $define}
+    }
+    puts "compare: $item on the $which extraction: [dict get $entry corner], [join [dict get $entry at] {, }]"
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "signoff sim failed on $item with the $which extraction: [string range $output end-400 end]"
+    }
+    set path [file join $folder $item.$which.txt]
+    ::ladex::output::writeFiles [list $path "$output\n"]
+    return $path
+}
+
+# Run every item on both extractions and write the report
 proc ::ladex::extraction::compareMain {options} {
-    if {[llength $options] != 3} {
-        error "usage: ladex compare REDUCED_FIGURES FULL_FIGURES REPORT"
+    variable items
+    set config signoff/ldo.toml
+    set folder [file join $::ladex::root build compare]
+    set chosen [dict keys $items]
+    set jobs ""
+    foreach {key value} $options {
+        switch -- $key {
+            -config {set config $value}
+            -out {set folder $value}
+            -items {set chosen $value}
+            -jobs {set jobs $value}
+            default {error "unknown option $key (use -config, -out, -items, -jobs)"}
+        }
     }
-    lassign $options reducedPath fullPath reportPath
-    lassign [compare $reducedPath $fullPath] text misses
+    foreach item $chosen {
+        if {![dict exists $items $item]} {
+            error "no item '$item' of the comparison (items: [join [dict keys $items] {, }])"
+        }
+    }
+    set jobs [expr {$jobs eq "" ? [::ladex::kit::jobs] : [::ladex::kit::jobs $jobs]}]
+    ::ladex::kit::where
+    file mkdir $folder
+
+    # Simulate every item, then compare
+    set runs {}
+    foreach item $chosen {
+        set entry [dict get $items $item]
+        foreach which {reduced full} {
+            dict set runs $item $which [simulate $config $item $entry $which $folder $jobs]
+        }
+    }
+    set text {}
+    set misses {}
+    foreach item $chosen {
+        set entry [dict get $items $item]
+        lassign [compare [dict get $runs $item reduced] [dict get $runs $item full] [dict get $entry figures]] table missed
+        lappend text "$item: [dict get $entry corner], [join [dict get $entry at] {, }]" $table ""
+        foreach name $missed {lappend misses "$name at $item"}
+    }
     if {[llength $misses]} {
-        append text "\ncompare: the reduced extraction misses at [join $misses {, }], so it is not to be used"
+        lappend text "compare: the reduced extraction misses [join $misses {, }], so it is not to be used"
     } else {
-        append text "\ncompare: the reduced extraction is within every limit"
+        lappend text "compare: the reduced extraction is within every limit at every item"
     }
-    ::ladex::output::writeFiles [list $reportPath "$text\n"]
+    set text [join $text \n]
+    ::ladex::output::writeFiles [list [file join $folder report.txt] "$text\n"]
     puts $text
     if {[llength $misses]} {
-        error "the reduced extraction misses at [join $misses {, }]"
+        error "the reduced extraction misses [join $misses {, }]"
     }
 }

@@ -129,24 +129,59 @@ test extraction-5.1 "the reduced core keeps the full extraction's devices and it
 test extraction-6.1 "figures within their limits pass, each given reduced and full in both orders" -body {
     set a [makeFile "psr tt: vout_v=1.0000, psr_dc_db=50.0, psr_1m_db=63.0\nloop tt: pm_deg=70.0" a.txt]
     set b [makeFile "psr tt: vout_v=1.0009, psr_dc_db=50.9, psr_1m_db=62.1\nloop tt: pm_deg=71.9" b.txt]
-    list [lindex [::ladex::extraction::compare $a $b] 1] [lindex [::ladex::extraction::compare $b $a] 1]
+    set names {psr_dc_db psr_1m_db pm_deg vout_v}
+    list [lindex [::ladex::extraction::compare $a $b $names] 1] [lindex [::ladex::extraction::compare $b $a $names] 1]
 } -result {{} {}}
 
 test extraction-6.2 "each figure just past its limit misses" -body {
     set a [makeFile "psr tt: vout_v=1.0000, psr_dc_db=50.0, psr_1m_db=63.0\nloop tt: pm_deg=70.0" a.txt]
     set b [makeFile "psr tt: vout_v=1.0011, psr_dc_db=51.1, psr_1m_db=61.9\nloop tt: pm_deg=72.1" b.txt]
-    list [lindex [::ladex::extraction::compare $a $b] 1] [lindex [::ladex::extraction::compare $b $a] 1]
+    set names {psr_dc_db psr_1m_db pm_deg vout_v}
+    list [lindex [::ladex::extraction::compare $a $b $names] 1] [lindex [::ladex::extraction::compare $b $a $names] 1]
 } -result {{psr_dc_db psr_1m_db pm_deg vout_v} {psr_dc_db psr_1m_db pm_deg vout_v}}
 
 test extraction-6.3 "a missing figure fails" -body {
     set a [makeFile "psr tt: vout_v=1.0000, psr_dc_db=50.0, psr_1m_db=63.0\nloop tt: pm_deg=70.0" a.txt]
     set b [makeFile "psr tt: vout_v=1.0000, psr_dc_db=50.0\nloop tt: pm_deg=70.0" b.txt]
-    ::ladex::extraction::compare $a $b
+    ::ladex::extraction::compare $a $b {psr_dc_db psr_1m_db pm_deg vout_v}
 } -returnCodes error -result "the full extraction's figures have no psr_1m_db"
 
 test extraction-6.4 "a garbled figure fails with its line" -body {
     set a [makeFile "psr tt: vout_v=1.0000, psr_dc_db=fifty\nloop tt: pm_deg=70.0" a.txt]
     ::ladex::extraction::figures $a
 } -returnCodes error -match glob -result "*line 1: 'psr_dc_db=fifty' does not read as name=number"
+
+test extraction-6.5 "the rejection at 2 and 10 MHz just inside and just past 1 dB, each given reduced and full in both orders" -body {
+    set a [makeFile "psr ss: vout_v=1.0000, psr_2m_db=50.0, psr_10m_db=40.0" a.txt]
+    set inside [makeFile "psr ss: vout_v=1.0000, psr_2m_db=50.95, psr_10m_db=39.05" inside.txt]
+    set past [makeFile "psr ss: vout_v=1.0000, psr_2m_db=51.05, psr_10m_db=38.95" past.txt]
+    set names {psr_2m_db psr_10m_db}
+    list [lindex [::ladex::extraction::compare $a $inside $names] 1] [lindex [::ladex::extraction::compare $inside $a $names] 1] \
+        [lindex [::ladex::extraction::compare $a $past $names] 1] [lindex [::ladex::extraction::compare $past $a $names] 1]
+} -result {{} {} {psr_2m_db psr_10m_db} {psr_2m_db psr_10m_db}}
+
+test extraction-6.6 "a figure without a limit fails" -body {
+    set a [makeFile "psr tt: vout_v=1.0000, psr_dc_db=50.0" a.txt]
+    ::ladex::extraction::compare $a $a {psr_dc_db gain_db}
+} -returnCodes error -result "no limit of the comparison for gain_db"
+
+test extraction-6.7 "the comparison runs at the typical item and at the four items of least margin, each on figures with a limit" -body {
+    set found {}
+    dict for {item entry} $::ladex::extraction::items {
+        foreach name [dict get $entry figures] {
+            if {![dict exists $::ladex::extraction::limits $name]} {error "$item compares $name, which has no limit"}
+        }
+        lappend found [list $item [dict get $entry corner] [dict get $entry at] [dict get $entry figures]]
+    }
+    join $found \n
+} -result {typical tt {temp=27 iload=10m esr=10m} {psr_dc_db psr_1m_db pm_deg vout_v}
+pm_least ff {temp=-40 iload=0 esr=10m} pm_deg
+psr_dc_least ss {temp=125 iload=10m esr=10m} {psr_dc_db vout_v}
+psr_2m_least ss {temp=-40 iload=10m esr=100m} {psr_2m_db vout_v}
+psr_10m_least ff {temp=-40 iload=10m esr=100m} {psr_10m_db vout_v}}
+
+test extraction-6.8 "an unknown item and a job count of zero fail before any run" -body {
+    list [ladexRun compare -items {typical nosuch}] [ladexRun compare -items typical -jobs 0]
+} -result {{1 {ladex compare: no item 'nosuch' of the comparison (items: typical, pm_least, psr_dc_least, psr_2m_least, psr_10m_least)}} {1 {ladex compare: -jobs is '0', not a whole number of at least 1}}}
 
 cleanupTests
