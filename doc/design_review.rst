@@ -117,7 +117,7 @@ Findings of the second review
      - A full resistance extraction of the pass array does not fit the CI time, yet dropping the straps' resistance hides a large drop in the least rejection up to 100 MHz.
      - serious
      - Sign off on the project's own extraction with the pass array's network reduced and the straps kept, compared with the full extraction at tt by a second simulation outside CI.
-     - ``ladex extraction`` reduces the array's network and keeps the rest of Magic's extraction with resistance. ``make compare-extraction`` holds it within 1 dB, 2 degrees and 1 mV of the full extraction at tt, 27 C, 10 mA and 10 mOhm (the sign-off results). Test extraction-5.1, which prints the array's resistance from pin to pin in both extractions and asks for 5%, is a listed miss at 14% low.
+     - ``ladex extraction`` reduces the array's network and keeps the rest of Magic's extraction with resistance. ``make compare-extraction`` holds it within 1 dB, 2 degrees and 1 mV of the full extraction at tt, 27 C, 10 mA and 10 mOhm and at the four items where the rows keep least margin (the sign-off results). Test extraction-5.1, which prints the array's resistance from pin to pin in both extractions and asks for 5%, is a listed miss at 14% low.
 
 Findings of the sizing
 ----------------------
@@ -194,7 +194,7 @@ These findings come from probes of the first design that met every binding row a
    * - 25
      - The CI time stood in two figures that disagreed. The datasheet cannot be a rebuilt view of the sign-off run that writes its report, since signoff empties its folder first and writes the report last. vout_nobias spends two 50 us transients at every item on one operating-point figure.
      - serious
-     - One measured CI time, with the time of each step, stands in the README. The datasheet is to be rebuilt and compared in a CI step after the sign-off run. vout_nobias is to move to an operating-point deck of its own, which it does not have yet.
+     - One measured CI time, with the time of each step, stands in the README. The datasheet is to be rebuilt and compared in a CI step after the sign-off run. vout_nobias runs on an operating-point bench of its own, and the check of the second design's prediction runs outside CI with ``make second-check``.
      - ``.ci/run`` prints the time of each step on every run. The datasheet stays open under ``view:datasheet``.
    * - 26
      - pm_mismatch needs a nominal margin at no load after extraction well above 50 degrees. With today's counts the tool's model gives such candidates less rejection at ss, 125 C than the aim, and a larger K breaks M7's leakage rule at ff, 125 C. At K of 30 M7 already leaks 0.87 uA against the 1 uA that half of the two units of Ibleed2 allows (the sizing report).

@@ -222,4 +222,26 @@ signoff's ``extracted`` setting points each cell at the result, and signoff chec
      - 285 s against 22.7 s on the schematic, on an idle machine
      - 58.5 s against 30.0 s on the schematic, on a busy machine
 
-``make compare-extraction`` runs the psr and loop benches at tt, 27 C, 10 mA and 10 mOhm once on the reduced extraction and once on the full one. ``ladex compare`` then holds the rejection at DC and at 1 MHz within 1 dB, the phase margin within 2 degrees and VOUT within 1 mV, writes ``build/compare/report.txt`` and fails when a figure misses. It runs outside CI, and the sign-off results give its figures.
+``make compare-extraction`` runs ``ladex compare``, which runs the psr and loop benches through ``signoff sim`` once on the reduced extraction and once on the full one at five items. At each item it holds the figures that decide the row within 1 dB of rejection, 2 degrees of phase margin and 1 mV of VOUT, writes ``build/compare/report.txt`` and fails when a figure misses. It runs outside CI, and the sign-off results give its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - corner and operating point
+     - figures compared
+   * - typical
+     - tt, 27 C, 10 mA, 10 mOhm
+     - rejection at DC and 1 MHz, phase margin, VOUT
+   * - pm_least
+     - ff, -40 C, no load, 10 mOhm
+     - phase margin
+   * - psr_dc_least
+     - ss, 125 C, 10 mA, 10 mOhm
+     - rejection at DC, VOUT
+   * - psr_2m_least
+     - ss, -40 C, 10 mA, 100 mOhm
+     - rejection at 2 MHz, VOUT
+   * - psr_10m_least
+     - ff, -40 C, 10 mA, 100 mOhm
+     - rejection at 10 MHz, VOUT

@@ -70,7 +70,7 @@ The sizing report lists the clamp's current per corner set, from 0.20 uA at ss t
 The start-up bench
 ------------------
 
-``benches/startup.sp`` ramps VDD from 0 to 1.2 V in 10 us at no load, with 1 uF and 10 mOhm at VOUT. It runs the start-up twice, first with the bias arriving 20 us after the supply starts and then with the bias present from the start, and prints for each the highest output, ``vout_peak_v``, and the time from the supply's first rise until VOUT stays within 1% of its final value, ``t_settle_us``. It ends with an operating point without bias and prints ``vout_nobias_v``.
+``benches/startup.sp`` ramps VDD from 0 to 1.2 V in 10 us at no load, with 1 uF and 10 mOhm at VOUT. It runs the start-up twice, first with the bias arriving 20 us after the supply starts and then with the bias present from the start, and prints for each the highest output, ``vout_peak_v``, and the time from the supply's first rise until VOUT stays within 1% of its final value, ``t_settle_us``. A bench of its own, ``benches/nobias.sp``, holds the regulator at its operating point without bias and prints ``vout_nobias_v``, so that the row does not spend two transients on one operating point.
 
 .. list-table::
    :header-rows: 1

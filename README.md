@@ -60,7 +60,7 @@ The row pm_mismatch adds 30 mismatch samples of the loop bench at each of three 
 | `make layout` | tiles `ldo_core` into `build/layout/ldo_core.mag` and `build/gds/ldo_core.gds` with `ladex layout`, then places it in `ldo` and writes `build/layout/ldo.mag`, `build/gds/ldo.gds` and the LEF `build/lef/ldo.lef` |
 | `make extraction` | extracts `ldo_core` and `ldo` with resistance and writes the reduced extractions that the rows run on into `build/reduced/` with `ladex extraction` |
 | `make reextract` | extracts the layout as it stands with `signoff extract` and reduces it with `ladex extraction`, without looking at any prerequisite. The fault entries call it after they tile the faulted layout |
-| `make compare-extraction` | compares the reduced extraction with the full one at tt, 27 C, 10 mA and 10 mOhm with `ladex compare`, outside CI |
+| `make compare-extraction` | compares the reduced extraction with the full one at tt, 27 C, 10 mA and 10 mOhm and at the four items of least margin with `ladex compare`, outside CI |
 | `make picture` | writes `doc/ldo_core.png` from the GDS with `layout/picture.py`, which needs `$PYTHON_EXE` with the klayout module |
 | `make predict` | writes `build/ldo/predict.tsv` with `ladex predict` |
 | `make check` | compares the prediction with the loop and psr benches and writes `build/ldo/check.tsv` with `ladex check` |
