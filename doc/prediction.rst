@@ -84,7 +84,7 @@ Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 ther
 - the zero and pole of CZ with R1 and R2
 - the capacitances at v1, n2 and vg, split by where their far plates go, VDD, VSS, VOUT or another node
 
-The loop is broken exactly as the loop bench breaks it: a 1 V source between FB and EAIN, with T = -v(FB)/v(EAIN), so that the gate capacitance of M1 loads FB as it does in the bench. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
+The loop is broken exactly as the loop bench breaks it, between FB and EAIN, and read by the same two injections. A 1 V source between the two gives the voltage reading Tv = -v(FB)/v(EAIN), and 1 A driven into FB with the two joined gives the share y that enters the gate of M1. The loop gain is (Tv (1 - y) - y) / (1 + y (Tv + 1)), which is exact for a single loop. The voltage reading alone counts the current that M1's gate draws from FB as loop gain, and it misreads the margin where that current matters, near the crossover and above it. Test predict-1.4 checks the combination against a hand calculation. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
 
 A device whose geometry no table holds is left out of the model, and ``ladex predict`` names it as it runs. The current design has none, since the tables carry the 0.15 um fingers of the clamp.
 
