@@ -49,7 +49,7 @@ Findings of the first review
      - The cz_open fault costs at most 14.5 degrees at a feedback factor of 0.6, so pm cannot fail unless some item sits between 45 and about 60 degrees.
      - serious
      - The fault entry cz_open_pm runs, and pm is predicted with CZ removed by applying the patch to a copy. An entry that does not catch stays listed. CZ is a count of the search, which chooses it by the predicted margin rather than by placing the zero at a crossover.
-     - The entry cz_open_pm in every sign-off run, on the faulted layout, and the sign-off results give its figure. The prediction with CZ removed keeps about 50 degrees at the crossover, within the bound above, and reads its negative margin at a second 0 dB crossing near 80 MHz where the loop gain rises again (the prediction guide, Faults predicted). The entry's catch therefore rests on that crossing rather than on the loss at the crossover.
+     - The entry cz_open_pm in every sign-off run, on the faulted layout, and the sign-off results give its figure. Read with the true loop gain (row P4), removing CZ costs the extracted design only a few degrees at the item of least margin and no item falls under 45 degrees, so the entry does not catch and stays open under ``ldo:faults:cz_open_pm``. The catch that earlier runs reported came from a false 0 dB crossing of the voltage reading near 80 MHz.
    * - 8
      - With the bias absent or late, MP turns on with no loop to control it and VOUT rises toward VDD, and only the divider discharges the 1 uF afterwards.
      - serious
@@ -165,7 +165,7 @@ These findings come from probes of the first design that met every binding row a
      - Mismatch breaks the phase margin at no load. At ff, -40 C, no load and 10 mOhm the extracted margin stands only a few degrees over the pm row (the sign-off results), and mismatch moves it by more, through the current it leaves in M8 and the loop gain with it. Mismatch samples at that item fall under 45 degrees.
      - serious
      - A locked row, pm_mismatch, runs 30 samples at -40 C, no load and 10 mOhm at tt, ss and ff, and asks for 45 degrees. The sizing is to hold the nominal margin at no load less three predicted sigmas at 45 degrees or more, which it does not do yet.
-     - The pm_mismatch row in every sign-off run. It is not met and stays open under ``ldo:spec:pm_mismatch``, and the sizing's part under ``ladex:size``.
+     - The pm_mismatch row in every sign-off run. Read with the true loop gain (row P4), every sample holds, with well under a degree to spare at ff (the sign-off results). The sizing's budget stays open under ``ladex:size``.
    * - 20
      - The search stops at its own ranges. In the chosen design K, the pair, CZ, the minimum load and MP all stand at the top of their ranges in the design file, so the search cannot tell whether more of any of them would reject more.
      - serious
@@ -216,6 +216,36 @@ These findings come from probes of the first design that met every binding row a
      - serious
      - The search is to refuse most candidates on cheap bounds first, and to report how many each bound refused and how many it scored in full.
      - The time of the size step, which ``make times`` and CI print. Open under ``ladex:size``.
+
+Findings of the project's own probes
+------------------------------------
+
+These findings came up while the repairs above were made, in runs of the project's own benches and in reading its code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P4
+     - The loop bench opened the loop with a voltage source alone, which is exact only where the load side draws no current. Near the crossover the gate of M1 and the EAIN wiring of the extracted core draw current from FB through the probe, so the bench read the phase margin about 3.6 degrees low at ff, -40 C and no load, and with CZ removed the reading rose again above a few MHz and crossed 0 dB a second time near 80 MHz.
+     - serious
+     - The bench injects a voltage and then a current at the same break and combines the two readings into the loop gain, which is exact for a single loop. ``ladex predict`` breaks its model the same way. Every simulation runs with KLU, which keeps the second sweep within the CI time.
+     - Tests loop-6.1 to loop-6.3 on a loaded network of known margin, predict-1.4 against a hand calculation, and tests/plants.test with the patch voltage_only.patch. The sign-off results give the figures before and after.
+   * - P5
+     - Magic names the pieces of VSS and VOUT differently on every extraction of the same layout, so two runs of ``make extraction`` give reduced netlists that differ in node names, though not in any value.
+     - minor
+     - None needed for the rows. A byte comparison of the reduced extraction must start from the same Magic extraction.
+     - The comparison of the split procedures, which reduced one extraction with both versions of the code.
+   * - P6
+     - The search takes any error of a candidate as its refusal, so a fault in the tool would read as "no candidate passes".
+     - minor
+     - The design file and the tables are now checked before the search starts, which removes the two known causes. The search itself is unchanged.
+     - Open under ``ladex:size``.
 
 Findings of the reviews of the comparator and the DAC
 -----------------------------------------------------

@@ -193,13 +193,15 @@ You predict a faulted design by applying its patch to a copy of the project and 
      - 42.9 dB
    * - diode_half on pm
      - ff_m40, no load, 10 mOhm
-     - 29.2 degrees
-     - 55.9 degrees
+     - 29.1 degrees
+     - 55.8 degrees
    * - cz_open on pm
      - ff_m40, no load, 10 mOhm
-     - -87.9 degrees
-     - 55.9 degrees
+     - 50.3 degrees
+     - 55.8 degrees
 
 Halving M8 doubles N. At 10 mA M7 runs near strong inversion, so the loop gain rises and the rejection with it, and the fault cannot fail psr_1m. At 10 MHz the rejection falls by a few dB, which leaves psr_10m over its limit of 30 dB. At no load gm8 is least, and the pole at vg falls toward the crossover, which is what the pm entry catches.
 
-Removing CZ costs little at the crossover. At ff_m40, no load and 10 mOhm, the faulted prediction's loop gain in its ``predict.tsv`` falls through 0 dB near 360 kHz with about 50 degrees of margin, some 5 degrees less than with CZ. It falls on to about -29 dB near 3 MHz and then rises again at about 20 dB a decade with a phase near +90 degrees, and crosses 0 dB once more near 80 MHz. The margin is the least over every crossing, so that second crossing gives the -87.9 degrees, and at every item of the row the figure comes from a crossing between 65 and 80 MHz. A rise of this kind is what the probe reads when a capacitance at EAIN draws its current from FB through the divider alone, which is all that FB sees without CZ. The pm entry of cz_open therefore rests on that second crossing and not on the loss at the crossover.
+Removing CZ costs little at the crossover. At ff_m40, no load and 10 mOhm the faulted prediction keeps 50.3 degrees, 5.5 degrees less than with CZ, and the extracted design in the fault entry keeps more than 45 degrees at every item, so cz_open does not fail pm (the sign-off results). A prediction that reads the voltage alone, as the loop bench did before it took both injections, sees the loop gain rise again above a few MHz, where the capacitance at EAIN draws its current from FB through the divider alone, and crosses 0 dB a second time near 80 MHz with a negative margin. That false crossing is gone from both the bench and the prediction.
+
+The faulted predictions come from ``ladex predict -sets "ss_125 ff_m40"`` in patched copies of commit cbfec4d, with the project's sizing and tables, and the prediction without the fault from the same command in the project itself.
