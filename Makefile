@@ -19,7 +19,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 # Remove a target whose recipe fails after it changed the target
 .DELETE_ON_ERROR:
 
-.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check datasheet-runs plots pending times clean
+.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check datasheet-runs plots fault-attempts pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -146,6 +146,63 @@ datasheet-runs: $(NETLIST)
 # Plots of the full forms, written into doc/
 plots:
 	$(PLOT_PYTHON) doc/plot_benches.py $(DATASHEET) doc
+
+# Fault entries on other designs, outside CI
+# Size each design of designs/attempts/ in a copy of the tree, plant diode_half
+# in a second copy with the build line of its fault entries, and print the rows
+# psr_1m and psr_10m of both copies from their extracted netlists. Repeat the
+# two entries' steps with signoff sim, since signoff's faults check plants every
+# entry and needs a whole clean run of the spec check. Run the pm row on the
+# clean copy too, and the loop gain at the item where psr_1m is budgeted on both.
+ATTEMPTS := $(sort $(basename $(notdir $(wildcard designs/attempts/*.tcl))))
+ATTEMPT_FOLDER := $(abspath $(BUILD))/attempts
+ATTEMPT_TABLES := $(abspath $(BUILD))/gmid
+DIODE_HALF_BUILD := tclsh ladex/ladex netlist && tclsh ladex/ladex layout && make -s reextract
+BUDGET_ITEM := --corner ss --at temp=125 --at iload=10m --at esr=10m
+ATTEMPT_LINES := ^row (psr_1m|psr_10m|pm),|^(psr|loop) ss esr=10m iload=10m temp=125
+
+# Copy the files that git tracks or would track into a folder of their own
+copy_tree = rm -rf $(1) && mkdir -p $(1) && git ls-files -z --cached --others --exclude-standard \
+	| tar --null -T - -cf - | tar -xf - -C $(1)
+
+# Print the seconds since a start
+since = echo "fault-attempts: $(1) in $$(( $$(date +%s) - $(2) )) s"
+
+fault-attempts: $(GMID)
+	@failed=0; for name in $(ATTEMPTS); do \
+		folder=$(ATTEMPT_FOLDER)/$$name; begin=$$(date +%s); \
+		echo "fault-attempts: $$name, sizing, layout and extraction in $$folder/clean"; \
+		{ $(call copy_tree,$$folder/clean); } || exit 1; \
+		( cd $$folder/clean && $(TCLSH) ladex/ladex size -design designs/attempts/$$name.tcl -gmid $(ATTEMPT_TABLES) \
+			&& $(TCLSH) ladex/ladex netlist && $(TCLSH) ladex/ladex layout && make -s reextract \
+			&& $(TCLSH) ladex/ladex predict -gmid $(ATTEMPT_TABLES) ) > $$folder/clean_build.log 2>&1 \
+			|| { echo "fault-attempts: $$name, the clean build failed, see $$folder/clean_build.log"; exit 1; }; \
+		grep -A1 '^Chosen:' $$folder/clean_build.log; grep 'tile_core: outline' $$folder/clean_build.log; \
+		$(call since,$$name clean build,$$begin); step=$$(date +%s); \
+		echo "fault-attempts: $$name, diode_half planted in $$folder/fault"; \
+		{ $(call copy_tree,$$folder/fault) && cp -R $$folder/clean/build $$folder/fault/; } || exit 1; \
+		( cd $$folder/fault && patch -p1 --batch --forward -i tests/faults/diode_half.patch && $(DIODE_HALF_BUILD) \
+			&& $(TCLSH) ladex/ladex predict -gmid $(ATTEMPT_TABLES) ) > $$folder/fault_build.log 2>&1 \
+			|| { echo "fault-attempts: $$name, the faulted build failed, see $$folder/fault_build.log"; exit 1; }; \
+		grep 'tile_core: outline' $$folder/fault_build.log; \
+		$(call since,$$name faulted build,$$step); step=$$(date +%s); \
+		echo "fault-attempts: $$name, psr and loop benches without the fault"; \
+		( cd $$folder/clean && signoff sim signoff/ldo.toml psr loop --samples 0 -j $(JOBS) --out $$folder/clean_sim ) \
+			> $$folder/clean_sim.txt 2>&1 \
+			|| { grep -E '$(ATTEMPT_LINES)' $$folder/clean_sim.txt; \
+				echo "fault-attempts: $$name, a row is missed or a run broke without the fault, see $$folder/clean_sim.txt"; exit 1; }; \
+		grep -E '$(ATTEMPT_LINES)' $$folder/clean_sim.txt || exit 1; \
+		$(call since,$$name benches without the fault,$$step); step=$$(date +%s); \
+		echo "fault-attempts: $$name, psr and loop benches with diode_half"; \
+		( cd $$folder/fault && signoff sim signoff/ldo.toml psr -j $(JOBS) --out $$folder/fault_psr ) > $$folder/fault_psr.txt 2>&1 \
+			|| { failed=1; echo "fault-attempts: $$name, a row is missed or a run broke with the fault, see $$folder/fault_psr.txt"; }; \
+		( cd $$folder/fault && signoff sim signoff/ldo.toml loop --samples 0 $(BUDGET_ITEM) -j $(JOBS) --out $$folder/fault_loop ) \
+			> $$folder/fault_loop.txt 2>&1 \
+			|| { failed=1; echo "fault-attempts: $$name, the loop run missed pm or broke with the fault, see $$folder/fault_loop.txt"; }; \
+		grep -E '$(ATTEMPT_LINES)' $$folder/fault_psr.txt $$folder/fault_loop.txt | sed 's/^[^:]*://' || exit 1; \
+		$(call since,$$name benches with the fault,$$step); \
+		$(call since,$$name whole attempt,$$begin); \
+	done; exit $$failed
 
 # Own tests
 test: $(GMID) $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)
