@@ -170,35 +170,35 @@ since = echo "fault-attempts: $(1) in $$(( $$(date +%s) - $(2) )) s"
 
 fault-attempts: $(GMID)
 	@failed=0; for name in $(ATTEMPTS); do \
-		folder=$(ATTEMPT_FOLDER)/$$name; begin=$$(date +%s); \
-		echo "fault-attempts: $$name, sizing, layout and extraction in $$folder/clean"; \
+		folder=$(ATTEMPT_FOLDER)/$$name; shown=$(BUILD)/attempts/$$name; begin=$$(date +%s); \
+		echo "fault-attempts: $$name, sizing, layout and extraction in $$shown/clean"; \
 		{ $(call copy_tree,$$folder/clean); } || exit 1; \
 		( cd $$folder/clean && $(TCLSH) ladex/ladex size -design designs/attempts/$$name.tcl -gmid $(ATTEMPT_TABLES) \
 			&& $(TCLSH) ladex/ladex netlist && $(TCLSH) ladex/ladex layout && make -s reextract \
 			&& $(TCLSH) ladex/ladex predict -gmid $(ATTEMPT_TABLES) ) > $$folder/clean_build.log 2>&1 \
-			|| { echo "fault-attempts: $$name, the clean build failed, see $$folder/clean_build.log"; exit 1; }; \
+			|| { echo "fault-attempts: $$name, the clean build failed, see $$shown/clean_build.log"; exit 1; }; \
 		grep -A1 '^Chosen:' $$folder/clean_build.log; grep 'tile_core: outline' $$folder/clean_build.log; \
 		$(call since,$$name clean build,$$begin); step=$$(date +%s); \
-		echo "fault-attempts: $$name, diode_half planted in $$folder/fault"; \
+		echo "fault-attempts: $$name, diode_half planted in $$shown/fault"; \
 		{ $(call copy_tree,$$folder/fault) && cp -R $$folder/clean/build $$folder/fault/; } || exit 1; \
 		( cd $$folder/fault && patch -p1 --batch --forward -i tests/faults/diode_half.patch && $(DIODE_HALF_BUILD) \
 			&& $(TCLSH) ladex/ladex predict -gmid $(ATTEMPT_TABLES) ) > $$folder/fault_build.log 2>&1 \
-			|| { echo "fault-attempts: $$name, the faulted build failed, see $$folder/fault_build.log"; exit 1; }; \
+			|| { echo "fault-attempts: $$name, the faulted build failed, see $$shown/fault_build.log"; exit 1; }; \
 		grep 'tile_core: outline' $$folder/fault_build.log; \
 		$(call since,$$name faulted build,$$step); step=$$(date +%s); \
 		echo "fault-attempts: $$name, psr and loop benches without the fault"; \
 		( cd $$folder/clean && signoff sim signoff/ldo.toml psr loop --samples 0 -j $(JOBS) --out $$folder/clean_sim ) \
 			> $$folder/clean_sim.txt 2>&1 \
 			|| { grep -E '$(ATTEMPT_LINES)' $$folder/clean_sim.txt; \
-				echo "fault-attempts: $$name, a row is missed or a run broke without the fault, see $$folder/clean_sim.txt"; exit 1; }; \
+				echo "fault-attempts: $$name, a row is missed or a run broke without the fault, see $$shown/clean_sim.txt"; exit 1; }; \
 		grep -E '$(ATTEMPT_LINES)' $$folder/clean_sim.txt || exit 1; \
 		$(call since,$$name benches without the fault,$$step); step=$$(date +%s); \
 		echo "fault-attempts: $$name, psr and loop benches with diode_half"; \
 		( cd $$folder/fault && signoff sim signoff/ldo.toml psr -j $(JOBS) --out $$folder/fault_psr ) > $$folder/fault_psr.txt 2>&1 \
-			|| { failed=1; echo "fault-attempts: $$name, a row is missed or a run broke with the fault, see $$folder/fault_psr.txt"; }; \
+			|| { failed=1; echo "fault-attempts: $$name, a row is missed or a run broke with the fault, see $$shown/fault_psr.txt"; }; \
 		( cd $$folder/fault && signoff sim signoff/ldo.toml loop --samples 0 $(BUDGET_ITEM) -j $(JOBS) --out $$folder/fault_loop ) \
 			> $$folder/fault_loop.txt 2>&1 \
-			|| { failed=1; echo "fault-attempts: $$name, the loop run missed pm or broke with the fault, see $$folder/fault_loop.txt"; }; \
+			|| { failed=1; echo "fault-attempts: $$name, the loop run missed pm or broke with the fault, see $$shown/fault_loop.txt"; }; \
 		grep -E '$(ATTEMPT_LINES)' $$folder/fault_psr.txt $$folder/fault_loop.txt | sed 's/^[^:]*://' || exit 1; \
 		$(call since,$$name benches with the fault,$$step); \
 		$(call since,$$name whole attempt,$$begin); \
