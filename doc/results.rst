@@ -344,7 +344,7 @@ Both rows stay open in the pending list with the best figure over the attempts, 
 The run
 ^^^^^^^
 
-``make fault-attempts`` printed the following on the commit that adds this part, run on two cores with ``taskset -c 0,1``. The three attempts took 21 minutes in all, 6 to 8 minutes each. Sizing, laying out and extracting both copies took 1 to 1.5 minutes of that, and the benches the rest, 108 runs on the clean copy and 37 on the faulted one. Each attempt leaves its copies, logs and bench runs in ``build/attempts/NAME/``, about 150 MB.
+``make fault-attempts`` printed the following on commit 931653f, run on two cores with ``taskset -c 0,1``. The commits after it change only the documents and the pending list. The three attempts took 21 minutes in all, 6 to 8 minutes each. Sizing, laying out and extracting both copies took 1 to 1.5 minutes of that, and the benches the rest, 108 runs on the clean copy and 37 on the faulted one. Each attempt leaves its copies, logs and bench runs in ``build/attempts/NAME/``, about 150 MB.
 
 ::
 
