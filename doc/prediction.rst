@@ -123,7 +123,7 @@ The extended form is to stay within 2 dB of the loop gain at DC, 5 degrees of ph
 Errors of the current design
 ----------------------------
 
-The table gives the worst error of each figure over the 40 items, from a ``make check`` run on commit ab5bb50, on the design that ``ladex size`` chose from ``designs/ldo.tcl``.
+The table gives the worst error of each figure over the 40 items, from the ``make check`` step of ``.ci/run`` on a clean clone of commit cbfec4d, on the design that ``ladex size`` chose from ``designs/ldo.tcl``. The loop bench and the extended form both read the loop gain from the two injections.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - paper's form
      - item
    * - loop gain at DC
-     - -1.69 dB
+     - -1.70 dB
      - ff_125, no load
      - +51.1 dB
      - ff_125, no load
@@ -144,7 +144,7 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - +13600%
      - ff_125, no load
    * - phase margin
-     - +1.01 degrees
+     - +1.02 degrees
      - ss_125, no load
      - -60.9 degrees
      - ff_125, no load
@@ -154,22 +154,22 @@ The table gives the worst error of each figure over the 40 items, from a ``make 
      - +108.8 dB
      - ff_125, no load
    * - rejection at 1 MHz
-     - +0.71 dB
+     - +0.72 dB
      - ff_125, 1 mA
      - -33.0 dB
      - ff_125, 100 uA
    * - rejection at 2 MHz
-     - +0.59 dB
+     - +0.61 dB
      - ff_125, 1 mA
-     - -29.2 dB
+     - -29.1 dB
      - ff_125, 100 uA
    * - rejection at 10 MHz
-     - +0.53 dB
+     - +0.57 dB
      - ff_125, 1 mA
-     - -15.1 dB
+     - -14.9 dB
      - ss_m40, no load
 
-The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.3 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
+The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.34 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
 
 Faults predicted
 ----------------

@@ -137,7 +137,9 @@ The report lists two more, which change several counts at once, and every one of
 After extraction
 ----------------
 
-Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They are the project's own extractions with resistance and capacitance, with the pass array's network reduced (the layout guide). The table compares the worst figure of each row on the schematic, from the whole sign-off run on commit ab5bb50, with the worst after extraction, from the whole sign-off run on commit 71c60c6, which adds the reduced extraction. The margin is that of the extracted figure.
+Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They are the project's own extractions with resistance and capacitance, with the pass array's network reduced (the layout guide). The table compares the worst figure of each row on the schematic, from the whole sign-off run on commit ab5bb50, with the worst after extraction, from the whole sign-off run of ``.ci/run`` on a clean clone of commit cbfec4d. The margin is that of the extracted figure.
+
+The loop bench of commit ab5bb50 read the loop gain from a voltage injection alone, and the phase margins of that column come from it. Since commit cbfec4d the bench injects a voltage and a current and combines the two, which reads the margin right where the gate of M1 and the EAIN wiring draw current from FB (the design review, P4). On the schematic the two readings differ little. ``signoff sim signoff/ldo.toml loop --schematic --samples 0`` on commit cbfec4d gives 55.62 degrees at the same item, against 55.77 degrees read with the voltage alone. After extraction they differ by 3.6 degrees, 52.70 against 49.09 degrees in the run of commit 71c60c6, since the wiring of EAIN adds to the gate's load.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +156,7 @@ Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They 
      - 16.8 mV
    * - vout_high
      - 1.01151 V
-     - 1.01110 V
+     - 1.01112 V
      - ff, 125 C, sample 4
      - 8.9 mV
    * - iq
@@ -174,9 +176,14 @@ Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They 
      - 11.58 dB
    * - pm
      - 55.77 degrees
-     - 49.09 degrees
+     - 52.70 degrees
      - ff, -40 C, no load, 10 mOhm
-     - 4.09 degrees
+     - 7.70 degrees
+   * - pm_mismatch
+     - not run
+     - 45.41 degrees
+     - ff, -40 C, no load, 10 mOhm, sample 5
+     - 0.41 degrees
    * - undershoot
      - 6.67 mV
      - 6.99 mV
@@ -213,13 +220,13 @@ Since ``ldo`` is laid out, signoff judges every row on extracted netlists. They 
      - ss, 10 mA
      - 9.69 mV
 
-Every row is met after extraction, the stretch rows too. Four rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
+Every row is met after extraction, the stretch rows too. pm_mismatch holds with 0.41 degrees to spare. Its 30 samples at ff spread with a sigma of 3.75 degrees, and the lowest, sample 5, lies 7.3 degrees under the nominal 52.70 degrees. At tt and ss the least samples keep 47.67 and 49.54 degrees. Four rows move by more than 1 dB or 2 degrees, and no vout row moves by 2 mV.
 
-* **pm** falls by 6.7 degrees. The cause is the wiring capacitance of v1 and x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the rows of the pair, the load and the second stage. Trials on an earlier layout with capacitance only, which the tree does not keep, showed it. The wiring capacitances of v1 and x3, laid on the schematic as ideal capacitors to VSS, cost about as much margin as the extraction, while the capacitance on vg alone cost far less. Part of the capacitance of v1 couples it to x3 on adjacent Metal4 tracks. Moving the rows of the load and the second stage next to the pair's rows changed neither capacitance much and gained no margin. Keeping v1 and x3 on the outermost tracks of every channel cut their coupling and gained margin, but took psr_2m_paper under the paper's 49 dB, so the layout keeps the tracks in name order.
+* **pm** falls by 2.9 degrees at ff, -40 C and no load, both read with the two injections (55.62 degrees on the schematic, above). The cause is the wiring capacitance of v1 and x3, the two outputs of the first stage, which run on Metal5 spines and Metal4 tracks across the rows of the pair, the load and the second stage. Trials on an earlier layout with capacitance only, which the tree does not keep, showed it. The wiring capacitances of v1 and x3, laid on the schematic as ideal capacitors to VSS, cost about as much margin as the extraction, while the capacitance on vg alone cost far less. Part of the capacitance of v1 couples it to x3 on adjacent Metal4 tracks. Moving the rows of the load and the second stage next to the pair's rows changed neither capacitance much and gained no margin. Keeping v1 and x3 on the outermost tracks of every channel cut their coupling and gained margin, but took psr_2m_paper under the paper's 49 dB, so the layout keeps the tracks in name order.
 * **psr_2m_paper** falls by 5.2 dB and its worst item moves to ss, -40 C, and **psr_10m** with psr_10m_paper by 1.3 dB. Both sit above the crossover, where the poles at v1 and x3 shape the rejection. In the same trials, lumping their wiring capacitance to VSS in the schematic lowered the rejection at 2 MHz more than the extraction does, since part of the extracted capacitance goes to VDD.
 * **psr_dc_paper** and psr_1m fall by 0.8 dB, which the ground's resistance explains (below). The stretch row keeps 0.27 dB.
 
-The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing and extracts it. diode_half_pm is caught at -3.8 degrees and cz_open_pm at -92.5 degrees. diode_half raises psr_1m from 46.3 to 50.8 dB and lowers psr_10m from 41.6 to 37.8 dB, still over its limit of 30 dB, so neither of those is caught.
+The fault entries run on the faulted layout, since their build tiles the layout again from the faulted sizing and extracts it. In the run of commit cbfec4d diode_half_pm is caught, with a phase margin of -4.03 degrees at ff, -40 C, no load and 10 mOhm. cz_open_pm is not caught. Without CZ the least margin of the pm row is 49.19 degrees at the same item, 3.5 degrees under the design with CZ, and no item falls under 45 degrees. Earlier runs reported cz_open_pm as caught at -92.5 degrees, but that figure came from a false 0 dB crossing near 80 MHz in the loop bench's voltage reading (the design review, P4). diode_half raises psr_1m from 46.3 to 50.8 dB and lowers psr_10m from 41.6 to 37.8 dB, still over its limit of 30 dB, so neither of those is caught.
 
 The rejection entries of diode_half
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -39,18 +39,18 @@ You run the whole job from the project's root with
 
 It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. It builds the layouts and the reduced extractions from source, and every row of the sign-off runs on the extracted netlists.
 
-CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the time of each step at its end. `make times` prints the times that make's steps have written into `build/times.txt` in your own tree. One run of `.ci/run` on a clean clone with two cores took 2,600 s. It ran on the first design that met every binding row after extraction, before the row pm_mismatch was added, and its steps took these times.
+CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the time of each step at its end. `make times` prints the times that make's steps have written into `build/times.txt` in your own tree. One run of `.ci/run` on a clean clone of commit cbfec4d, with an empty HOME and pinned to two cores with `taskset`, took 33.4 minutes. Its steps took these times, which it printed at its end.
 
 | step | time |
 |---|---|
-| gm/ID tables | 181 s |
+| gm/ID tables | 132 s |
 | sizing, netlists, layout, extraction and prediction | 40 s |
-| sign-off rows | 1,390 s |
-| sign-off fault entries | 544 s |
-| checks of the prediction of both designs | 325 s |
-| `make test` | 117 s |
-
-The row pm_mismatch adds 30 mismatch samples of the loop bench at each of three corners to every sign-off run, so the present tree takes longer.
+| sign-off rows, pm_mismatch included | 982 s |
+| sign-off fault entries | 521 s |
+| sign-off in all | 1,504 s |
+| check of the prediction against the benches | 205 s |
+| sizing and prediction of the second design | 25 s |
+| `make test` | 98 s |
 
 | target | step |
 |---|---|
@@ -171,7 +171,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Sign-off
 
-Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes more than half an hour on two cores (see Running), and its report is `build/signoff/ldo/report.json`. The sign-off results give the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes about 25 minutes on two cores (see Running), and its report is `build/signoff/ldo/report.json`. The sign-off results give the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
 
