@@ -153,7 +153,8 @@ plots:
 # psr_1m and psr_10m of both copies from their extracted netlists. Repeat the
 # two entries' steps with signoff sim, since signoff's faults check plants every
 # entry and needs a whole clean run of the spec check. Run the pm row on the
-# clean copy too, and the loop gain at the item where psr_1m is budgeted on both.
+# clean copy too, and the loop gain at the item where the sizing budgets the
+# rejection on both.
 ATTEMPTS := $(sort $(basename $(notdir $(wildcard designs/attempts/*.tcl))))
 ATTEMPT_FOLDER := $(abspath $(BUILD))/attempts
 ATTEMPT_TABLES := $(abspath $(BUILD))/gmid
