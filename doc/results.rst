@@ -259,8 +259,8 @@ You can follow the fault in the extended prediction. The table compares the chos
      - 57.4 dB
    * - T at 10 MHz
      - ff_m40, 10 mA, 100 mOhm
-     - -11.3 dB, -106 degrees
-     - -7.9 dB, -118 degrees
+     - -11.0 dB, -111 degrees
+     - -7.7 dB, -121 degrees
    * - G_ol at 10 MHz
      - ff_m40, 10 mA, 100 mOhm
      - -44.2 dB
@@ -271,8 +271,8 @@ You can follow the fault in the extended prediction. The table compares the chos
      - 39.0 dB
    * - least phase margin
      - ff_m40, no load, 10 mOhm
-     - 55.9 degrees
-     - 29.2 degrees
+     - 55.8 degrees
+     - 29.1 degrees
 
 Halving M8 doubles N. M8 keeps the gate voltage that MP needs for the load, so it carries half its current, and M7, which feeds it, carries about half as well. The gain from n2 to vg is gm7 over gm8, and it rises by less than a factor of two because gm7 falls with M7's current. T at DC therefore rises by 3.1 dB and not by 6 dB.
 
@@ -280,7 +280,7 @@ G_ol at DC does not stay where it was either. In the extended model it is the sm
 
 The benches of the three attempts below agree. At ss, 125 C, 10 mA and 10 mOhm the fault raises T by 2.6 to 3.2 dB, lowers G_ol, taken as T less the rejection at DC, by 6.2 to 7.6 dB, and raises the rejection at DC by 8.9 to 10.2 dB. The least rejection of psr_1m then moves to the top of its band. Near 1 MHz the crossover at 10 mA is close, the higher T moves it further up where G_ol is larger, and the rejection there falls by up to 4.7 dB. The row takes the lesser of the two, so the fault moves its worst figure by -0.4 to +2.4 dB in the attempts and by +4.5 dB on the chosen design.
 
-At 10 MHz, T of the worst item lies 11 dB under unity, so the rejection is nearly the inverse of G_ol. The output impedance there is set by the 100 mOhm of ESR and does not change with the fault. G_ol at 10 MHz is again a remainder of the same two cancellations, and there the first stage's part is the larger. v1 and x3 no longer follow VDD exactly at 10 MHz, and the second and third stages carry the difference to vg. Halving M8 raises that gain, so G_ol rises by 3.1 dB. The pair of MP and M8, through which vg follows VDD by M8's gm and MP's gate capacitance, leaves the smaller part and grows less. T rises to -7.9 dB with 12 degrees more lag, which takes about another 0.7 dB off the rejection. The rejection at 10 MHz falls by 3.9 dB in the model, by 3.8 dB after extraction on the chosen design and by 2.8 to 3.8 dB in the attempts.
+At 10 MHz, T of the worst item lies 11 dB under unity, so the rejection is nearly the inverse of G_ol. The output impedance there is set by the 100 mOhm of ESR and does not change with the fault. G_ol at 10 MHz is again a remainder of the same two cancellations, and there the first stage's part is the larger. v1 and x3 no longer follow VDD exactly at 10 MHz, and the second and third stages carry the difference to vg. Halving M8 raises that gain, so G_ol rises by 3.1 dB. The pair of MP and M8, through which vg follows VDD by M8's gm and MP's gate capacitance, leaves the smaller part and grows less. T rises to -7.7 dB with 10 degrees more lag, which takes about another 0.7 dB off the rejection. The rejection at 10 MHz falls by 3.9 dB in the model, by 3.8 dB after extraction on the chosen design and by 2.8 to 3.8 dB in the attempts.
 
 Three attempts
 ^^^^^^^^^^^^^^
@@ -306,7 +306,7 @@ Each attempt is a design file in ``designs/attempts/`` that starts from ``design
      - 45.47 dB and 42.65 dB, both at ff, -40 C, 10 mA, 100 mOhm
      - neither
    * - 3, ``m8_8.tcl``
-     - M8 of 8 fingers. The sizing takes MP of 240 fingers, so N = 30, which raises gm8 at every load, with a tail of 6 and Ibleed2 of 6 units. The least phase margin after extraction is 49.9 degrees against 49.1 for the chosen design.
+     - M8 of 8 fingers. The sizing takes MP of 240 fingers, so N = 30, which raises gm8 at every load, with a tail of 6 and Ibleed2 of 6 units. The least phase margin after extraction is 49.7 degrees at ss, -40 C and 10 mA, against 52.7 degrees at ff, -40 C and no load for the chosen design.
      - 44.78 dB at ss, 125 C, 10 mA, 10 mOhm, and 44.43 dB at ss, 27 C, 10 mA, 10 mOhm
      - 43.37 dB and 40.33 dB, both at ff, -40 C, 10 mA, 100 mOhm
      - neither
@@ -320,29 +320,29 @@ Each attempt is a design file in ``designs/attempts/`` that starts from ``design
      - T at DC, without and with the fault
      - rejection at DC, without and with the fault
    * - 1
-     - 47.08 degrees at ff, -40 C, no load, 10 mOhm
+     - 50.78 degrees at ff, -40 C, no load, 10 mOhm
      - 33,336 and 47,236 um2
      - 48.80 and 52.04 dB
      - 46.27 and 56.08 dB
    * - 2
-     - 47.20 degrees at ff, -40 C, 10 mA, 10 mOhm
+     - 47.10 degrees at ff, -40 C, 10 mA, 10 mOhm
      - 37,771 and 54,356 um2
      - 47.21 and 49.77 dB
      - 44.69 and 54.85 dB
    * - 3
-     - 49.89 degrees at ff, -40 C, no load, 10 mOhm
+     - 49.74 degrees at ss, -40 C, 10 mA, 10 mOhm
      - 39,761 and 64,095 um2
      - 47.38 and 50.06 dB
      - 44.78 and 53.64 dB
 
 T and the rejection at DC are those at ss, 125 C, 10 mA and 10 mOhm. The faulted layouts are larger because the floor plan chooses the rows of the pass array from the number of fingers, and MP with half of M8 splits only into a few long rows. The entries therefore measure the doubled N together with a flatter array and its wiring.
 
-Other designs that the sizing accepts were built the same way and left out, since a designer would not keep them. With M8 of 2 fingers, or of 4 fingers with MP of 300 fingers or with a tail of 10 units, the pm row failed at no load after extraction, and for the two that were also run on the schematic the schematic met it. With K of 10 and a minimum load of 4 units, the layout was larger than the area budget. The sizing estimates the area at about half the tiled outline, 15,311 um2 against 33,336 um2 for attempt 1 in the run below, so its area budget does not refuse such layouts.
+Other designs that the sizing accepts were built the same way and left out, since a designer would not keep them. With M8 of 2 fingers, or of 4 fingers with MP of 300 fingers or with a tail of 10 units, the pm row failed at no load after extraction, read with the voltage injection alone that the loop bench used then, and for the two that were also run on the schematic the schematic met it. These designs were not built again with the two injections. With K of 10 and a minimum load of 4 units, the layout was larger than the area budget. The sizing estimates the area at about half the tiled outline, 15,311 um2 against 33,336 um2 for attempt 1 in the run below, so its area budget does not refuse such layouts.
 
 What a catch would need
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-diode_half_psr_1m catches only if the fault takes some item of the row under 40 dB while the clean design holds it. At DC the fault raises the rejection by about 10 dB, so only the top of the band can show it, where the fault lowers the rejection by 2 to 5 dB. The nearest is attempt 2, with 43.13 dB at ss, -40 C, 10 mA and 10 mOhm, down from 45.49 dB there without the fault. A catch would need a design about 3 dB weaker at that item, which is a design made weaker so that the fault shows. The sizing has no budget on the rejection near 1 MHz, where the rejection dips as the loop gain peaks at the crossover. Of the three, attempt 2 has both the lowest rejection there and the least phase margin at 10 mA, 47.20 degrees at ff, -40 C and 10 mOhm after extraction and 52.8 degrees predicted at ff_m40, against the sizing's budget of 50 degrees. In the attempts, less rejection near 1 MHz came with less margin at the crossover, which the phase-margin budget bounds.
+diode_half_psr_1m catches only if the fault takes some item of the row under 40 dB while the clean design holds it. At DC the fault raises the rejection by about 10 dB, so only the top of the band can show it, where the fault lowers the rejection by 2 to 5 dB. The nearest is attempt 2, with 43.13 dB at ss, -40 C, 10 mA and 10 mOhm, down from 45.49 dB there without the fault. A catch would need a design about 3 dB weaker at that item, which is a design made weaker so that the fault shows. The sizing has no budget on the rejection near 1 MHz, where the rejection dips as the loop gain peaks at the crossover. Of the three, attempt 2 has both the lowest rejection there and the least phase margin at 10 mA, 47.10 degrees at ff, -40 C and 10 mOhm after extraction and 52.8 degrees predicted at ff_m40, against the sizing's budget of 50 degrees. In the attempts, less rejection near 1 MHz came with less margin at the crossover, which the phase-margin budget bounds.
 
 diode_half_psr_10m catches only on a design whose clean psr_10m lies within the fault's 3 to 4 dB of 30 dB, that is under about 34 dB. The sizing has no budget on the rejection at 10 MHz, so none refuses such a design, but no design within the ranges of the design file comes near. After extraction the clean figure is 40.81 to 45.47 dB in the attempts and 41.58 dB on the chosen design, and none of the designs that were screened with the model before any simulation came nearer. The ESR of 100 mOhm, which sets the output impedance at 10 MHz, is a target of the application and not a choice.
 
@@ -351,81 +351,81 @@ Both rows stay open in the pending list with the best figure over the attempts, 
 The run
 ^^^^^^^
 
-``make fault-attempts`` printed the following on commit 931653f, run on two cores with ``taskset -c 0,1``. The commits after it change only the documents and the pending list. The three attempts took 21 minutes in all, 6 to 8 minutes each. Sizing, laying out and extracting both copies took 1 to 1.5 minutes of that, and the benches the rest, 108 runs on the clean copy and 37 on the faulted one. Each attempt leaves its copies, logs and bench runs in ``build/attempts/NAME/``, about 150 MB.
+``make fault-attempts`` printed the following on commit f281faa, run in a clean clone on two cores with ``taskset -c 0,1``. The three attempts took 18.4 minutes in all, 5.4 to 7.1 minutes each. Sizing, laying out and extracting both copies took 1.7 to 2 minutes of that, and the benches the rest, 108 runs on the clean copy and 37 on the faulted one. Each attempt leaves its copies, logs and bench runs in ``build/attempts/NAME/``, about 150 MB.
 
 ::
 
     fault-attempts: cz_4, sizing, layout and extraction in build/attempts/cz_4/clean
     Chosen: m8_fingers 6, k 30, pair_units 16, tail_units 8, bleed2_units 2, minload_units 8, mp_fingers 300, divider_scale 2, cz_units 4
-      rejection 47.02 dB at ss_125 and full load, least phase margin 52.5 degrees, quiescent 53.17 uA, offset sigma 1.616 mV, area 15311 um2 (estimate)
+      rejection 47.02 dB at ss_125 and full load, least phase margin 52.4 degrees, quiescent 53.17 uA, offset sigma 1.616 mV, area 15311 um2 (estimate)
     tile_core: outline 112.60 um x 296.06 um, 33336 um2
-    fault-attempts: cz_4 clean build in 52 s
+    fault-attempts: cz_4 clean build in 75 s
     fault-attempts: cz_4, diode_half planted in build/attempts/cz_4/fault
     tile_core: outline 180.80 um x 261.26 um, 47236 um2
-    fault-attempts: cz_4 faulted build in 32 s
+    fault-attempts: cz_4 faulted build in 44 s
     fault-attempts: cz_4, psr and loop benches without the fault
     psr ss esr=10m iload=10m temp=125: vout_v=1.0001, psr_dc_db=46.271, psr_min_db=46.271, psr_1m_db=65.171, psr_2m_db=56.843, psr_10m_db=58.65
-    loop ss esr=10m iload=10m temp=125: loop_dc_db=48.797, ugf_hz=4.5528e+05, pm_deg=74.673, gm_db=25.353
+    loop ss esr=10m iload=10m temp=125: loop_dc_db=48.797, ugf_hz=4.5732e+05, pm_deg=74.629, gm_db=34.406
     row psr_1m, met: 46.2712 dB (at least 40) at ss esr=10m iload=10m temp=125; 18 values from 46.271 to 52.151
     row psr_10m, met: 40.8124 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 40.812 to 108.66
-    row pm, met: 47.0843 deg (at least 45) at ff esr=10m iload=0 temp=-40; 72 values from 47.084 to 90.148
-    fault-attempts: cz_4 benches without the fault in 285 s
+    row pm, met: 50.7843 deg (at least 45) at ff esr=10m iload=0 temp=-40; 72 values from 50.784 to 90.148
+    fault-attempts: cz_4 benches without the fault in 227 s
     fault-attempts: cz_4, psr and loop benches with diode_half
     psr ss esr=10m iload=10m temp=125: vout_v=1.0019, psr_dc_db=56.077, psr_min_db=55.68, psr_1m_db=55.68, psr_2m_db=51.142, psr_10m_db=56.235
     row psr_1m, met: 48.7147 dB (at least 40) at ss esr=10m iload=10m temp=-40; 18 values from 48.715 to 57.136
     row psr_10m, met: 37.0384 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 37.038 to 108.56
-    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=52.038, ugf_hz=6.3281e+05, pm_deg=65.31, gm_db=21.404
-    row pm, met: 65.31 deg (at least 45) at ss esr=10m iload=10m temp=125.0
-    fault-attempts: cz_4 benches with the fault in 110 s
-    fault-attempts: cz_4 whole attempt in 479 s
+    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=52.038, ugf_hz=6.3661e+05, pm_deg=65.292, gm_db=28.591
+    row pm, met: 65.2919 deg (at least 45) at ss esr=10m iload=10m temp=125.0
+    fault-attempts: cz_4 benches with the fault in 77 s
+    fault-attempts: cz_4 whole attempt in 423 s
     fault-attempts: k_10_minload_0, sizing, layout and extraction in build/attempts/k_10_minload_0/clean
     Chosen: m8_fingers 6, k 10, pair_units 16, tail_units 6, bleed2_units 6, minload_units 0, mp_fingers 300, divider_scale 2, cz_units 12
-      rejection 45.28 dB at ss_125 and full load, least phase margin 55.7 degrees, quiescent 45.41 uA, offset sigma 1.622 mV, area 20607 um2 (estimate)
+      rejection 45.28 dB at ss_125 and full load, least phase margin 55.6 degrees, quiescent 45.41 uA, offset sigma 1.622 mV, area 20607 um2 (estimate)
     tile_core: outline 112.60 um x 335.44 um, 37771 um2
-    fault-attempts: k_10_minload_0 clean build in 39 s
+    fault-attempts: k_10_minload_0 clean build in 79 s
     fault-attempts: k_10_minload_0, diode_half planted in build/attempts/k_10_minload_0/fault
     tile_core: outline 180.80 um x 300.64 um, 54356 um2
-    fault-attempts: k_10_minload_0 faulted build in 27 s
+    fault-attempts: k_10_minload_0 faulted build in 37 s
     fault-attempts: k_10_minload_0, psr and loop benches without the fault
     psr ss esr=10m iload=10m temp=125: vout_v=0.99991, psr_dc_db=44.687, psr_min_db=42.76, psr_1m_db=48.381, psr_2m_db=53.191, psr_10m_db=62.298
-    loop ss esr=10m iload=10m temp=125: loop_dc_db=47.211, ugf_hz=3.312e+05, pm_deg=61.614, gm_db=31.639
+    loop ss esr=10m iload=10m temp=125: loop_dc_db=47.211, ugf_hz=3.3239e+05, pm_deg=61.523, gm_db=42.433
     row psr_1m, met: 42.7597 dB (at least 40) at ss esr=10m iload=10m temp=125; 18 values from 42.76 to 48.46
     row psr_10m, met: 45.4693 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 45.469 to 112.13
-    row pm, met: 47.1966 deg (at least 45) at ff esr=10m iload=10m temp=-40; 72 values from 47.197 to 90.007
-    fault-attempts: k_10_minload_0 benches without the fault in 210 s
+    row pm, met: 47.0975 deg (at least 45) at ff esr=10m iload=10m temp=-40; 72 values from 47.097 to 90.006
+    fault-attempts: k_10_minload_0 benches without the fault in 170 s
     fault-attempts: k_10_minload_0, psr and loop benches with diode_half
     psr ss esr=10m iload=10m temp=125: vout_v=1.0022, psr_dc_db=54.846, psr_min_db=43.137, psr_1m_db=46.007, psr_2m_db=50.876, psr_10m_db=59.964
     row psr_1m, met: 43.1263 dB (at least 40) at ss esr=10m iload=10m temp=-40; 18 values from 43.126 to 46.765
     row psr_10m, met: 42.6537 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 42.654 to 112.26
-    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=49.773, ugf_hz=4.2368e+05, pm_deg=55.7, gm_db=28.443
-    row pm, met: 55.6998 deg (at least 45) at ss esr=10m iload=10m temp=125.0
-    fault-attempts: k_10_minload_0 benches with the fault in 89 s
-    fault-attempts: k_10_minload_0 whole attempt in 365 s
+    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=49.773, ugf_hz=4.2552e+05, pm_deg=55.586, gm_db=35.58
+    row pm, met: 55.5863 deg (at least 45) at ss esr=10m iload=10m temp=125.0
+    fault-attempts: k_10_minload_0 benches with the fault in 71 s
+    fault-attempts: k_10_minload_0 whole attempt in 357 s
     fault-attempts: m8_8, sizing, layout and extraction in build/attempts/m8_8/clean
     Chosen: m8_fingers 8, k 30, pair_units 16, tail_units 6, bleed2_units 6, minload_units 8, mp_fingers 240, divider_scale 3, cz_units 12
-      rejection 45.81 dB at ss_125 and full load, least phase margin 56.8 degrees, quiescent 49.34 uA, offset sigma 1.516 mV, area 19726 um2 (estimate)
+      rejection 45.81 dB at ss_125 and full load, least phase margin 56.6 degrees, quiescent 49.34 uA, offset sigma 1.516 mV, area 19726 um2 (estimate)
     tile_core: outline 122.30 um x 325.11 um, 39761 um2
-    fault-attempts: m8_8 clean build in 44 s
+    fault-attempts: m8_8 clean build in 69 s
     fault-attempts: m8_8, diode_half planted in build/attempts/m8_8/fault
     tile_core: outline 212.30 um x 301.91 um, 64095 um2
-    fault-attempts: m8_8 faulted build in 33 s
+    fault-attempts: m8_8 faulted build in 35 s
     fault-attempts: m8_8, psr and loop benches without the fault
     psr ss esr=10m iload=10m temp=125: vout_v=0.99969, psr_dc_db=44.778, psr_min_db=44.778, psr_1m_db=48.927, psr_2m_db=52.008, psr_10m_db=60.476
-    loop ss esr=10m iload=10m temp=125: loop_dc_db=47.38, ugf_hz=4.3976e+05, pm_deg=69.963, gm_db=30.811
+    loop ss esr=10m iload=10m temp=125: loop_dc_db=47.38, ugf_hz=4.4323e+05, pm_deg=69.6, gm_db=34.917
     row psr_1m, met: 44.7778 dB (at least 40) at ss esr=10m iload=10m temp=125; 18 values from 44.778 to 51.319
     row psr_10m, met: 43.3684 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 43.368 to 107.73
-    row pm, met: 49.8937 deg (at least 45) at ff esr=10m iload=0 temp=-40; 72 values from 49.894 to 90.21
-    fault-attempts: m8_8 benches without the fault in 225 s
+    row pm, met: 49.7446 deg (at least 45) at ss esr=10m iload=10m temp=-40; 72 values from 49.745 to 90.209
+    fault-attempts: m8_8 benches without the fault in 160 s
     fault-attempts: m8_8, psr and loop benches with diode_half
     psr ss esr=10m iload=10m temp=125: vout_v=1.0018, psr_dc_db=53.637, psr_min_db=45.5, psr_1m_db=45.5, psr_2m_db=49.17, psr_10m_db=58.229
     row psr_1m, met: 44.428 dB (at least 40) at ss esr=10m iload=10m temp=27; 18 values from 44.428 to 49.566
     row psr_10m, met: 40.3306 dB (at least 30) at ff esr=100m iload=10m temp=-40; 36 values from 40.331 to 108.01
-    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=50.056, ugf_hz=5.721e+05, pm_deg=61.001, gm_db=26.263
-    row pm, met: 61.0009 deg (at least 45) at ss esr=10m iload=10m temp=125.0
-    fault-attempts: m8_8 benches with the fault in 99 s
-    fault-attempts: m8_8 whole attempt in 401 s
+    loop ss esr=10m iload=10m temp=125.0: loop_dc_db=50.056, ugf_hz=5.7692e+05, pm_deg=60.542, gm_db=29.354
+    row pm, met: 60.5416 deg (at least 45) at ss esr=10m iload=10m temp=125.0
+    fault-attempts: m8_8 benches with the fault in 61 s
+    fault-attempts: m8_8 whole attempt in 325 s
 
-The extraction is not exactly repeatable. Two runs of ``make -s reextract`` on attempt 3's layout gave networks that differ on VOUT, and an earlier run of the target, whose steps differed from this one only in its messages, gave 49.70 degrees for attempt 3's least phase margin where this run gives 49.89, with every rejection figure the same.
+The extraction is not exactly repeatable. Magic names the pieces of VOUT differently on each run of ``make -s reextract`` (the design review, P5), and an earlier run of the same target on attempt 3 gave a least phase margin that differed in the first decimal, with every rejection figure the same.
 
 Resistance of the wiring
 ------------------------
