@@ -108,7 +108,7 @@ $(CHECK): $(PREDICT) $(NETLIST) ladex/check.tcl benches/loop.sp benches/psr.sp b
 
 # Sign-off
 signoff: $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)
-	@$(call timed,signoff,signoff run signoff/ldo.toml)
+	@$(call timed,signoff,signoff run signoff/ldo.toml -j $(JOBS))
 
 # Second design for a 5 mA load, sized, netlisted and predicted but not laid out
 SECOND := $(BUILD)/ldo_5ma
@@ -131,7 +131,7 @@ $(SECOND)/check.tsv: $(SECOND)/predict.tsv ladex/check.tcl benches/loop.sp bench
 # Run one bench through signoff sim at tt and keep the files of its single run.
 DATASHEET := $(BUILD)/datasheet
 PLOT_PYTHON ?= python3
-full = signoff sim signoff/ldo.toml $(1) --schematic --corner $(2) --samples 0 $(3) \
+full = signoff sim signoff/ldo.toml $(1) --schematic --corner $(2) --samples 0 -j $(JOBS) $(3) \
 	&& runs=$$(ls -d $(BUILD)/signoff/ldo.sim.$(1)/spec/$(1)/*/) \
 	&& test $$(echo "$$runs" | wc -l) -eq 1 || { echo "datasheet-runs: $(1) left no single run"; exit 1; }; \
 	mkdir -p $(DATASHEET)/$(4) && cp $$runs/*.dat $$runs/run.log $(DATASHEET)/$(4)/

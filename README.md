@@ -27,7 +27,7 @@ The tool reads three variables of the environment. Your login shell may set `PDK
 |---|---|---|---|
 | `PDK` | `ladex gmid`, `size`, `layout` and `check`, and the tests' ngspice runs | `ihp-sg13g2` | any other name |
 | `PDK_ROOT` | the same commands | `/opt/pdk` | an empty value, or a folder without `ihp-sg13g2` in it |
-| `JOBS` | `ladex gmid`, for the ngspice runs it keeps going at once, and `ladex check`, for the cores it gives `signoff sim -j` | 2 | anything but a whole number of at least 1 |
+| `JOBS` | `ladex gmid`, for the ngspice runs it keeps going at once, `ladex check` and `ladex compare`, for the cores they give `signoff sim -j`, and the Makefile's own calls of `signoff run` and `signoff sim` | 2 | anything but a whole number of at least 1 |
 
 Each of these commands checks them before it starts a run, and names the variable it refuses. A `-jobs N` option of `ladex gmid` or `ladex check` wins over `JOBS`.
 
