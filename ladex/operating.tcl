@@ -137,6 +137,7 @@ proc ::ladex::operating::solve {design sizing tables set load ohms} {
 proc ::ladex::operating::solveRegulator {design sizing tables set load ohms} {
     set beta [expr {double([dict get $design r2_units]) / ([dict get $design r1_units] + [dict get $design r2_units])}]
     set sized [dict exists $sizing m5_fingers]
+    set handles [handles $design $tables $set]
     set point [solveReference $design $tables $set]
 
     # Clamp, off while the bias flows
@@ -148,13 +149,24 @@ proc ::ladex::operating::solveRegulator {design sizing tables set load ohms} {
     dict set point vout [expr {[dict get $design vref] / $beta}]
     dict set point i1 [expr {[dict get $design tail_units] * [dict get $design ibias] / [dict get $design bias_units] / 2}]
     for {set outer 0} {$outer < 2} {incr outer} {
-        set point [dict merge $point [solvePassDevice $design $tables $set $load $ohms $point]]
-        set point [dict merge $point [solveGainStages $design $sizing $tables $set $point]]
-        set point [dict merge $point [balanceInputPair $design $tables $set $sized $point]]
+        set point [dict merge $point [solvePassDevice $design $handles $load $ohms $point]]
+        set point [dict merge $point [solveGainStages $design $sizing $handles $point]]
+        set point [dict merge $point [balanceInputPair $design $handles $set $sized $point]]
         if {!$sized} break
         dict set point vout [expr {[dict get $point eain] / $beta}]
     }
     return [gatherPoint $design $set $load $beta $point $detector]
+}
+
+# Open the tables that the regulator's steps read at one corner set
+# The switches are unit-width fingers and read the unit tables.
+proc ::ladex::operating::handles {design tables set} {
+    dict with design {}
+    return [dict create \
+        unitN [::ladex::gmid::table $tables $set nmos $unit_width] \
+        unitP [::ladex::gmid::table $tables $set pmos $unit_width] \
+        passP [::ladex::gmid::table $tables $set pmos $finger_width] \
+        stageN [::ladex::gmid::table $tables $set nmos $m6_width]]
 }
 
 # Solve the bias diode and the reference branch, MBN into the pMOS diode MBP
@@ -174,15 +186,13 @@ proc ::ladex::operating::solveReference {design tables set} {
 }
 
 # Solve the pass device's current and gate at the point's VOUT
-proc ::ladex::operating::solvePassDevice {design tables set load ohms point} {
+proc ::ladex::operating::solvePassDevice {design handles load ohms point} {
     dict with design {}
     dict with point {}
-    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
-    set switchN [::ladex::gmid::table $tables $set nmos $unit_width]
-    set passP [::ladex::gmid::table $tables $set pmos $finger_width]
+    dict with handles {}
     set mpWidth [expr {$mp_fingers * $finger_width}]
     set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
-    set discharge [current $switchN $unit_width $switch_length [expr {$cn}] $vout]
+    set discharge [current $unitN $unit_width $switch_length [expr {$cn}] $vout]
     set minimum [expr {$minload_units > 0 ? [current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout] : 0.0}]
     set iMP [expr {$load + $divider + $discharge + $minimum}]
     set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
@@ -193,14 +203,10 @@ proc ::ladex::operating::solvePassDevice {design tables set load ohms point} {
 # Solve the third and second stages back from the pass device's gate
 # M8 and Ibleed2 set M7's current, M7 sets n2, n2 sets M6 and Ibleed1, and a
 # sized M5 then sets v1.
-proc ::ladex::operating::solveGainStages {design sizing tables set point} {
+proc ::ladex::operating::solveGainStages {design sizing handles point} {
     dict with design {}
     dict with point {}
-    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
-    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
-    set switchP [::ladex::gmid::table $tables $set pmos $unit_width]
-    set passP [::ladex::gmid::table $tables $set pmos $finger_width]
-    set stageN [::ladex::gmid::table $tables $set nmos $m6_width]
+    dict with handles {}
     set m8Width [expr {$m8_fingers * $finger_width}]
     set m7Width [expr {$k * $m6_width}]
 
@@ -211,7 +217,7 @@ proc ::ladex::operating::solveGainStages {design sizing tables set point} {
     set bleed2 [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]
 
     # M7 sinks M8, Ibleed2 and the clamp's leakage into vg
-    set holdG [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
+    set holdG [current $unitP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
     set i7 [expr {$i8 + $bleed2 + $holdG}]
     set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width}] $m6_length $vg 0]
 
@@ -232,12 +238,10 @@ proc ::ladex::operating::solveGainStages {design sizing tables set point} {
 # Balance the input pair against its load mirror
 # Without a sized M5, put v1 on the level of the M3 diode, as the sizing of
 # M5 asks, which leaves the input at VREF.
-proc ::ladex::operating::balanceInputPair {design tables set sized point} {
+proc ::ladex::operating::balanceInputPair {design handles set sized point} {
     dict with design {}
     dict with point {}
-    set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
-    set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
-    set switchP [::ladex::gmid::table $tables $set pmos $unit_width]
+    dict with handles {}
     set pairWidth [expr {$pair_units * $unit_width}]
     set tailWidth [expr {$tail_units * $unit_width}]
     for {set inner 0} {$inner < 4} {incr inner} {
@@ -245,7 +249,7 @@ proc ::ladex::operating::balanceInputPair {design tables set sized point} {
         set x3 [expr {$vdd - $vsg3}]
         if {!$sized} {set v1 $x3}
         set i4 [expr {[current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
-            + [current $switchP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
+            + [current $unitP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
         set right [list apply {{unitN width l vref v1 i4 tail} {
             expr {[::ladex::operating::current $unitN $width $l [expr {$vref - $tail}] [expr {$v1 - $tail}] $tail] - $i4}
         }} $unitN $pairWidth $unit_length $vref $v1 $i4]
