@@ -30,6 +30,9 @@ namespace eval ::ladex::floorplan {
     variable busHeight 12.0
     variable busGap 2.5
 
+    # Skip the drawing commands while the plan only measures its outline
+    variable measuring 0
+
     # Port order of ldo_core
     variable ports {VDD VSS VREF IBIAS VOUT FB EAIN}
 
@@ -301,14 +304,18 @@ proc ::ladex::floorplan::readCell {path} {
     return $cell
 }
 
-# Collect drawing commands
+# Collect drawing commands, unless the plan only measures
 proc ::ladex::floorplan::paint {layer x0 y0 x1 y1} {
     variable commands
+    variable measuring
+    if {$measuring} return
     lappend commands [list paint $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
 }
 
 proc ::ladex::floorplan::place {cell name x y {orientation ""}} {
     variable commands
+    variable measuring
+    if {$measuring} return
     lappend commands [list use $cell $name [snap $x] [snap $y] $orientation]
 }
 
@@ -413,14 +420,49 @@ proc ::ladex::floorplan::plan {layout leaf} {
         array [arrayFacts $shape $m8Count $mpCount $straps $strapX] spines $spineX]
 }
 
-# Read the leaf cells that the plan places
+# Measure the outline of the plan without drawing it
+# Follow the plan's steps that move the rows and the capacitor, and leave
+# out the pass array's fingers and straps and every route, which lie inside
+# the outline. A search measures thousands of plans this way.
+proc ::ladex::floorplan::outline {layout leaf} {
+    variable measuring
+    set measuring 1
+    try {
+        set cells [leafCells $leaf]
+        set rows [splitRows [groups $layout] $cells]
+        set rowNets [rowNets $rows]
+        lassign [placeSpines [spineNets $rowNets]] spineX x
+        set rowsX [snap [expr {$x + 3.0}]]
+        set shape [shapeArray $layout [snap [expr {$rowsX + 1.5}]]]
+        set y [lindex [trackPlaces [dict get $shape top] [list vg]] 1]
+        set right [dict get $shape right]
+        set instances 0
+        foreach row $rows nets [lrange $rowNets 1 end] {
+            lassign $row group members
+            set rowY [expr {$y + 1.0}]
+            lassign [placeRow $group $members $cells $rowsX $rowY $instances] stubs rowRight height
+            incr instances [llength $members]
+            set right [expr {max($right, $rowRight)}]
+            set y [lindex [trackPlaces [expr {$rowY + $height}] $nets] 1]
+        }
+        lassign [tileCapacitor [dict get $layout cz_units] $cells $rowsX $y] - - - czRight czTop
+    } finally {
+        set measuring 0
+    }
+    return [list 0.000 0.000 [snap [expr {max($right, $czRight)}]] [snap $czTop]]
+}
+
+# Read the leaf cells that the plan places, once for each folder
 proc ::ladex::floorplan::leafCells {leaf} {
+    variable read
+    if {[info exists read($leaf)]} {return $read($leaf)}
     set cells {}
     foreach name {pass_finger mirror_pair_n mirror_pair_p third_finger short_nmos short_pmos clamp_stack rppd_unit cmim_unit} {
         set cell [readCell [file join $leaf $name.mag]]
         dict set cell name $name
         dict set cells $name $cell
     }
+    set read($leaf) $cells
     return $cells
 }
 
@@ -669,6 +711,7 @@ proc ::ladex::floorplan::placeRows {rows rowNets cells rowsX y right spineX trac
 # stubs of the row's pins, its right end and its height.
 proc ::ladex::floorplan::placeRow {group members cells x rowY instances} {
     variable cellGap
+    variable measuring
     set height 0
     foreach member $members {
         set height [expr {max($height, [dict get $cells [lindex $member 0] height])}]
@@ -694,6 +737,11 @@ proc ::ladex::floorplan::placeRow {group members cells x rowY instances} {
         }
         place $name ${group}_$instances $x $rowY
         incr instances
+        if {$measuring} {
+            set previous [list $name $rails]
+            set x [expr {$x + [dict get $cell width]}]
+            continue
+        }
 
         # Start a run of rails with a stub left of it
         if {!$abut} {
@@ -858,18 +906,9 @@ proc ::ladex::floorplan::arrayBands {x0 x1 y flipped} {
 # Give each net of the row a metal4 track above the row, join every stub to
 # its track, and carry spined nets to the left. Return the channel's top.
 proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
-    variable trackPitch
     variable stubWidth
     upvar 1 $tracksName tracks
-    set trackY {}
-    set top $base
-    set below 0.15
-    foreach net [lsort $nets] {
-        set half [expr {[width $net] / 2.0}]
-        set top [expr {$top + max($trackPitch, $below + $half + 0.5)}]
-        dict set trackY $net $top
-        set below $half
-    }
+    lassign [trackPlaces $base $nets] trackY top
     set extent {}
     foreach stub $stubs {
         lassign $stub net x y layer height
@@ -897,7 +936,23 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
         set half [expr {[width $net] / 2.0}]
         paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + $half}]
     }
-    return [expr {$top + max($trackPitch, $below + 0.65)}]
+    return $top
+}
+
+# Place the tracks of a channel above its base
+# Give the y of each net's track and the channel's top.
+proc ::ladex::floorplan::trackPlaces {base nets} {
+    variable trackPitch
+    set trackY {}
+    set top $base
+    set below 0.15
+    foreach net [lsort $nets] {
+        set half [expr {[width $net] / 2.0}]
+        set top [expr {$top + max($trackPitch, $below + $half + 0.5)}]
+        dict set trackY $net $top
+        set below $half
+    }
+    return [list $trackY [expr {$top + max($trackPitch, $below + 0.65)}]]
 }
 
 # Width of a net's spine

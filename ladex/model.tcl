@@ -15,20 +15,9 @@ proc ::ladex::model::devices {design sizing} {
     set devices {}
     set index {}
     foreach line [::ladex::netlist::core $design $sizing] {
-        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
-        set words [regexp -all -inline {\S+} $rest]
-        set parameters {}
-        set pins {}
-        foreach word $words {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set parameters $key $value
-            } else {
-                lappend pins $word
-            }
-        }
-        set model [lindex $pins end]
-        set pins [lrange $pins 0 end-1]
-        set base [regsub {_\d+$} $name ""]
+        set parsed [parseLine $line]
+        if {$parsed eq ""} continue
+        lassign $parsed name base model pins parameters
 
         # Count repeated instances once, since they share every node and size
         set key [list $base $model $pins $parameters]
@@ -43,6 +32,27 @@ proc ::ladex::model::devices {design sizing} {
         lappend devices [dict create name $name base $base model $model pins $pins parameters $parameters count 1]
     }
     return $devices
+}
+
+# Split one instance line into its name, base name, model, pins and parameters
+# Keep each answer, since a search reads the same lines for many candidates.
+proc ::ladex::model::parseLine {line} {
+    variable parsed
+    if {[info exists parsed($line)]} {return $parsed($line)}
+    if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
+        return [set parsed($line) ""]
+    }
+    set parameters {}
+    set pins {}
+    foreach word [regexp -all -inline {\S+} $rest] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set parameters $key $value
+        } else {
+            lappend pins $word
+        }
+    }
+    set model [lindex $pins end]
+    set parsed($line) [list $name [regsub {_\d+$} $name ""] $model [lrange $pins 0 end-1] $parameters]
 }
 
 # Give a length parameter in um

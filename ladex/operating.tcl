@@ -245,6 +245,7 @@ proc ::ladex::operating::balanceInputPair {design handles set sized point} {
     set pairWidth [expr {$pair_units * $unit_width}]
     set tailWidth [expr {$tail_units * $unit_width}]
     for {set inner 0} {$inner < 4} {incr inner} {
+        set previous $i1
         set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
         set x3 [expr {$vdd - $vsg3}]
         if {!$sized} {set v1 $x3}
@@ -262,6 +263,9 @@ proc ::ladex::operating::balanceInputPair {design handles set sized point} {
         }
         set vgs1 [::ladex::gmid::solve $unitN id [expr {$i1 / $pairWidth}] $unit_length [expr {$x3 - $tail}] $tail]
         set eain [expr {$tail + $vgs1}]
+
+        # Stop once the current settles to a part in a million
+        if {abs($i1 - $previous) < 1e-6 * $i1} break
     }
     return [dict create vsg3 $vsg3 x3 $x3 v1 $v1 i4 $i4 tail $tail itail $itail i1 $i1 eain $eain]
 }

@@ -6,10 +6,16 @@ package require ladex::operating
 package require ladex::model
 package require ladex::predict
 package require ladex::mismatch
+package require ladex::floorplan
 
 namespace eval ::ladex::search {
-    # Vary one name at a time in this order, over the whole order twice
-    variable order {m8_fingers k pair_units tail_units bleed2_units minload_units mp_fingers divider_scale cz_units}
+    # Vary one name at a time in this order, then the pairs that trade
+    # against each other, over the whole order up to twice
+    variable order {mp_fingers m8_fingers k bleed2_units bleed1_units pair_units tail_units minload_units divider_scale cz_units}
+    variable pairs {
+        {k bleed2_units} {pair_units tail_units} {pair_units cz_units}
+        {mp_fingers m8_fingers} {minload_units bleed1_units} {k cz_units}
+    }
     variable passes 2
 
     # Screen each candidate's phase margin at no load at the cold corners,
@@ -21,70 +27,243 @@ namespace eval ::ladex::search {
     # difference of one key does not hide a real one of the next
     variable ties {rejection 0.1 pm 0.5 iq 0.2e-6 area 200}
 
-    # Count a refused candidate as this far past its budgets
+    # Count a candidate that a rule refuses as this far past its budgets
     variable refusedScore 100.0
 
-    # Areas of the drawn leaf cells in um2, from the sign-off run, and the
-    # share added for wiring between them
-    variable leafArea {pass_finger 17.4 mirror_unit 24.8 cmim_unit 449.44 rppd_unit 43.571 small_finger 6.0}
-    variable wiring 1.5
+    # Bounds in the order the ladder tests them, cheapest first
+    variable bounds {
+        finger_limit "MP's finger limit"
+        mirror "M8's place in the pass array"
+        divider "the divider's ratio"
+        pass_device "MP's VSG and gm/gds at ss, 125 C and full load"
+        mp_off "MP's off current against the minimum load"
+        m7_off "M7's off current against Ibleed2"
+        iq_floor "the quiescent current of the mirrored branches"
+        area "the outline of the floor plan"
+        operating "the operating point at ss, 125 C and full load"
+        rejection_min "the rejection at ss, 125 C and full load"
+        psr_1m "the least rejection from 100 kHz to 1 MHz at ss, 125 C and full load"
+        psr_2m "the rejection at 2 MHz at ss, 125 C and full load"
+        psr_10m "the rejection at 10 MHz at ss, 125 C and full load"
+        rank "ranked after the best so far"
+        offset "the offset"
+        clamp "the clamp with and without bias"
+        iq "the quiescent current"
+        pm "the phase margin with the wiring"
+        pm_mismatch "the phase margin less three sigmas under mismatch"
+    }
+
+    # Screen the quiescent current at the corner sets whose points the
+    # margin and the offset need anyway, where it is highest, and check it at
+    # every set only for the candidates that come first
+    variable quiescentSets {ff_m40 ss_m40 tt_27}
+
+    # Supply of the low-supply items, 5% under nominal
+    variable lowSupply 1.14
+
+    # Take the mirrored branches at this share of their set current in the
+    # quiescent floor, under the least that any corner set gives them
+    variable floorShare 0.8
 }
 
-# Estimate the area of a sizing from its leaf cells
-# Count the devices that have no drawn leaf cell yet, M5, M6, M7, the
-# switches and the clamp's pull-down, as small fingers.
-proc ::ladex::search::area {design m5} {
-    variable leafArea
-    variable wiring
-    dict with design {}
-    set units [expr {$bias_units + $tail_units + $bleed1_units + 2 * $reference_units + $bleed2_units \
-        + $minload_units + $clamp_pullup_units + 4 * $pair_units}]
-    set small [expr {$m5 + $k + 1 + 5 + $clamp_stack}]
-    set drawn [expr {($mp_fingers + $m8_fingers) * [dict get $leafArea pass_finger] \
-        + $units * [dict get $leafArea mirror_unit] + $cz_units * [dict get $leafArea cmim_unit] \
-        + ($r1_units + $r2_units) * [dict get $leafArea rppd_unit] + $small * [dict get $leafArea small_finger]}]
-    return [expr {$drawn * $wiring}]
-}
-
-# Build the compiled model of one corner set and load
-proc ::ladex::search::compiled {design flat tables set load m5} {
-    set op [::ladex::operating::solve $design [dict create m5_fingers $m5] $tables $set $load [dict get $flat units,$set,rppd]]
-    set model [::ladex::model::build $design $flat $tables $set $op]
-    return [list $op [::ladex::predict::compile $model]]
-}
-
-# Evaluate one candidate on the screened items
-# Give its design, sizing and figures, the budgets it misses with their
-# items, and a score of how far it lies past them.
+# Size and score one candidate, testing the cheapest bounds first
+# Stop at the first bound that refuses it and name that bound. Keep every
+# step's answer under the names that it reads, since neighbouring candidates
+# share most of them.
 proc ::ladex::search::evaluate {values tables units spreads candidate} {
-    variable screened
     variable refusedScore
-    set result [dict create candidate $candidate misses {} score 0.0]
-    if {[catch {
-        set design [::ladex::size::designOf $values $candidate]
-        set sizing [::ladex::size::size $design $tables $units]
-    } message]} {
-        dict set result refusal $message
-        dict set result score $refusedScore
-        dict lappend result misses [list refusal $message]
+    set result [dict create candidate $candidate misses {} score 0.0 bound ""]
+    set status [catch {ladder $values $tables $units $spreads $candidate result} message options]
+    if {$status == 0} {
+        dict set result full 1
         return $result
     }
-    dict with design {}
-    set flat [::ladex::size::flat $sizing]
-    set m5 [dict get $sizing second m5_fingers]
-    dict set result design $design
-    dict set result sizing $sizing
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "LADEX" || [lindex $code 1] ne "BOUND"} {
+        return -options $options $message
+    }
+    lassign $code - - bound figure limit item
+    dict set result bound $bound
+    if {$bound eq "rank"} {
+        dict set result pruned 1
+        return $result
+    }
+    dict set result refusal $message
+    if {$figure eq ""} {
+        dict set result score $refusedScore
+    } else {
+        set sense [expr {[string match *_min $bound] || $bound in {pm pm_mismatch psr_1m psr_2m psr_10m} ? "low" : "high"}]
+        set short [expr {$sense eq "low" ? ($limit - $figure) / abs($limit) : ($figure - $limit) / abs($limit)}]
+        dict set result score [expr {max($short, 1e-6)}]
+    }
+    dict lappend result misses [list $bound $figure $limit $item $message]
+    return $result
+}
 
-    # Rejection at ss, 125 C and full load, as T less G_ol at the lowest frequency
-    lassign [compiled $design $flat $tables ss_125 $iload_max $m5] op model
+# Refuse a candidate on a named bound
+proc ::ladex::search::refuse {bound message {figure ""} {limit ""} {item ""}} {
+    return -code error -errorcode [list LADEX BOUND $bound $figure $limit $item] $message
+}
+
+# Run a step once for each set of the names that it reads
+proc ::ladex::search::once {step key script} {
+    variable memo
+    set slot [list $step $key]
+    if {![info exists memo($slot)]} {
+        set memo($slot) [list [catch {uplevel 1 $script} answer options] $answer $options]
+    }
+    lassign $memo($slot) status answer options
+    return -options $options $answer
+}
+
+# Give the values of some names of a design
+proc ::ladex::search::pick {design names} {
+    return [lmap name $names {dict get $design $name}]
+}
+
+# Run a sizing step, naming the bound of its refusal
+proc ::ladex::search::step {bound script} {
+    set status [catch {uplevel 1 $script} answer options]
+    if {$status == 1 && [string match "refused *" $answer] && [lindex [dict get $options -errorcode] 0] ne "LADEX"} {
+        refuse $bound $answer
+    }
+    return -options $options $answer
+}
+
+# Test the bounds of one candidate in turn and score it in full
+proc ::ladex::search::ladder {values tables units spreads candidate resultName} {
+    upvar 1 $resultName result
+    variable floorShare
+    variable quiescentSets
+
+    # Rules of the counts alone
+    set design [step divider {::ladex::size::designOf $values $candidate}]
+    dict set result design $design
+    dict with design {}
+    if {$mp_fingers > $finger_max} {
+        refuse finger_limit "refused (row pm): MP has $mp_fingers fingers, more than $finger_max"
+    }
+    step mirror {::ladex::size::checkMirror $mp_fingers $m8_fingers $finger_max}
+    if {[catch {::ladex::floorplan::arrayRows $mp_fingers $m8_fingers} rows]} {
+        refuse mirror "refused (row pm): $rows"
+    }
+    set current [::ladex::size::biasCurrents $design]
+    set beta [step divider {::ladex::size::feedbackFactor $design}]
+
+    # Pass device and the leakage checks, each kept by the names it reads
+    set pass [once pass [pick $design {mp_fingers m8_fingers}] {
+        step pass_device {::ladex::size::passDevice $design $tables}
+    }]
+    set pass [dict merge $pass [once off [pick $design {mp_fingers minload_units r1_units r2_units}] {
+        step mp_off {::ladex::size::offCurrent $design $tables $units $pass}
+    }]]
+    set leak [once leak [pick $design {k}] {::ladex::size::m7Leakage $design $tables}]
+    step m7_off {::ladex::size::checkLeakage $leak [dict get $current bleed2] $m7_leak_margin [expr {$vdd - $::ladex::size::m7LeakDrop}]}
+
+    # Quiescent floor from the set currents of the mirrored branches and the divider
+    set ohms [tcl::mathfunc::min {*}[lmap {name values} $units {lindex $values 0}]]
+    set floor [expr {$ibias + $floorShare * ([dict get $current tail] + [dict get $current reference] \
+        + [dict get $current bleed1] + [dict get $current bleed2] + $minload_units * [dict get $current unit]) \
+        + $vout / (($r1_units + $r2_units) * $ohms)}]
+    if {$floor > $iq_max} {
+        refuse iq_floor [format "refused (row iq): the mirrored branches and the divider alone draw %.2f uA, more than %.2f uA" \
+            [expr {$floor * 1e6}] [expr {$iq_max * 1e6}]] $floor $iq_max "every corner set"
+    }
+
+    # Outline with one M5 finger, the least that M5 can add
+    set area [dict get [layoutFacts $design 1] area]
+    if {$area > $area_max} {
+        refuse area [format "refused (row area): the floor plan's outline is %.0f um2 with M5 of one finger, more than %.0f um2" \
+            $area $area_max] $area $area_max "the floor plan"
+    }
+
+    # Full load at ss, 125 C, which sets M5
+    if {[catch {::ladex::size::fullLoad $design $tables $units} full]} {
+        refuse operating "refused (row vout_low): no operating point at ss, 125 C and full load: $full"
+    }
+    set third [::ladex::size::thirdStage $design $tables $full $current]
+    set second [::ladex::size::secondStage $design $tables $full]
+    set m5 [dict get $second m5_fingers]
+
+    # Outline of the floor plan
+    set facts [layoutFacts $design $m5]
+    set area [dict get $facts area]
+    dict set result area $area
+    if {$area > $area_max} {
+        refuse area [format "refused (row area): the floor plan's outline is %.0f um2, more than %.0f um2" $area $area_max] \
+            $area $area_max "the floor plan"
+    }
+
+    # Rejection at ss, 125 C and full load
+    set flat [::ladex::size::flat [dict create current $current pass $pass third $third second $second \
+        divider {} quiescent {} unbiased {} units [unitValues $units]]]
+    lassign [compiled $design $flat $tables ss_125 $iload_max $m5 [dict get $facts wiring]] op model
     lassign [::ladex::predict::extendedPoint $model $cload $esr_low 0.01] t h gol
     set rejection [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1])) - 20 * log10(hypot([lindex $gol 0], [lindex $gol 1]))}]
     dict set result rejection $rejection
+    if {$rejection < $rejection_min} {
+        refuse rejection_min [format "refused (row psr_1m): the rejection at ss, 125 C and full load is %.2f dB, less than %g dB" \
+            $rejection $rejection_min] $rejection $rejection_min "ss_125 at full load"
+    }
+    # Rejection near the top of the band, at 2 MHz and at 10 MHz at the same item, both ESR values
+    # Screen the band at its top decade, where the rejection falls, and
+    # leave its whole sweep to the candidates that come first.
+    foreach esr [list $esr_low $esr_high] {
+        set figures [dict create psr_min_db [tcl::mathfunc::min {*}[lmap frequency {1e5 3.16e5 1e6} {
+            lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
+            expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}
+        }]]]
+        foreach {name frequency} {psr_2m_db 2e6 psr_10m_db 1e7} {
+            lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
+            dict set figures $name [expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}]
+        }
+        foreach {bound figure limit} [list psr_1m psr_min_db $psr_1m_min psr_2m psr_2m_db $psr_2m_min psr_10m psr_10m_db $psr_10m_min] {
+            set value [dict get $figures $figure]
+            if {$value < $limit} {
+                refuse $bound [format "refused (row %s): the rejection is %.2f dB at ss, 125 C, full load and %s, less than %g dB" \
+                    $bound $value [::ladex::predict::engineering $esr Ohm] $limit] $value $limit [list ss_125 $iload_max $esr]
+            }
+        }
+    }
 
-    # Phase margin at the screened items
+    variable best
+    if {[info exists best] && [dict get $best score] == 0} {
+        set tie [dict get $::ladex::search::ties rejection]
+        if {min($rejection, $rejection_aim) < min([dict get $best rejection], $rejection_aim) - $tie} {
+            refuse rank [format "ranked out: a rejection of %.2f dB against the best's %.2f dB" $rejection [dict get $best rejection]]
+        }
+    }
+
+    # Offset
+    set typical [lindex [compiled $design $flat $tables tt_27 0 $m5 {}] 0]
+    set offset [::ladex::mismatch::sigma $design $tables tt_27 $typical $spreads]
+    dict set result offset $offset
+    if {$offset > $offset_max} {
+        refuse offset [format "refused (row vout_low): the offset sigma is %.3f mV, more than %.3f mV" \
+            [expr {$offset * 1e3}] [expr {$offset_max * 1e3}]] $offset $offset_max tt_27
+    }
+
+    # Quiescent current and the clamp at every corner set
+    set unbiased [once unbiased {} {step clamp {::ladex::size::clampOff $design $tables}}]
+    set quiescent [::ladex::size::quiescentPoints $design $tables $units $second $quiescentSets]
+    set iq ""
+    dict for {set branches} $quiescent {
+        step clamp {::ladex::size::checkClampOn $set [dict get $branches cg] $vdd [dict get $branches clamp] $clamp_iq_max}
+        if {$iq eq "" || [dict get $branches total] > [lindex $iq 0]} {
+            set iq [list [dict get $branches total] $set]
+        }
+    }
+    dict set result iq $iq
+    if {[lindex $iq 0] > $iq_max} {
+        refuse iq [format "refused (row iq): the quiescent current at %s is %.2f uA, more than %.2f uA" \
+            [lindex $iq 1] [expr {[lindex $iq 0] * 1e6}] [expr {$iq_max * 1e6}]] [lindex $iq 0] $iq_max [lindex $iq 1]
+    }
+
+    # Phase margin with the wiring at the screened items
+    variable screened
     set least ""
     foreach {set load} $screened {
-        lassign [compiled $design $flat $tables $set $load $m5] op model
+        lassign [compiled $design $flat $tables $set $load $m5 [dict get $facts wiring]] op model
         foreach esr [list $esr_low $esr_high] {
             if {[catch {::ladex::predict::margin $model $cload $esr} figures]} {
                 set pm -180.0
@@ -97,50 +276,86 @@ proc ::ladex::search::evaluate {values tables units spreads candidate} {
         }
     }
     dict set result pm $least
-
-    # Quiescent current, offset and area
-    set iq ""
-    dict for {set branches} [dict get $sizing quiescent] {
-        if {$iq eq "" || [dict get $branches total] > [lindex $iq 0]} {
-            set iq [list [dict get $branches total] $set]
-        }
+    if {[lindex $least 0] < $pm_min} {
+        refuse pm [format "refused (row pm): the phase margin with the wiring is %.2f degrees at %s, less than %g" \
+            [lindex $least 0] [lrange $least 1 end] $pm_min] [lindex $least 0] $pm_min [lrange $least 1 end]
     }
-    dict set result iq $iq
-    set typical [lindex [compiled $design $flat $tables tt_27 0 $m5] 0]
-    dict set result offset [::ladex::mismatch::sigma $design $tables tt_27 $typical $spreads]
-    dict set result area [area $design $m5]
 
-    # Weigh the budgets
-    set score 0.0
-    foreach {name figure limit sense item} [list \
-        rejection_min $rejection $rejection_min low "ss_125 at full load" \
-        pm_min [lindex $least 0] $pm_min low [lrange $least 1 end] \
-        iq_max [lindex $iq 0] $iq_max high [lindex $iq 1] \
-        offset_max [dict get $result offset] $offset_max high tt_27 \
-        area_max [dict get $result area] $area_max high "the estimate"] {
-        set short [expr {$sense eq "low" ? ($limit - $figure) / abs($limit) : ($figure - $limit) / abs($limit)}]
-        if {$short > 0} {
-            set score [expr {$score + $short}]
-            dict lappend result misses [list $name $figure $limit $item]
-        }
+    # Phase margin less three sigmas under mismatch, at no load and the low ESR
+    # Predict the sigma only where the pole at vg lies lowest, and only for a
+    # candidate that would come before the best so far, since each sigma
+    # solves the loop once for every mirror.
+    if {[info exists best] && [tier $best] == 0 && ![before $result $best]} {
+        refuse rank "ranked out: no better than the best on rejection, margin, quiescent current and area"
     }
-    dict set result score $score
+    lassign $screened set load
+    set sigma [::ladex::mismatch::pmSigma $design $flat $tables $set $load $esr_low $spreads [dict get $facts wiring]]
+    set low [expr {[dict get $sigma pm] - $pm_sigmas * [dict get $sigma sigma]}]
+    set spread [list $low [dict get $sigma sigma] $set $load $esr_low]
+    dict set result spread $spread
+    if {$low < $pm_mismatch_min} {
+        refuse pm_mismatch [format "refused (row pm_mismatch): the phase margin less %g sigmas of %.2f degrees is %.2f degrees at %s, less than %g" \
+            $pm_sigmas [lindex $spread 1] $low [lrange $spread 2 end] $pm_mismatch_min] $low $pm_mismatch_min [lrange $spread 2 end]
+    }
+
+    dict set result sizing [dict create current $current pass $pass third $third second $second \
+        quiescent [dict map {set branches} $quiescent {dict remove $branches cg}] unbiased $unbiased \
+        divider [::ladex::size::zero $design $units $beta] units [unitValues $units]]
+    dict set result wiring [dict get $facts wiring]
+    return
+}
+
+# Give the passive units by corner set as the sizing holds them
+proc ::ladex::search::unitValues {units} {
+    set result {}
+    dict for {name values} $units {
+        lassign $values ohms farads
+        dict set result $name [dict create rppd $ohms cmim $farads]
+    }
     return $result
 }
 
+# Give the outline and the wiring of a candidate's floor plan
+proc ::ladex::search::layoutFacts {design m5} {
+    set layout [dict merge $design [dict create m5_fingers $m5 \
+        mp_rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]]]
+    return [once layout [pick $layout $::ladex::floorplan::countKeys] {
+        lassign [::ladex::floorplan::outline $layout [file join $::ladex::root layout leaf]] x0 y0 x1 y1
+        dict create area [expr {($x1 - $x0) * ($y1 - $y0)}] wiring {}
+    }]
+}
+
+# Build the compiled model of one corner set and load
+proc ::ladex::search::compiled {design flat tables set load m5 wiring} {
+    set op [::ladex::operating::solve $design [dict create m5_fingers $m5] $tables $set $load [dict get $flat units,$set,rppd]]
+    set model [::ladex::model::build $design $flat $tables $set $op]
+    return [list $op [::ladex::predict::compile $model]]
+}
+
 # Tell whether a candidate comes before another
-# A candidate that meets every budget comes first, then the rejection up to
-# the aim, the least phase margin, the quiescent current and the area. Among
-# those that miss, the one nearer its budgets comes first.
+# A candidate scored in full that meets every budget comes first, then the
+# rejection up to the aim, the least phase margin, the quiescent current and
+# the area. A candidate ranked out on its rejection comes next. Among those
+# that a bound refuses, the one that passed more bounds comes first, then the
+# one nearer its budget.
 proc ::ladex::search::before {a b} {
-    set scoreA [dict get $a score]
-    set scoreB [dict get $b score]
-    if {$scoreA > 0 || $scoreB > 0} {
-        return [expr {$scoreA < $scoreB}]
+    set tierA [tier $a]
+    set tierB [tier $b]
+    if {$tierA != $tierB} {
+        return [expr {$tierA < $tierB}]
+    }
+    if {$tierA == 2} {
+        set depthA [depth $a]
+        set depthB [depth $b]
+        if {$depthA != $depthB} {
+            return [expr {$depthA > $depthB}]
+        }
+        return [expr {[dict get $a score] < [dict get $b score]}]
     }
     variable ties
     set aim [dict get [dict get $a design] rejection_aim]
-    foreach {key sense} {rejection high pm high iq low area low} {
+    set keys [expr {$tierA == 1 ? {rejection high} : {rejection high pm high iq low area low}}]
+    foreach {key sense} $keys {
         set valueA [lindex [dict get $a $key] 0]
         set valueB [lindex [dict get $b $key] 0]
         if {$key eq "rejection"} {
@@ -153,6 +368,19 @@ proc ::ladex::search::before {a b} {
     return 0
 }
 
+# Give a candidate's tier: 0 scored in full and within budget, 1 ranked out, 2 refused
+proc ::ladex::search::tier {result} {
+    if {[dict get $result score] > 0} {return 2}
+    if {[dict exists $result pruned]} {return 1}
+    return 0
+}
+
+# Give how far up the ladder of bounds a refused candidate came
+proc ::ladex::search::depth {result} {
+    variable bounds
+    return [lsearch -exact [dict keys $bounds] [dict get $result bound]]
+}
+
 # Sort candidates, first the best
 proc ::ladex::search::rank {results} {
     return [lsort -command [list apply {{a b} {
@@ -162,22 +390,19 @@ proc ::ladex::search::rank {results} {
     }}] $results]
 }
 
-# Search by varying one name at a time around the best candidate so far
+# Search around the best candidate so far
 # The evaluator takes a candidate and gives its result. Start from the middle
-# of each name's values, go through the names in order, and keep any value
-# that comes before the best so far. Give every candidate tried, best first.
+# of each name's values. In each pass, vary each name alone over its values,
+# then each pair of names over both their values, and keep any candidate that
+# comes before the best so far. Give every candidate tried, best first.
 proc ::ladex::search::run {grid evaluator} {
     variable order
+    variable pairs
     variable passes
+    variable best
+    variable memo
+    unset -nocomplain best memo
     set tried {}
-    set evaluate {{evaluator candidate} {
-        upvar tried tried
-        set key [lsort -stride 2 -index 0 $candidate]
-        if {![dict exists $tried $key]} {
-            dict set tried $key [{*}$evaluator $candidate]
-        }
-        dict get $tried $key
-    }}
     set names {}
     foreach name [concat $order [dict keys $grid]] {
         if {[dict exists $grid $name] && $name ni $names} {lappend names $name}
@@ -187,12 +412,22 @@ proc ::ladex::search::run {grid evaluator} {
         set list [dict get $grid $name]
         dict set incumbent $name [lindex $list [expr {[llength $list] / 2}]]
     }
-    set best [apply $evaluate $evaluator $incumbent]
+    set best [visit $evaluator $incumbent tried]
+
+    # List the moves of one pass, single names first
+    set moves [lmap name $names {list $name}]
+    foreach pair $pairs {
+        lassign $pair first second
+        if {[dict exists $grid $first] && [dict exists $grid $second]
+                && [llength [dict get $grid $first]] > 1 && [llength [dict get $grid $second]] > 1} {
+            lappend moves $pair
+        }
+    }
     for {set pass 0} {$pass < $passes} {incr pass} {
         set moved 0
-        foreach name $names {
-            foreach value [dict get $grid $name] {
-                set result [apply $evaluate $evaluator [dict replace $incumbent $name $value]]
+        foreach move $moves {
+            foreach candidate [neighbours $grid $incumbent $move] {
+                set result [visit $evaluator $candidate tried]
                 if {[before $result $best]} {
                     set best $result
                     set moved 1
@@ -205,22 +440,48 @@ proc ::ladex::search::run {grid evaluator} {
     return [rank [dict values $tried]]
 }
 
+# Evaluate a candidate once, keeping its result under its values
+proc ::ladex::search::visit {evaluator candidate triedName} {
+    upvar 1 $triedName tried
+    set key [lsort -stride 2 -index 0 $candidate]
+    if {![dict exists $tried $key]} {
+        dict set tried $key [{*}$evaluator $candidate]
+    }
+    return [dict get $tried $key]
+}
+
+# List the candidates that vary one or two names of the incumbent over their values
+proc ::ladex::search::neighbours {grid incumbent move} {
+    set candidates [list $incumbent]
+    foreach name $move {
+        set next {}
+        foreach candidate $candidates {
+            foreach value [dict get $grid $name] {
+                lappend next [dict replace $candidate $name $value]
+            }
+        }
+        set candidates $next
+    }
+    return $candidates
+}
+
 # Check a candidate at every corner set, load and ESR
-# Give the worst phase margin and the rejection figures of every item, and
-# the figures of each row that the prediction covers.
+# Give the worst phase margin and the rejection figures of every item, the
+# figures of each row that the prediction covers, and the rejection at full
+# load with the supply 5% low at 125 C.
 proc ::ladex::search::verify {result tables} {
+    variable lowSupply
     set design [dict get $result design]
     set sizing [dict get $result sizing]
+    set wiring [dict get $result wiring]
     dict with design {}
     set flat [::ladex::size::flat $sizing]
     set m5 [dict get $sizing second m5_fingers]
     set items {}
     set perSet {}
-    set band {}
-    for {set step 0} {$step <= 24} {incr step} {lappend band [expr {10.0 ** ($step / 4.0)}]}
     foreach set [dict keys $::ladex::kit::sets] {
         foreach load [::ladex::predict::loads $design] {
-            lassign [compiled $design $flat $tables $set $load $m5] op model
+            lassign [compiled $design $flat $tables $set $load $m5 $wiring] op model
             if {$load == $iload_max} {
                 set pass [::ladex::gmid::table $tables $set pmos $finger_width]
                 set vsg [expr {$vdd - [dict get $op vg]}]
@@ -229,35 +490,51 @@ proc ::ladex::search::verify {result tables} {
                 dict set perSet $set headroom [expr {$vsd - $vdss}]
             }
             foreach esr [list $esr_low $esr_high] {
-                set item [list $set $load $esr]
                 if {[catch {::ladex::predict::margin $model $cload $esr 5} figures]} {
                     set figures [dict create pm_deg -180.0 ugf_hz 0.0]
                 }
-                set rejection {}
-                foreach frequency [concat 0.01 $band 2e6 1e7] {
-                    lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
-                    dict set rejection $frequency [expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}]
-                    if {$frequency == 0.01} {
-                        set tDb [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
-                        set golDb [expr {20 * log10(hypot([lindex $gol 0], [lindex $gol 1]))}]
-                    }
-                }
-                dict set figures psr_dc_db [dict get $rejection 1.0]
-                dict set figures psr_1m_db [dict get $rejection 1000000.0]
-                dict set figures psr_2m_db [dict get $rejection 2e6]
-                dict set figures psr_10m_db [dict get $rejection 1e7]
-                dict set figures psr_min_db [tcl::mathfunc::min {*}[lmap f $band {dict get $rejection $f}]]
-                dict set figures t_dc_db $tDb
-                dict set figures g_ol_dc_db $golDb
-                dict set items $item $figures
+                set figures [dict merge $figures [rejections $model $cload $esr]]
+                dict set items [list $set $load $esr] $figures
                 if {$load == $iload_max && $esr == $esr_low} {
-                    dict set perSet $set t_dc_db $tDb
-                    dict set perSet $set g_ol_dc_db $golDb
+                    dict set perSet $set t_dc_db [dict get $figures t_dc_db]
+                    dict set perSet $set g_ol_dc_db [dict get $figures g_ol_dc_db]
                 }
             }
         }
     }
-    return [dict create items $items sets $perSet]
+
+    # Supply 5% low at 125 C and full load
+    set low {}
+    set lowDesign [dict replace $design vdd $lowSupply]
+    foreach set {ss_125 ff_125} {
+        if {[catch {compiled $lowDesign $flat $tables $set $iload_max $m5 $wiring} answer]} {
+            dict set low $set failed $answer
+            continue
+        }
+        lassign $answer op model
+        foreach esr [list $esr_low $esr_high] {
+            dict set low [list $set $iload_max $esr] [rejections $model $cload $esr]
+        }
+    }
+    return [dict create items $items sets $perSet low_supply $low]
+}
+
+# Give the rejection figures of one item from its compiled model
+proc ::ladex::search::rejections {model cload esr} {
+    set band {}
+    for {set step 0} {$step <= 24} {incr step} {lappend band [expr {10.0 ** ($step / 4.0)}]}
+    set rejection {}
+    foreach frequency [concat 0.01 $band 2e6 1e7] {
+        lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
+        dict set rejection $frequency [expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}]
+        if {$frequency == 0.01} {
+            set tDb [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
+            set golDb [expr {20 * log10(hypot([lindex $gol 0], [lindex $gol 1]))}]
+        }
+    }
+    return [dict create psr_dc_db [dict get $rejection 1.0] psr_1m_db [dict get $rejection 1000000.0] \
+        psr_2m_db [dict get $rejection 2e6] psr_10m_db [dict get $rejection 1e7] \
+        psr_min_db [tcl::mathfunc::min {*}[lmap f $band {dict get $rejection $f}]] t_dc_db $tDb g_ol_dc_db $golDb]
 }
 
 # Give the worst item of one figure, least or greatest, over items that pass a filter
@@ -275,16 +552,30 @@ proc ::ladex::search::worst {items figure sense filter} {
 }
 
 # Check the ranked candidates in turn and keep the first two that hold everywhere
-# Stop with the budget, the item and the best figure of any candidate when
-# none holds.
-proc ::ladex::search::choose {ranked tables} {
+# Check the quiescent current at every corner set, which the ladder screens
+# at three, and every item's margin. Stop with the budget, the item and the
+# best figure of any candidate when none holds.
+proc ::ladex::search::choose {ranked tables units} {
     set chosen ""
     set runner ""
     set failures {}
     foreach result $ranked {
-        if {[dict get $result score] > 0} break
-        set checked [verify $result $tables]
+        if {[tier $result] != 0} break
         set design [dict get $result design]
+        set second [dict get $result sizing second]
+        if {[catch {::ladex::size::quiescent $design $tables $units $second} quiescent]} {
+            lappend failures [list iq_max $quiescent "every corner set"]
+            continue
+        }
+        dict set result sizing quiescent $quiescent
+        set iq ""
+        dict for {set branches} $quiescent {
+            if {$iq eq "" || [dict get $branches total] > [lindex $iq 0]} {
+                set iq [list [dict get $branches total] $set]
+            }
+        }
+        dict set result iq $iq
+        set checked [verify $result $tables]
         set least [worst [dict get $checked items] pm_deg least {expr 1}]
         set rejection [expr {[dict get $checked sets ss_125 t_dc_db] - [dict get $checked sets ss_125 g_ol_dc_db]}]
         if {[lindex $least 0] < [dict get $design pm_min]} {
@@ -293,6 +584,22 @@ proc ::ladex::search::choose {ranked tables} {
         }
         if {$rejection < [dict get $design rejection_min]} {
             lappend failures [list rejection_min $rejection "ss_125 at full load"]
+            continue
+        }
+        set full [dict get $design iload_max]
+        set band [worst [dict get $checked items] psr_min_db least "expr {\$load == $full}"]
+        set high [worst [dict get $checked items] psr_10m_db least "expr {\$load == 0 || \$load == $full}"]
+        if {[lindex $band 0] < [dict get $design psr_1m_min]} {
+            lappend failures [list psr_1m_min [lindex $band 0] [lindex $band 1]]
+            continue
+        }
+        set middle [worst [dict get $checked items] psr_2m_db least "expr {\$load == $full}"]
+        if {[lindex $middle 0] < [dict get $design psr_2m_min]} {
+            lappend failures [list psr_2m_min [lindex $middle 0] [lindex $middle 1]]
+            continue
+        }
+        if {[lindex $high 0] < [dict get $design psr_10m_min]} {
+            lappend failures [list psr_10m_min [lindex $high 0] [lindex $high 1]]
             continue
         }
         dict set result checked $checked
@@ -336,30 +643,104 @@ proc ::ladex::search::unmet {ranked failures} {
 # Describe a candidate's searched values
 proc ::ladex::search::describe {result} {
     variable order
-    return [join [lmap name $order {format "%s %s" $name [dict get $result candidate $name]}] ", "]
+    set names [lsearch -all -inline -exact -not [concat $order [dict keys [dict get $result candidate]]] ""]
+    set shown {}
+    foreach name $names {
+        if {$name in $shown || ![dict exists $result candidate $name]} continue
+        lappend shown $name
+    }
+    return [join [lmap name $shown {format "%s %s" $name [dict get $result candidate $name]}] ", "]
+}
+
+# Name what stops each searched count going one step further either way
+# Past the end of its range, evaluate the next step as well, so that the
+# report tells a range that holds the count back from a bound that would.
+proc ::ladex::search::stops {chosen grid evaluator triedName} {
+    upvar 1 $triedName tried
+    set result {}
+    dict for {name values} $grid {
+        if {[llength $values] < 2} continue
+        set value [dict get $chosen candidate $name]
+        set position [lsearch -exact $values $value]
+        set step [expr {[lindex $values 1] - [lindex $values 0]}]
+        foreach direction {down up} {
+            set next [expr {$direction eq "down" ? $position - 1 : $position + 1}]
+            if {$next >= 0 && $next < [llength $values]} {
+                set other [visit $evaluator [dict replace [dict get $chosen candidate] $name [lindex $values $next]] tried]
+                dict set result $name $direction [list [lindex $values $next] [stopReason $chosen $other]]
+                continue
+            }
+            set beyond [expr {$direction eq "down" ? $value - $step : $value + $step}]
+            if {$beyond < 0} {
+                dict set result $name $direction [list "" "the range, which starts at $value; no count lies below"]
+                continue
+            }
+            set other [{*}$evaluator [dict replace [dict get $chosen candidate] $name $beyond]]
+            dict set result $name $direction [list $beyond "the range, which ends at $value; beyond it [stopReason $chosen $other]"]
+        }
+    }
+    return $result
+}
+
+# Say why a neighbour of the chosen candidate lost to it
+proc ::ladex::search::stopReason {chosen other} {
+    variable bounds
+    if {[dict get $other bound] ne "" && [dict get $other bound] ne "rank"} {
+        return "[dict get $other bound] ([dict get $bounds [dict get $other bound]])"
+    }
+    if {[dict get $other bound] eq "rank" && ![dict exists $other pm]} {
+        return [format "rank (a rejection of %.2f dB)" [dict get $other rejection]]
+    }
+    variable ties
+    set aim [dict get $chosen design rejection_aim]
+    foreach {key sense unit scale} {rejection high dB 1 pm high degrees 1 iq low uA 1e6 area low um2 1} {
+        set mine [lindex [dict get $chosen $key] 0]
+        set theirs [lindex [dict get $other $key] 0]
+        if {$key eq "rejection"} {
+            set mine [expr {min($mine, $aim)}]
+            set theirs [expr {min($theirs, $aim)}]
+        }
+        if {abs($mine - $theirs) <= [dict get $ties $key]} continue
+        return [format "rank (%s %.4g %s against %.4g)" $key [expr {$theirs * $scale}] $unit [expr {$mine * $scale}]]
+    }
+    return "rank (a tie on every key)"
 }
 
 # Format the search's part of the report
-proc ::ladex::search::report {chosen runner ranked seconds} {
+proc ::ladex::search::report {chosen runner ranked seconds stops} {
+    variable bounds
     set count [llength $ranked]
     set design [dict get $chosen design]
     set checked [dict get $chosen checked]
     set items [dict get $checked items]
     set full [dict get $design iload_max]
-    set lines [list "Search" [format "%d candidates in %.1f s, ranked by the rejection up to its aim of %g dB, then the least phase margin, the quiescent current and the area" \
-        $count $seconds [dict get $design rejection_aim]]]
-    lappend lines "Chosen: [describe $chosen]"
-    lappend lines [format "  rejection %.2f dB at ss_125 and full load, least phase margin %.1f degrees, quiescent %.2f uA, offset sigma %.3f mV, area %.0f um2 (estimate)" \
-        [dict get $chosen rejection] [lindex [dict get $chosen pm] 0] [expr {[lindex [dict get $chosen iq] 0] * 1e6}] \
+    set scored [llength [lsearch -all -exact [lmap result $ranked {dict exists $result full}] 1]]
+    set lines [list "Search" [format "%d candidates considered in %.1f s, the cheapest bounds first, %d scored in full" \
+        $count $seconds $scored]]
+    lappend lines [format "Ranked by the rejection up to its aim of %g dB, then the least phase margin, the quiescent current and the area" \
+        [dict get $design rejection_aim]]
+    lappend lines "" [format "%-14s %8s  %s" bound refused "what it holds"]
+    set refused {}
+    foreach result $ranked {
+        if {[dict get $result bound] ne ""} {dict incr refused [dict get $result bound]}
+    }
+    dict for {bound text} $bounds {
+        lappend lines [format "%-14s %8d  %s" $bound [expr {[dict exists $refused $bound] ? [dict get $refused $bound] : 0}] $text]
+    }
+    lappend lines [format "%-14s %8d  %s" "scored in full" $scored "every bound met"]
+
+    lappend lines "" "Chosen: [describe $chosen]"
+    lassign [dict get $chosen spread] low sigma
+    lappend lines [format "  rejection %.2f dB at ss_125 and full load, least phase margin %.1f degrees with the wiring, %.1f less three sigmas of %.2f, quiescent %.2f uA, offset sigma %.3f mV, outline %.0f um2" \
+        [dict get $chosen rejection] [lindex [dict get $chosen pm] 0] $low $sigma [expr {[lindex [dict get $chosen iq] 0] * 1e6}] \
         [expr {[dict get $chosen offset] * 1e3}] [dict get $chosen area]]
     if {$runner ne ""} {
         lappend lines "Runner-up: [describe $runner]"
-        lappend lines [format "  rejection %.2f dB, least phase margin %.1f degrees, quiescent %.2f uA, offset sigma %.3f mV, area %.0f um2" \
+        lappend lines [format "  rejection %.2f dB, least phase margin %.1f degrees, quiescent %.2f uA, offset sigma %.3f mV, outline %.0f um2" \
             [dict get $runner rejection] [lindex [dict get $runner pm] 0] [expr {[lindex [dict get $runner iq] 0] * 1e6}] \
             [expr {[dict get $runner offset] * 1e3}] [dict get $runner area]]
         set differ {}
-        foreach name $::ladex::search::order {
-            set mine [dict get $chosen candidate $name]
+        dict for {name mine} [dict get $chosen candidate] {
             set theirs [dict get $runner candidate $name]
             if {$mine != $theirs} {lappend differ "$name $mine against $theirs"}
         }
@@ -368,11 +749,22 @@ proc ::ladex::search::report {chosen runner ranked seconds} {
         lappend lines "Runner-up: none of the other candidates holds at every item"
     }
 
+    # What stops each count
+    lappend lines "" "What stops each count one step further"
+    lappend lines [format "%-14s %6s  %s" count chosen "down, then up"]
+    dict for {name ways} $stops {
+        lassign [dict get $ways down] downValue downReason
+        lassign [dict get $ways up] upValue upReason
+        lappend lines [format "%-14s %6s  %s: %s" $name [dict get $chosen candidate $name] \
+            [expr {$downValue eq "" ? "none" : $downValue}] $downReason]
+        lappend lines [format "%-14s %6s  %s: %s" "" "" $upValue $upReason]
+    }
+
     # Candidates that reject more than the chosen one, and why they lost
     lappend lines "" "Candidates that reject more, with the budget each misses"
     set more {}
     foreach result $ranked {
-        if {[dict exists $result refusal] || [dict get $result score] == 0} continue
+        if {[dict get $result bound] in {"" rank} || ![dict exists $result rejection]} continue
         if {[dict get $result rejection] <= [dict get $chosen rejection]} continue
         lappend more $result
     }
@@ -383,8 +775,8 @@ proc ::ladex::search::report {chosen runner ranked seconds} {
     if {![llength $more]} {lappend lines "  none"}
     foreach result [lrange $more 0 4] {
         set missed [lmap miss [dict get $result misses] {
-            lassign $miss name figure limit item
-            format "%s %.4g against %g at %s" $name $figure $limit $item
+            lassign $miss name figure limit item message
+            expr {$figure eq "" ? "$name: $message" : [format "%s %.4g against %g at %s" $name $figure $limit $item]}
         }]
         lappend lines [format "  %.2f dB: %s; misses %s" [dict get $result rejection] [describe $result] [join $missed {, }]]
     }
@@ -411,6 +803,20 @@ proc ::ladex::search::report {chosen runner ranked seconds} {
     lappend lines [format "%-14s %10.3f %-40s %10s" offset [expr {[dict get $chosen offset] * 1e3}] "sigma of VOUT at tt_27 (mV)" \
         "[expr {[dict get $design offset_max] * 1e3}] mV"]
     lappend lines "The undershoot, line step and start-up rows are not predicted."
+
+    # Rejection with the supply 5% low
+    variable lowSupply
+    lappend lines "" [format "Rejection at full load with VDD at %.2f V and 125 C (dB)" $lowSupply]
+    lappend lines [format "%-8s %8s %10s %10s %10s" set ESR psr_dc psr_1m psr_10m]
+    dict for {item figures} [dict get $checked low_supply] {
+        if {[dict exists $figures failed]} {
+            lappend lines [format "%-8s no operating point: %s" $item [dict get $figures failed]]
+            continue
+        }
+        lassign $item set load esr
+        lappend lines [format "%-8s %8s %10.2f %10.2f %10.2f" $set [::ladex::predict::engineering $esr Ohm] \
+            [dict get $figures psr_dc_db] [dict get $figures psr_min_db] [dict get $figures psr_10m_db]]
+    }
 
     # Loop gain, open-loop supply gain and MP's headroom at full load
     lappend lines "" "At full load and 10 mOhm, per corner set"

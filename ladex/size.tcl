@@ -9,15 +9,15 @@ package require ladex::output
 namespace eval ::ladex::size {
     variable targets {
         vdd vout vref ibias iload_max cload esr_low esr_high
-        iq_max pm_min rejection_min rejection_aim offset_max area_max clamp_iq_max mp_gm_gds_min
+        iq_max pm_min pm_mismatch_min rejection_min rejection_aim psr_1m_min psr_2m_min psr_10m_min offset_max area_max clamp_iq_max mp_gm_gds_min
     }
     variable fixed {
         finger_width mp_length unit_width unit_length m5_length m6_width m6_length
-        clamp_width clamp_length switch_length finger_max vg_headroom m7_leak_margin
-        bias_units reference_units bleed1_units clamp_pullup_units clamp_stack
+        clamp_width clamp_length switch_length finger_max vg_headroom m7_leak_margin pm_sigmas
+        bias_units reference_units clamp_pullup_units clamp_stack
     }
     variable searched {
-        m8_fingers k pair_units tail_units bleed2_units minload_units mp_fingers divider_scale cz_units
+        m8_fingers k pair_units tail_units bleed1_units bleed2_units minload_units mp_fingers divider_scale cz_units
     }
     variable counts {
         finger_max mp_fingers m8_fingers k pair_units tail_units bleed2_units minload_units divider_scale cz_units
@@ -28,7 +28,7 @@ namespace eval ::ladex::size {
     # Unit of each name given with one, every other name being a count or a ratio
     variable units {
         vdd V vout V vref V ibias A iload_max A cload F esr_low Ohm esr_high Ohm
-        iq_max A pm_min deg rejection_min dB rejection_aim dB offset_max V area_max um2 clamp_iq_max A
+        iq_max A pm_min deg pm_mismatch_min deg rejection_min dB rejection_aim dB psr_1m_min dB psr_2m_min dB psr_10m_min dB offset_max V area_max um2 clamp_iq_max A
         finger_width um mp_length um unit_width um unit_length um m5_length um m6_width um m6_length um
         clamp_width um clamp_length um switch_length um vg_headroom V
     }
@@ -452,15 +452,21 @@ proc ::ladex::size::fullLoad {design tables units} {
     return [::ladex::operating::solve $design {} $tables ss_125 [dict get $design iload_max] $ohms]
 }
 
+# Give M7's leakage at ff, 125 C with its gate at 0 V
+proc ::ladex::size::m7Leakage {design tables} {
+    variable m7LeakDrop
+    dict with design {}
+    set drain [expr {$vdd - $m7LeakDrop}]
+    return [expr {$k * $m6_width * [::ladex::gmid::lookup [::ladex::gmid::table $tables ff_125 nmos $m6_width] id $m6_length 0 $drain 0]}]
+}
+
 # Report the third stage at full load and check M7's leakage
 proc ::ladex::size::thirdStage {design tables full current} {
     variable m7LeakDrop
     dict with design {}
-    set m7Width [expr {$k * $m6_width}]
-    set drain [expr {$vdd - $m7LeakDrop}]
-    set leak [expr {$m7Width * [::ladex::gmid::lookup [::ladex::gmid::table $tables ff_125 nmos $m6_width] id $m6_length 0 $drain 0]}]
-    checkLeakage $leak [dict get $current bleed2] $m7_leak_margin $drain
-    return [dict create m7_width $m7Width vgs7_full [dict get $full n2] vsg8_full [expr {$vdd - [dict get $full vg]}] \
+    set leak [m7Leakage $design $tables]
+    checkLeakage $leak [dict get $current bleed2] $m7_leak_margin [expr {$vdd - $m7LeakDrop}]
+    return [dict create m7_width [expr {$k * $m6_width}] vgs7_full [dict get $full n2] vsg8_full [expr {$vdd - [dict get $full vg]}] \
         i8_full [dict get $full m8] i7_full [dict get $full m7] leak_ff_125 $leak]
 }
 
@@ -478,18 +484,25 @@ proc ::ladex::size::secondStage {design tables full} {
 # Sum the quiescent current branch by branch at every corner set
 proc ::ladex::size::quiescent {design tables units second} {
     set result {}
-    foreach name [dict keys $::ladex::kit::sets] {
+    dict for {name branches} [quiescentPoints $design $tables $units $second] {
+        checkClampOn $name [dict get $branches cg] [dict get $design vdd] [dict get $branches clamp] [dict get $design clamp_iq_max]
+        checkQuiescent $name [dict get $branches total] [dict get $design iq_max]
+        dict set result $name [dict remove $branches cg]
+    }
+    return $result
+}
+
+# Solve the point at no load at some corner sets and give its branches and the clamp's gate
+proc ::ladex::size::quiescentPoints {design tables units second {sets ""}} {
+    if {$sets eq ""} {set sets [dict keys $::ladex::kit::sets]}
+    set result {}
+    foreach name $sets {
         lassign [dict get $units $name] ohms
         set op [::ladex::operating::solve $design $second $tables $name 0 $ohms]
-        set branches [dict create bias [dict get $design ibias] tail [dict get $op tail] \
+        dict set result $name [dict create bias [dict get $design ibias] tail [dict get $op tail] \
             reference [dict get $op reference] third [dict get $op m7] second [dict get $op m5] \
             clamp [dict get $op clamp] minload [dict get $op minload] divider [dict get $op divider] \
-            pass [dict get $op mp] total [dict get $op supply]]
-        variable ops
-        set ops($name) $op
-        checkClampOn $name [dict get $op cg] [dict get $design vdd] [dict get $op clamp] [dict get $design clamp_iq_max]
-        checkQuiescent $name [dict get $op supply] [dict get $design iq_max]
-        dict set result $name $branches
+            pass [dict get $op mp] total [dict get $op supply] cg [dict get $op cg]]
     }
     return $result
 }
@@ -669,16 +682,20 @@ proc ::ladex::size::main {options} {
 
     # Search, then check the best candidates at every item
     set start [clock milliseconds]
-    set ranked [::ladex::search::run [dict get $read grid] \
-        [list ::ladex::search::evaluate [dict get $read values] $gmidFolder $units $spreads]]
-    lassign [::ladex::search::choose $ranked $gmidFolder] chosen runner
+    set evaluator [list ::ladex::search::evaluate [dict get $read values] $gmidFolder $units $spreads]
+    set ranked [::ladex::search::run [dict get $read grid] $evaluator]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "size: %d candidates considered in %.1f s" [llength $ranked] $seconds]
+    lassign [::ladex::search::choose $ranked $gmidFolder $units] chosen runner
+    puts [format "size: chosen and checked at every item after %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set tried {}
+    foreach result $ranked {dict set tried [lsort -stride 2 -index 0 [dict get $result candidate]] $result}
+    set stops [::ladex::search::stops $chosen [dict get $read grid] $evaluator tried]
     set design [dict get $chosen design]
     set sizing [dict get $chosen sizing]
     set text [report $design $sizing]
-    append text \n\n [::ladex::search::report $chosen $runner $ranked $seconds]
+    append text \n\n [::ladex::search::report $chosen $runner $ranked $seconds $stops]
     write $design $sizing $text $out $designFile
     puts $text
-    puts [format "size: %d candidates in %.1f s" [llength $ranked] $seconds]
     puts "size: wrote [file join $out sizing.tcl]"
 }
