@@ -676,14 +676,16 @@ proc ::ladex::search::stops {chosen grid evaluator triedName} {
                 continue
             }
             set other [{*}$evaluator [dict replace [dict get $chosen candidate] $name $beyond]]
-            dict set result $name $direction [list $beyond "the range, which ends at $value; beyond it [stopReason $chosen $other]"]
+            dict set result $name $direction [list $beyond "the range, which ends at $value; beyond it [stopReason $chosen $other 0]"]
         }
     }
     return $result
 }
 
 # Say why a neighbour of the chosen candidate lost to it
-proc ::ladex::search::stopReason {chosen other} {
+# A neighbour that ranks higher lost at the check of every item; past the
+# end of a range it is the range that holds it back.
+proc ::ladex::search::stopReason {chosen other {inside 1}} {
     variable bounds
     if {[dict get $other bound] ne "" && [dict get $other bound] ne "rank"} {
         return "[dict get $other bound] ([dict get $bounds [dict get $other bound]])"
@@ -691,6 +693,7 @@ proc ::ladex::search::stopReason {chosen other} {
     if {[dict get $other bound] eq "rank" && ![dict exists $other pm]} {
         return [format "rank (a rejection of %.2f dB)" [dict get $other rejection]]
     }
+    set higher [before $other $chosen]
     variable ties
     set aim [dict get $chosen design rejection_aim]
     foreach {key sense unit scale} {rejection high dB 1 pm high degrees 1 iq low uA 1e6 area low um2 1} {
@@ -701,7 +704,14 @@ proc ::ladex::search::stopReason {chosen other} {
             set theirs [expr {min($theirs, $aim)}]
         }
         if {abs($mine - $theirs) <= [dict get $ties $key]} continue
-        return [format "rank (%s %.4g %s against %.4g)" $key [expr {$theirs * $scale}] $unit [expr {$mine * $scale}]]
+        set figures [format "%s %.4g %s against %.4g" $key [expr {$theirs * $scale}] $unit [expr {$mine * $scale}]]
+        if {!$higher} {
+            return "rank ($figures)"
+        }
+        if {$inside} {
+            return "the check at every item, though it ranks higher ($figures)"
+        }
+        return "nothing, as it would rank higher ($figures)"
     }
     return "rank (a tie on every key)"
 }

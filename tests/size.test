@@ -12,7 +12,7 @@ proc designVariant {name edits} {
     set text [read $channel]
     close $channel
     append text "\n# Fixed for the test\n"
-    foreach {key value} {m8_fingers 6 k 20 pair_units 16 tail_units 8 bleed2_units 4 minload_units 4
+    foreach {key value} {m8_fingers 6 k 20 pair_units 16 tail_units 8 bleed1_units 4 bleed2_units 4 minload_units 4
             mp_fingers 300 divider_scale 2 cz_units 8} {
         append text "choice $key $value\n"
     }
@@ -109,7 +109,7 @@ test size-6.1 "the regulator's design is searched and sized, and the report name
     set channel [open [file join [sizedDesign] ldo sizing_report.txt]]
     set text [read $channel]
     close $channel
-    list [regexp {\d+ candidates in [0-9.]+ s} $text] [regexp -line {^Chosen: m8_fingers \d+} $text] [regexp {Runner-up: } $text]
+    list [regexp {\d+ candidates considered in [0-9.]+ s} $text] [regexp -line {^Chosen: mp_fingers \d+} $text] [regexp {Runner-up: } $text]
 } -result {1 1 1}
 
 test size-6.2 "a fixed design with a 78 kOhm divider and no minimum load is refused for MP's off current" -body {
@@ -130,13 +130,27 @@ test size-6.4 "a finger width the tables do not hold fails" -body {
 test size-6.5 "an aim of 60 dB that no candidate reaches still sizes" -body {
     set design [designVariant far_aim {"target rejection_aim 49 dB\n" "target rejection_aim 60 dB\n"}]
     lassign [ladexRun size -design $design -out [makeDirectory far_aim_out]] status output
-    list $status [regexp {size: 1 candidates in} $output]
+    list $status [regexp {size: 1 candidates considered in} $output]
 } -result {0 1}
+
+test size-6.7 "a design whose best candidate lies at the top of a range gets a report that names the range" -body {
+    set design [designVariant edge {"choice cz_units 8\n" "" "range cz_units 2 30 2\n" "range cz_units 2 6 2\n"}]
+    set out [makeDirectory edge_out]
+    lassign [ladexRun size -design $design -out $out] status output
+    if {$status} {error $output}
+    set channel [open [file join $out sizing_report.txt]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^Chosen: .*} $text chosen
+    regexp -line {^cz_units .*\n.*$} $text stops
+    puts "  $chosen\n  $stops"
+    list [regexp {cz_units 6\M} $chosen] [regexp {8: the range, which ends at 6; beyond it } $stops]
+} -result {1 1}
 
 test size-6.6 "a quiescent budget of 5 uA stops the sizing and names the budget" -body {
     set design [designVariant starved {"target iq_max 60e-6 A\n" "target iq_max 5e-6 A\n"}]
     ladexRun size -design $design -out [makeDirectory starved_out]
-} -match glob -result "1 {*no candidate passes the sizing's rules, the nearest: refused (row iq): the quiescent current at * is * uA, more than 5.00 uA}"
+} -match glob -result "1 {*no candidate passes the sizing's rules, the nearest: refused (row iq): the mirrored branches and the divider alone draw * uA, more than 5.00 uA}"
 
 test size-7.1 "a garbled design file fails" -body {
     ladexRun size -design [file join $::ladex::root tests cases ldo_garbled.tcl]
@@ -167,12 +181,12 @@ test size-7.7 "a design file with an unknown name fails" -body {
 } -match glob -result "1 {*unknown choice 'm9_fingers'}"
 
 test size-7.8 "a design file that fixes a device outside its range fails" -body {
-    ladexRun size -design [designVariant outside {"choice m8_fingers 6\n" "choice m8_fingers 12\n"}]
-} -match glob -result "1 {*fixes m8_fingers at 12, outside its range 2 to 10}"
+    ladexRun size -design [designVariant outside {"choice m8_fingers 6\n" "choice m8_fingers 14\n"}]
+} -match glob -result "1 {*fixes m8_fingers at 14, outside its range 2 to 12}"
 
 test size-7.9 "a range with no values fails" -body {
-    ladexRun size -design [designVariant empty {"range k 10 30 5\n" "range k 30 10 5\n"}]
-} -match glob -result "1 {*range k runs from 30 to 10 by 5, which holds no value}"
+    ladexRun size -design [designVariant empty {"range k 10 70 5\n" "range k 70 10 5\n"}]
+} -match glob -result "1 {*range k runs from 70 to 10 by 5, which holds no value}"
 
 # Values and units refused where the design file gives them
 # Read a variant of the design and give the status and the message, with the
