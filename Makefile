@@ -19,7 +19,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 # Remove a target whose recipe fails after it changed the target
 .DELETE_ON_ERROR:
 
-.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check datasheet-runs plots fault-attempts pending times clean
+.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check second-null datasheet-runs plots fault-attempts pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -126,6 +126,10 @@ second-check: $(SECOND)/check.tsv
 $(SECOND)/check.tsv: $(SECOND)/predict.tsv ladex/check.tcl benches/loop.sp benches/psr.sp benches/stimulus.inc
 	$(TCLSH) ladex/ladex check -sizing $(SECOND)/sizing.tcl -predict $(SECOND)/predict.tsv \
 		-define netlists=$(SECOND)/netlist -out $(SECOND)/check.tsv
+
+# G_ol of the second design against ngspice at the item of its null, outside CI
+second-null: $(SECOND)/predict.tsv
+	$(TCLSH) ladex/ladex null -sizing $(SECOND)/sizing.tcl -set ss_m40 -load 1e-3 -out $(SECOND)/null.txt
 
 # Full forms of the transient benches for the datasheet, outside CI
 # Run one bench through signoff sim at tt and keep the files of its single run.
