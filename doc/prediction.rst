@@ -171,6 +171,73 @@ The table gives the worst error of each figure over the 40 items, from the ``mak
 
 The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.34 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
 
+The second design at the null of G_ol
+-------------------------------------
+
+The second design, sized from ``designs/ldo_5ma.tcl``, misses the goal of the rejection at DC at one item. ``make second-check`` gives an error of -4.14 dB at ss_m40 and 1 mA with either ESR, 88.30 dB predicted against 92.44 dB in the psr bench. G_ol passes through zero close to that load. ``make second`` predicts its size at DC at ss_m40 as 25.8 dB at 100 uA and 6.5 dB at 5 mA, but -19.8 dB at 1 mA.
+
+You compare the model with ngspice at such an item with ``make second-null``, which runs ``ladex null`` at ss_m40 and 1 mA and writes ``build/ldo_5ma/null.txt``. ``ladex null`` solves the extended form at the load and at a second load a little below it. It then runs one ngspice deck on the same netlist at both loads, with the loop opened as in the loop bench. Two ac runs at 0.01 Hz, one driven from VDD and one from the probe, are combined so that EAIN carries no signal, which gives G_ol as the model defines it. The report lists the operating point and the gm, gds and gmb of every device group from both, G_ol three ways, the device values that move G_ol most, and the load where G_ol crosses zero on the line through the two loads.
+
+.. list-table:: Options of ``ladex null``
+   :header-rows: 1
+
+   * - option
+     - default
+   * - ``-set SET``
+     - none, a corner set is needed
+   * - ``-load A``
+     - none, a load above zero is needed
+   * - ``-step A``
+     - a twentieth of the load, the distance of the second load below the first
+   * - ``-sizing FILE``
+     - ``build/ldo/sizing.tcl``
+   * - ``-gmid FOLDER``
+     - ``build/gmid``
+   * - ``-terms N``
+     - 10 device values listed
+   * - ``-out FILE``
+     - ``null.txt`` beside the sizing, with the ngspice run in ``null_run`` beside it
+
+``make second-null`` gives these gains at 0.01 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - G_ol
+     - rejection
+   * - extended form
+     - +0.1019 V/V (-19.84 dB)
+     - 88.30 dB
+   * - extended form with ngspice's gm, gds and gmb
+     - +0.0639 V/V (-23.89 dB)
+     - 92.44 dB
+   * - ngspice
+     - +0.0640 V/V (-23.88 dB)
+     - 92.44 dB
+
+No term is missing from the model. Its operating point lies within 1.1 mV of ngspice's at every node, and with ngspice's own gm, gds and gmb in place of the tables' values it gives ngspice's G_ol within 0.1%. The resistors at -40 C and the capacitances therefore play no part in the miss, and outside the input pair no device value moves G_ol by more than 0.02 V/V when it takes ngspice's value.
+
+The miss comes from the input pair. G_ol moves by +93 V/V per unit change of ln gm of M1 and by -93 V/V for M2, and by -106 V/V and +106 V/V for their gds. At this item G_ol is set by how much the two halves differ, and they differ because their drains sit 13 mV apart, x3 at 0.7496 V and v1 at 0.7626 V in ngspice. The tables read both halves about 1% low, M1's gm by 1.19% and M2's by 1.15%, M1's gds by 1.04% and M2's by 0.97%. The six values of M1 and M2 together move G_ol by -0.046 V/V when they take ngspice's values, a little more than the 0.038 V/V by which the model exceeds ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - G_ol at 950 uA
+     - G_ol at 1 mA
+     - null
+   * - extended form
+     - -0.0317 V/V
+     - +0.1019 V/V
+     - 961.9 uA
+   * - ngspice
+     - -0.0605 V/V
+     - +0.0640 V/V
+     - 974.3 uA
+
+The model places the null 12 uA low, 1.3% of the load, and the 1 mA item lies only 26 uA above ngspice's null. Within 3 dB there, the model's G_ol would have to lie between 0.045 and 0.090 V/V, within -0.019 and +0.026 V/V of ngspice's. Since each 1% of difference between the halves moves G_ol by about 1 V/V, the tables would have to hold that difference to about 0.02%. Read by linear interpolation in 20 mV steps of VGS and 50 mV steps of VDS, they hold it to 0.04% in gm and 0.07% in gds here, so the goal cannot be met this close to a null. Elsewhere an absolute error of this size is small in dB. At tt_27 and 1 mA the first design has G_ol of -6.167 V/V in ngspice, and the extended form misses it by 0.096 V/V and the rejection by 0.02 dB (``tclsh ladex/ladex null -sizing build/ldo/sizing.tcl -set tt_27 -load 1e-3``). ``ladex check`` keeps the 3 dB goal at every item, and the miss stays open under ``ladex:check``.
+
 Faults predicted
 ----------------
 
