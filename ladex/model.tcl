@@ -11,10 +11,15 @@ namespace eval ::ladex::model {
 }
 
 # Read the devices of ldo_core as the netlist writer gives them
+# Keep each answer under the netlist it reads, since a search builds models
+# of the same netlist at several corner sets and loads.
 proc ::ladex::model::devices {design sizing} {
+    variable read
+    set lines [::ladex::netlist::core $design $sizing]
+    if {[info exists read($lines)]} {return $read($lines)}
     set devices {}
     set index {}
-    foreach line [::ladex::netlist::core $design $sizing] {
+    foreach line $lines {
         set parsed [parseLine $line]
         if {$parsed eq ""} continue
         lassign $parsed name base model pins parameters
@@ -31,6 +36,7 @@ proc ::ladex::model::devices {design sizing} {
         dict set index $key [llength $devices]
         lappend devices [dict create name $name base $base model $model pins $pins parameters $parameters count 1]
     }
+    set read($lines) $devices
     return $devices
 }
 

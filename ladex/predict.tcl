@@ -157,6 +157,24 @@ proc ::ladex::predict::extendedPoint {compiled cload esr frequency} {
     return [list [loopGain $compiled $omega $closedLoop $closedCurrent] $h $gol]
 }
 
+# Solve the rejection alone at one frequency, with the closed-loop matrix
+# Give the closed-loop gain from VDD to VOUT as a real and imaginary pair.
+proc ::ladex::predict::psrPoint {compiled cload esr frequency} {
+    dict with compiled {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set out [dict get $index VOUT]
+    set x [expr {$omega * $cload * $esr}]
+    set matrixRe $closedG
+    set matrixIm {}
+    foreach row $closedC {
+        lappend matrixIm [lmap value $row {expr {$omega * $value}}]
+    }
+    lset matrixRe $out $out [expr {[lindex $matrixRe $out $out] + $omega * $cload * $x / (1 + $x * $x)}]
+    lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $omega * $cload / (1 + $x * $x)}]
+    set h [lindex [::ladex::linear::solve $matrixRe $matrixIm [list [list $psrG [lmap value $psrC {expr {$omega * $value}}]]]] 0]
+    return [list [lindex $h 0 $out] [lindex $h 1 $out]]
+}
+
 # Give the right-hand side of 1 A driven into FB
 proc ::ladex::predict::injection {index} {
     set n [dict size $index]

@@ -42,7 +42,7 @@ namespace eval ::ladex::search {
         area "the outline of the floor plan"
         operating "the operating point at ss, 125 C and full load"
         rejection_min "the rejection at ss, 125 C and full load"
-        psr_1m "the least rejection from 100 kHz to 1 MHz at ss, 125 C and full load"
+        psr_1m "the least rejection at 316 kHz and 1 MHz at ss, 125 C and full load"
         psr_2m "the rejection at 2 MHz at ss, 125 C and full load"
         psr_10m "the rejection at 10 MHz at ss, 125 C and full load"
         rank "ranked after the best so far"
@@ -209,14 +209,13 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     # Screen the band at its top decade, where the rejection falls, and
     # leave its whole sweep to the candidates that come first.
     foreach esr [list $esr_low $esr_high] {
-        set figures [dict create psr_min_db [tcl::mathfunc::min {*}[lmap frequency {1e5 3.16e5 1e6} {
-            lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
-            expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}
-        }]]]
-        foreach {name frequency} {psr_2m_db 2e6 psr_10m_db 1e7} {
-            lassign [::ladex::predict::extendedPoint $model $cload $esr $frequency] t h gol
-            dict set figures $name [expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}]
+        set figures {}
+        foreach frequency {3.16e5 1e6 2e6 1e7} {
+            set h [::ladex::predict::psrPoint $model $cload $esr $frequency]
+            dict set figures $frequency [expr {-20 * log10(hypot([lindex $h 0], [lindex $h 1]))}]
         }
+        set figures [dict create psr_min_db [expr {min([dict get $figures 3.16e5], [dict get $figures 1e6])}] \
+            psr_2m_db [dict get $figures 2e6] psr_10m_db [dict get $figures 1e7]]
         foreach {bound figure limit} [list psr_1m psr_min_db $psr_1m_min psr_2m psr_2m_db $psr_2m_min psr_10m psr_10m_db $psr_10m_min] {
             set value [dict get $figures $figure]
             if {$value < $limit} {
