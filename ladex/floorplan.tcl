@@ -3,6 +3,13 @@
 package provide ladex::floorplan 1.0
 
 namespace eval ::ladex::floorplan {
+    # Draw every shape, or record only the wiring
+    variable drawing 1
+
+    # Group of the wiring being drawn: route, or row:N for a row of cells
+    # and the channel above it
+    variable section route
+
     # Counts that the tiling reads, each a whole number
     variable countKeys {
         bias_units reference_units bleed1_units clamp_pullup_units clamp_stack m8_fingers k
@@ -305,18 +312,42 @@ proc ::ladex::floorplan::readCell {path} {
 }
 
 # Collect drawing commands, unless the plan only measures
-proc ::ladex::floorplan::paint {layer x0 y0 x1 y1} {
+# Record a shape of a net, and a placed cell with its nets, as wiring of a
+# group for the wiring estimate. Snap inline, since the plan paints
+# thousands of shapes, and keep the wiring mode's shapes as numbers, which
+# is several times faster than formatting them.
+proc ::ladex::floorplan::paint {layer x0 y0 x1 y1 {net ""} {group ""}} {
     variable commands
+    variable wiring
+    variable drawing
+    variable section
     variable measuring
     if {$measuring} return
-    lappend commands [list paint $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+    if {$group eq ""} {set group $section}
+    if {!$drawing} {
+        if {$net ne ""} {
+            lappend wiring [list $net $layer [expr {round($x0 * 200.0) / 200.0}] [expr {round($y0 * 200.0) / 200.0}] \
+                [expr {round($x1 * 200.0) / 200.0}] [expr {round($y1 * 200.0) / 200.0}] $group]
+        }
+        return
+    }
+    set rectangle [list [format %.3f [expr {round($x0 * 200.0) / 200.0}]] [format %.3f [expr {round($y0 * 200.0) / 200.0}]] \
+        [format %.3f [expr {round($x1 * 200.0) / 200.0}]] [format %.3f [expr {round($y1 * 200.0) / 200.0}]]]
+    lappend commands [list paint $layer {*}$rectangle]
+    if {$net ne ""} {
+        lappend wiring [list $net $layer {*}$rectangle $group]
+    }
 }
 
-proc ::ladex::floorplan::place {cell name x y {orientation ""}} {
+proc ::ladex::floorplan::place {cell name x y {orientation ""} {nets ""} {group ""}} {
     variable commands
     variable measuring
     if {$measuring} return
+    variable instances
     lappend commands [list use $cell $name [snap $x] [snap $y] $orientation]
+    if {$group ne ""} {
+        lappend instances [list $cell $name [snap $x] [snap $y] $orientation $nets $group]
+    }
 }
 
 proc ::ladex::floorplan::label {name index layer x0 y0 x1 y1} {
@@ -325,27 +356,27 @@ proc ::ladex::floorplan::label {name index layer x0 y0 x1 y1} {
 }
 
 # Paint a square pad on a metal around a point
-proc ::ladex::floorplan::pad {layer x y {width 0.3} {height 0.3}} {
-    paint $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+proc ::ladex::floorplan::pad {layer x y {width 0.3} {height 0.3} {net ""}} {
+    paint $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}] $net
 }
 
 # Drop a via stack from a pin up to metal3
-proc ::ladex::floorplan::pinVias {layer x y {height 0.3}} {
+proc ::ladex::floorplan::pinVias {layer x y height net} {
     switch -- $layer {
         metal1 {
-            pad metal1 $x $y
+            pad metal1 $x $y 0.3 0.3 $net
             pad via1 $x $y 0.2 0.2
-            pad metal2 $x $y 0.3 0.5
+            pad metal2 $x $y 0.3 0.5 $net
         }
         metal2 {
-            pad metal2 $x $y 0.3 $height
+            pad metal2 $x $y 0.3 $height $net
         }
         default {
             error "a pin on $layer cannot take a stub"
         }
     }
     pad via2 $x $y 0.2 0.2
-    pad metal3 $x $y
+    pad metal3 $x $y 0.3 0.3 $net
 }
 
 # Choose the x of each stub in one instance
@@ -376,10 +407,30 @@ proc ::ladex::floorplan::stubPlaces {cell x pins} {
 }
 
 # Plan the whole layout
-# Return the drawing commands, the blocks with their outlines, and the facts
-# that the tests and the guide read.
-proc ::ladex::floorplan::plan {layout leaf} {
+# Return the drawing commands, the blocks with their outlines, the facts that
+# the tests and the guide read, the wiring of each net and the placed cells.
+# In the wiring mode, count the pass array's fingers instead of tiling them,
+# and leave out the array's own shapes and every shape of no net. Its
+# commands are then partial, and its outline, blocks, wiring outside the
+# array and cells outside the array equal those of a drawing.
+proc ::ladex::floorplan::plan {layout leaf {mode draw}} {
+    variable drawing
+    if {$mode ni {draw wiring}} {
+        error "unknown plan mode '$mode' (use draw or wiring)"
+    }
+    set drawing [expr {$mode eq "draw"}]
+    try {
+        return [planAll $layout $leaf $mode]
+    } finally {
+        set drawing 1
+    }
+}
+
+proc ::ladex::floorplan::planAll {layout leaf mode} {
     variable commands {}
+    variable wiring {}
+    variable instances {}
+    variable section route
     set cells [leafCells $leaf]
     set rows [splitRows [groups $layout] $cells]
     set rowNets [rowNets $rows]
@@ -389,9 +440,14 @@ proc ::ladex::floorplan::plan {layout leaf} {
 
     # Pass array
     set shape [shapeArray $layout [snap [expr {$rowsX + 1.5}]]]
-    lassign [tileArray $shape] m8Count mpCount
+    if {$mode eq "draw"} {
+        lassign [tileArray $shape] m8Count mpCount
+    } else {
+        set m8Count [llength [dict get $shape m8_places]]
+        set mpCount [expr {[dict get $shape rows] * [dict get $shape columns] - $m8Count}]
+    }
     set collector [joinGateRails $shape]
-    lassign [strapArray $shape] straps strapX
+    lassign [strapArray $shape [expr {$mode eq "draw"}]] straps strapX
     paintBuses $shape $spineX
 
     # Route the array's gate net in the channel above it
@@ -417,7 +473,21 @@ proc ::ladex::floorplan::plan {layout leaf} {
 
     set outline [list 0.000 0.000 [snap $right] [snap $czTop]]
     return [dict create commands $commands blocks $blocks outline $outline \
-        array [arrayFacts $shape $m8Count $mpCount $straps $strapX] spines $spineX]
+        array [arrayFacts $shape $m8Count $mpCount $straps $strapX] spines $spineX \
+        wiring [wiringByNet $wiring] cells $instances]
+}
+
+# Gather the recorded shapes by net
+# Give each shape its layer, rectangle, width, length and group.
+proc ::ladex::floorplan::wiringByNet {shapes} {
+    set result {}
+    foreach shape $shapes {
+        lassign $shape net layer x0 y0 x1 y1 group
+        set dx [expr {$x1 - $x0}]
+        set dy [expr {$y1 - $y0}]
+        dict lappend result $net [list $layer $x0 $y0 $x1 $y1 [expr {min($dx, $dy)}] [expr {max($dx, $dy)}] $group]
+    }
+    return $result
 }
 
 # Measure the outline of the plan without drawing it
@@ -452,17 +522,22 @@ proc ::ladex::floorplan::outline {layout leaf} {
     return [list 0.000 0.000 [snap [expr {max($right, $czRight)}]] [snap $czTop]]
 }
 
-# Read the leaf cells that the plan places, once for each folder
+# Read the leaf cells that the plan places
+# Keep each cell read while its file keeps its size and time, since the
+# wiring estimate plans every candidate of the search.
 proc ::ladex::floorplan::leafCells {leaf} {
-    variable read
-    if {[info exists read($leaf)]} {return $read($leaf)}
+    variable cellCache
     set cells {}
     foreach name {pass_finger mirror_pair_n mirror_pair_p third_finger short_nmos short_pmos clamp_stack rppd_unit cmim_unit} {
-        set cell [readCell [file join $leaf $name.mag]]
-        dict set cell name $name
-        dict set cells $name $cell
+        set path [file normalize [file join $leaf $name.mag]]
+        set stamp [expr {[file exists $path] ? [list [file size $path] [file mtime $path]] : ""}]
+        if {![info exists cellCache($path)] || [lindex $cellCache($path) 0] ne $stamp} {
+            set cell [readCell $path]
+            dict set cell name $name
+            set cellCache($path) [list $stamp $cell]
+        }
+        dict set cells $name [lindex $cellCache($path) 1]
     }
-    set read($leaf) $cells
     return $cells
 }
 
@@ -603,10 +678,10 @@ proc ::ladex::floorplan::tileArray {shape} {
             set x [expr {$arrayX + $c * $fingerPitch}]
             set isM8 [expr {[list $r $c] in $m8Places}]
             if {$isM8} {
-                place pass_finger m8_${r}_$c $x $y $orientation
+                place pass_finger m8_${r}_$c $x $y $orientation {D vg G vg S VDD} array
                 incr m8Count
             } else {
-                place pass_finger mp_${r}_$c $x $y $orientation
+                place pass_finger mp_${r}_$c $x $y $orientation {D VOUT G vg S VDD} array
                 incr mpCount
             }
             arrayFinger $x $y $flipped $isM8
@@ -631,11 +706,11 @@ proc ::ladex::floorplan::joinGateRails {shape} {
         lappend railYs [expr {$r + 1 < $arrayRows ? $edge : $edge - 0.22}]
     }
     foreach rail $railYs {
-        paint metal1 [expr {$collector - 0.5}] [expr {$rail - 0.3}] $arrayX [expr {$rail + 0.3}]
+        paint metal1 [expr {$collector - 0.5}] [expr {$rail - 0.3}] $arrayX [expr {$rail + 0.3}] vg
         pad via1 $collector $rail 0.7 0.2
     }
     paint metal2 [expr {$collector - 0.5}] [expr {[lindex $railYs 0] - 0.3}] \
-        [expr {$collector + 0.5}] [dict get $shape top]
+        [expr {$collector + 0.5}] [dict get $shape top] vg
     return $collector
 }
 
@@ -643,7 +718,7 @@ proc ::ladex::floorplan::joinGateRails {shape} {
 # Stack metal4, metal5 and TopMetal1 in each strap. Via3 and TopVia1 sit in
 # the strap's own band and via4 in the other band, since Magic keeps two
 # vias that share a metal apart. Return the net and the x of each strap.
-proc ::ladex::floorplan::strapArray {shape} {
+proc ::ladex::floorplan::strapArray {shape {vias 1}} {
     variable fingerHeight
     variable strapWidth
     variable strapPitch
@@ -656,12 +731,14 @@ proc ::ladex::floorplan::strapArray {shape} {
     for {set sx [expr {[dict get $shape x] + 0.8}]} {$sx + $strapWidth <= $arrayRight - 0.5} {set sx [expr {$sx + $strapPitch}]} {
         set net [expr {$strap % 2 ? "VOUT" : "VDD"}]
         set bus [expr {$net eq "VDD" ? [dict get $shape vdd_bus] : [dict get $shape vout_bus]}]
-        paint metal6 $sx [expr {[lindex $bus 0] + 0.5}] [expr {$sx + $strapWidth}] $arrayTop
-        paint via6 [expr {$sx + 0.05}] [expr {[lindex $bus 0] + 1.0}] [expr {$sx + $strapWidth - 0.05}] [expr {[lindex $bus 1] - 1.0}]
-        paint metal4 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
-        paint metal5 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop
+        paint metal6 $sx [expr {[lindex $bus 0] + 0.5}] [expr {$sx + $strapWidth}] $arrayTop $net
+        if {$vias} {
+            paint via6 [expr {$sx + 0.05}] [expr {[lindex $bus 0] + 1.0}] [expr {$sx + $strapWidth - 0.05}] [expr {[lindex $bus 1] - 1.0}]
+        }
+        paint metal4 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop $net
+        paint metal5 $sx $arrayY [expr {$sx + $strapWidth}] $arrayTop $net
         set other [expr {$net eq "VDD" ? "VOUT" : "VDD"}]
-        for {set r 0} {$r < [dict get $shape rows]} {incr r} {
+        for {set r 0} {$vias && $r < [dict get $shape rows]} {incr r} {
             set y [expr {$arrayY + $r * $fingerHeight}]
             lassign [bandRange $y [expr {$r % 2}] $net] b0 b1
             paint via3 [expr {$sx + 0.2}] [expr {$b0 + 0.15}] [expr {$sx + 1.8}] [expr {$b1 - 0.15}]
@@ -681,20 +758,22 @@ proc ::ladex::floorplan::paintBuses {shape spineX} {
     lassign [dict get $shape vdd_bus] vdd0 vdd1
     lassign [dict get $shape vout_bus] vout0 vout1
     set left [expr {[dict get $spineX VDD] - 1.5}]
-    paint metal7 $left $vdd0 [dict get $shape right] $vdd1
-    paint metal7 [expr {[dict get $spineX VOUT] - 1.5}] $vout0 [dict get $shape right] $vout1
+    paint metal7 $left $vdd0 [dict get $shape right] $vdd1 VDD
+    paint metal7 [expr {[dict get $spineX VOUT] - 1.5}] $vout0 [dict get $shape right] $vout1 VOUT
 }
 
 # Place and route each row of cells
 # Route the channel above each row. Return the rows' blocks, the right edge
 # and the top of the last channel.
 proc ::ladex::floorplan::placeRows {rows rowNets cells rowsX y right spineX tracksName} {
+    variable section
     upvar 1 $tracksName tracks
     set blocks {}
     set rowIndex 0
     set instances 0
     foreach row $rows {
         lassign $row group members
+        set section row:$rowIndex
         set rowY [expr {$y + 1.0}]
         lassign [placeRow $group $members $cells $rowsX $rowY $instances] stubs x height
         incr instances [llength $members]
@@ -703,6 +782,7 @@ proc ::ladex::floorplan::placeRows {rows rowNets cells rowsX y right spineX trac
         set y [routeChannel $stubs [expr {$rowY + $height}] [lindex $rowNets [expr {$rowIndex + 1}]] $spineX tracks]
         incr rowIndex
     }
+    set section route
     return [list $blocks $right $y]
 }
 
@@ -735,7 +815,7 @@ proc ::ladex::floorplan::placeRow {group members cells x rowY instances} {
         if {$previous ne "" && !$abut} {
             set x [expr {$x + $cellGap}]
         }
-        place $name ${group}_$instances $x $rowY
+        place $name ${group}_$instances $x $rowY "" $nets $::ladex::floorplan::section
         incr instances
         if {$measuring} {
             set previous [list $name $rails]
@@ -749,7 +829,7 @@ proc ::ladex::floorplan::placeRow {group members cells x rowY instances} {
             dict for {pin net} $rails {
                 lassign [dict get $cell ports $pin] layer px0 py0 px1 py1
                 set railY [expr {$rowY + ($py0 + $py1) / 2.0}]
-                paint $layer [expr {$x - $offset - 0.3}] [expr {$rowY + $py0}] $x [expr {$rowY + $py1}]
+                paint $layer [expr {$x - $offset - 0.3}] [expr {$rowY + $py0}] $x [expr {$rowY + $py1}] $net
                 lappend stubs [list $net [expr {$x - $offset}] $railY $layer [expr {$py1 - $py0}]]
                 set offset [expr {$offset + 0.8}]
             }
@@ -778,7 +858,7 @@ proc ::ladex::floorplan::tileCapacitor {cz cells rowsX y} {
     for {set i 0} {$i < $cz} {incr i} {
         set cx [expr {$rowsX + ($i % $perRow) * $unit}]
         set cy [expr {$czY + ($i / $perRow) * $unit}]
-        place cmim_unit cz_$i $cx $cy
+        place cmim_unit cz_$i $cx $cy "" {PLUS FB MINUS VOUT} capacitor
         set czTop [expr {max($czTop, $cy + $unit)}]
         set czRight [expr {max($czRight, $cx + $unit)}]
     }
@@ -790,11 +870,11 @@ proc ::ladex::floorplan::joinPlates {spineX rowsX czY unit tracksName} {
     upvar 1 $tracksName tracks
     set vx [dict get $spineX VOUT]
     set fx [dict get $spineX FB]
-    paint metal5 [expr {$vx - 0.15}] [expr {$czY + 1.0}] $rowsX [expr {$czY + 3.0}]
+    paint metal5 [expr {$vx - 0.15}] [expr {$czY + 1.0}] $rowsX [expr {$czY + 3.0}] VOUT
     dict lappend tracks VOUT [expr {$czY + 2.0}]
     set plusY [expr {$czY + $unit - 2.5}]
-    paint metal6 [expr {$fx - 1.0}] [expr {$plusY - 1.5}] $rowsX [expr {$plusY + 1.5}]
-    pad metal5 $fx $plusY 1.0 1.0
+    paint metal6 [expr {$fx - 1.0}] [expr {$plusY - 1.5}] $rowsX [expr {$plusY + 1.5}] FB
+    pad metal5 $fx $plusY 1.0 1.0 FB
     pad via5 $fx $plusY 0.8 0.8
     dict lappend tracks FB $plusY
 }
@@ -805,9 +885,9 @@ proc ::ladex::floorplan::joinSpinesToBuses {spineX shape tracksName} {
     foreach {net bus} [list VDD [dict get $shape vdd_bus] VOUT [dict get $shape vout_bus]] {
         set sx [dict get $spineX $net]
         set b0 [lindex $bus 0]
-        paint metal6 [expr {$sx - 1.5}] [expr {$b0 + 1.0}] [expr {$sx + 1.5}] [expr {$b0 + 6.3}]
+        paint metal6 [expr {$sx - 1.5}] [expr {$b0 + 1.0}] [expr {$sx + 1.5}] [expr {$b0 + 6.3}] $net
         paint via6 [expr {$sx - 1.0}] [expr {$b0 + 1.5}] [expr {$sx + 1.0}] [expr {$b0 + 3.5}]
-        pad metal5 $sx [expr {$b0 + 4.9}] 1.0 1.0
+        pad metal5 $sx [expr {$b0 + 4.9}] 1.0 1.0 $net
         pad via5 $sx [expr {$b0 + 4.9}] 0.8 0.8
         dict lappend tracks $net [expr {$b0 + 4.9}]
     }
@@ -822,7 +902,7 @@ proc ::ladex::floorplan::drawSpines {spineNets spineX tracks} {
         set ys [lsort -real [dict get $tracks $net]]
         set sx [dict get $spineX $net]
         set half [expr {[spineWidth $net] / 2.0}]
-        paint metal5 [expr {$sx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$sx + $half}] [expr {[lindex $ys end] + $half}]
+        paint metal5 [expr {$sx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$sx + $half}] [expr {[lindex $ys end] + $half}] $net
     }
 }
 
@@ -866,6 +946,7 @@ proc ::ladex::floorplan::bandRange {y flipped net} {
 
 # Strap one finger's source and drain to the bands
 proc ::ladex::floorplan::arrayFinger {x y flipped isM8} {
+    set drain [expr {$isM8 ? "vg" : "VOUT"}]
     variable fingerHeight
     set flip [list apply {{y flipped height low high} {
         if {$flipped} {return [list [expr {$y + $height - $high}] [expr {$y + $height - $low}]]}
@@ -874,7 +955,7 @@ proc ::ladex::floorplan::arrayFinger {x y flipped isM8} {
 
     # Tie the source strip to the VDD band
     lassign [{*}$flip $y $flipped $fingerHeight 1.2 5.3] s0 s1
-    paint metal2 [expr {$x + 0.14}] $s0 [expr {$x + 0.61}] $s1
+    paint metal2 [expr {$x + 0.14}] $s0 [expr {$x + 0.61}] $s1 VDD array
     lassign [{*}$flip $y $flipped $fingerHeight 1.4 3.0] v0 v1
     paint via1 [expr {$x + 0.225}] $v0 [expr {$x + 0.525}] $v1
     lassign [{*}$flip $y $flipped $fingerHeight 3.4 5.1] v0 v1
@@ -883,11 +964,11 @@ proc ::ladex::floorplan::arrayFinger {x y flipped isM8} {
     # Tie the drain to the gate rail for M8, or else to the VOUT band
     if {$isM8} {
         lassign [{*}$flip $y $flipped $fingerHeight 10.9 11.2] p0 p1
-        paint metal1 [expr {$x + 0.86}] $p0 [expr {$x + 1.39}] $p1
+        paint metal1 [expr {$x + 0.86}] $p0 [expr {$x + 1.39}] $p1 $drain array
         return
     }
     lassign [{*}$flip $y $flipped $fingerHeight 6.2 10.6] d0 d1
-    paint metal2 [expr {$x + 0.89}] $d0 [expr {$x + 1.36}] $d1
+    paint metal2 [expr {$x + 0.89}] $d0 [expr {$x + 1.36}] $d1 $drain array
     lassign [{*}$flip $y $flipped $fingerHeight 6.4 8.2] v0 v1
     paint via1 [expr {$x + 0.975}] $v0 [expr {$x + 1.275}] $v1
     lassign [{*}$flip $y $flipped $fingerHeight 8.6 10.4] v0 v1
@@ -898,7 +979,7 @@ proc ::ladex::floorplan::arrayFinger {x y flipped isM8} {
 proc ::ladex::floorplan::arrayBands {x0 x1 y flipped} {
     foreach net {VDD VOUT} {
         lassign [bandRange $y $flipped $net] b0 b1
-        paint metal3 $x0 $b0 $x1 $b1
+        paint metal3 $x0 $b0 $x1 $b1 $net array
     }
 }
 
@@ -916,10 +997,10 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
             error "net $net has a stub but no track"
         }
         set ty [dict get $trackY $net]
-        pinVias $layer $x $y $height
-        paint metal3 [expr {$x - $stubWidth / 2}] [expr {$y - 0.15}] [expr {$x + $stubWidth / 2}] [expr {$ty + 0.15}]
+        pinVias $layer $x $y $height $net
+        paint metal3 [expr {$x - $stubWidth / 2}] [expr {$y - 0.15}] [expr {$x + $stubWidth / 2}] [expr {$ty + 0.15}] $net
         pad via3 $x $ty 0.2 0.2
-        pad metal4 $x $ty
+        pad metal4 $x $ty 0.3 0.3 $net
         dict lappend extent $net $x
     }
     dict for {net ty} $trackY {
@@ -929,12 +1010,12 @@ proc ::ladex::floorplan::routeChannel {stubs base nets spineX tracksName} {
             set sx [dict get $spineX $net]
             lappend xs $sx
             pad via4 $sx $ty 0.2 0.2
-            pad metal5 $sx $ty
+            pad metal5 $sx $ty 0.3 0.3 $net
             dict lappend tracks $net $ty
         }
         set xs [lsort -real $xs]
         set half [expr {[width $net] / 2.0}]
-        paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + $half}]
+        paint metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + $half}] $net
     }
     return $top
 }
