@@ -185,6 +185,17 @@ proc ::ladex::netlist::core {design sizing} {
     return $lines
 }
 
+# Give the layout parameters of a sizing, in the order of the file
+proc ::ladex::netlist::layoutParameters {design sizing} {
+    set layout {}
+    foreach key $::ladex::size::netlistKeys {
+        dict set layout $key [dict get $design $key]
+    }
+    dict set layout m5_fingers [dict get $sizing second,m5_fingers]
+    dict set layout mp_rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]
+    return $layout
+}
+
 # Write the netlists and the layout parameters
 proc ::ladex::netlist::main {options} {
     set sizingFile [file join $::ladex::root build ldo sizing.tcl]
@@ -208,12 +219,9 @@ proc ::ladex::netlist::main {options} {
 
     # Build the layout parameters
     set lines [list "# Layout parameters, written by ladex netlist from [file tail $sizingFile]" ""]
-    foreach key $::ladex::size::netlistKeys {
-        lappend lines "set layout($key) [dict get $design $key]"
+    dict for {key value} [layoutParameters $design $sizing] {
+        lappend lines "set layout($key) $value"
     }
-    lappend lines "set layout(m5_fingers) [dict get $sizing second,m5_fingers]"
-    set rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]
-    lappend lines "set layout(mp_rows) $rows"
 
     # Write all three, ldo_core last, since make takes it as the target
     ::ladex::output::writeFiles [list \
