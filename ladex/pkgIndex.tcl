@@ -20,3 +20,4 @@ package ifneeded ladex::floorplan 1.0 [list source [file join $dir floorplan.tcl
 package ifneeded ladex::extraction 1.0 [list source [file join $dir extraction.tcl]]
 package ifneeded ladex::output 1.0 [list source [file join $dir output.tcl]]
 package ifneeded ladex::null 1.0 [list source [file join $dir null.tcl]]
+package ifneeded ladex::wiring 1.0 [list source [file join $dir wiring.tcl]]
