@@ -76,8 +76,17 @@ proc ::ladex::model::micron {value} {
 # capacitances gate to source, drain and bulk and drain to bulk. Resistor
 # units in series merge into one conductance. Devices whose geometry the
 # tables do not hold are left out and listed.
-proc ::ladex::model::build {design sizing tables set op} {
+#
+# Given wiring stamps, c stamps labelled wiring, the model stands for the
+# layout. Each MOS then drops the gate overlap that the kit's devices add
+# before layout, which the wiring replaces, and the stamps join after the
+# merge. Those on a node that the merge took away are left out and listed.
+proc ::ladex::model::build {design sizing tables set op {wiring {}}} {
     set voltages [dict get $op nodes]
+    set allowance {}
+    if {[llength $wiring]} {
+        set allowance [::ladex::kit::overlapAllowance [lindex [dict get $::ladex::kit::sets $set] 0]]
+    }
     set stamps {}
     set skipped {}
     set resistors {}
@@ -96,7 +105,8 @@ proc ::ladex::model::build {design sizing tables set op} {
                     lappend skipped $name
                     continue
                 }
-                lassign [stampMos $device $table $kind $width $length $voltages] values deviceStamps
+                set overlap [expr {[llength $allowance] ? [dict get $allowance $kind] : {0.0 0.0}}]
+                lassign [stampMos $device $table $kind $width $length $voltages $overlap] values deviceStamps
                 dict for {quantity value} $values {
                     dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + $value}]
                 }
@@ -124,7 +134,32 @@ proc ::ladex::model::build {design sizing tables set op} {
         lassign $resistor a b value
         lappend stamps [list g $a $b [expr {1.0 / $value}] R]
     }
-    return [dict create stamps $stamps skipped $skipped totals $totals]
+
+    # Add the wiring on the nodes that remain
+    variable grounds
+    variable supply
+    set nodes [concat $grounds $supply]
+    foreach stamp $stamps {
+        lappend nodes {*}[nodesOf $stamp]
+    }
+    set nodes [lsort -unique $nodes]
+    set unplaced {}
+    set lost {}
+    foreach stamp $wiring {
+        lassign $stamp kind a b value label
+        if {$kind ne "c" || $label ne "wiring" || ![string is double -strict $value] || $value < 0} {
+            error "'$stamp' is no wiring stamp (c NET NET FARADS wiring)"
+        }
+        if {$a in $nodes && $b in $nodes} {
+            lappend stamps $stamp
+            continue
+        }
+        lappend unplaced $stamp
+        foreach net [list $a $b] {
+            if {$net ni $nodes && $net ni $lost} {lappend lost $net}
+        }
+    }
+    return [dict create stamps $stamps skipped $skipped totals $totals unplaced $unplaced lost [lsort $lost]]
 }
 
 # Give the table of a MOS device, or "" where the tables hold no such width or length
@@ -142,9 +177,10 @@ proc ::ladex::model::deviceTable {tables set kind width length} {
 }
 
 # Stamp one MOS device at its operating point
-# Return its small-signal values, scaled by its width and count, and its
-# stamps.
-proc ::ladex::model::stampMos {device table kind width length voltages} {
+# Take off the overlap, source and drain side in F per um, from its gate
+# capacitances. Return its small-signal values, scaled by its width and
+# count, and its stamps.
+proc ::ladex::model::stampMos {device table kind width length voltages {overlap {0.0 0.0}}} {
     dict with device {}
     foreach pin $pins {
         if {![dict exists $voltages $pin]} {
@@ -172,6 +208,11 @@ proc ::ladex::model::stampMos {device table kind width length voltages} {
         set $quantity [expr {[set $quantity] * $width * $count}]
         dict set values $quantity [set $quantity]
     }
+    lassign $overlap sourceSide drainSide
+    set cgs [expr {max(0.0, $cgs - $sourceSide * $width * $count)}]
+    set cgd [expr {max(0.0, $cgd - $drainSide * $width * $count)}]
+    set cgg [expr {$cgg - $sourceSide * $width * $count - $drainSide * $width * $count}]
+    set cdd [expr {$cdd - $drainSide * $width * $count}]
     set stamps [list [list vccs $drain $source $gate $source $gm $base] \
         [list vccs $drain $source $bulk $source $gmb $base] \
         [list g $drain $source $gds $base] \

@@ -9,6 +9,7 @@ package require ladex::linear
 package require ladex::output
 package require ladex::loop
 package require ladex::psr
+package require ladex::wiring
 
 namespace eval ::ladex::predict {
     variable forms {paper extended}
@@ -295,7 +296,7 @@ proc ::ladex::predict::symbols {model compiled op load} {
     set capacitance {{stamps node} {
         set sum 0.0
         foreach stamp $stamps {
-            if {[lindex $stamp 0] eq "c" && $node in [lrange $stamp 1 2]} {
+            if {[lindex $stamp 0] eq "c" && $node in [lrange $stamp 1 2] && [lindex $stamp 4] ne "wiring"} {
                 set sum [expr {$sum + [lindex $stamp 3]}]
             }
         }
@@ -392,20 +393,24 @@ proc ::ladex::predict::measure {rows source} {
 }
 
 # Predict one corner set at every load, ESR and form
-proc ::ladex::predict::predictSet {design sizing tables set} {
+# Give the extended form the wiring stamps, and the paper's form its
+# symbols from the devices before layout, without them.
+proc ::ladex::predict::predictSet {design sizing tables set {wiring {}}} {
     variable forms
     set results {}
     foreach load [loads $design] {
         set op [::ladex::operating::solve $design [dict create m5_fingers [dict get $sizing second,m5_fingers]] \
             $tables $set $load [dict get $sizing units,$set,rppd]]
-        set model [::ladex::model::build $design $sizing $tables $set $op]
+        set model [::ladex::model::build $design $sizing $tables $set $op $wiring]
         set compiled [compile $model]
-        set context [dict create compiled $compiled symbols [symbols $model $compiled $op $load]]
+        set schematic [expr {[llength $wiring] ? [::ladex::model::build $design $sizing $tables $set $op] : $model}]
+        set context [dict create compiled $compiled symbols [symbols $schematic $compiled $op $load]]
         foreach esr [esrs $design] {
             foreach form $forms {
                 set rows [sweep $form $context [dict get $design cload] $esr]
                 set item [list $form $set $load $esr]
-                lappend results [dict create item $item rows $rows skipped [dict get $model skipped]]
+                lappend results [dict create item $item rows $rows skipped [dict get $model skipped] \
+                    unplaced [dict get $model unplaced] lost [dict get $model lost]]
             }
         }
     }
@@ -494,14 +499,19 @@ proc ::ladex::predict::main {options} {
     set tables [file join $::ladex::root build gmid]
     set out [file join $::ladex::root build ldo predict.tsv]
     set chosen [dict keys $::ladex::kit::sets]
+    set wiringFile ""
     foreach {key value} $options {
         switch -- $key {
             -sizing {set sizingFile $value}
             -gmid {set tables $value}
             -out {set out $value}
             -sets {set chosen $value}
-            default {error "unknown option $key (use -sizing, -gmid, -out, -sets)"}
+            -wiring {set wiringFile $value}
+            default {error "unknown option $key (use -sizing, -gmid, -out, -sets, -wiring)"}
         }
+    }
+    if {$wiringFile eq ""} {
+        set wiringFile [file join [file dirname $sizingFile] wiring.tcl]
     }
     foreach set $chosen {
         if {![dict exists $::ladex::kit::sets $set]} {
@@ -509,13 +519,15 @@ proc ::ladex::predict::main {options} {
         }
     }
     lassign [::ladex::netlist::readSizing $sizingFile] design sizing
+    set wiring [::ladex::wiring::stamps [dict get [::ladex::wiring::readFile $wiringFile] estimate]]
+    puts "predict: the extended form carries [llength $wiring] wiring capacitances from $wiringFile"
     set start [clock milliseconds]
 
     # Predict every set, and write the curves
     set lines [list [join $columns \t]]
     set results {}
     foreach set $chosen {
-        set partial [predictSet $design $sizing $tables $set]
+        set partial [predictSet $design $sizing $tables $set $wiring]
         foreach result $partial {
             foreach row [dict get $result rows] {
                 lappend lines [tsvRow [dict get $result item] $row]
@@ -530,6 +542,13 @@ proc ::ladex::predict::main {options} {
     set skipped [lsort -unique [concat {*}[lmap result $results {dict get $result skipped}]]]
     if {[llength $skipped]} {
         puts "predict: left out of the extended form, no table for their geometry: [join $skipped {, }]"
+    }
+    set unplaced [lsort -unique [concat {*}[lmap result $results {dict get $result unplaced}]]]
+    if {[llength $unplaced]} {
+        set farads [expr {[::tcl::mathop::+ 0.0 {*}[lmap stamp $unplaced {lindex $stamp 3}]] * 1e15}]
+        set nets [lsort -unique [concat {*}[lmap result $results {dict get $result lost}]]]
+        puts [format "predict: left out of the extended form, %.2f fF of wiring on nets the model merges away: %s" \
+            $farads [join $nets {, }]]
     }
     puts [format "%-8s %-6s %6s %5s %8s %9s %7s %7s %8s %8s %8s %8s %8s %8s %8s" \
         form set load esr T_dc_dB ugf_kHz pm_deg gm_dB psr_dc psr_1M psr_2M psr_10M psr_min G_ol_dc T-G_ol]
