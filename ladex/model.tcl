@@ -85,7 +85,7 @@ proc ::ladex::model::build {design sizing tables set op {wiring {}}} {
     set voltages [dict get $op nodes]
     set allowance {}
     if {[llength $wiring]} {
-        set allowance [::ladex::kit::overlapAllowance [lindex [dict get $::ladex::kit::sets $set] 0]]
+        set allowance [overlapAllowance [lindex [dict get $::ladex::kit::sets $set] 0]]
     }
     set stamps {}
     set skipped {}
@@ -262,4 +262,59 @@ proc ::ladex::model::nodesOf {stamp} {
         vccs {return [lrange $stamp 1 4]}
         default {return [lrange $stamp 1 2]}
     }
+}
+
+# Give the gate overlap that the kit's devices add before layout
+# The PSP parameter sets of sg13_lv_nmos and sg13_lv_pmos lengthen each gate
+# overlap by a fixed length while pre_layout is 1, the default, as an
+# allowance for the wiring that a layout adds. Return for each polarity
+# the capacitance per um of width that the allowance adds on the source and
+# on the drain side, in F, at a process corner.
+proc ::ladex::model::overlapAllowance {process} {
+    variable allowance
+    if {[info exists allowance($process)]} {return $allowance($process)}
+    lassign [::ladex::kit::where] kit root
+    set models [file join $root $kit libs.tech ngspice models]
+    set parameters [readText [file join $models sg13g2_moslv_parm.lib]]
+    set corners [readText [file join $models cornerMOSlv.lib]]
+    if {![regexp -nocase "\\.LIB mos_$process\\s(.*?)\\.ENDL mos_$process" $corners -> section]} {
+        error "the kit's corner library [file join $models cornerMOSlv.lib] has no section mos_$process"
+    }
+    set result {}
+    foreach polarity {nmos pmos} {
+        set model sg13g2_lv_${polarity}_psp
+        if {![regexp "\\.model $model psp103va(.*?)\\n\\.model" $parameters -> block]} {
+            error "the kit's parameter library has no model $model"
+        }
+        set number {([0-9.]+(?:e[-+]?[0-9]+)?)}
+        foreach {name pattern} [list \
+                permittivity "epsroxo\\s*=\\s*$number" \
+                sourceOxide "toxovo\\s*=\\s*'$number\\*sg13g2_lv_${polarity}_toxovo'" \
+                drainOxide "toxovdo\\s*=\\s*$number" \
+                shift "lov\\s*=\\s*'\[^'\]*\\(\\(1-pre_layout\\)\\*$number\\s*\\)\\s*'"] {
+            if {![regexp -nocase $pattern $block -> $name]} {
+                error "the kit's model $model gives no $name in the form this estimate reads"
+            }
+        }
+        if {![regexp "sg13g2_lv_${polarity}_toxovo\\s*=\\s*$number" $section -> factor]} {
+            error "the kit's corner mos_$process gives no sg13g2_lv_${polarity}_toxovo"
+        }
+        set oxide [expr {$permittivity * 8.8541878e-12}]
+        dict set result $polarity [list \
+            [expr {$oxide / ($sourceOxide * $factor) * $shift * 1e-6}] \
+            [expr {$oxide / $drainOxide * $shift * 1e-6}]]
+    }
+    set allowance($process) $result
+    return $result
+}
+
+# Read a text file whole
+proc ::ladex::model::readText {path} {
+    if {![file exists $path]} {
+        error "no file $path in the kit"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
