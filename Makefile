@@ -26,7 +26,7 @@ SIZING := $(BUILD)/ldo/sizing.tcl
 NETLIST := $(BUILD)/netlist/ldo_core.spice
 PREDICT := $(BUILD)/ldo/predict.tsv
 CHECK := $(BUILD)/ldo/check.tsv
-MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl
+MODEL := ladex/predict.tcl ladex/model.tcl ladex/linear.tcl ladex/operating.tcl ladex/gmid.tcl ladex/wiring.tcl
 
 all: leaf gmid size netlist layout extraction predict signoff check second
 
@@ -48,7 +48,8 @@ $(GMID): ladex/gmidbuild.tcl ladex/kit.tcl | $(BUILD)
 # Sizing
 size: $(SIZING)
 
-SIZER := ladex/size.tcl ladex/search.tcl ladex/operating.tcl ladex/mismatch.tcl ladex/gmid.tcl ladex/kit.tcl $(MODEL)
+SIZER := ladex/size.tcl ladex/search.tcl ladex/operating.tcl ladex/mismatch.tcl ladex/gmid.tcl ladex/kit.tcl $(MODEL) \
+	ladex/floorplan.tcl ladex/netlist.tcl $(wildcard layout/leaf/*.mag)
 
 $(SIZING): designs/ldo.tcl $(SIZER) $(GMID)
 	@$(call timed,size,$(TCLSH) ladex/ladex size)

@@ -571,8 +571,8 @@ proc ::ladex::size::flat {sizing} {
     return $result
 }
 
-# Write the sizing as Tcl and the report as text
-proc ::ladex::size::write {design sizing report folder source} {
+# Write the sizing as Tcl, the report as text and the wiring estimate
+proc ::ladex::size::write {design sizing report folder source wiring} {
     set lines [list "# Regulator sizing, written by ladex size from [file tail $source]" ""]
     lappend lines "# Design values, the searched ones as chosen"
     foreach key [lsort [dict keys $design]] {
@@ -594,6 +594,7 @@ proc ::ladex::size::write {design sizing report folder source} {
     }
     ::ladex::output::writeFiles [list \
         [file join $folder sizing_report.txt] "$report\n" \
+        [file join $folder wiring.tcl] [::ladex::wiring::text $wiring $source] \
         [file join $folder sizing.tcl] "[join $lines \n]\n"]
 }
 
@@ -649,16 +650,19 @@ proc ::ladex::size::main {options} {
     set designFile [file join $::ladex::root designs ldo.tcl]
     set gmidFolder [file join $::ladex::root build gmid]
     set out [file join $::ladex::root build ldo]
+    set leafFolder [file join $::ladex::root layout leaf]
     foreach {key value} $options {
         switch -- $key {
             -design {set designFile $value}
             -gmid {set gmidFolder $value}
             -out {set out $value}
-            default {error "unknown option $key (use -design, -gmid, -out)"}
+            -leaf {set leafFolder $value}
+            default {error "unknown option $key (use -design, -gmid, -out, -leaf)"}
         }
     }
     lassign [::ladex::kit::where] kit pdkRoot
     package require ladex::search
+    package require ladex::wiring
     set read [readDesign $designFile]
     puts "size: design $designFile"
 
@@ -695,7 +699,14 @@ proc ::ladex::size::main {options} {
     set sizing [dict get $chosen sizing]
     set text [report $design $sizing]
     append text \n\n [::ladex::search::report $chosen $runner $ranked $seconds $stops]
-    write $design $sizing $text $out $designFile
+
+    # Estimate the chosen design's wiring from its floor plan
+    set begin [clock milliseconds]
+    set wiring [::ladex::wiring::forDesign $design [flat $sizing] $leafFolder]
+    set totals [::ladex::wiring::totals [dict get $wiring estimate]]
+    puts [format "size: wiring estimated in %.1f s: %s" [expr {([clock milliseconds] - $begin) / 1000.0}] \
+        [join [lmap net {v1 x3 n2 vg FB} {format "%s %.1f fF" $net [expr {[dict get $totals $net] * 1e15}]}] {, }]]
+    write $design $sizing $text $out $designFile $wiring
     puts $text
     puts "size: wrote [file join $out sizing.tcl]"
 }
