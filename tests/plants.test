@@ -4,22 +4,44 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set plantFolder [file join $::ladex::root tests plants]
 
-# Plants and the case that must catch each
+# Plants, the cases that must catch each, and what else of the tree they read
+# The wiring cases read the built layout's parameters, its extraction, the
+# sign-off values and the gm/ID tables, which the copy links to.
 set plants {
-    overshoot_sign  {file transient.test case transient-1.2}
-    rising_crossing {file loop.test case loop-3.4}
-    voltage_only    {file loop.test case loop-6.1}
+    overshoot_sign  {file transient.test cases transient-1.2}
+    rising_crossing {file loop.test cases loop-3.4}
+    voltage_only    {file loop.test cases loop-6.1}
+    wiring_half     {file wiring.test cases {wiring-2.1 wiring-2.2 wiring-2.3 wiring-2.4 wiring-2.5 wiring-3.1}
+                     reads {layout/leaf build/ldo build/gmid build/extracted build/signoff/ldo/spec}}
 }
 
+# Read the listed misses, which fail on the product as well
+set misses {}
+set channel [open [file join $::ladex::root tests misses.txt]]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line ne "" && [string index $line 0] ne "#"} {lappend misses [lindex $line 0]}
+}
+close $channel
+
 # Copy the product and its tests into a fresh folder of the build tree
-proc productCopy {name} {
+# Link the other parts of the tree that the cases read, each of which must stand.
+proc productCopy {name {reads {}}} {
     set folder [file join [temporaryDirectory] plant_$name]
     file delete -force $folder
     set folder [makeDirectory plant_$name]
     foreach part {ladex tests} {
         file copy [file join $::ladex::root $part] $folder
     }
-    puts "  copied ladex and tests into [file join build tests plant_$name]"
+    foreach part $reads {
+        set source [file join $::ladex::root $part]
+        if {![file exists $source]} {
+            error "plant $name reads $part, which the tree does not hold: build it first"
+        }
+        file mkdir [file dirname [file join $folder $part]]
+        file link -symbolic [file join $folder $part] $source
+    }
+    puts "  copied ladex and tests into [file join build tests plant_$name][expr {[llength $reads] ? ", linked [join $reads {, }]" : ""}]"
     return $folder
 }
 
@@ -67,21 +89,39 @@ proc applyPlant {folder name} {
     }
 }
 
-# Run one case of a test file under a root and count its passes and failures
-proc runCase {root testFile case} {
-    catch {exec [info nameofexecutable] [file join $root tests $testFile] -match $case 2>@1} output
+# Run some cases of a test file under a root and give each case's verdict
+# Refuse a run that printed no summary or ran other than those cases.
+proc runCases {root testFile cases} {
+    catch {exec [info nameofexecutable] [file join $root tests $testFile] -match $cases 2>@1} output
     foreach line [regexp -all -inline -line {^  \S.*$} $output] {
         puts "  $line"
     }
-    if {[regexp {\n---- Result was:\n(.*?)\n---- Result should have been[^\n]*\n(.*?)\n====} $output -> was wanted]} {
-        puts "  $case gave '$was' for '$wanted'"
+    set lines [split $output \n]
+    set case ""
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
+            set case $name
+        } elseif {$line eq "---- Result was:"} {
+            set was [lindex $lines [expr {$i + 1}]]
+        } elseif {[string match "---- Result should have been*" $line]} {
+            puts "  $case gave '$was' for '[lindex $lines [expr {$i + 1}]]'"
+        }
     }
-    set pattern "^[string map {. \\.} $testFile]:\\s+Total\\s+\\d+\\s+Passed\\s+(\\d+)\\s+Skipped\\s+\\d+\\s+Failed\\s+(\\d+)"
-    if {![regexp -line $pattern $output -> passed failed]} {
-        error "$testFile -match $case printed no summary: [string range $output end-400 end]"
+    set pattern "^[string map {. \\.} $testFile]:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)"
+    if {![regexp -line $pattern $output -> total passed skipped failed]} {
+        error "$testFile -match $cases printed no summary: [string range $output end-400 end]"
     }
-    puts "  $case: $passed passed, $failed failed"
-    return [list passed $passed failed $failed]
+    if {$passed + $failed != [llength $cases]} {
+        error "$testFile -match $cases ran [expr {$passed + $failed}] cases, not [llength $cases]"
+    }
+    set failedCases [lmap {whole case} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {set case}]
+    set verdicts {}
+    foreach case $cases {
+        lappend verdicts $case [expr {$case in $failedCases ? "failed" : "passed"}]
+    }
+    puts "  [join $cases {, }]: $passed passed, $failed failed"
+    return $verdicts
 }
 
 test plants-1.1 "each plant says in its first line that it is a deliberate test bug and has a case that catches it" -body {
@@ -102,19 +142,27 @@ test plants-1.1 "each plant says in its first line that it is a deliberate test 
 } -result {}
 
 # Each plant on a copy and the product alone
+# A case listed as a miss fails on the product too.
 set group 2
 dict for {name entry} $plants {
     set testFile [dict get $entry file]
-    set caseName [dict get $entry case]
-    test plants-$group.1 "$caseName passes on the product" -body {
-        runCase $::ladex::root $testFile $caseName
-    } -result {passed 1 failed 0}
+    set caseNames [dict get $entry cases]
+    set reads [expr {[dict exists $entry reads] ? [dict get $entry reads] : {}}]
+    set onProduct {}
+    set onCopy {}
+    foreach case $caseNames {
+        lappend onProduct $case [expr {$case in $misses ? "failed" : "passed"}]
+        lappend onCopy $case failed
+    }
+    test plants-$group.1 "[join $caseNames {, }] pass on the product, but for the listed misses" -body {
+        runCases $::ladex::root $testFile $caseNames
+    } -result $onProduct
 
-    test plants-$group.2 "$name.patch applies to a copy and $caseName fails on it" -body {
-        set copy [productCopy $name]
+    test plants-$group.2 "$name.patch applies to a copy and [join $caseNames {, }] fail on it" -body {
+        set copy [productCopy $name $reads]
         applyPlant $copy $name
-        runCase $copy $testFile $caseName
-    } -result {passed 0 failed 1}
+        runCases $copy $testFile $caseNames
+    } -result $onCopy
     incr group
 }
 

@@ -1,0 +1,5 @@
+# Wiring estimate with a pair that names one net, hand-written
+
+set outline {0.000 0.000 100.000 200.000}
+set wiring(v1,x3) 6.9e-14
+set wiring(vg) 3.5e-14
