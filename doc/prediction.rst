@@ -21,6 +21,8 @@ You run ``make predict`` and then ``make check``, or ``tclsh ladex/ladex predict
      - ``build/ldo/predict.tsv``
    * - ``-sets LIST``
      - every corner set
+   * - ``-wiring FILE``
+     - ``wiring.tcl`` beside the sizing
 
 .. list-table:: Options of ``ladex check``
    :header-rows: 1
@@ -87,6 +89,57 @@ Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 ther
 The loop is broken exactly as the loop bench breaks it, between FB and EAIN, and read by the same two injections. A 1 V source between the two gives the voltage reading Tv = -v(FB)/v(EAIN), and 1 A driven into FB with the two joined gives the share y that enters the gate of M1. The loop gain is (Tv (1 - y) - y) / (1 + y (Tv + 1)), which is exact for a single loop. The voltage reading alone counts the current that M1's gate draws from FB as loop gain, and it misreads the margin where that current matters, near the crossover and above it. Test predict-1.4 checks the combination against a hand calculation. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
 
 A device whose geometry no table holds is left out of the model, and ``ladex predict`` names it as it runs. The current design has none, since the tables carry the 0.15 um fingers of the clamp.
+
+Wiring of the layout
+--------------------
+
+The extended form carries the capacitance of the layout's wiring, so that it predicts the regulator as it is laid out. ``ladex size`` estimates the chosen design's wiring from its floor plan and writes it into ``build/ldo/wiring.tcl``, beside ``sizing.tcl``. ``ladex predict`` reads that file, or the one that ``-wiring FILE`` names, and stops when it is missing. The paper's form keeps its symbols without the wiring.
+
+The estimate plans the core as ``ladex layout`` tiles it, but counts the pass array's fingers instead of painting each one, and weighs every shape that the plan draws for a net. These are the stubs and tracks on Metal3 and Metal4, the spines on Metal5, the joins to the buses, the array's gate rails and collector, and the capacitor's plate joins. Each shape gives the following to the nets around it.
+
+- its area, to the nearest conductor under it, or to the substrate or the n-well under it
+- the fringe of each edge, to the conductors under and over the strip beside the edge, nearest layer first, and the rest to the substrate
+- side coupling from each edge to the nearest shape on its layer within 3.2 um, four track pitches
+
+The shapes inside the leaf cells count as well. Each cell of a row has a model of its own, weighed alone or with a copy abutted on either side, and the pass array counts one finger among its neighbours, once for each finger. The area capacitances and the layer heights come from the SG13G2 Process Specification, sections 2.16 and 2.17. The specification gives no fringe or side capacitance, so the fringe of an edge is Sakurai and Tamaru's term for a line over a plane, 1.40 (T/H)^0.222 times the permittivity, spread sideways as 2/pi atan(d/H), and the side coupling k/(s + offset) takes k and the offset of each layer from the kit's Magic technology.
+
+The kit's device models lengthen each gate overlap by 9 nm in the nMOS and 8.85 nm in the pMOS while ``pre_layout`` is 1, their default, as an allowance for the wiring, and the extracted netlist sets it to 0. Once the wiring is in the model, each MOS therefore drops that overlap, about 0.14 to 0.16 fF per um of width on each side, read from the kit's parameters at the corner. The wiring of the nets between the divider's units is left out, since the model merges those units, and ``ladex predict`` names those nets.
+
+The table compares the estimate of each net's capacitance to all other nets with the sum of Magic's capacitors on the same net in ``build/extracted/ldo_core.spice``. Tests wiring-2.1 to wiring-2.5 of ``make test`` print it, on the build of commit a16eed4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate
+     - Magic
+     - difference
+   * - v1
+     - 234.4 fF
+     - 226.8 fF
+     - +3.4%
+   * - x3
+     - 217.6 fF
+     - 215.2 fF
+     - +1.1%
+   * - n2
+     - 149.1 fF
+     - 145.4 fF
+     - +2.5%
+   * - vg
+     - 346.9 fF
+     - 370.4 fF
+     - -6.3%
+   * - FB
+     - 46.9 fF
+     - 45.5 fF
+     - +3.0%
+
+Test wiring-3.1 predicts the phase margin at ff_m40, no load and 10 mOhm with the wiring, 49.1 degrees, against 52.70 degrees of the extracted loop bench in the sign-off values. It misses its 2 degrees and is listed in ``tests/misses.txt``. The estimate is not what is missing. The loop bench on the reduced extraction with its VSS resistors set to 0.1 mOhm gives 49.03 degrees (``signoff sim signoff/ldo.toml loop --schematic -D netlists=FOLDER --corner ff --at temp=-40 --at iload=0 --at esr=10m --samples 0``, with FOLDER holding that edited copy as ``ldo_core.spice``), so the ground network's resistance adds the 3.6 degrees that the model does not hold. The same command on a copy that keeps the resistors but holds the estimate between the nets in place of Magic's capacitors gives 52.66 degrees.
+
+``ladex check`` still runs its benches on the schematic, so its errors of the extended form now include the wiring and the devices as laid out. The errors below were taken before the wiring joined the model.
+
+One estimate takes about 2 s the first time a process weighs the leaf cells, and about 0.14 s for a design whose rows it has met, on one core. A design with one changed count takes 0.16 to 0.5 s, since only the tiles that changed are weighed again. The plan alone takes about 20 ms in its wiring mode, against about 60 ms when it draws every finger.
 
 Output files
 ------------

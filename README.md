@@ -168,7 +168,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Prediction
 
-`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables. `ladex check` runs the loop and psr benches through `signoff sim`, on `JOBS` cores, and prints the error of both forms. The prediction guide describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
+`ladex predict` predicts the loop gain, the open-loop supply gain and the supply rejection of the sizing at every corner set, load and ESR, in two forms. The paper's form is Eq. (4) and Eq. (5) as printed, and the extended form is a small-signal model of every device at its operating point from the tables, with the wiring of the layout. `ladex size` estimates that wiring from the floor plan of the chosen design and writes it into `build/ldo/wiring.tcl` beside the sizing. `ladex check` runs the loop and psr benches through `signoff sim`, on `JOBS` cores, and prints the error of both forms. The prediction guide describes both forms, maps the paper's symbols onto the devices and gives the errors of the current design.
 
 ## Sign-off
 
