@@ -75,7 +75,8 @@ proc ::ladex::model::micron {value} {
 # tables. A MOS contributes gm, gds and gmb between drain and source and its
 # capacitances gate to source, drain and bulk and drain to bulk. Resistor
 # units in series merge into one conductance. Devices whose geometry the
-# tables do not hold are left out and listed.
+# tables do not hold are left out and listed. A device that the point's
+# errors move carries its error on gm, gds and gmb.
 #
 # Given wiring stamps, c stamps labelled wiring, the model stands for the
 # layout. Each MOS then drops the gate overlap that the kit's devices add
@@ -83,6 +84,7 @@ proc ::ladex::model::micron {value} {
 # merge. Those on a node that the merge took away are left out and listed.
 proc ::ladex::model::build {design sizing tables set op {wiring {}}} {
     set voltages [dict get $op nodes]
+    set errors [expr {[dict exists $op errors] ? [dict get $op errors] : {}}]
     set allowance {}
     if {[llength $wiring]} {
         set allowance [overlapAllowance [lindex [dict get $::ladex::kit::sets $set] 0]]
@@ -107,6 +109,9 @@ proc ::ladex::model::build {design sizing tables set op {wiring {}}} {
                 }
                 set overlap [expr {[llength $allowance] ? [dict get $allowance $kind] : {0.0 0.0}}]
                 lassign [stampMos $device $table $kind $width $length $voltages $overlap] values deviceStamps
+                if {[dict exists $errors $base]} {
+                    lassign [moveCurrent $values $deviceStamps [dict get $errors $base]] values deviceStamps
+                }
                 dict for {quantity value} $values {
                     dict set totals $base $quantity [expr {[dictValue $totals $base $quantity] + $value}]
                 }
@@ -221,6 +226,24 @@ proc ::ladex::model::stampMos {device table kind width length voltages {overlap 
         [list c $gate $bulk [expr {max(0.0, $cgg - $cgs - $cgd)}] $base] \
         [list c $drain $bulk [expr {max(0.0, $cdd - $cgd)}] $base]]
     return [list $values $stamps]
+}
+
+# Scale a device's conductances by one plus its relative current error
+# Leave the capacitances, since a shift of threshold in weak inversion moves
+# gm, gds and gmb with the current and the charges hardly at all.
+proc ::ladex::model::moveCurrent {values stamps error} {
+    set scale [expr {1.0 + $error}]
+    foreach quantity {gm gds gmb} {
+        dict set values $quantity [expr {[dict get $values $quantity] * $scale}]
+    }
+    set moved [lmap stamp $stamps {
+        switch -- [lindex $stamp 0] {
+            vccs {lset stamp 5 [expr {[lindex $stamp 5] * $scale}]}
+            g {lset stamp 3 [expr {[lindex $stamp 3] * $scale}]}
+        }
+        set stamp
+    }]
+    return [list $values $moved]
 }
 
 # Merge resistors in series through nodes that nothing else touches

@@ -3,7 +3,13 @@
 package provide ladex::operating 1.0
 package require ladex::gmid
 
-namespace eval ::ladex::operating {}
+namespace eval ::ladex::operating {
+    # Mirrors that a mismatch study may move, each by its output device
+    variable mirrors {
+        pass M8 bleed2 MBL2 reference MBN third M7 minload MBV
+        bias MB bleed1 MBL1 tail M0 load M4 pair M1
+    }
+}
 
 # Find where a function of one voltage crosses zero, naming it when it does not
 proc ::ladex::operating::bisect {function low high what} {
@@ -107,15 +113,39 @@ proc ::ladex::operating::unbiasedClamp {design tables set cg} {
 }
 
 # Give the gate voltage of the nMOS bias diode
-proc ::ladex::operating::biasVoltage {design tables set} {
+proc ::ladex::operating::biasVoltage {design tables set {errors {}}} {
     dict with design {}
     set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
-    return [::ladex::gmid::solve $unitN id [expr {$ibias / $bias_units / $unit_width}] $unit_length 0 0 1]
+    set density [expr {$ibias / $bias_units / $unit_width / [factor $errors bias]}]
+    return [::ladex::gmid::solve $unitN id $density $unit_length 0 0 1]
+}
+
+# Give one plus a mirror's relative current error, one where it has none
+proc ::ladex::operating::factor {errors mirror} {
+    return [expr {[dict exists $errors $mirror] ? 1.0 + [dict get $errors $mirror] : 1.0}]
+}
+
+# Refuse errors of an unknown mirror or of no number
+proc ::ladex::operating::checkErrors {errors} {
+    variable mirrors
+    if {[catch {dict size $errors}]} {
+        error "the mirror errors '$errors' are no dictionary"
+    }
+    dict for {mirror value} $errors {
+        if {![dict exists $mirrors $mirror]} {
+            error "no mirror '$mirror' to move (known: [join [dict keys $mirrors] {, }])"
+        }
+        if {![string is double -strict $value] || $value <= -1} {
+            error "the error of mirror $mirror is '$value', not a relative current error above -1"
+        }
+    }
 }
 
 # Solve the regulator's operating point at one corner set and load
 # Keep each answer, since a search asks the same points again. CZ carries no
-# current and leaves the point alone.
+# current and leaves the point alone. Errors give a mirror's output current
+# relative to its nominal share, at the same voltages, as a dictionary of
+# the names of the variable mirrors.
 #
 # The currents follow from the output backwards: MP sets vg, M8 and Ibleed2
 # set M7's current, M7 sets n2, n2 sets M5 and v1. The first stage then finds
@@ -123,22 +153,23 @@ proc ::ladex::operating::biasVoltage {design tables set} {
 # over beta gives VOUT for the next pass. The mirrors are read at their own
 # drain voltages, because the bias units run in weak inversion where the
 # drain voltage moves the current by tens of percent.
-proc ::ladex::operating::solve {design sizing tables set load ohms} {
+proc ::ladex::operating::solve {design sizing tables set load ohms {errors {}}} {
     variable solved
+    checkErrors $errors
     set m5 [expr {[dict exists $sizing m5_fingers] ? [dict get $sizing m5_fingers] : ""}]
-    set key [list [dict remove $design cz_units] $m5 $tables $set $load $ohms]
+    set key [list [dict remove $design cz_units] $m5 $tables $set $load $ohms $errors]
     if {[info exists solved($key)]} {return $solved($key)}
-    set solved($key) [solveRegulator $design $sizing $tables $set $load $ohms]
+    set solved($key) [solveRegulator $design $sizing $tables $set $load $ohms $errors]
 }
 
 # Solve the regulator's operating point, which no earlier call has solved
 # Each step reads the point after the design, so that the point's VOUT
 # replaces the design's aim of the same name.
-proc ::ladex::operating::solveRegulator {design sizing tables set load ohms} {
+proc ::ladex::operating::solveRegulator {design sizing tables set load ohms {errors {}}} {
     set beta [expr {double([dict get $design r2_units]) / ([dict get $design r1_units] + [dict get $design r2_units])}]
     set sized [dict exists $sizing m5_fingers]
     set handles [handles $design $tables $set]
-    set point [solveReference $design $tables $set]
+    set point [solveReference $design $tables $set $errors]
 
     # Clamp, off while the bias flows
     set detector [clamp $design $tables $set [dict get $point pb]]
@@ -149,13 +180,20 @@ proc ::ladex::operating::solveRegulator {design sizing tables set load ohms} {
     dict set point vout [expr {[dict get $design vref] / $beta}]
     dict set point i1 [expr {[dict get $design tail_units] * [dict get $design ibias] / [dict get $design bias_units] / 2}]
     for {set outer 0} {$outer < 2} {incr outer} {
-        set point [dict merge $point [solvePassDevice $design $handles $load $ohms $point]]
-        set point [dict merge $point [solveGainStages $design $sizing $handles $point]]
-        set point [dict merge $point [balanceInputPair $design $handles $set $sized $point]]
+        set point [dict merge $point [solvePassDevice $design $handles $load $ohms $point $errors]]
+        set point [dict merge $point [solveGainStages $design $sizing $handles $point $errors]]
+        set point [dict merge $point [balanceInputPair $design $handles $set $sized $point $errors]]
         if {!$sized} break
         dict set point vout [expr {[dict get $point eain] / $beta}]
     }
-    return [gatherPoint $design $set $load $beta $point $detector]
+    set op [gatherPoint $design $set $load $beta $point $detector]
+
+    # Name the moved devices for the model
+    variable mirrors
+    dict for {mirror value} $errors {
+        dict set op errors [dict get $mirrors $mirror] $value
+    }
+    return $op
 }
 
 # Open the tables that the regulator's steps read at one corner set
@@ -170,23 +208,24 @@ proc ::ladex::operating::handles {design tables set} {
 }
 
 # Solve the bias diode and the reference branch, MBN into the pMOS diode MBP
-proc ::ladex::operating::solveReference {design tables set} {
+proc ::ladex::operating::solveReference {design tables set {errors {}}} {
     dict with design {}
     set unitN [::ladex::gmid::table $tables $set nmos $unit_width]
     set unitP [::ladex::gmid::table $tables $set pmos $unit_width]
     set referenceWidth [expr {$reference_units * $unit_width}]
-    set vb [biasVoltage $design $tables $set]
-    set balance [list apply {{unitN unitP width l vb vdd pb} {
-        expr {[::ladex::operating::current $unitN $width $l $vb $pb]
+    set vb [biasVoltage $design $tables $set $errors]
+    set scale [factor $errors reference]
+    set balance [list apply {{unitN unitP width l vb vdd scale pb} {
+        expr {$scale * [::ladex::operating::current $unitN $width $l $vb $pb]
             - [::ladex::operating::current $unitP $width $l [expr {$vdd - $pb}] [expr {$vdd - $pb}]]}
-    }} $unitN $unitP $referenceWidth $unit_length $vb $vdd]
+    }} $unitN $unitP $referenceWidth $unit_length $vb $vdd $scale]
     set pb [bisect $balance 0.0 $vdd "reference node voltage"]
-    set reference [current $unitN $referenceWidth $unit_length $vb $pb]
+    set reference [expr {$scale * [current $unitN $referenceWidth $unit_length $vb $pb]}]
     return [dict create vb $vb pb $pb reference $reference]
 }
 
 # Solve the pass device's current and gate at the point's VOUT
-proc ::ladex::operating::solvePassDevice {design handles load ohms point} {
+proc ::ladex::operating::solvePassDevice {design handles load ohms point {errors {}}} {
     dict with design {}
     dict with point {}
     dict with handles {}
@@ -194,6 +233,7 @@ proc ::ladex::operating::solvePassDevice {design handles load ohms point} {
     set divider [expr {$vout / (($r1_units + $r2_units) * $ohms)}]
     set discharge [current $unitN $unit_width $switch_length [expr {$cn}] $vout]
     set minimum [expr {$minload_units > 0 ? [current $unitN [expr {$minload_units * $unit_width}] $unit_length $vb $vout] : 0.0}]
+    set minimum [expr {$minimum * [factor $errors minload]}]
     set iMP [expr {$load + $divider + $discharge + $minimum}]
     set vsgP [::ladex::gmid::solve $passP id [expr {$iMP / $mpWidth}] $mp_length [expr {$vdd - $vout}] 0]
     set vg [expr {$vdd - $vsgP}]
@@ -203,7 +243,7 @@ proc ::ladex::operating::solvePassDevice {design handles load ohms point} {
 # Solve the third and second stages back from the pass device's gate
 # M8 and Ibleed2 set M7's current, M7 sets n2, n2 sets M6 and Ibleed1, and a
 # sized M5 then sets v1.
-proc ::ladex::operating::solveGainStages {design sizing handles point} {
+proc ::ladex::operating::solveGainStages {design sizing handles point {errors {}}} {
     dict with design {}
     dict with point {}
     dict with handles {}
@@ -211,19 +251,19 @@ proc ::ladex::operating::solveGainStages {design sizing handles point} {
     set m7Width [expr {$k * $m6_width}]
 
     # M8 at the gate voltage of MP, as a diode
-    set i8 [current $passP $m8Width $mp_length $vsgP $vsgP]
+    set i8 [expr {[factor $errors pass] * [current $passP $m8Width $mp_length $vsgP $vsgP]}]
 
     # Ibleed2 into vg
-    set bleed2 [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]
+    set bleed2 [expr {[factor $errors bleed2] * [current $unitP [expr {$bleed2_units * $unit_width}] $unit_length [expr {$vdd - $pb}] $vsgP]}]
 
     # M7 sinks M8, Ibleed2 and the clamp's leakage into vg
     set holdG [current $unitP $unit_width $switch_length [expr {$vdd - $cg}] $vsgP]
     set i7 [expr {$i8 + $bleed2 + $holdG}]
-    set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width}] $m6_length $vg 0]
+    set n2 [::ladex::gmid::solve $stageN id [expr {$i7 / $m7Width / [factor $errors third]}] $m6_length $vg 0]
 
     # M6 and Ibleed1 at n2
     set i6 [current $stageN $m6_width $m6_length $n2 $n2]
-    set bleed1 [current $unitN [expr {$bleed1_units * $unit_width}] $unit_length $vb $n2]
+    set bleed1 [expr {[factor $errors bleed1] * [current $unitN [expr {$bleed1_units * $unit_width}] $unit_length $vb $n2]}]
     set i5 [expr {$i6 + $bleed1}]
     set stages [dict create i8 $i8 bleed2 $bleed2 i7 $i7 n2 $n2 i6 $i6 bleed1 $bleed1 i5 $i5]
 
@@ -238,7 +278,7 @@ proc ::ladex::operating::solveGainStages {design sizing handles point} {
 # Balance the input pair against its load mirror
 # Without a sized M5, put v1 on the level of the M3 diode, as the sizing of
 # M5 asks, which leaves the input at VREF.
-proc ::ladex::operating::balanceInputPair {design handles set sized point} {
+proc ::ladex::operating::balanceInputPair {design handles set sized point {errors {}}} {
     dict with design {}
     dict with point {}
     dict with handles {}
@@ -249,19 +289,19 @@ proc ::ladex::operating::balanceInputPair {design handles set sized point} {
         set vsg3 [::ladex::gmid::solve $unitP id [expr {$i1 / $pairWidth}] $unit_length 0 0 1]
         set x3 [expr {$vdd - $vsg3}]
         if {!$sized} {set v1 $x3}
-        set i4 [expr {[current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
+        set i4 [expr {[factor $errors load] * [current $unitP $pairWidth $unit_length $vsg3 [expr {$vdd - $v1}]]
             + [current $unitP $unit_width $switch_length [expr {$vdd - $cg}] [expr {$vdd - $v1}]]}]
         set right [list apply {{unitN width l vref v1 i4 tail} {
             expr {[::ladex::operating::current $unitN $width $l [expr {$vref - $tail}] [expr {$v1 - $tail}] $tail] - $i4}
         }} $unitN $pairWidth $unit_length $vref $v1 $i4]
         set tail [bisect $right 0.0 [expr {$vref - 0.05}] "tail node voltage"]
-        set itail [current $unitN $tailWidth $unit_length $vb $tail]
+        set itail [expr {[factor $errors tail] * [current $unitN $tailWidth $unit_length $vb $tail]}]
         # Step half way, since the mirror moves i4 almost one to one with i1
         set i1 [expr {($i1 + $itail - $i4) / 2.0}]
         if {$i1 <= 0} {
             error "the load mirror takes all of the tail at $set"
         }
-        set vgs1 [::ladex::gmid::solve $unitN id [expr {$i1 / $pairWidth}] $unit_length [expr {$x3 - $tail}] $tail]
+        set vgs1 [::ladex::gmid::solve $unitN id [expr {$i1 / $pairWidth / [factor $errors pair]}] $unit_length [expr {$x3 - $tail}] $tail]
         set eain [expr {$tail + $vgs1}]
 
         # Stop once the current settles to a part in a million

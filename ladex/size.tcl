@@ -56,6 +56,10 @@ namespace eval ::ladex::size {
     # Units in the spread run, and the gate and drain voltages of its MOS units
     variable spreadCount 400
     variable spreadBias {0.45 0.5}
+
+    # Gate and drain voltages of the pass and third-stage fingers in the
+    # spread run, near those of M8 and M6 at no load
+    variable fingerBias {0.3 0.3}
 }
 
 # Read the design file in a safe interpreter
@@ -353,33 +357,46 @@ proc ::ladex::size::passives {folder} {
 # Measure the spread of the units under the kit's mismatch models at tt
 # Place many separate units in one deck, each drawing its own sample, and
 # give the relative spread of their currents: rppd units with 1 V across,
-# and nMOS and pMOS mirror units at a bias near that of the pair and its
+# nMOS and pMOS mirror units at a bias near that of the pair and its load,
+# and the fingers of the pass device and of M6 and M7 near their bias at no
 # load. The deck uses a fixed seed.
 proc ::ladex::size::spreads {design folder} {
     variable spreadCount
     variable spreadBias
+    variable fingerBias
     dict with design {}
     set rppd [::ladex::kit::unitParameters rppd]
     set unit "w=${unit_width}u l=${unit_length}u ng=1"
+    set pass "w=${finger_width}u l=${mp_length}u ng=1"
+    set third "w=${m6_width}u l=${m6_length}u ng=1"
     lassign $spreadBias vgs vds
+    lassign $fingerBias fingerVgs fingerVds
     set lines [list "unit spreads" ".lib cornerMOSlv.lib mos_tt_mismatch" ".lib cornerRES.lib res_typ_mismatch" \
         ".option seed=1" ".temp 27" "vr a 0 1" "vn gn 0 $vgs" "vdn dn 0 $vds" "vs s 0 $vdd" \
-        "vp gp 0 [expr {$vdd - $vgs}]" "vdp dp 0 [expr {$vdd - $vds}]"]
+        "vp gp 0 [expr {$vdd - $vgs}]" "vdp dp 0 [expr {$vdd - $vds}]" \
+        "vfp gf 0 [expr {$vdd - $fingerVgs}]" "vdf df 0 [expr {$vdd - $fingerVds}]" \
+        "vtn gt 0 $fingerVgs" "vdt dt 0 $fingerVds"]
     for {set i 1} {$i <= $spreadCount} {incr i} {
         lappend lines "vra$i a ra$i 0" "xr$i ra$i 0 0 rppd $rppd" \
             "vna$i dn na$i 0" "xn$i na$i gn 0 0 sg13_lv_nmos $unit" \
             "vpa$i pa$i dp 0" "xp$i pa$i gp s s sg13_lv_pmos $unit"
     }
+
+    # Place the fingers after the units, which then keep their draws
+    for {set i 1} {$i <= $spreadCount} {incr i} {
+        lappend lines "vfa$i fa$i df 0" "xf$i fa$i gf s s sg13_lv_pmos $pass" \
+            "vta$i dt ta$i 0" "xt$i ta$i gt 0 0 sg13_lv_nmos $third"
+    }
     lappend lines ".control" "op"
-    foreach kind {ra na pa} {
+    foreach kind {ra na pa fa ta} {
         for {set i 1} {$i <= $spreadCount} {incr i} {lappend lines "print i(v$kind$i)"}
     }
     lappend lines ".endc" ".end"
     set run [file join $folder spreads]
     file delete -force $run
     set output [::ladex::kit::ngspice $run [join $lines \n]]
-    set result [dict create vgs $vgs vds $vds count $spreadCount]
-    foreach {kind name} {ra rppd na nmos pa pmos} {
+    set result [dict create vgs $vgs vds $vds finger_vgs $fingerVgs finger_vds $fingerVds count $spreadCount]
+    foreach {kind name} {ra rppd na nmos pa pmos fa pass ta third} {
         set values [lmap {- value} [regexp -all -inline -line "^i\\(v$kind\\d+\\) = (\\S+)" $output] {expr {abs($value)}}]
         if {[llength $values] != $spreadCount} {
             error "the spread run printed [llength $values] $name currents, not $spreadCount"
@@ -680,9 +697,8 @@ proc ::ladex::size::main {options} {
     set units [passives $out]
     puts "size: passive units measured at [join [dict keys $units] {, }]"
     set spreads [spreads [dict get $read values] $out]
-    puts [format "size: unit spreads at tt from %d samples: rppd %.3f%%, nMOS %.3f%%, pMOS %.3f%%" \
-        [dict get $spreads count] [expr {100 * [dict get $spreads rppd]}] [expr {100 * [dict get $spreads nmos]}] \
-        [expr {100 * [dict get $spreads pmos]}]]
+    puts [format "size: unit spreads at tt from %d samples: rppd %.3f%%, nMOS %.3f%%, pMOS %.3f%%, pass finger %.3f%%, third-stage finger %.3f%%" \
+        [dict get $spreads count] {*}[lmap key {rppd nmos pmos pass third} {expr {100 * [dict get $spreads $key]}}]]
 
     # Search, then check the best candidates at every item
     set start [clock milliseconds]

@@ -13,6 +13,7 @@ set plants {
     voltage_only    {file loop.test cases loop-6.1}
     wiring_half     {file wiring.test cases {wiring-2.1 wiring-2.2 wiring-2.3 wiring-2.4 wiring-2.5 wiring-3.1}
                      reads {layout/leaf build/ldo build/gmid build/extracted build/signoff/ldo/spec}}
+    sigma_half      {file mismatch.test cases mismatch-1.1 reads {build/gmid build/ldo build/signoff}}
 }
 
 # Read the listed misses, which fail on the product as well

@@ -84,7 +84,7 @@ You run the project's own tests with
 
     make test
 
-The tests read the gm/ID tables, the netlists, the layout and the reduced extraction, so `make test` builds those first when they are missing or out of date. You run one test file, or some cases of it, with tcltest's options, for example
+The tests read the gm/ID tables, the netlists, the layout and the reduced extraction, so `make test` builds those first when they are missing or out of date. Test mismatch-1.1 also reads the pm_mismatch samples of the last `make signoff` from `build/signoff/ldo/spec/values.csv`, and fails when they are missing or older than the sizing. You run one test file, or some cases of it, with tcltest's options, for example
 
     tclsh tests/all.tcl -file size.test -match size-8.*
     tclsh tests/size.test -match size-8.9
