@@ -38,9 +38,13 @@ proc predicted {set} {
         set start [clock milliseconds]
         set ::predicted($set) [::ladex::mismatch::pmSigma $design $sizing [file join $::built gmid] $set 0 \
             [dict get $design esr_low] [measuredSpreads]]
-        puts [format "  %s: nominal %.2f degrees, sigma %.3f degrees in %d ms, parts %s" $set \
-            [dict get $::predicted($set) pm] [dict get $::predicted($set) sigma] [expr {[clock milliseconds] - $start}] \
-            [join [lmap {mirror part} [dict get $::predicted($set) parts] {format "%s %.3f" $mirror $part}] {, }]]
+        set result $::predicted($set)
+        puts [format "  %s: nominal %.2f degrees, sigma %.3f degrees in %d ms" $set \
+            [dict get $result pm] [dict get $result sigma] [expr {[clock milliseconds] - $start}]]
+        dict for {mirror part} [dict get $result parts] {
+            puts [format "    %-9s spread %6.2f%%, slope %7.2f degrees per unit error, part %.3f degrees" $mirror \
+                [expr {100 * [dict get $result spreads $mirror]}] [dict get $result slopes $mirror] $part]
+        }
     }
     return $::predicted($set)
 }
