@@ -9,7 +9,8 @@ package require ladex::predict
 namespace eval ::ladex::mismatch {
     # Mirrors that move the phase margin at no load
     # Each gives the spread run's kind of device, the units of each side and
-    # the operating point's current of its output device. The bias diode MB
+    # the current of its output device, from the operating point or else the
+    # design. The bias diode MB
     # also feeds the minimum load, the tail and the reference branch, so
     # these count their output units alone, and MB's own share is left out
     # with the other small ones.
@@ -140,7 +141,8 @@ proc ::ladex::mismatch::pmSigma {design flat tables set load esr spreads {wiring
         set counts [lmap name $units {expr {[string is integer -strict $name] ? $name : [dict get $design $name]}}]
         if {0 in $counts} continue
         set root [expr {sqrt([tcl::mathop::+ {*}[lmap count $counts {expr {1.0 / $count}}]])}]
-        set gmId [expr {[dict get $totals $device gm] / [dict get $op $current]}]
+        set flowing [expr {[dict exists $op $current] ? [dict get $op $current] : [dict get $design $current]}]
+        set gmId [expr {[dict get $totals $device gm] / $flowing}]
         set spread [expr {[dict get $thresholds $kind] * $root * $gmId}]
         set moved [lindex [margin $design $flat $tables $set $load $esr [list $mirror $step] $wiring] 0]
         set slope [expr {($moved - $nominal) / $step}]

@@ -91,6 +91,40 @@ test mismatch-1.1 "the predicted sigma at ff_m40, no load and 10 mOhm lies withi
     set result
 } -result 1
 
+# Weigh the mirrors that the prediction leaves out
+# Add MB's own share, Ibleed1, the load mirror and the pair to the mirrors
+# for one call, and compare the sigma with the prediction's.
+test mismatch-1.2 "the mirrors left out move the predicted sigma at ff_m40 and ss_m40 by less than 2%" -body {
+    lassign [builtDesign] design sizing
+    set kept $::ladex::mismatch::mirrors
+    dict set ::ladex::mismatch::mirrors bias {kind nmos units {bias_units} current ibias}
+    dict set ::ladex::mismatch::mirrors bleed1 {kind nmos units {bleed1_units} current bleed1}
+    dict set ::ladex::mismatch::mirrors load {kind pmos units {pair_units pair_units} current m2}
+    dict set ::ladex::mismatch::mirrors pair {kind nmos units {pair_units pair_units} current m1}
+    set results {}
+    set status [catch {
+        foreach set {ff_m40 ss_m40} {
+            dict set results $set [::ladex::mismatch::pmSigma $design $sizing [file join $::built gmid] $set 0 \
+                [dict get $design esr_low] [measuredSpreads]]
+        }
+    } message]
+    set ::ladex::mismatch::mirrors $kept
+    if {$status} {error $message}
+    set changes {}
+    dict for {set all} $results {
+        foreach mirror {bias bleed1 load pair} {
+            puts [format "    %s %-9s spread %6.2f%%, slope %7.2f degrees per unit error, part %.3f degrees" $set $mirror \
+                [expr {100 * [dict get $all spreads $mirror]}] [dict get $all slopes $mirror] [dict get $all parts $mirror]]
+        }
+        set sigma [dict get [predicted $set] sigma]
+        set change [expr {[dict get $all sigma] / $sigma - 1}]
+        puts [format "  %s with the mirrors left out %.3f degrees against %.3f degrees, %+.2f%%" \
+            $set [dict get $all sigma] $sigma [expr {100 * $change}]]
+        lappend changes [expr {abs($change) < 0.02}]
+    }
+    set changes
+} -result {1 1}
+
 # Second ways to the two largest slopes
 # One finger more or less in M8 moves its share of MP's current by one
 # sixth of six fingers, and the margin of the rebuilt model gives the slope
