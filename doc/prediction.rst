@@ -253,6 +253,33 @@ You compare the model with ngspice at such an item with ``make second-null``, wh
 
 ``make second-null`` gives these gains at 0.01 Hz.
 
+Phase margin under mismatch
+---------------------------
+
+At no load M8 carries only its share of the divider and minimum-load current, about 0.7 uA at ff_m40, so the pole at vg that gm8 sets lies near the crossover. Mismatch of the mirrors that set the currents of the third stage moves the margin there more than any corner does, and the row pm_mismatch holds 30 samples at -40 C, no load and 10 mOhm at tt, ss and ff. ``::ladex::mismatch::pmSigma design flat tables set load esr spreads ?wiring?`` predicts the sigma of that margin from the sizing, the tables and the spreads that ``ladex size`` measures. A call solves seven operating points and finds seven margins, the nominal one and one for each mirror. A list of extra capacitance stamps, such as an estimate of the wiring, goes to the model's build unchanged.
+
+The prediction moves one mirror at a time. It solves the operating point again with the mirror's output current 1% above its nominal share at the same voltages, builds the extended form with that device's gm, gds and gmb raised by the same 1%, and finds the margin. The change of the margin over the step is the mirror's slope. The mirror's spread is the threshold spread of one unit or finger, over the square root of the units on each side, times gm/ID of the output device at the operating point. Each mirror's part is its slope times its spread, and the parts add as squares.
+
+The threshold spreads come from the spread run of ``ladex size``. It measures the currents of 400 separate mirror units, 400 pass fingers and 400 fingers of M6 and M7 under the kit's mismatch models at tt, with a fixed seed, and divides each relative spread by gm/ID at the run's bias. The kit has one mismatch file for every process corner, so the spreads at tt serve every corner set, and the corner and the temperature enter through gm/ID at the operating point.
+
+.. list-table:: Result of ``pmSigma``
+   :header-rows: 1
+
+   * - key
+     - value
+   * - ``sigma``
+     - the predicted sigma of the phase margin, in degrees
+   * - ``pm``
+     - the nominal phase margin, in degrees
+   * - ``parts``
+     - each mirror's part of the sigma, in degrees
+   * - ``slopes``
+     - each mirror's change of margin for a relative current error of one, in degrees
+   * - ``spreads``
+     - each mirror's sigma of the relative current error
+
+The bias diode MB feeds the tail, the minimum load and the reference branch, so those mirrors count their output units alone. The table gives the parts at ff_m40, no load and 10 mOhm for the current design.
+
 .. list-table::
    :header-rows: 1
 
@@ -273,6 +300,59 @@ No term is missing from the model. Its operating point lies within 1.1 mV of ngs
 
 The miss comes from the input pair. G_ol moves by +93 V/V per unit change of ln gm of M1 and by -93 V/V for M2, and by -106 V/V and +106 V/V for their gds. At this item G_ol is set by how much the two halves differ, and they differ because their drains sit 13 mV apart, x3 at 0.7496 V and v1 at 0.7626 V in ngspice. The tables read both halves about 1% low, M1's gm by 1.19% and M2's by 1.15%, M1's gds by 1.04% and M2's by 0.97%. The six values of M1 and M2 together move G_ol by -0.046 V/V when they take ngspice's values, a little more than the 0.038 V/V by which the model exceeds ngspice.
 
+   * - mirror
+     - devices
+     - units
+     - spread
+     - slope
+     - part
+   * - pass
+     - MP to M8
+     - 300 and 6 fingers
+     - 2.23%
+     - +36.6 degrees
+     - 0.82 degrees
+   * - third
+     - M6 to M7
+     - 1 and 30 fingers
+     - 16.2%
+     - -16.2 degrees
+     - 2.62 degrees
+   * - tail
+     - M0 off MB
+     - 8 units
+     - 1.59%
+     - +13.4 degrees
+     - 0.21 degrees
+   * - bleed2
+     - MBP to MBL2
+     - 2 and 2 units
+     - 1.36%
+     - -5.5 degrees
+     - 0.08 degrees
+   * - reference
+     - MBN off MB, which sets Ibleed2 through MBP
+     - 2 units
+     - 3.03%
+     - -5.2 degrees
+     - 0.16 degrees
+   * - minload
+     - MBV off MB
+     - 8 units
+     - 1.48%
+     - +4.0 degrees
+     - 0.06 degrees
+   * - sum of squares
+     -
+     -
+     -
+     -
+     - 2.76 degrees
+
+The single finger of M6 makes the third-stage mirror the largest part by far. More current in M8 raises gm8 and the pole at vg, which gains margin. More current in M7 against M6 leaves M6 less, which raises the second stage's gain and lowers the pole at n2, and loses margin. Four further mirrors are left out. MB's own share is 0.09 degrees at ff_m40, a figure that moves with the step, since the tables' linear interpolation bends the margin near this point. Ibleed1 off MB gives 0.06 degrees at ff_m40 and 0.16 degrees at ss_m40, the load mirror M3 and M4 0.03 degrees, and the input pair, whose offset moves VOUT, 0.04 degrees. Test mismatch-1.2 adds all four for one call and holds the change of the sigma under 2%. It is 0.09% at ff_m40 and 0.21% at ss_m40.
+
+The table compares the prediction with the samples of pm_mismatch from the CI sign-off run (``make signoff`` in ``.ci/run``) on a clean clone of commit a16eed4, on the extracted netlists. Test mismatch-1.1 prints it and holds the prediction at ff within 30% of the samples. The tables hold no tt at -40 C, so the prediction at tt_27 stands beside tt's samples for information only.
+
 .. list-table::
    :header-rows: 1
 
@@ -290,6 +370,29 @@ The miss comes from the input pair. G_ol moves by +93 V/V per unit change of ln 
      - 974.3 uA
 
 The model places the null 12 uA low, 1.3% of the load, and the 1 mA item lies only 26 uA above ngspice's null. Within 3 dB there, the model's G_ol would have to lie between 0.045 and 0.090 V/V, within -0.019 and +0.026 V/V of ngspice's. Since each 1% of difference between the halves moves G_ol by about 1 V/V, the tables would have to hold that difference to about 0.02%. Read by linear interpolation in 20 mV steps of VGS and 50 mV steps of VDS, they hold it to 0.04% in gm and 0.07% in gds here, so the goal cannot be met this close to a null. Elsewhere an absolute error of this size is small in dB. At tt_27 and 1 mA the first design has G_ol of -6.167 V/V in ngspice, and the extended form misses it by 0.096 V/V and the rejection by 0.02 dB (``tclsh ladex/ladex null -sizing build/ldo/sizing.tcl -set tt_27 -load 1e-3``). ``ladex check`` keeps the 3 dB goal at every item, and the miss stays open under ``ladex:check``.
+
+   * - corner
+     - predicted sigma
+     - sigma of the 30 samples
+     - least sample
+     - difference
+   * - ff, -40 C
+     - 2.76 degrees at ff_m40
+     - 3.82 degrees
+     - 45.41 degrees
+     - -28%
+   * - ss, -40 C
+     - 2.74 degrees at ss_m40
+     - 3.90 degrees
+     - 49.53 degrees
+     - -30%
+   * - tt, -40 C
+     - none, 1.67 degrees at tt_27
+     - 3.84 degrees
+     - 47.67 degrees
+     -
+
+The extended form has no wiring yet, and the samples on the extracted netlists spread much more than those on the schematic. On the schematic the nominal margin at ff, -40 C is 55.62 degrees against 55.82 predicted, and 100 samples of ``signoff sim signoff/ldo.toml loop --schematic --corner ff --samples 100 --at temp=-40 --at iload=0 --at esr=10m`` spread by 2.15 degrees, so there the prediction lies 28% high. On the extracted netlists the nominal margin falls to 52.70 degrees and the samples spread by 3.82 degrees. Tests mismatch-1.1 and mismatch-1.2 printed the predicted figures of this section on commit 81ebfc0.
 
 Faults predicted
 ----------------

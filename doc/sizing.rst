@@ -190,7 +190,7 @@ A candidate that breaks one of these rules is refused, and the message names the
 Offset
 ------
 
-The tool predicts the sigma of VOUT from the spread of the units. At every run it places 400 separate rppd units, nMOS mirror units and pMOS mirror units in one deck under the kit's mismatch models at tt, with a fixed seed, and measures the relative spread of their currents: 0.386%, 1.66% and 1.52% in the current run. Over gm/ID at the spread run's bias, the MOS spreads become spreads of threshold. Each of M1 to M4 is ``pair_units`` separate units, so its spread falls as the square root of their count. The pair and the load, referred to the input through gm3 over gm1, add as squares at the input and reach VOUT over the feedback factor. The divider's ratio adds its own spread at VOUT, 0.4 times the unit spread over the square root of the units on each side.
+The tool predicts the sigma of VOUT from the spread of the units. At every run it places 400 separate rppd units, nMOS mirror units and pMOS mirror units in one deck under the kit's mismatch models at tt, with a fixed seed, and measures the relative spread of their currents: 0.386%, 1.66% and 1.52% in the current run. The same deck holds 400 pass fingers and 400 fingers of M6 and M7 at 0.3 V, which spread by 4.36% and 8.49%, for the sigma of the phase margin that the prediction guide describes. Over gm/ID at the spread run's bias, the MOS spreads become spreads of threshold. Each of M1 to M4 is ``pair_units`` separate units, so its spread falls as the square root of their count. The pair and the load, referred to the input through gm3 over gm1, add as squares at the input and reach VOUT over the feedback factor. The divider's ratio adds its own spread at VOUT, 0.4 times the unit spread over the square root of the units on each side.
 
 For the chosen design the prediction is 1.62 mV. The 30 mismatch samples of the vout rows in the whole sign-off run on commit ab5bb50, on the schematic, spread by 1.71 to 1.75 mV at the three corners, 1.73 mV on average, so the prediction is about 7% low. Thirty samples fix a sigma to about 13%. The divider takes about 1.0 mV of the prediction and the pair and its load the rest, so a larger pair alone cannot bring the measured sigma far under the budget.
 
