@@ -219,33 +219,50 @@ proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
 
 # Find the first crossover of the loop gain and its phase margin
 # Step at a few points a decade from 1 Hz, unwrapping the phase, and home in
-# on the crossing in log frequency. The full sweep of ladex predict and the
-# loop bench remain the reference for a loop with several crossings.
+# on the crossing in log frequency. Halve a step while the phase moves more
+# than 45 degrees over it, since a step past a sharp pair of poles would
+# unwrap onto the wrong turn. The full sweep of ladex predict and the loop
+# bench remain the reference for a loop with several crossings.
 proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
     set degree [expr {180.0 / acos(-1)}]
-    set previous ""
-    for {set step 0} {$step <= 8 * $perDecade} {incr step} {
-        set log [expr {double($step) / $perDecade}]
-        set t [loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
-        set gain [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
-        set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
-        if {$previous ne ""} {
-            set phase [expr {$phase - 360.0 * round(($phase - [lindex $previous 2]) / 360.0)}]
-            if {[lindex $previous 1] > 0 && $gain <= 0} {
-                set function [list apply {{compiled cload esr log} {
-                    set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
-                    expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}
-                }} $compiled $cload $esr]
-                set crossing [::ladex::gmid::root $function [lindex $previous 0] $log 1e-4]
-                set t [loopPoint $compiled $cload $esr [expr {10.0 ** $crossing}]]
-                set at [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
-                set at [expr {$at - 360.0 * round(($at - [lindex $previous 2]) / 360.0)}]
-                return [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
-            }
-        } elseif {$gain <= 0} {
-            error "the loop gain is under 0 dB at 1 Hz"
+    set reading {{compiled cload esr log} {
+        set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+        list [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}] [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / acos(-1)}]
+    }}
+    lassign [apply $reading $compiled $cload $esr 0.0] gain phase
+    if {$gain <= 0} {
+        error "the loop gain is under 0 dB at 1 Hz"
+    }
+    set previous [list 0.0 $gain $phase]
+    set step [expr {1.0 / $perDecade}]
+    while {[lindex $previous 0] < 8.0 - 1e-9} {
+        lassign $previous log lastGain lastPhase
+        set next [expr {min(8.0, $log + $step)}]
+        for {set depth 0} {1} {incr depth} {
+            lassign [apply $reading $compiled $cload $esr $next] gain phase
+            set phase [expr {$phase - 360.0 * round(($phase - $lastPhase) / 360.0)}]
+            if {abs($phase - $lastPhase) <= 45.0 || $depth >= 10} break
+            set next [expr {$log + ($next - $log) / 2.0}]
         }
-        set previous [list $log $gain $phase]
+        if {$lastGain > 0 && $gain <= 0} {
+            set function [list apply {{compiled cload esr log} {
+                set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+                expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}
+            }} $compiled $cload $esr]
+            set crossing [::ladex::gmid::root $function $log $next 1e-4]
+            set t [loopPoint $compiled $cload $esr [expr {10.0 ** $crossing}]]
+            set at [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
+            set at [expr {$at - 360.0 * round(($at - $lastPhase) / 360.0)}]
+
+            # Refuse a crossing whose phase has risen above zero, which a
+            # doublet near the crossover leaves and no margin describes
+            if {$at > 0} {
+                error [format "the loop crosses 0 dB at %.4g Hz with its phase at %+.1f degrees, risen past a doublet" \
+                    [expr {10.0 ** $crossing}] $at]
+            }
+            return [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
+        }
+        set previous [list $next $gain $phase]
     }
     error "the loop gain never falls under 0 dB up to 100 MHz"
 }

@@ -7,6 +7,7 @@ package require ladex::model
 package require ladex::predict
 package require ladex::mismatch
 package require ladex::floorplan
+package require ladex::wiring
 
 namespace eval ::ladex::search {
     # Vary one name at a time in this order, then the pairs that trade
@@ -15,6 +16,7 @@ namespace eval ::ladex::search {
     variable pairs {
         {k bleed2_units} {pair_units tail_units} {pair_units cz_units}
         {mp_fingers m8_fingers} {minload_units bleed1_units} {k cz_units}
+        {m8_fingers k} {tail_units bleed1_units}
     }
     variable passes 2
 
@@ -60,6 +62,13 @@ namespace eval ::ladex::search {
 
     # Supply of the low-supply items, 5% under nominal
     variable lowSupply 1.14
+
+    # Refuse a candidate on the margin with another floor plan's wiring only
+    # this far under the budget
+    variable screenAllowance 5.0
+
+    # Leaf cells whose floor plan the wiring estimate reads
+    variable leaf [file join $::ladex::root layout leaf]
 
     # Take the mirrored branches at this share of their set current in the
     # quiescent floor, under the least that any corner set gives them
@@ -186,8 +195,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     set m5 [dict get $second m5_fingers]
 
     # Outline of the floor plan
-    set facts [layoutFacts $design $m5]
-    set area [dict get $facts area]
+    set area [dict get [layoutFacts $design $m5] area]
     dict set result area $area
     if {$area > $area_max} {
         refuse area [format "refused (row area): the floor plan's outline is %.0f um2, more than %.0f um2" $area $area_max] \
@@ -197,7 +205,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     # Rejection at ss, 125 C and full load
     set flat [::ladex::size::flat [dict create current $current pass $pass third $third second $second \
         divider {} quiescent {} unbiased {} units [unitValues $units]]]
-    lassign [compiled $design $flat $tables ss_125 $iload_max $m5 [dict get $facts wiring]] op model
+    lassign [compiled $design $flat $tables ss_125 $iload_max $m5 {}] op model
     lassign [::ladex::predict::extendedPoint $model $cload $esr_low 0.01] t h gol
     set rejection [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1])) - 20 * log10(hypot([lindex $gol 0], [lindex $gol 1]))}]
     dict set result rejection $rejection
@@ -258,22 +266,28 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
             [lindex $iq 1] [expr {[lindex $iq 0] * 1e6}] [expr {$iq_max * 1e6}]] [lindex $iq 0] $iq_max [lindex $iq 1]
     }
 
-    # Phase margin with the wiring at the screened items
-    variable screened
-    set least ""
-    foreach {set load} $screened {
-        lassign [compiled $design $flat $tables $set $load $m5 [dict get $facts wiring]] op model
-        foreach esr [list $esr_low $esr_high] {
-            if {[catch {::ladex::predict::margin $model $cload $esr} figures]} {
-                set pm -180.0
-            } else {
-                set pm [dict get $figures pm_deg]
-            }
-            if {$least eq "" || $pm < [lindex $least 0]} {
-                set least [list $pm $set $load $esr]
-            }
-        }
+    # Phase margin at the screened items, first with the wiring of the best so far
+    # Refuse on that screen only what lies well under the budget, since
+    # another floor plan's wiring moves the margin by a few degrees, and
+    # weigh the candidate's own wiring only where it would come first.
+    variable screenAllowance
+    set least [leastMargin $design $flat $tables $m5 [screenWiring $design $flat]]
+    dict set result pm $least
+    if {[lindex $least 0] < $pm_min - $screenAllowance} {
+        refuse pm [format "refused (row pm): the phase margin with the wiring of the best so far is %.2f degrees at %s, less than %g" \
+            [lindex $least 0] [lrange $least 1 end] $pm_min] [lindex $least 0] $pm_min [lrange $least 1 end]
     }
+    if {[info exists best] && [tier $best] == 0
+            && ![before [dict replace $result pm [list [expr {[lindex $least 0] + $screenAllowance}]]] $best]} {
+        refuse rank "ranked out: no better than the best on rejection, margin, quiescent current and area"
+    }
+    variable leaf
+    set estimate [once wiring [pick [::ladex::netlist::layoutParameters $design $flat] $::ladex::floorplan::countKeys] {
+        ::ladex::wiring::forDesign $design $flat $leaf
+    }]
+    set wiring [::ladex::wiring::stamps [dict get $estimate estimate]]
+    dict set result estimate $estimate
+    set least [leastMargin $design $flat $tables $m5 $wiring]
     dict set result pm $least
     if {[lindex $least 0] < $pm_min} {
         refuse pm [format "refused (row pm): the phase margin with the wiring is %.2f degrees at %s, less than %g" \
@@ -282,13 +296,17 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
 
     # Phase margin less three sigmas under mismatch, at no load and the low ESR
     # Predict the sigma only where the pole at vg lies lowest, and only for a
-    # candidate that would come before the best so far, since each sigma
+    # candidate that still comes before the best so far, since each sigma
     # solves the loop once for every mirror.
+    variable screened
     if {[info exists best] && [tier $best] == 0 && ![before $result $best]} {
         refuse rank "ranked out: no better than the best on rejection, margin, quiescent current and area"
     }
     lassign $screened set load
-    set sigma [::ladex::mismatch::pmSigma $design $flat $tables $set $load $esr_low $spreads [dict get $facts wiring]]
+    if {[catch {::ladex::mismatch::pmSigma $design $flat $tables $set $load $esr_low $spreads $wiring} sigma]} {
+        refuse pm_mismatch "refused (row pm_mismatch): no margin under mismatch at [list $set $load $esr_low]: $sigma" \
+            -180.0 $pm_mismatch_min [list $set $load $esr_low]
+    }
     set low [expr {[dict get $sigma pm] - $pm_sigmas * [dict get $sigma sigma]}]
     set spread [list $low [dict get $sigma sigma] $set $load $esr_low]
     dict set result spread $spread
@@ -300,7 +318,8 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     dict set result sizing [dict create current $current pass $pass third $third second $second \
         quiescent [dict map {set branches} $quiescent {dict remove $branches cg}] unbiased $unbiased \
         divider [::ladex::size::zero $design $units $beta] units [unitValues $units]]
-    dict set result wiring [dict get $facts wiring]
+    dict set result wiring $wiring
+    dict set result spreads $spreads
     return
 }
 
@@ -314,20 +333,67 @@ proc ::ladex::search::unitValues {units} {
     return $result
 }
 
-# Give the outline and the wiring of a candidate's floor plan
+# Give the least phase margin of the screened items with some wiring
+proc ::ladex::search::leastMargin {design flat tables m5 wiring} {
+    variable screened
+    set least ""
+    foreach {set load} $screened {
+        lassign [compiled $design $flat $tables $set $load $m5 $wiring] op model
+        foreach esr [list [dict get $design esr_low] [dict get $design esr_high]] {
+            if {[catch {::ladex::predict::margin $model [dict get $design cload] $esr} figures]} {
+                set pm -180.0
+            } else {
+                set pm [dict get $figures pm_deg]
+            }
+            if {$least eq "" || $pm < [lindex $least 0]} {
+                set least [list $pm $set $load $esr]
+            }
+        }
+    }
+    return $least
+}
+
+# Give the outline of a candidate's floor plan
 proc ::ladex::search::layoutFacts {design m5} {
+    variable leaf
     set layout [dict merge $design [dict create m5_fingers $m5 \
         mp_rows [::ladex::floorplan::arrayRows [dict get $design mp_fingers] [dict get $design m8_fingers]]]]
     return [once layout [pick $layout $::ladex::floorplan::countKeys] {
-        lassign [::ladex::floorplan::outline $layout [file join $::ladex::root layout leaf]] x0 y0 x1 y1
-        dict create area [expr {($x1 - $x0) * ($y1 - $y0)}] wiring {}
+        lassign [::ladex::floorplan::outline $layout $leaf] x0 y0 x1 y1
+        dict create area [expr {($x1 - $x0) * ($y1 - $y0)}]
     }]
+}
+
+# Give the wiring that screens a candidate's phase margin
+# Estimate the wiring of the best candidate so far once in each move of the
+# search, or of the candidate itself while no best holds, since one estimate
+# takes a few tenths of a second. The candidates that come first are checked
+# with their own wiring.
+proc ::ladex::search::screenWiring {design flat} {
+    variable best
+    variable move
+    variable screen
+    variable leaf
+    if {[info exists screen] && [dict get $screen move] == $move} {
+        return [dict get $screen stamps]
+    }
+    set source [list $design $flat]
+    if {[info exists best] && [tier $best] == 0 && [dict exists $best sizing]} {
+        set source [list [dict get $best design] [::ladex::size::flat [dict get $best sizing]]]
+    }
+    if {![info exists screen] || [dict get $screen source] ne $source} {
+        lassign $source sourceDesign sourceFlat
+        set estimate [dict get [::ladex::wiring::forDesign $sourceDesign $sourceFlat $leaf] estimate]
+        set screen [dict create source $source stamps [::ladex::wiring::stamps $estimate]]
+    }
+    dict set screen move $move
+    return [dict get $screen stamps]
 }
 
 # Build the compiled model of one corner set and load
 proc ::ladex::search::compiled {design flat tables set load m5 wiring} {
     set op [::ladex::operating::solve $design [dict create m5_fingers $m5] $tables $set $load [dict get $flat units,$set,rppd]]
-    set model [::ladex::model::build $design $flat $tables $set $op]
+    set model [::ladex::model::build $design $flat $tables $set $op $wiring]
     return [list $op [::ladex::predict::compile $model]]
 }
 
@@ -400,7 +466,10 @@ proc ::ladex::search::run {grid evaluator} {
     variable passes
     variable best
     variable memo
-    unset -nocomplain best memo
+    variable move
+    variable screen
+    unset -nocomplain best memo screen
+    set move 0
     set tried {}
     set names {}
     foreach name [concat $order [dict keys $grid]] {
@@ -424,8 +493,9 @@ proc ::ladex::search::run {grid evaluator} {
     }
     for {set pass 0} {$pass < $passes} {incr pass} {
         set moved 0
-        foreach move $moves {
-            foreach candidate [neighbours $grid $incumbent $move] {
+        foreach varied $moves {
+            incr move
+            foreach candidate [neighbours $grid $incumbent $varied] {
                 set result [visit $evaluator $candidate tried]
                 if {[before $result $best]} {
                     set best $result

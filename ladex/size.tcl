@@ -701,6 +701,7 @@ proc ::ladex::size::main {options} {
         [dict get $spreads count] {*}[lmap key {rppd nmos pmos pass third} {expr {100 * [dict get $spreads $key]}}]]
 
     # Search, then check the best candidates at every item
+    set ::ladex::search::leaf $leafFolder
     set start [clock milliseconds]
     set evaluator [list ::ladex::search::evaluate [dict get $read values] $gmidFolder $units $spreads]
     set ranked [::ladex::search::run [dict get $read grid] $evaluator]
@@ -716,12 +717,10 @@ proc ::ladex::size::main {options} {
     set text [report $design $sizing]
     append text \n\n [::ladex::search::report $chosen $runner $ranked $seconds $stops]
 
-    # Estimate the chosen design's wiring from its floor plan
-    set begin [clock milliseconds]
-    set wiring [::ladex::wiring::forDesign $design [flat $sizing] $leafFolder]
+    # Write the chosen design's wiring, which the check at every item estimated
+    set wiring [dict get $chosen estimate]
     set totals [::ladex::wiring::totals [dict get $wiring estimate]]
-    puts [format "size: wiring estimated in %.1f s: %s" [expr {([clock milliseconds] - $begin) / 1000.0}] \
-        [join [lmap net {v1 x3 n2 vg FB} {format "%s %.1f fF" $net [expr {[dict get $totals $net] * 1e15}]}] {, }]]
+    puts "size: wiring of the chosen design: [join [lmap net {v1 x3 n2 vg FB} {format "%s %.1f fF" $net [expr {[dict get $totals $net] * 1e15}]}] {, }]"
     write $design $sizing $text $out $designFile $wiring
     puts $text
     puts "size: wrote [file join $out sizing.tcl]"
