@@ -701,12 +701,18 @@ proc ::ladex::floorplan::joinGateRails {shape} {
     set arrayY [dict get $shape y]
     set collector [expr {$arrayX - 0.8}]
     set railYs {}
+    set halves {}
     for {set r 0} {$r < $arrayRows} {incr r 2} {
         set edge [expr {$arrayY + ($r + 1) * $fingerHeight}]
         lappend railYs [expr {$r + 1 < $arrayRows ? $edge : $edge - 0.22}]
+        lappend halves [expr {$r + 1 < $arrayRows ? 0.3 : 0.22}]
     }
-    foreach rail $railYs {
-        paint metal1 [expr {$collector - 0.5}] [expr {$rail - 0.3}] $arrayX [expr {$rail + 0.3}] vg
+
+    # Join the single rail of an odd top row no wider than the rail itself,
+    # since a wider join comes within 0.18 um of the finger's source strip
+    # at its corner
+    foreach rail $railYs half $halves {
+        paint metal1 [expr {$collector - 0.5}] [expr {$rail - $half}] $arrayX [expr {$rail + $half}] vg
         pad via1 $collector $rail 0.7 0.2
     }
     paint metal2 [expr {$collector - 0.5}] [expr {[lindex $railYs 0] - 0.3}] \

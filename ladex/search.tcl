@@ -548,9 +548,13 @@ proc ::ladex::search::verify {result tables} {
     set m5 [dict get $sizing second m5_fingers]
     set items {}
     set perSet {}
+    set models {}
+
+    # Margins at every item first, stopping at the first under the budget
     foreach set [dict keys $::ladex::kit::sets] {
         foreach load [::ladex::predict::loads $design] {
             lassign [compiled $design $flat $tables $set $load $m5 $wiring] op model
+            dict set models [list $set $load] $model
             if {$load == $iload_max} {
                 set pass [::ladex::gmid::table $tables $set pmos $finger_width]
                 set vsg [expr {$vdd - [dict get $op vg]}]
@@ -562,13 +566,22 @@ proc ::ladex::search::verify {result tables} {
                 if {[catch {::ladex::predict::margin $model $cload $esr 5} figures]} {
                     set figures [dict create pm_deg -180.0 ugf_hz 0.0]
                 }
-                set figures [dict merge $figures [rejections $model $cload $esr]]
                 dict set items [list $set $load $esr] $figures
-                if {$load == $iload_max && $esr == $esr_low} {
-                    dict set perSet $set t_dc_db [dict get $figures t_dc_db]
-                    dict set perSet $set g_ol_dc_db [dict get $figures g_ol_dc_db]
+                if {[dict get $figures pm_deg] < $pm_min} {
+                    return [dict create items $items failed pm]
                 }
             }
+        }
+    }
+
+    # Rejection at every item
+    dict for {item figures} $items {
+        lassign $item set load esr
+        set figures [dict merge $figures [rejections [dict get $models [list $set $load]] $cload $esr]]
+        dict set items $item $figures
+        if {$load == $iload_max && $esr == $esr_low} {
+            dict set perSet $set t_dc_db [dict get $figures t_dc_db]
+            dict set perSet $set g_ol_dc_db [dict get $figures g_ol_dc_db]
         }
     }
 
@@ -646,6 +659,10 @@ proc ::ladex::search::choose {ranked tables units} {
         dict set result iq $iq
         set checked [verify $result $tables]
         set least [worst [dict get $checked items] pm_deg least {expr 1}]
+        if {[dict exists $checked failed]} {
+            lappend failures [list pm_min [lindex $least 0] [lindex $least 1]]
+            continue
+        }
         set rejection [expr {[dict get $checked sets ss_125 t_dc_db] - [dict get $checked sets ss_125 g_ol_dc_db]}]
         if {[lindex $least 0] < [dict get $design pm_min]} {
             lappend failures [list pm_min [lindex $least 0] [lindex $least 1]]

@@ -111,4 +111,32 @@ test layout-2.5 "R1 units spread among R2 units keep both chains in order" -body
     lmap unit $row {list [dict get $unit A] [dict get $unit B]}
 } -result {{FB r2_1} {VOUT r1_1} {r2_1 r2_2} {r1_1 FB} {r2_2 VSS}}
 
+# The built layout's outline
+# Read the bounding box of every shape of ldo_core in its GDS with KLayout,
+# and the outline that the floor plan measures for the search from the same
+# layout parameters.
+proc drawnOutline {gds} {
+    if {![file exists $gds]} {error "no layout $gds: run make layout first"}
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.cell("ldo_core").dbbox()
+print("%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))}
+    return [exec $python -c $script $gds]
+}
+
+test layout-3.1 "the drawn outline of ldo_core equals the floor plan's measure and holds the area budget" -body {
+    set parameters [::ladex::floorplan::readLayout [file join $::ladex::root build ldo layout.tcl]]
+    set measured [::ladex::floorplan::outline $parameters [file join $::ladex::root layout leaf]]
+    set drawn [drawnOutline [file join $::ladex::root build gds ldo_core.gds]]
+    lassign $drawn x0 y0 x1 y1
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    puts "  drawn $drawn, $area um2; floor plan $measured"
+    set equal [expr {[lmap value $drawn {format %.3f $value}] eq [lmap value $measured {format %.3f $value}]}]
+    package require ladex::size
+    set budget [dict get [::ladex::size::readDesign [file join $::ladex::root designs ldo.tcl]] values area_max]
+    list $equal [expr {$area <= $budget}]
+} -result {1 1}
+
 cleanupTests
