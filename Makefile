@@ -19,7 +19,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 # Remove a target whose recipe fails after it changed the target
 .DELETE_ON_ERROR:
 
-.PHONY: all test leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check second-null datasheet-runs plots fault-attempts pending times clean
+.PHONY: all test aim-attempts leaf gmid size netlist layout extraction reextract compare-extraction picture predict check signoff second second-check second-null datasheet-runs plots fault-attempts pending times clean
 
 GMID := $(BUILD)/gmid/done
 SIZING := $(BUILD)/ldo/sizing.tcl
@@ -209,6 +209,16 @@ fault-attempts: $(GMID)
 		$(call since,$$name benches with the fault,$$step); \
 		$(call since,$$name whole attempt,$$begin); \
 	done; exit $$failed
+
+# Designs that reach the rejection aim, each refused by a named bound, outside CI
+AIM_DESIGNS := $(sort $(basename $(notdir $(wildcard designs/aim/*.tcl))))
+
+aim-attempts: $(GMID)
+	@for name in $(AIM_DESIGNS); do \
+		echo "aim-attempts: $$name"; \
+		$(TCLSH) ladex/ladex size -design designs/aim/$$name.tcl -out $(BUILD)/aim/$$name > $(BUILD)/aim_$$name.log 2>&1; \
+		tail -n 1 $(BUILD)/aim_$$name.log; \
+	done
 
 # Own tests
 test: $(GMID) $(NETLIST) $(LAYOUT) $(EXTRACTED) | $(BUILD)

@@ -274,7 +274,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     set least [leastMargin $design $flat $tables $m5 [screenWiring $design $flat]]
     dict set result pm $least
     if {[lindex $least 0] < $pm_min - $screenAllowance} {
-        refuse pm [format "refused (row pm): the phase margin with the wiring of the best so far is %.2f degrees at %s, less than %g" \
+        refuse pm [format "refused (row pm): the phase margin with the screening wiring is %.2f degrees at %s, less than %g" \
             [lindex $least 0] [lrange $least 1 end] $pm_min] [lindex $least 0] $pm_min [lrange $least 1 end]
     }
     if {[info exists best] && [tier $best] == 0
@@ -710,7 +710,8 @@ proc ::ladex::search::unmet {ranked failures} {
     }
     set top [lindex $ranked 0]
     if {[dict exists $top refusal]} {
-        return "no candidate passes the sizing's rules, the nearest: [dict get $top refusal]"
+        set reached [expr {[dict exists $top rejection] ? [format "; it rejects %.2f dB at ss_125 and full load" [dict get $top rejection]] : ""}]
+        return "no candidate passes the sizing's rules, the nearest: [dict get $top refusal]$reached"
     }
     lassign [lindex [dict get $top misses] 0] budget
     set best ""
