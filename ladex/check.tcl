@@ -6,7 +6,7 @@ package require ladex::predict
 package require ladex::output
 
 namespace eval ::ladex::check {
-    # Figure, bench, how the error is taken, and the goal of the extended form
+    # Figure, bench, how the error is taken, and the goal of the schematic form
     variable figures {
         loop_dc_db loop dB  2
         ugf_hz     loop pct {}
@@ -186,7 +186,7 @@ proc ::ladex::check::report {rows} {
             lassign [worst $errors] item error
             set unit [dict get {dB dB pct % deg degrees} $kind]
             set verdict ""
-            if {$form eq "extended" && $goal ne ""} {
+            if {$form eq "schematic" && $goal ne ""} {
                 set verdict [expr {abs($error) <= $goal ? "  within $goal $unit" : "  MISSES $goal $unit"}]
             }
             lappend lines [format "  %-11s %+9.2f %-7s at %s%s" $figure $error $unit [::ladex::predict::itemName $item] $verdict]
@@ -196,7 +196,7 @@ proc ::ladex::check::report {rows} {
         if {$goal eq ""} continue
         foreach row $rows {
             lassign $row form set load esr rowFigure predicted simulated error
-            if {$form eq "extended" && $rowFigure eq $figure && abs($error) > $goal} {
+            if {$form eq "schematic" && $rowFigure eq $figure && abs($error) > $goal} {
                 lappend misses [format "%s %+.2f %s at %s" $figure $error $kind [::ladex::predict::itemName [list $form $set $load $esr]]]
             }
         }
@@ -266,10 +266,10 @@ proc ::ladex::check::main {options} {
     lassign [report $rows] text misses
     lappend text ""
     if {[llength $misses]} {
-        lappend text "check: the extended form misses its goal at [llength $misses] items:"
+        lappend text "check: the schematic form misses its goal at [llength $misses] items:"
         foreach miss $misses {lappend text "  $miss"}
     } else {
-        lappend text "check: the extended form meets its goals at every item"
+        lappend text "check: the schematic form meets its goals at every item"
     }
     set summary [file rootname $out]_worst.txt
     ::ladex::output::writeFiles [list $summary "[join $text \n]\n" $out "[join $lines \n]\n"]

@@ -12,7 +12,7 @@ package require ladex::psr
 package require ladex::wiring
 
 namespace eval ::ladex::predict {
-    variable forms {paper extended}
+    variable forms {paper schematic extended}
     variable lowest 0.01
     variable highest 1e8
     variable perDecade 20
@@ -381,10 +381,10 @@ proc ::ladex::predict::paperPoint {symbols cload frequency} {
 proc ::ladex::predict::sweep {form context cload esr} {
     set rows {}
     foreach frequency [frequencies] {
-        if {$form eq "paper"} {
-            lassign [paperPoint [dict get $context symbols] $cload $frequency] t h gol
-        } else {
-            lassign [extendedPoint [dict get $context compiled] $cload $esr $frequency] t h gol
+        switch -- $form {
+            paper {lassign [paperPoint [dict get $context symbols] $cload $frequency] t h gol}
+            schematic {lassign [extendedPoint [dict get $context schematic] $cload $esr $frequency] t h gol}
+            default {lassign [extendedPoint [dict get $context compiled] $cload $esr $frequency] t h gol}
         }
         lappend rows [list $frequency $t $h $gol]
     }
@@ -410,8 +410,8 @@ proc ::ladex::predict::measure {rows source} {
 }
 
 # Predict one corner set at every load, ESR and form
-# Give the extended form the wiring stamps, and the paper's form its
-# symbols from the devices before layout, without them.
+# Give the extended form the wiring stamps, and the schematic form and the
+# paper's symbols the devices before layout, without them.
 proc ::ladex::predict::predictSet {design sizing tables set {wiring {}}} {
     variable forms
     set results {}
@@ -421,7 +421,8 @@ proc ::ladex::predict::predictSet {design sizing tables set {wiring {}}} {
         set model [::ladex::model::build $design $sizing $tables $set $op $wiring]
         set compiled [compile $model]
         set schematic [expr {[llength $wiring] ? [::ladex::model::build $design $sizing $tables $set $op] : $model}]
-        set context [dict create compiled $compiled symbols [symbols $schematic $compiled $op $load]]
+        set context [dict create compiled $compiled schematic [compile $schematic] \
+            symbols [symbols $schematic $compiled $op $load]]
         foreach esr [esrs $design] {
             foreach form $forms {
                 set rows [sweep $form $context [dict get $design cload] $esr]

@@ -148,7 +148,7 @@ proc checkRun {predictFile resultsFile} {
 test predict-4.1 "the check of a made-up prediction gives +1 dB of loop gain and meets its other goals" -body {
     lassign [checkRun [madeUpPrediction whole.tsv] [madeUpResults whole.txt]] status output
     list $status [regexp {loop_dc_db\s+\+1.00 dB} $output] [regexp {pm_deg\s+\+0.06 degrees} $output] \
-        [regexp {the extended form meets its goals at every item} $output]
+        [regexp {the schematic form meets its goals at every item} $output]
 } -result {0 1 1 1}
 
 # Write a copy of the made-up prediction with its lines edited
@@ -193,5 +193,30 @@ test predict-4.8 "a garbled simulation line fails" -body {
     set edit {apply {{lines} {lset lines 2 [string map {pm_deg=90.0 pm_deg=ninety} [lindex $lines 2]]; set lines}}}
     checkRun [madeUpPrediction p.tsv] [madeUpResults garbled.txt $edit]
 } -match glob -result "1 {*cannot read 'pm_deg=ninety' in *}"
+
+# Turn the phase of every row of one form by some degrees
+proc turnedForm {form degrees} {
+    return [list apply {{form degrees lines} {
+        set result [list [lindex $lines 0]]
+        foreach line [lrange $lines 1 end] {
+            set fields [split $line \t]
+            if {[lindex $fields 0] eq $form} {
+                lset fields 6 [expr {[lindex $fields 6] - $degrees}]
+            }
+            lappend result [join $fields \t]
+        }
+        return $result
+    }} $form $degrees]
+}
+
+test predict-4.9 "a margin 10 degrees low in the laid-out form leaves the goals of the schematic form met" -body {
+    lassign [checkRun [editedPrediction turned_extended.tsv [turnedForm extended 10]] [madeUpResults r.txt]] status output
+    list $status [regexp {the schematic form meets its goals at every item} $output]
+} -result {0 1}
+
+test predict-4.10 "a margin 10 degrees low in the schematic form misses the goal at every item" -body {
+    lassign [checkRun [editedPrediction turned_schematic.tsv [turnedForm schematic 10]] [madeUpResults r.txt]] status output
+    list $status [regexp {the schematic form misses its goal at 40 items} $output]
+} -result {0 1}
 
 cleanupTests
