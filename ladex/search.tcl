@@ -742,8 +742,12 @@ proc ::ladex::search::describe {result} {
 # Name what stops each searched count going one step further either way
 # Past the end of its range, evaluate the next step as well, so that the
 # report tells a range that holds the count back from a bound that would.
+# Hold the chosen candidate as the best meanwhile, so that a ranking names
+# the figures on which a neighbour falls behind it.
 proc ::ladex::search::stops {chosen grid evaluator triedName} {
     upvar 1 $triedName tried
+    variable best
+    set best $chosen
     set result {}
     dict for {name values} $grid {
         if {[llength $values] < 2} continue
@@ -753,7 +757,13 @@ proc ::ladex::search::stops {chosen grid evaluator triedName} {
         foreach direction {down up} {
             set next [expr {$direction eq "down" ? $position - 1 : $position + 1}]
             if {$next >= 0 && $next < [llength $values]} {
-                set other [visit $evaluator [dict replace [dict get $chosen candidate] $name [lindex $values $next]] tried]
+                set neighbour [dict replace [dict get $chosen candidate] $name [lindex $values $next]]
+                set other [visit $evaluator $neighbour tried]
+
+                # Rank a neighbour that an earlier best ranked out against the chosen one
+                if {[dict get $other bound] eq "rank"} {
+                    set other [{*}$evaluator $neighbour]
+                }
                 dict set result $name $direction [list [lindex $values $next] [stopReason $chosen $other]]
                 continue
             }
