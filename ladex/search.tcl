@@ -281,10 +281,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
             && ![before [dict replace $result pm [list [expr {[lindex $least 0] + $screenAllowance}]]] $best]} {
         refuse rank "ranked out: no better than the best on rejection, margin, quiescent current and area"
     }
-    variable leaf
-    set estimate [once wiring [pick [::ladex::netlist::layoutParameters $design $flat] $::ladex::floorplan::countKeys] {
-        ::ladex::wiring::forDesign $design $flat $leaf
-    }]
+    set estimate [ownWiring $design $flat]
     set wiring [::ladex::wiring::stamps [dict get $estimate estimate]]
     dict set result estimate $estimate
     set least [leastMargin $design $flat $tables $m5 $wiring]
@@ -364,6 +361,14 @@ proc ::ladex::search::layoutFacts {design m5} {
     }]
 }
 
+# Estimate a candidate's wiring once for each floor plan
+proc ::ladex::search::ownWiring {design flat} {
+    variable leaf
+    return [once wiring [pick [::ladex::netlist::layoutParameters $design $flat] $::ladex::floorplan::countKeys] {
+        ::ladex::wiring::forDesign $design $flat $leaf
+    }]
+}
+
 # Give the wiring that screens a candidate's phase margin
 # Estimate the wiring of the best candidate so far once in each move of the
 # search, or of the candidate itself while no best holds, since one estimate
@@ -373,7 +378,6 @@ proc ::ladex::search::screenWiring {design flat} {
     variable best
     variable move
     variable screen
-    variable leaf
     if {[info exists screen] && [dict get $screen move] == $move} {
         return [dict get $screen stamps]
     }
@@ -382,8 +386,7 @@ proc ::ladex::search::screenWiring {design flat} {
         set source [list [dict get $best design] [::ladex::size::flat [dict get $best sizing]]]
     }
     if {![info exists screen] || [dict get $screen source] ne $source} {
-        lassign $source sourceDesign sourceFlat
-        set estimate [dict get [::ladex::wiring::forDesign $sourceDesign $sourceFlat $leaf] estimate]
+        set estimate [dict get [ownWiring {*}$source] estimate]
         set screen [dict create source $source stamps [::ladex::wiring::stamps $estimate]]
     }
     dict set screen move $move

@@ -662,6 +662,39 @@ proc ::ladex::size::report {design sizing} {
     return [join $lines \n]
 }
 
+# Score one candidate through every bound and print how far it came
+# Take the searched counts that the candidate leaves out from the middle of
+# their ranges, as the search starts.
+proc ::ladex::size::scoreOne {read candidate tables units spreads} {
+    if {[catch {dict size $candidate}]} {
+        error "-candidate '$candidate' is no list of counts and values"
+    }
+    set grid [dict get $read grid]
+    dict for {name value} $candidate {
+        if {![dict exists $grid $name]} {
+            error "-candidate names '$name', which is no searched count"
+        }
+        if {![string is integer -strict $value]} {
+            error "-candidate gives $name '$value', not a whole number"
+        }
+    }
+    set full {}
+    dict for {name values} $grid {
+        dict set full $name [expr {[dict exists $candidate $name] ? [dict get $candidate $name] : [lindex $values [expr {[llength $values] / 2}]]}]
+    }
+    set ::ladex::search::move 0
+    set start [clock milliseconds]
+    set result [::ladex::search::evaluate [dict get $read values] $tables $units $spreads $full]
+    puts [format "size: scored in %.2f s: %s" [expr {([clock milliseconds] - $start) / 1000.0}] [::ladex::search::describe $result]]
+    if {[dict get $result bound] ne ""} {
+        puts "size: refused by [dict get $result bound]: [lindex [dict get $result misses] 0 end]"
+        return
+    }
+    puts [format "size: every bound met, rejection %.2f dB, least phase margin %.2f degrees, %.2f less three sigmas, quiescent %.2f uA, outline %.0f um2" \
+        [dict get $result rejection] [lindex [dict get $result pm] 0] [lindex [dict get $result spread] 0] \
+        [expr {[lindex [dict get $result iq] 0] * 1e6}] [dict get $result area]]
+}
+
 # Run the sizing from the command line
 proc ::ladex::size::main {options} {
     set designFile [file join $::ladex::root designs ldo.tcl]
@@ -674,7 +707,8 @@ proc ::ladex::size::main {options} {
             -gmid {set gmidFolder $value}
             -out {set out $value}
             -leaf {set leafFolder $value}
-            default {error "unknown option $key (use -design, -gmid, -out, -leaf)"}
+            -candidate {set candidate $value}
+            default {error "unknown option $key (use -design, -gmid, -out, -leaf, -candidate)"}
         }
     }
     lassign [::ladex::kit::where] kit pdkRoot
@@ -700,8 +734,14 @@ proc ::ladex::size::main {options} {
     puts [format "size: unit spreads at tt from %d samples: rppd %.3f%%, nMOS %.3f%%, pMOS %.3f%%, pass finger %.3f%%, third-stage finger %.3f%%" \
         [dict get $spreads count] {*}[lmap key {rppd nmos pmos pass third} {expr {100 * [dict get $spreads $key]}}]]
 
-    # Search, then check the best candidates at every item
+    # Score one candidate alone, when asked
     set ::ladex::search::leaf $leafFolder
+    if {[info exists candidate]} {
+        scoreOne $read $candidate $gmidFolder $units $spreads
+        return
+    }
+
+    # Search, then check the best candidates at every item
     set start [clock milliseconds]
     set evaluator [list ::ladex::search::evaluate [dict get $read values] $gmidFolder $units $spreads]
     set ranked [::ladex::search::run [dict get $read grid] $evaluator]
