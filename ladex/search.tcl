@@ -764,10 +764,12 @@ proc ::ladex::search::stops {chosen grid evaluator triedName} {
                 set other [visit $evaluator $neighbour tried]
 
                 # Rank a neighbour that an earlier best ranked out against the chosen one
+                set inside checked
                 if {[dict get $other bound] eq "rank"} {
                     set other [{*}$evaluator $neighbour]
+                    set inside ranked
                 }
-                dict set result $name $direction [list [lindex $values $next] [stopReason $chosen $other]]
+                dict set result $name $direction [list [lindex $values $next] [stopReason $chosen $other $inside]]
                 continue
             }
             set beyond [expr {$direction eq "down" ? $value - $step : $value + $step}]
@@ -776,16 +778,17 @@ proc ::ladex::search::stops {chosen grid evaluator triedName} {
                 continue
             }
             set other [{*}$evaluator [dict replace [dict get $chosen candidate] $name $beyond]]
-            dict set result $name $direction [list $beyond "the range, which ends at $value; beyond it [stopReason $chosen $other 0]"]
+            dict set result $name $direction [list $beyond "the range, which ends at $value; beyond it [stopReason $chosen $other beyond]"]
         }
     }
     return $result
 }
 
 # Say why a neighbour of the chosen candidate lost to it
-# A neighbour that ranks higher lost at the check of every item; past the
-# end of a range it is the range that holds it back.
-proc ::ladex::search::stopReason {chosen other {inside 1}} {
+# A neighbour that ranks higher lost at the check of every item, or the
+# search ranked it out against an earlier best on a screen; past the end of
+# a range it is the range that holds it back.
+proc ::ladex::search::stopReason {chosen other {where checked}} {
     variable bounds
     if {[dict get $other bound] ne "" && [dict get $other bound] ne "rank"} {
         return "[dict get $other bound] ([dict get $bounds [dict get $other bound]])"
@@ -808,10 +811,11 @@ proc ::ladex::search::stopReason {chosen other {inside 1}} {
         if {!$higher} {
             return "rank ($figures)"
         }
-        if {$inside} {
-            return "the check at every item, though it ranks higher ($figures)"
+        switch -- $where {
+            checked {return "the check at every item, though it ranks higher ($figures)"}
+            ranked {return "nothing here, as it ranks higher ($figures); the search ranked it out against an earlier best"}
+            default {return "nothing, as it would rank higher ($figures)"}
         }
-        return "nothing, as it would rank higher ($figures)"
     }
     return "rank (a tie on every key)"
 }

@@ -18,6 +18,15 @@ proc builtDesign {} {
     return $::builtDesign
 }
 
+# Read the built design's wiring estimate as model stamps, as the search weighs it
+proc builtWiring {} {
+    package require ladex::wiring
+    if {![info exists ::builtWiring]} {
+        set ::builtWiring [::ladex::wiring::stamps [dict get [::ladex::wiring::readFile [file join $::built ldo wiring.tcl]] estimate]]
+    }
+    return $::builtWiring
+}
+
 # Measure the spreads of the units and fingers once per run
 proc measuredSpreads {} {
     if {![info exists ::measuredSpreads]} {
@@ -37,7 +46,7 @@ proc predicted {set} {
         measuredSpreads
         set start [clock milliseconds]
         set ::predicted($set) [::ladex::mismatch::pmSigma $design $sizing [file join $::built gmid] $set 0 \
-            [dict get $design esr_low] [measuredSpreads]]
+            [dict get $design esr_low] [measuredSpreads] [builtWiring]]
         set result $::predicted($set)
         puts [format "  %s: nominal %.2f degrees, sigma %.3f degrees in %d ms" $set \
             [dict get $result pm] [dict get $result sigma] [expr {[clock milliseconds] - $start}]]

@@ -12,8 +12,8 @@ proc designVariant {name edits} {
     set text [read $channel]
     close $channel
     append text "\n# Fixed for the test\n"
-    foreach {key value} {m8_fingers 6 k 20 pair_units 16 tail_units 8 bleed1_units 4 bleed2_units 4 minload_units 4
-            mp_fingers 300 divider_scale 2 cz_units 8} {
+    foreach {key value} {m8_fingers 10 k 40 pair_units 12 tail_units 8 bleed1_units 8 bleed2_units 4 minload_units 2
+            mp_fingers 240 divider_scale 3 cz_units 2} {
         append text "choice $key $value\n"
     }
     foreach {old new} $edits {
@@ -113,12 +113,12 @@ test size-6.1 "the regulator's design is searched and sized, and the report name
 } -result {1 1 1}
 
 test size-6.2 "a fixed design with a 78 kOhm divider and no minimum load is refused for MP's off current" -body {
-    set design [designVariant weak_divider {"choice divider_scale 2\n" "choice divider_scale 3\n" "choice minload_units 4\n" "choice minload_units 0\n"}]
+    set design [designVariant weak_divider {"choice minload_units 2\n" "choice minload_units 0\n"}]
     ladexRun size -design $design -out [makeDirectory weak_out]
-} -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 6.85 uA*}"
+} -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 5.48 uA*}"
 
 test size-6.3 "a fixed design with a 60 um M7 of 2 um fingers is refused for its leakage" -body {
-    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 20\n" "choice k 30\n"}]
+    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 40\n" "choice k 30\n"}]
     ladexRun size -design $design -out [makeDirectory leaky_out]
 } -match glob -result "1 {*refused (row vout_high): M7 leaks*}"
 
@@ -134,7 +134,7 @@ test size-6.5 "an aim of 60 dB that no candidate reaches still sizes" -body {
 } -result {0 1}
 
 test size-6.7 "a design whose best candidate lies at the top of a range gets a report that names the range" -body {
-    set design [designVariant edge {"choice cz_units 8\n" "" "range cz_units 2 30 2\n" "range cz_units 2 6 2\n"}]
+    set design [designVariant edge {"choice cz_units 2\n" "" "range cz_units 2 30 2\n" "range cz_units 2 4 2\n"}]
     set out [makeDirectory edge_out]
     lassign [ladexRun size -design $design -out $out] status output
     if {$status} {error $output}
@@ -144,7 +144,7 @@ test size-6.7 "a design whose best candidate lies at the top of a range gets a r
     regexp -line {^Chosen: .*} $text chosen
     regexp -line {^cz_units .*\n.*$} $text stops
     puts "  $chosen\n  $stops"
-    list [regexp {cz_units 6\M} $chosen] [regexp {8: the range, which ends at 6; beyond it } $stops]
+    list [regexp {cz_units 4\M} $chosen] [regexp {6: the range, which ends at 4; beyond it } $stops]
 } -result {1 1}
 
 test size-6.6 "a quiescent budget of 5 uA stops the sizing and names the budget" -body {
@@ -165,23 +165,23 @@ test size-7.3 "a design file without a target fails" -body {
 } -match glob -result "1 {*gives no value for 'pm_min'}"
 
 test size-7.4 "a design file with a word for a number fails" -body {
-    ladexRun size -design [designVariant word {"choice k 20\n" "choice k twenty\n"}]
-} -match glob -result "1 {*choice k is 'twenty', not a number}"
+    ladexRun size -design [designVariant word {"choice k 40\n" "choice k forty\n"}]
+} -match glob -result "1 {*choice k is 'forty', not a number}"
 
 test size-7.5 "a design file with a fraction for a count fails" -body {
-    ladexRun size -design [designVariant fraction {"choice m8_fingers 6\n" "choice m8_fingers 6.5\n"}]
+    ladexRun size -design [designVariant fraction {"choice m8_fingers 10\n" "choice m8_fingers 6.5\n"}]
 } -match glob -result "1 {*choice m8_fingers is '6.5', not a whole number}"
 
 test size-7.6 "a design file that gives a name twice fails" -body {
-    ladexRun size -design [designVariant twice {"choice k 20\n" "choice k 20\nchoice k 24\n"}]
+    ladexRun size -design [designVariant twice {"choice k 40\n" "choice k 40\nchoice k 24\n"}]
 } -match glob -result "1 {*choice k is given twice}"
 
 test size-7.7 "a design file with an unknown name fails" -body {
-    ladexRun size -design [designVariant unknown {"choice k 20\n" "choice k 20\nchoice m9_fingers 4\n"}]
+    ladexRun size -design [designVariant unknown {"choice k 40\n" "choice k 40\nchoice m9_fingers 4\n"}]
 } -match glob -result "1 {*unknown choice 'm9_fingers'}"
 
 test size-7.8 "a design file that fixes a device outside its range fails" -body {
-    ladexRun size -design [designVariant outside {"choice m8_fingers 6\n" "choice m8_fingers 14\n"}]
+    ladexRun size -design [designVariant outside {"choice m8_fingers 10\n" "choice m8_fingers 14\n"}]
 } -match glob -result "1 {*fixes m8_fingers at 14, outside its range 2 to 12}"
 
 test size-7.9 "a range with no values fails" -body {
