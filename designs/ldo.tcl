@@ -14,6 +14,7 @@ target esr_high 0.1 Ohm
 target iq_max 60e-6 A
 target pm_min 50 deg
 target pm_mismatch_min 45 deg
+target gm_min 10 dB
 target rejection_min 43 dB
 target rejection_aim 49 dB
 target psr_1m_min 42 dB

@@ -217,7 +217,7 @@ proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
     return [loopGain $compiled $omega $voltage $current]
 }
 
-# Find the first crossover of the loop gain and its phase margin
+# Find the first crossover of the loop gain, its phase margin and its gain margin
 # Step at a few points a decade from 1 Hz, unwrapping the phase, and home in
 # on the crossing in log frequency. Halve a step while the phase moves more
 # than 45 degrees over it, since a step past a sharp pair of poles would
@@ -260,11 +260,37 @@ proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
                 error [format "the loop crosses 0 dB at %.4g Hz with its phase at %+.1f degrees, risen past a doublet" \
                     [expr {10.0 ** $crossing}] $at]
             }
-            return [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
+            set result [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
+            set gm [gainMargin $compiled $cload $esr [list $crossing 0.0 $at] $step $reading]
+            if {$gm ne ""} {dict set result gm_db $gm}
+            return $result
         }
         set previous [list $next $gain $phase]
     }
     error "the loop gain never falls under 0 dB up to 100 MHz"
+}
+
+# Find the gain margin where the phase first reaches -180 degrees past the crossover
+# Step on from the crossover as the margin does and give the loss there, or
+# nothing when the phase stays above -180 degrees up to 100 MHz, as the
+# loop bench reads it.
+proc ::ladex::predict::gainMargin {compiled cload esr previous step reading} {
+    while {[lindex $previous 0] < 8.0 - 1e-9} {
+        lassign $previous log lastGain lastPhase
+        set next [expr {min(8.0, $log + $step)}]
+        for {set depth 0} {1} {incr depth} {
+            lassign [apply $reading $compiled $cload $esr $next] gain phase
+            set phase [expr {$phase - 360.0 * round(($phase - $lastPhase) / 360.0)}]
+            if {abs($phase - $lastPhase) <= 45.0 || $depth >= 10} break
+            set next [expr {$log + ($next - $log) / 2.0}]
+        }
+        if {$lastPhase > -180.0 && $phase <= -180.0} {
+            set fraction [expr {($lastPhase + 180.0) / ($lastPhase - $phase)}]
+            return [expr {-($lastGain + $fraction * ($gain - $lastGain))}]
+        }
+        set previous [list $next $gain $phase]
+    }
+    return ""
 }
 
 # Complex helpers on real and imaginary pairs

@@ -52,6 +52,7 @@ namespace eval ::ladex::search {
         clamp "the clamp with and without bias"
         iq "the quiescent current"
         pm "the phase margin with the wiring"
+        gm "the gain margin with the wiring"
         pm_mismatch "the phase margin less three sigmas under mismatch"
     }
 
@@ -101,7 +102,7 @@ proc ::ladex::search::evaluate {values tables units spreads candidate} {
     if {$figure eq ""} {
         dict set result score $refusedScore
     } else {
-        set sense [expr {[string match *_min $bound] || $bound in {pm pm_mismatch psr_1m psr_2m psr_10m} ? "low" : "high"}]
+        set sense [expr {[string match *_min $bound] || $bound in {pm gm pm_mismatch psr_1m psr_2m psr_10m} ? "low" : "high"}]
         set short [expr {$sense eq "low" ? ($limit - $figure) / abs($limit) : ($figure - $limit) / abs($limit)}]
         dict set result score [expr {max($short, 1e-6)}]
     }
@@ -271,7 +272,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     # another floor plan's wiring moves the margin by a few degrees, and
     # weigh the candidate's own wiring only where it would come first.
     variable screenAllowance
-    set least [leastMargin $design $flat $tables $m5 [screenWiring $design $flat]]
+    set least [lindex [leastMargin $design $flat $tables $m5 [screenWiring $design $flat]] 0]
     dict set result pm $least
     if {[lindex $least 0] < $pm_min - $screenAllowance} {
         refuse pm [format "refused (row pm): the phase margin with the screening wiring is %.2f degrees at %s, less than %g" \
@@ -284,11 +285,16 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
     set estimate [ownWiring $design $flat]
     set wiring [::ladex::wiring::stamps [dict get $estimate estimate]]
     dict set result estimate $estimate
-    set least [leastMargin $design $flat $tables $m5 $wiring]
+    lassign [leastMargin $design $flat $tables $m5 $wiring] least leastGain
     dict set result pm $least
     if {[lindex $least 0] < $pm_min} {
         refuse pm [format "refused (row pm): the phase margin with the wiring is %.2f degrees at %s, less than %g" \
             [lindex $least 0] [lrange $least 1 end] $pm_min] [lindex $least 0] $pm_min [lrange $least 1 end]
+    }
+    dict set result gm $leastGain
+    if {$leastGain ne "" && [lindex $leastGain 0] < $gm_min} {
+        refuse gm [format "refused (row pm): the gain margin with the wiring is %.2f dB at %s, less than %g" \
+            [lindex $leastGain 0] [lrange $leastGain 1 end] $gm_min] [lindex $leastGain 0] $gm_min [lrange $leastGain 1 end]
     }
 
     # Phase margin less three sigmas under mismatch, at no load and the low ESR
@@ -334,20 +340,23 @@ proc ::ladex::search::unitValues {units} {
 proc ::ladex::search::leastMargin {design flat tables m5 wiring} {
     variable screened
     set least ""
+    set leastGain ""
     foreach {set load} $screened {
         lassign [compiled $design $flat $tables $set $load $m5 $wiring] op model
         foreach esr [list [dict get $design esr_low] [dict get $design esr_high]] {
             if {[catch {::ladex::predict::margin $model [dict get $design cload] $esr} figures]} {
-                set pm -180.0
-            } else {
-                set pm [dict get $figures pm_deg]
+                set figures [dict create pm_deg -180.0 gm_db -100.0]
             }
+            set pm [dict get $figures pm_deg]
             if {$least eq "" || $pm < [lindex $least 0]} {
                 set least [list $pm $set $load $esr]
             }
+            if {[dict exists $figures gm_db] && ($leastGain eq "" || [dict get $figures gm_db] < [lindex $leastGain 0])} {
+                set leastGain [list [dict get $figures gm_db] $set $load $esr]
+            }
         }
     }
-    return $least
+    return [list $least $leastGain]
 }
 
 # Give the outline of a candidate's floor plan
@@ -573,6 +582,9 @@ proc ::ladex::search::verify {result tables} {
                 if {[dict get $figures pm_deg] < $pm_min} {
                     return [dict create items $items failed pm]
                 }
+                if {[dict exists $figures gm_db] && [dict get $figures gm_db] < $gm_min} {
+                    return [dict create items $items failed gm]
+                }
             }
         }
     }
@@ -627,7 +639,7 @@ proc ::ladex::search::worst {items figure sense filter} {
     set best ""
     dict for {item figures} $items {
         lassign $item set load esr
-        if {![apply [list {set load esr} $filter] $set $load $esr]} continue
+        if {![apply [list {set load esr} $filter] $set $load $esr] || ![dict exists $figures $figure]} continue
         set value [dict get $figures $figure]
         if {$best eq "" || ($sense eq "least" ? $value < [lindex $best 0] : $value > [lindex $best 0])} {
             set best [list $value $item]
@@ -663,7 +675,12 @@ proc ::ladex::search::choose {ranked tables units} {
         set checked [verify $result $tables]
         set least [worst [dict get $checked items] pm_deg least {expr 1}]
         if {[dict exists $checked failed]} {
-            lappend failures [list pm_min [lindex $least 0] [lindex $least 1]]
+            if {[dict get $checked failed] eq "gm"} {
+                set gain [worst [dict get $checked items] gm_db least {expr 1}]
+                lappend failures [list gm_min [lindex $gain 0] [lindex $gain 1]]
+            } else {
+                lappend failures [list pm_min [lindex $least 0] [lindex $least 1]]
+            }
             continue
         }
         set rejection [expr {[dict get $checked sets ss_125 t_dc_db] - [dict get $checked sets ss_125 g_ol_dc_db]}]
@@ -845,9 +862,10 @@ proc ::ladex::search::report {chosen runner ranked seconds stops} {
 
     lappend lines "" "Chosen: [describe $chosen]"
     lassign [dict get $chosen spread] low sigma
-    lappend lines [format "  rejection %.2f dB at ss_125 and full load, least phase margin %.1f degrees with the wiring, %.1f less three sigmas of %.2f, quiescent %.2f uA, offset sigma %.3f mV, outline %.0f um2" \
-        [dict get $chosen rejection] [lindex [dict get $chosen pm] 0] $low $sigma [expr {[lindex [dict get $chosen iq] 0] * 1e6}] \
-        [expr {[dict get $chosen offset] * 1e3}] [dict get $chosen area]]
+    lappend lines [format "  rejection %.2f dB at ss_125 and full load, least phase margin %.1f degrees with the wiring, %.1f less three sigmas of %.2f, least gain margin %s, quiescent %.2f uA, offset sigma %.3f mV, outline %.0f um2" \
+        [dict get $chosen rejection] [lindex [dict get $chosen pm] 0] $low $sigma \
+        [expr {[llength [dict get $chosen gm]] ? [format "%.1f dB" [lindex [dict get $chosen gm] 0]] : "none"}] \
+        [expr {[lindex [dict get $chosen iq] 0] * 1e6}] [expr {[dict get $chosen offset] * 1e3}] [dict get $chosen area]]
     if {$runner ne ""} {
         lappend lines "Runner-up: [describe $runner]"
         lappend lines [format "  rejection %.2f dB, least phase margin %.1f degrees, quiescent %.2f uA, offset sigma %.3f mV, outline %.0f um2" \
@@ -904,12 +922,17 @@ proc ::ladex::search::report {chosen runner ranked seconds stops} {
     }}
     foreach {row figure sense filter budget} [list \
         pm pm_deg least {expr 1} "[dict get $design pm_min] degrees" \
+        gm gm_db least {expr 1} "[dict get $design gm_min] dB" \
         psr_1m psr_min_db least "expr {\$load == $full}" "" \
         psr_10m psr_10m_db least "expr {\$load == 0 || \$load == $full}" "" \
         psr_dc_paper psr_dc_db least "expr {\$load == $full}" "" \
         psr_2m_paper psr_2m_db least "expr {\$load == $full}" "" \
         psr_10m_paper psr_10m_db least "expr {\$load == $full}" ""] {
         lassign [worst $items $figure $sense $filter] value item
+        if {$value eq ""} {
+            lappend lines [format "%-14s %10s %-40s %10s" $row none "the phase stays over -180 degrees" $budget]
+            continue
+        }
         lappend lines [format "%-14s %10.2f %-40s %10s" $row $value [apply $name $item] $budget]
     }
     lappend lines [format "%-14s %10.2f %-40s %10s" iq [expr {[lindex [dict get $chosen iq] 0] * 1e6}] "[lindex [dict get $chosen iq] 1], no load (uA)" \

@@ -9,7 +9,7 @@ package require ladex::output
 namespace eval ::ladex::size {
     variable targets {
         vdd vout vref ibias iload_max cload esr_low esr_high
-        iq_max pm_min pm_mismatch_min rejection_min rejection_aim psr_1m_min psr_2m_min psr_10m_min offset_max area_max clamp_iq_max mp_gm_gds_min
+        iq_max pm_min pm_mismatch_min gm_min rejection_min rejection_aim psr_1m_min psr_2m_min psr_10m_min offset_max area_max clamp_iq_max mp_gm_gds_min
     }
     variable fixed {
         finger_width mp_length unit_width unit_length m5_length m6_width m6_length
@@ -28,7 +28,7 @@ namespace eval ::ladex::size {
     # Unit of each name given with one, every other name being a count or a ratio
     variable units {
         vdd V vout V vref V ibias A iload_max A cload F esr_low Ohm esr_high Ohm
-        iq_max A pm_min deg pm_mismatch_min deg rejection_min dB rejection_aim dB psr_1m_min dB psr_2m_min dB psr_10m_min dB offset_max V area_max um2 clamp_iq_max A
+        iq_max A pm_min deg pm_mismatch_min deg gm_min dB rejection_min dB rejection_aim dB psr_1m_min dB psr_2m_min dB psr_10m_min dB offset_max V area_max um2 clamp_iq_max A
         finger_width um mp_length um unit_width um unit_length um m5_length um m6_width um m6_length um
         clamp_width um clamp_length um switch_length um vg_headroom V
     }

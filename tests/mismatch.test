@@ -63,7 +63,7 @@ proc marginWith {set name count} {
     lassign [builtDesign] design sizing
     set design [dict replace $design $name $count]
     set pm [lindex [::ladex::mismatch::margin $design $sizing [file join $::built gmid] $set 0 \
-        [dict get $design esr_low] {} {}] 0]
+        [dict get $design esr_low] {} [builtWiring]] 0]
     puts [format "  %s %d: %.3f degrees" $name $count $pm]
     return $pm
 }
@@ -114,7 +114,7 @@ test mismatch-1.2 "the mirrors left out move the predicted sigma at ff_m40 and s
     set status [catch {
         foreach set {ff_m40 ss_m40} {
             dict set results $set [::ladex::mismatch::pmSigma $design $sizing [file join $::built gmid] $set 0 \
-                [dict get $design esr_low] [measuredSpreads]]
+                [dict get $design esr_low] [measuredSpreads] [builtWiring]]
         }
     } message]
     set ::ladex::mismatch::mirrors $kept

@@ -94,6 +94,22 @@ proc upToDate {target prerequisite} {
     return [expr {[file exists $target] && [file mtime $target] >= [file mtime $prerequisite]}]
 }
 
+# Give line edits that set keys of the built sizing to new values
+# Read each key's present line, so that the cases hold for any chosen design.
+proc sizingEdits {args} {
+    set channel [open [file join $::built ldo sizing.tcl]]
+    set text [read $channel]
+    close $channel
+    set edits {}
+    foreach {key value} $args {
+        if {![regexp -line "^set [string map {( \\( ) \\)} $key] .*$" $text line]} {
+            error "the built sizing has no line for $key"
+        }
+        lappend edits "$line\n" "set $key $value\n"
+    }
+    return $edits
+}
+
 # Run ladex netlist on a sizing with some lines changed
 # Start from the built outputs, old, and give the outcome: the status, whether
 # standard error names the key and the file, what changed, and whether make
@@ -112,32 +128,32 @@ proc netlistCase {name edits key} {
 }
 
 test steps-1.1 "a sizing with k garbled is refused with the key and file named, and the old netlists stay" -body {
-    netlistCase garbled {"set design(k) 30\n" "set design(k) abc\n"} "design(k)"
+    netlistCase garbled [sizingEdits design(k) abc] "design(k)"
 } -result {1 1 {} 0}
 
 test steps-1.2 "a sizing with MP of -270 fingers is refused with the key and file named, and the old netlists stay" -body {
-    netlistCase negative {"set design(mp_fingers) 300\n" "set design(mp_fingers) -270\n"} "design(mp_fingers)"
+    netlistCase negative [sizingEdits design(mp_fingers) -270] "design(mp_fingers)"
 } -result {1 1 {} 0}
 
 test steps-1.3 "a sizing with M5 of 2.5 fingers is refused with the key and file named" -body {
-    netlistCase fraction {"set sizing(second,m5_fingers) 15\n" "set sizing(second,m5_fingers) 2.5\n"} "sizing(second,m5_fingers)"
+    netlistCase fraction [sizingEdits sizing(second,m5_fingers) 2.5] "sizing(second,m5_fingers)"
 } -result {1 1 {} 0}
 
 test steps-1.4 "a sizing with a length of zero is refused with the key and file named" -body {
-    netlistCase length {"set design(mp_length) 0.2\n" "set design(mp_length) 0\n"} "design(mp_length)"
+    netlistCase length [sizingEdits design(mp_length) 0] "design(mp_length)"
 } -result {1 1 {} 0}
 
 test steps-1.5 "a sizing with the supply garbled is refused with the key and file named" -body {
-    netlistCase supply {"set design(vdd) 1.2\n" "set design(vdd) 1.2V\n"} "design(vdd)"
+    netlistCase supply [sizingEdits design(vdd) 1.2V] "design(vdd)"
 } -result {1 1 {} 0}
 
 test steps-1.6 "a sizing with no minimum-load units is taken" -body {
-    lassign [netlistCase noload {"set design(minload_units) 8\n" "set design(minload_units) 0\n"} ""] status named changed fresh
+    lassign [netlistCase noload [sizingEdits design(minload_units) 0] ""] status named changed fresh
     list $status [llength $changed] $fresh
 } -result {0 3 1}
 
 test steps-1.7 "a sizing with -2 minimum-load units is refused with the key and file named" -body {
-    netlistCase minload {"set design(minload_units) 8\n" "set design(minload_units) -2\n"} "design(minload_units)"
+    netlistCase minload [sizingEdits design(minload_units) -2] "design(minload_units)"
 } -result {1 1 {} 0}
 
 test steps-1.8 "the built sizing replaces all three outputs and leaves no other file" -body {
