@@ -6,7 +6,7 @@ Sizing notes
 Running the sizing
 ------------------
 
-You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``, with ``PDK=ihp-sg13g2`` set. The command reads the design file, opens the tables of every finger width the design uses at every corner set, so that a table cut short stops it at once, then measures one rppd unit and one cap_cmim unit in ngspice at each corner set, measures the spread of the units under the kit's mismatch models, searches, and writes ``build/ldo/sizing.tcl`` and ``build/ldo/sizing_report.txt``. It prints the number of candidates it tried and the time the search took. ``ladex netlist`` then writes the netlists and ``build/ldo/layout.tcl`` from the sizing.
+You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``, with ``PDK=ihp-sg13g2`` set. The command reads the design file, opens the tables of every finger width the design uses at every corner set, so that a table cut short stops it at once, then measures one rppd unit and one cap_cmim unit in ngspice at each corner set, measures the spread of the units under the kit's mismatch models, searches, and writes ``build/ldo/sizing.tcl``, ``build/ldo/sizing_report.txt`` and the chosen design's wiring estimate ``build/ldo/wiring.tcl``. It prints the number of candidates it considered and the time the search took. ``ladex netlist`` then writes the netlists and ``build/ldo/layout.tcl`` from the sizing.
 
 .. list-table:: Options
    :header-rows: 1
@@ -19,6 +19,8 @@ You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``, with 
      - ``build/gmid``
    * - ``-out FOLDER``
      - ``build/ldo``
+   * - ``-leaf FOLDER``
+     - ``layout/leaf``, the leaf cells that the floor plan and the wiring estimate read
 
 The design file
 ---------------
@@ -68,13 +70,13 @@ Each name of a quantity carries its own unit, and a count or a ratio carries non
      - ``area_max``
      - yes
    * - ``dB``
-     - ``rejection_min``, ``rejection_aim``
+     - ``rejection_min``, ``rejection_aim``, ``psr_1m_min``, ``psr_2m_min``, ``psr_10m_min``, ``gm_min``
      - no
    * - ``deg``
-     - ``pm_min``
+     - ``pm_min``, ``pm_mismatch_min``
      - no
    * - none
-     - the counts, ``mp_gm_gds_min`` and ``m7_leak_margin``
+     - the counts, ``mp_gm_gds_min``, ``m7_leak_margin`` and ``pm_sigmas``
      - no
 
 .. list-table:: Budgets
@@ -85,15 +87,27 @@ Each name of a quantity carries its own unit, and a count or a ratio carries non
    * - ``iq_max``
      - the quiescent current at no load at every corner set
    * - ``pm_min``
-     - the phase margin at every corner set, load and ESR
+     - the phase margin with the wiring at every corner set, load and ESR
+   * - ``pm_mismatch_min``
+     - the phase margin with the wiring at no load, ff_m40 and 10 mOhm, less ``pm_sigmas`` predicted sigmas under mismatch
+   * - ``gm_min``
+     - the gain margin with the wiring, where the phase first reaches -180 degrees past the crossover, at every corner set, load and ESR
    * - ``rejection_min``
      - T less G_ol at DC at ss_125 and full load, the binding rejection budget
    * - ``rejection_aim``
      - the same figure, as an aim that ranks candidates and refuses none
+   * - ``psr_1m_min``
+     - the least rejection from 1 Hz to 1 MHz at full load, every corner set and ESR
+   * - ``psr_2m_min``
+     - the rejection at 2 MHz at full load, every corner set and ESR
+   * - ``psr_10m_min``
+     - the rejection at 10 MHz at no load and full load, every corner set and ESR
    * - ``offset_max``
      - the sigma of VOUT from mismatch at tt_27
    * - ``area_max``
-     - the estimated area
+     - the outline of the floor plan
+
+The budgets on the rejection hold the rows psr_1m and psr_10m and the stretch rows at 2 and 10 MHz with 2 dB to spare, so that a design bought for more rejection at DC does not give up the rejection above 1 MHz.
    * - ``clamp_iq_max``
      - the bias-loss clamp's current with the bias present
 
@@ -102,45 +116,77 @@ Each name of a quantity carries its own unit, and a count or a ratio carries non
 The search
 ----------
 
-The search varies nine counts, one at a time, in this order.
+The search varies ten counts.
 
 .. list-table::
    :header-rows: 1
 
    * - name
      - what it sets
+   * - ``mp_fingers``
+     - MP
    * - ``m8_fingers``
      - M8, so N with MP
    * - ``k``
      - M7 over M6
+   * - ``bleed2_units``
+     - Ibleed2
+   * - ``bleed1_units``
+     - Ibleed1
    * - ``pair_units``
      - the units of each of M1, M2, M3 and M4
    * - ``tail_units``
      - the tail current M0
-   * - ``bleed2_units``
-     - Ibleed2
    * - ``minload_units``
      - a minimum-load bleed at VOUT, mirror units from IBIAS
-   * - ``mp_fingers``
-     - MP
    * - ``divider_scale``
      - R1 and R2 units, in the smallest whole ratio that sets VOUT from VREF
    * - ``cz_units``
      - CZ
 
-The design file gives each name's range. The search starts in the middle of every range and tries each value of each name in order, keeping a value whenever its candidate comes before the best so far. It goes through the order twice, or stops once a whole pass moves nothing, and it never evaluates a candidate twice. M5 is not searched, because a rule sets it from the other devices (see the steps below).
+The design file gives each count a range wide enough that a bound of the circuit, not the range, stops the search. MP's range runs one step past the 300-finger limit, so that the limit itself refuses 330 fingers. The search starts in the middle of every range. In each pass it tries each value of each count alone, then each pair of counts that trade against each other (K with Ibleed2, the pair with the tail and with CZ, MP with M8, the minimum load with Ibleed1, K with CZ and with M8, the tail with Ibleed1) over both their values, and keeps any candidate that comes before the best so far. It runs two passes, or stops once a whole pass moves nothing, and it never evaluates a candidate twice. M5 is not searched, because a rule sets it from the other devices (see the steps below).
 
-Each candidate is first sized by the steps below, which refuse it if it breaks a rule. The tool then predicts, with the extended form, T less G_ol at DC at ss_125 and full load, and the phase margin at no load at ff_m40 and ss_m40 at both ESR values, where the pole at vg lies lowest. It adds the quiescent current at every corner set, the sigma of VOUT and the estimated area.
+Each candidate climbs a ladder of bounds, the cheapest first, and stops at the first that refuses it. The report counts the refusals of each bound.
+
+.. list-table:: The ladder of bounds
+   :header-rows: 1
+
+   * - bound
+     - what it holds
+   * - ``finger_limit``, ``mirror``, ``divider``
+     - the 300-finger limit, M8's place on the centre line of the pass array and VREF over VOUT in whole units
+   * - ``pass_device``, ``mp_off``, ``m7_off``
+     - MP's VSG and gm/gds at ss_125, MP's off current against the minimum load and M7's off current against Ibleed2, each kept by the counts it reads
+   * - ``iq_floor``
+     - the bias branches at 0.8 of their set current with the divider at its least resistance, against ``iq_max``
+   * - ``area``
+     - the floor plan's outline, first with M5 of one finger, then with M5 as sized
+   * - ``operating``
+     - the operating point at ss_125 and full load, which sizes M5
+   * - ``rejection_min``, ``psr_1m``, ``psr_2m``, ``psr_10m``
+     - T less G_ol at DC at ss_125 and full load, then the rejection at 316 kHz, 1, 2 and 10 MHz there at both ESR values
+   * - ``rank``
+     - a candidate that cannot come before the best so far, dropped before the costly steps
+   * - ``offset``, ``clamp``, ``iq``
+     - the sigma of VOUT, the clamp, and the quiescent current at ff_m40, ss_m40 and tt_27
+   * - ``pm``, ``gm``
+     - the phase and gain margins with the candidate's own wiring at no load at ff_m40 and ss_m40 and both ESR values
+   * - ``pm_mismatch``
+     - the margin at ff_m40, no load and 10 mOhm less three predicted sigmas
+
+The margin is screened with the wiring of the best candidate so far, which the search estimates once in each move, and a candidate is refused on that screen only 5 degrees under ``pm_min``, since another floor plan's wiring moves the margin by a few degrees. A candidate that passes and could come first has its own wiring estimated and its margin found again before the sigma. The sigma under mismatch (see the prediction notes) solves the loop once for every mirror, so the search predicts it only for such a candidate.
 
 Candidates are ranked in this order.
 
-1. A candidate that meets every budget comes before one that misses, and among those that miss, the one nearer its budgets comes first.
+1. A candidate scored in full comes first, then one dropped by rank, then one that a bound refused. Among refused candidates, the one that climbed further comes first, then the one nearer its budget.
 2. More rejection, counted only up to the aim.
 3. More phase margin at the least of the screened items.
 4. Less quiescent current.
 5. Less area.
 
-Rejections within 0.1 dB, margins within 0.5 degrees, currents within 0.2 uA and areas within 200 um2 count as equal, so that a small difference of one figure does not hide a real one of the next. The tool then checks the best candidates in turn at every corner set, load and ESR, and keeps the first two that hold everywhere as the chosen design and the runner-up. When no candidate meets a budget, the command stops and names the budget, its item and the best figure any candidate reached. Missing the aim never stops it.
+Rejections within 0.1 dB, margins within 0.5 degrees, currents within 0.2 uA and areas within 200 um2 count as equal, so that a small difference of one figure does not hide a real one of the next. The tool then checks the best candidates in turn with their own wiring, first the quiescent current at every corner set, then the margin at every corner set, load and ESR, then the rejection rows, and keeps the first two that hold everywhere as the chosen design and the runner-up. It also predicts the rejection at full load with VDD at 1.14 V and 125 C at ss and ff, which the report prints without a budget. When no candidate meets a budget, the command stops and names the budget, its item and the best figure any candidate reached. Missing the aim never stops it.
+
+For every count, the report names what stops the chosen value one step further either way: a bound, a worse rank on a named figure, or the end of the range, in which case the tool evaluates the step past the range as well and names what would stop it there.
 
 The steps of one candidate
 --------------------------
@@ -197,12 +243,12 @@ For the chosen design the prediction is 1.62 mV. The 30 mismatch samples of the 
 Area
 ----
 
-The estimate counts the drawn leaf cells at their areas from the sign-off run: 17.4 um2 for a pass finger, 24.8 um2 for each device of a mirror pair with its share of the dummies, 449.4 um2 for a cmim unit and 43.6 um2 for an rppd unit. M5, M6, M7, the switches and the clamp's pull-down count as 6 um2 a finger, although their leaf cells are drawn now. The sum is multiplied by 1.5 for the wiring between the cells. For the chosen design the sizing report gives 20,704 um2, while ``make layout`` draws an outline of 38,111 um2 (the layout guide), so the search sees room that the floor plan does not have. The design review lists this as finding 28, and ``signoff/pending`` holds it under ``ladex:size``.
+The area bound is the outline that the floor plan computes, the same plan that ``ladex layout`` tiles, measured without drawing the pass array's fingers or the routes, which lie inside it. The measure takes about 2 ms. Test layout-3.1 of ``make test`` holds the drawn outline of ``ldo_core`` in its GDS equal to this measure and within ``area_max``.
 
 The chosen design
 -----------------
 
-The figures below come from ``make size`` of this landing, in ``build/ldo/sizing_report.txt``.
+The figures below come from ``make size`` on commit 63add6e, in ``build/ldo/sizing_report.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -210,47 +256,52 @@ The figures below come from ``make size`` of this landing, in ``build/ldo/sizing
    * - name
      - chosen
      - runner-up
+   * - mp_fingers
+     - 240
+     - 240
    * - m8_fingers, so N
-     - 6, N = 50
-     - 6
+     - 10, N = 24
+     - 10
    * - k
      - 30
-     - 30
+     - 25
+   * - bleed2_units
+     - 2
+     - 12
+   * - bleed1_units
+     - 8
+     - 8
    * - pair_units
-     - 16
-     - 16
+     - 12
+     - 12
    * - tail_units
      - 8
      - 8
-   * - bleed2_units
-     - 2
-     - 2
    * - minload_units
-     - 8
-     - 8
-   * - mp_fingers
-     - 300
-     - 300
+     - 2
+     - 2
    * - divider_scale
-     - 2, R1 of 4 and R2 of 6 units
+     - 3, R1 of 6 and R2 of 9 units
      - 3
    * - cz_units
-     - 12
-     - 12
+     - 2
+     - 2
 
-The chosen design predicts 47.0 dB of rejection at ss_125 and full load, 56.0 degrees of least phase margin, at ff_m40, no load and 10 mOhm, and 53.2 uA of quiescent current at ff_m40. The runner-up differs only in its divider, 78 kOhm against 52 kOhm. It draws 7.3 uA less but loses 1.1 degrees of margin at no load, where the divider carries much of MP's current.
+The search considered 1,944 candidates in 85.8 s on one core, and 21 of them met every bound. The area bound refused 791, M7's off current 314, and 413 were ranked out against the best so far before their costly steps. The chosen design predicts 44.97 dB of rejection at ss_125 and full load, 69.1 degrees of least phase margin with the wiring at the screened items, 65.5 degrees less three sigmas of 1.19 degrees, a gain margin of 11.6 dB, 41.5 uA of quiescent current at ff_m40 and an outline of 27,982 um2. At every item the least phase margin is 53.3 degrees at ff_m40, 10 mA and 10 mOhm, and the least gain margin 12.2 dB at ff_m40 and no load.
+
+Every count stops at a named bound or a worse rank. K stops at 35 on M7's off current and Ibleed2 at 0 on the same bound below its range. MP stops at 270 fingers on its off current against the minimum load, M8 at 8 fingers on the gain margin, and the minimum load at 0 on MP's off current. The report also shows where the search itself falls short. A pair of 14 units ranks higher, with 45.35 dB, but an earlier best ranked it out on the screen of the margin, and a tail of 6 units and Ibleed1 of 10 units rank higher but miss at the check of every item.
 
 The rejection aim
 -----------------
 
-The search does not reach the 49 dB aim. What stops it is the phase margin at no load at ff, -40 C. Every candidate that rejects more misses the margin budget there, as the report lists. Halving M8 to two fingers (N = 150) reaches 50.3 dB but only 28 degrees, and a smaller tail reaches 48.5 dB with 31 degrees. Neither the quiescent budget, the off current against the minimum load nor the area stops the search before the margin does.
+The search does not reach the 49 dB aim. Candidates that reject more fall to the rejection at 2 MHz or near 1 MHz, to the phase margin with the wiring, or, with fewer M8 fingers, to the gain margin. ``make aim-attempts`` sizes three such designs, each with every count fixed, and the results page gives their figures.
 
-On the schematic the chosen design rejects 47.05 dB at ss, 125 C and 10 mA, against 44.25 dB for the earlier design with fixed counts, so the stretch row psr_dc_paper at 46 dB is now met (see the results).
+The model with the wiring gives less margin than the extraction, since it leaves out the ground's wire resistance, which degenerates the third stage (the results). The budgets therefore hold the design to less gain than its layout would bear. The rejection at DC falls to 44.97 dB, under the stretch row psr_dc_paper at 46 dB, where the design with fixed ranges predicted 47.0 dB. That design keeps 49.1 degrees with the wiring at ff_m40, no load and 10 mOhm, under the budget of 50 degrees, and its margin less three sigmas is under 45 degrees.
 
 The second design
 -----------------
 
-``designs/ldo_5ma.tcl`` asks for a 5 mA load and 40 uA of quiescent current. CI sizes it, writes its netlist into ``build/ldo_5ma/`` and runs ``ladex check`` on it, with the loop and psr benches on its schematic. It is not laid out. The search chose different counts: k of 20, pair_units of 12, tail_units of 4, minload_units of 6, mp_fingers of 240 and divider_scale of 3, with 39.0 uA of quiescent current. It reaches the aim, 49.3 dB.
+``designs/ldo_5ma.tcl`` asks for a 5 mA load and 40 uA of quiescent current. CI sizes it, writes its netlist into ``build/ldo_5ma/`` and predicts it. It is not laid out. With the budgets of this landing the search chose MP of 270 fingers, M8 of 6, K of 20, Ibleed2 of 2 units, Ibleed1 of 2, a pair of 14 units, a tail of 4, a minimum load of 8, a divider of 3 units a step and CZ of 8 units, with 39.9 uA of quiescent current and 48.59 dB of rejection at ss_125 and full load (``tclsh ladex/ladex size -design designs/ldo_5ma.tcl``). The table and the paragraph below are from ``make second-check`` on the design of the earlier landing (k of 20, a pair of 12 units, a tail of 4, a minimum load of 6, MP of 240 fingers and a divider of 3), which has not been run again.
 
 .. list-table:: Second design, extended form against the benches
    :header-rows: 1
@@ -310,4 +361,10 @@ Each kind of figure that the sizing reports is compared once with a second simul
      - gmid-6.1
    * - the search
      - a made-up table whose best candidate is worked out from the table
-     - search-1.1 to search-1.6
+     - search-1.1 to search-1.9
+   * - what stops each count
+     - made-up results at the edge of a range, and a design file whose best candidate lies at the top of its range
+     - search-2.1 to search-2.3, size-6.7
+   * - the outline of the floor plan
+     - the drawn outline of ldo_core in its GDS
+     - layout-3.1

@@ -285,8 +285,14 @@ proc ::ladex::predict::gainMargin {compiled cload esr previous step reading} {
             set next [expr {$log + ($next - $log) / 2.0}]
         }
         if {$lastPhase > -180.0 && $phase <= -180.0} {
-            set fraction [expr {($lastPhase + 180.0) / ($lastPhase - $phase)}]
-            return [expr {-($lastGain + $fraction * ($gain - $lastGain))}]
+            set function [list apply {{compiled cload esr reference log} {
+                set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+                set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / acos(-1)}]
+                expr {$phase - 360.0 * round(($phase - $reference) / 360.0) + 180.0}
+            }} $compiled $cload $esr $lastPhase]
+            set at [::ladex::gmid::root $function $log $next 1e-4]
+            set t [loopPoint $compiled $cload $esr [expr {10.0 ** $at}]]
+            return [expr {-20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
         }
         set previous [list $next $gain $phase]
     }

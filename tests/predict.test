@@ -54,6 +54,25 @@ test predict-1.4 "the loop gain of the made-up regulator with a load on EAIN is 
     list [decibels $t] [decibels $loop]
 } -result {{26.11 -45.0} {26.11 -45.0}}
 
+# A made-up loop of three equal poles for a hand calculation
+# Each of two inner stages gains 10 with its pole at 100 krad/s, and the
+# output stage gains 1/15 into the divider's 10 uS and 100 pF, so with
+# beta = 0.6, T = 4 / (1 + s / 100 krad/s)^3. The phase reaches -180 degrees
+# at sqrt(3) 100 krad/s, 27.57 kHz, where |T| = 4 / 8, a gain margin of
+# 6.02 dB. |T| = 1 at 1.2328 times the pole, 19.62 kHz, where the phase is
+# -152.9 degrees, a phase margin of 27.1 degrees.
+set threePoles [dict create stamps {
+    {vccs a VSS EAIN VSS 1e-4 M1} {g a VSS 1e-5 M1} {c a VSS 1e-10 M1}
+    {vccs b VSS a VSS 1e-4 M5} {g b VSS 1e-5 M5} {c b VSS 1e-10 M5}
+    {vccs VOUT VSS b VSS 6.666666666666667e-7 MP} {c VOUT VSS 1e-10 MP}
+    {g VOUT FB 2.5e-5 R} {g FB VSS 1.6666666666666667e-5 R}
+}]
+
+test predict-1.5 "the margins of a made-up loop of three equal poles against the hand values" -body {
+    set figures [::ladex::predict::margin [::ladex::predict::compile $threePoles] 0 0]
+    list [format %.3g [dict get $figures ugf_hz]] [format %.1f [dict get $figures pm_deg]] [format %.2f [dict get $figures gm_db]]
+} -result {1.96e+04 27.1 6.02}
+
 # Made-up symbols for the paper's form
 # gm1 ro = 100, the second and third stages gain 1, gmp RL = 1, beta = 0.6
 # without CZ, so Eq. (5) gives T = 60 (35.56 dB) at DC, and Eq. (4) gives no
