@@ -242,10 +242,30 @@ These findings came up while the repairs above were made, in runs of the project
      - None needed for the rows. A byte comparison of the reduced extraction must start from the same Magic extraction.
      - The comparison of the split procedures, which reduced one extraction with both versions of the code.
    * - P6
-     - The search takes any error of a candidate as its refusal, so a fault in the tool would read as "no candidate passes".
+     - The search took any error of a candidate as its refusal, so a fault in the tool would read as "no candidate passes".
      - minor
-     - The design file and the tables are now checked before the search starts, which removes the two known causes. The search itself is unchanged.
-     - Open under ``ladex:size``.
+     - The design file and the tables are checked before the search starts, and the ladder of bounds now refuses a candidate only on an error that names its bound. Any other error stops the search with its message.
+     - No test plants a tool error in the ladder.
+   * - P7
+     - The extended form with the wiring gives less phase margin than the extracted loop bench, 67.95 against 74.25 degrees at ff, -40 C, no load and 10 mOhm, and 53.53 against 67.13 at 10 mA. The capacitances agree. With every VSS resistor of the extraction set to 1 mOhm the bench gives 53.70 degrees, so the ground's wire resistance, which degenerates the third stage, is the term the model lacks.
+     - serious
+     - None yet. The search holds the design to less gain than its layout would bear, and the rejection at DC falls under the stretch row psr_dc_paper.
+     - Test wiring-3.1, listed as a miss, and ``ladex:size`` and ``stretch:psr_dc_paper`` in ``signoff/pending``.
+   * - P8
+     - A pass array of an odd number of rows ends in a gate rail of its own, and its join to the collector came within 0.18 um of the first finger's source strip at its corner (M1.b). Every earlier design had an even number of rows.
+     - serious
+     - The join of a single rail is no wider than the rail.
+     - The sign-off's DRC on the chosen design, whose array has five rows.
+   * - P9
+     - The design that the search chose on the phase margin alone kept 68 degrees but only 3.8 dB of gain margin at ff, -40 C and no load in the model, and 3.6 to 4.1 dB in the extracted pm_mismatch samples. The specification has no row on the gain margin.
+     - serious
+     - The design file budgets 10 dB of gain margin with the wiring at every screened item and at every item of the final check.
+     - Test predict-1.5 on a made-up loop of three poles.
+   * - P10
+     - The search is local and screens the margin with the wiring of the best candidate so far. A pair of 14 units ranks above the chosen design with its own wiring, 45.35 against 44.97 dB, but an earlier best ranked it out on that screen.
+     - minor
+     - None. The report names every neighbour that the screen ranked out and that ranks higher.
+     - The sizing report, What stops each count one step further.
 
 Findings of the reviews of the comparator and the DAC
 -----------------------------------------------------

@@ -88,6 +88,10 @@ Eq. (4) gives no supply gain at all at DC, because its bracket is 1 - 1 + 0 ther
 
 The loop is broken exactly as the loop bench breaks it, between FB and EAIN, and read by the same two injections. A 1 V source between the two gives the voltage reading Tv = -v(FB)/v(EAIN), and 1 A driven into FB with the two joined gives the share y that enters the gate of M1. The loop gain is (Tv (1 - y) - y) / (1 + y (Tv + 1)), which is exact for a single loop. The voltage reading alone counts the current that M1's gate draws from FB as loop gain, and it misreads the margin where that current matters, near the crossover and above it. Test predict-1.4 checks the combination against a hand calculation. The rejection is the closed loop's, and G_ol is VOUT over VDD with EAIN held at ground.
 
+**The schematic form** is the extended form without the wiring, with the devices as the schematic gives them. ``ladex check`` holds it to the goals below, since its benches run on the schematic, and prints the extended form's errors against the same benches without a goal, so that you can see what the wiring costs.
+
+The margin that the search reads from the extended form steps through the loop gain a few points a decade from 1 Hz and halves a step wherever the phase turns more than 45 degrees over it. It gives the first crossover and its phase margin, and past the crossover the gain margin, the loss where the phase first reaches -180 degrees, as the loop bench reads it. A crossover whose phase has risen above 0 degrees, which a doublet near the crossover leaves, is refused. Test predict-1.5 checks both margins on a made-up loop of three equal poles against a hand calculation.
+
 A device whose geometry no table holds is left out of the model, and ``ladex predict`` names it as it runs. The current design has none, since the tables carry the 0.15 um fingers of the clamp.
 
 Wiring of the layout
@@ -152,7 +156,7 @@ Output files
    * - column
      - meaning
    * - form
-     - paper or extended
+     - paper, schematic or extended
    * - set, load, esr
      - the corner set, the load in A and the ESR in Ohm
    * - frequency_hz
@@ -171,7 +175,7 @@ Output files
 Goals of the check
 ------------------
 
-The extended form is to stay within 2 dB of the loop gain at DC, 5 degrees of phase margin and 3 dB of the rejection at DC and at 1 MHz, at every item. ``ladex check`` names every item that misses. A miss is an open item under ``ladex:check`` in ``signoff/pending``, with its error and the term of the model that is missing. The check fails outright when a prediction or a simulation is missing or cannot be read.
+The schematic form is to stay within 2 dB of the loop gain at DC, 5 degrees of phase margin and 3 dB of the rejection at DC and at 1 MHz, at every item. ``ladex check`` names every item that misses. A miss is an open item under ``ladex:check`` in ``signoff/pending``, with its error and the term of the model that is missing. The check fails outright when a prediction or a simulation is missing or cannot be read.
 
 Errors of the current design
 ----------------------------
@@ -253,6 +257,44 @@ You compare the model with ngspice at such an item with ``make second-null``, wh
 
 ``make second-null`` gives these gains at 0.01 Hz.
 
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - G_ol
+     - rejection
+   * - extended form
+     - +0.1019 V/V (-19.84 dB)
+     - 88.30 dB
+   * - extended form with ngspice's gm, gds and gmb
+     - +0.0639 V/V (-23.89 dB)
+     - 92.44 dB
+   * - ngspice
+     - +0.0640 V/V (-23.88 dB)
+     - 92.44 dB
+
+No term is missing from the model. Its operating point lies within 1.1 mV of ngspice's at every node, and with ngspice's own gm, gds and gmb in place of the tables' values it gives ngspice's G_ol within 0.1%. The resistors at -40 C and the capacitances therefore play no part in the miss, and outside the input pair no device value moves G_ol by more than 0.02 V/V when it takes ngspice's value.
+
+The miss comes from the input pair. G_ol moves by +93 V/V per unit change of ln gm of M1 and by -93 V/V for M2, and by -106 V/V and +106 V/V for their gds. At this item G_ol is set by how much the two halves differ, and they differ because their drains sit 13 mV apart, x3 at 0.7496 V and v1 at 0.7626 V in ngspice. The tables read both halves about 1% low, M1's gm by 1.19% and M2's by 1.15%, M1's gds by 1.04% and M2's by 0.97%. The six values of M1 and M2 together move G_ol by -0.046 V/V when they take ngspice's values, a little more than the 0.038 V/V by which the model exceeds ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - G_ol at 950 uA
+     - G_ol at 1 mA
+     - null
+   * - extended form
+     - -0.0317 V/V
+     - +0.1019 V/V
+     - 961.9 uA
+   * - ngspice
+     - -0.0605 V/V
+     - +0.0640 V/V
+     - 974.3 uA
+
+The model places the null 12 uA low, 1.3% of the load, and the 1 mA item lies only 26 uA above ngspice's null. Within 3 dB there, the model's G_ol would have to lie between 0.045 and 0.090 V/V, within -0.019 and +0.026 V/V of ngspice's. Since each 1% of difference between the halves moves G_ol by about 1 V/V, the tables would have to hold that difference to about 0.02%. Read by linear interpolation in 20 mV steps of VGS and 50 mV steps of VDS, they hold it to 0.04% in gm and 0.07% in gds here, so the goal cannot be met this close to a null. Elsewhere an absolute error of this size is small in dB. At tt_27 and 1 mA the first design has G_ol of -6.167 V/V in ngspice, and the extended form misses it by 0.096 V/V and the rejection by 0.02 dB (``tclsh ladex/ladex null -sizing build/ldo/sizing.tcl -set tt_27 -load 1e-3``). ``ladex check`` keeps the 3 dB goal at every item, and the miss stays open under ``ladex:check``.
+
 Phase margin under mismatch
 ---------------------------
 
@@ -282,23 +324,6 @@ The bias diode MB feeds the tail, the minimum load and the reference branch, so 
 
 .. list-table::
    :header-rows: 1
-
-   * - source
-     - G_ol
-     - rejection
-   * - extended form
-     - +0.1019 V/V (-19.84 dB)
-     - 88.30 dB
-   * - extended form with ngspice's gm, gds and gmb
-     - +0.0639 V/V (-23.89 dB)
-     - 92.44 dB
-   * - ngspice
-     - +0.0640 V/V (-23.88 dB)
-     - 92.44 dB
-
-No term is missing from the model. Its operating point lies within 1.1 mV of ngspice's at every node, and with ngspice's own gm, gds and gmb in place of the tables' values it gives ngspice's G_ol within 0.1%. The resistors at -40 C and the capacitances therefore play no part in the miss, and outside the input pair no device value moves G_ol by more than 0.02 V/V when it takes ngspice's value.
-
-The miss comes from the input pair. G_ol moves by +93 V/V per unit change of ln gm of M1 and by -93 V/V for M2, and by -106 V/V and +106 V/V for their gds. At this item G_ol is set by how much the two halves differ, and they differ because their drains sit 13 mV apart, x3 at 0.7496 V and v1 at 0.7626 V in ngspice. The tables read both halves about 1% low, M1's gm by 1.19% and M2's by 1.15%, M1's gds by 1.04% and M2's by 0.97%. The six values of M1 and M2 together move G_ol by -0.046 V/V when they take ngspice's values, a little more than the 0.038 V/V by which the model exceeds ngspice.
 
    * - mirror
      - devices
@@ -355,21 +380,6 @@ The table compares the prediction with the samples of pm_mismatch from the CI si
 
 .. list-table::
    :header-rows: 1
-
-   * - source
-     - G_ol at 950 uA
-     - G_ol at 1 mA
-     - null
-   * - extended form
-     - -0.0317 V/V
-     - +0.1019 V/V
-     - 961.9 uA
-   * - ngspice
-     - -0.0605 V/V
-     - +0.0640 V/V
-     - 974.3 uA
-
-The model places the null 12 uA low, 1.3% of the load, and the 1 mA item lies only 26 uA above ngspice's null. Within 3 dB there, the model's G_ol would have to lie between 0.045 and 0.090 V/V, within -0.019 and +0.026 V/V of ngspice's. Since each 1% of difference between the halves moves G_ol by about 1 V/V, the tables would have to hold that difference to about 0.02%. Read by linear interpolation in 20 mV steps of VGS and 50 mV steps of VDS, they hold it to 0.04% in gm and 0.07% in gds here, so the goal cannot be met this close to a null. Elsewhere an absolute error of this size is small in dB. At tt_27 and 1 mA the first design has G_ol of -6.167 V/V in ngspice, and the extended form misses it by 0.096 V/V and the rejection by 0.02 dB (``tclsh ladex/ladex null -sizing build/ldo/sizing.tcl -set tt_27 -load 1e-3``). ``ladex check`` keeps the 3 dB goal at every item, and the miss stays open under ``ladex:check``.
 
    * - corner
      - predicted sigma

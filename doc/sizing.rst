@@ -21,6 +21,8 @@ You run ``make size``, or ``tclsh ladex/ladex size`` after ``ladex gmid``, with 
      - ``build/ldo``
    * - ``-leaf FOLDER``
      - ``layout/leaf``, the leaf cells that the floor plan and the wiring estimate read
+   * - ``-candidate COUNTS``
+     - none. With a list of searched counts and their values, the command scores that one candidate through every bound, prints how far it came and writes nothing. Counts it leaves out take the middle of their ranges
 
 The design file
 ---------------
@@ -175,6 +177,8 @@ Each candidate climbs a ladder of bounds, the cheapest first, and stops at the f
      - the margin at ff_m40, no load and 10 mOhm less three predicted sigmas
 
 The margin is screened with the wiring of the best candidate so far, which the search estimates once in each move, and a candidate is refused on that screen only 5 degrees under ``pm_min``, since another floor plan's wiring moves the margin by a few degrees. A candidate that passes and could come first has its own wiring estimated and its margin found again before the sigma. The sigma under mismatch (see the prediction notes) solves the loop once for every mirror, so the search predicts it only for such a candidate.
+
+The search is slower than its aim of 10 seconds. On commit 63add6e it considered 1,944 candidates in 85.8 s on one core, 44 ms a candidate on average, and most of that time goes to the operating points, the models and the wiring estimates of the few hundred candidates that climb past the rejection. One candidate scored alone, with ``tclsh ladex/ladex size -candidate COUNTS``, takes a median of 11.8 s of wall time as a whole process, which includes the passive and spread runs in ngspice and the first wiring estimate's reading of the leaf cells. The loop and psr benches at ss, 125 C, 10 mA and 10 mOhm on the extraction, with ``signoff sim signoff/ldo.toml loop psr --corner ss --at temp=125 --at iload=10m --at esr=10m --samples 0 -j 1``, take a median of 14.8 s. The ratio of the two is 0.80, from three timed runs of each in turn after a warm-up, pinned to one core. ``signoff/pending`` holds the search's time under ``ladex:size``.
 
 Candidates are ranked in this order.
 

@@ -67,6 +67,7 @@ CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the tim
 | `make second` | sizes, netlists and predicts the 5 mA design of `designs/ldo_5ma.tcl` into `build/ldo_5ma/` |
 | `make second-check` | compares the 5 mA design's prediction with the loop and psr benches, outside CI |
 | `make second-null` | compares G_ol of the 5 mA design's extended form with ngspice's at ss_m40 and 1 mA, next to its null, and writes `build/ldo_5ma/null.txt` with `ladex null`, outside CI |
+| `make aim-attempts` | sizes each design of `designs/aim/`, each with every count fixed at a design that reaches the rejection aim, and prints the bound that refuses it with the rejection it reaches, outside CI |
 | `make fault-attempts` | sizes, lays out and extracts each design of `designs/attempts/` in `build/attempts/NAME/clean`, plants the diode_half fault in `build/attempts/NAME/fault` and prints psr_1m and psr_10m of both, with pm of the clean copy, outside CI. Remove `build/attempts/` before `make signoff`, since signoff copies the whole build folder for every fault entry |
 | `make datasheet-runs` | runs the full forms of the transient benches at tt, and the short start-up at ss and 125 C, on the schematic into `build/datasheet/`, outside CI |
 | `make plots` | draws the full forms into `doc/*.png` with `doc/plot_benches.py`, which needs a Python with matplotlib (`PLOT_PYTHON`) |
