@@ -9,7 +9,7 @@ The floor plan
 .. image:: ldo_core.png
    :alt: ldo_core as tiled from the sizing of designs/ldo.tcl
 
-From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the pass array with M8 at its centre, the rows of the amplifier, the divider and the block of the zero capacitor. The signal nets run on Metal5 spines at the left edge, and each row has a channel of Metal4 tracks above it. The picture and the table come from ``make layout`` and ``make picture`` on the design that ``ladex size`` chose from ``designs/ldo.tcl`` (MP of 300 fingers, M8 of 6, K of 30, a pair of 16 units).
+From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the pass array with M8 at its centre, the rows of the amplifier, the divider and the block of the zero capacitor. The signal nets run on Metal5 spines at the left edge, and each row has a channel of Metal4 tracks above it. The picture and the table come from ``make layout`` and ``make picture`` on the build of commit 63add6e, with the design that ``ladex size`` chose from ``designs/ldo.tcl`` (MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, CZ of 2 units).
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -18,37 +18,37 @@ From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the p
      - contents
      - area
    * - pass array
-     - 306 pass fingers in 6 rows of 51, M8 split three and three over the two middle rows
-     - 5324 um2
+     - 250 pass fingers in 5 rows of 50, M8's 10 fingers at the centre of the middle row
+     - 4350 um2
    * - pair
-     - 16 mirror_pair_n, M1 and M2 in each, in three rows
-     - 745 um2
-   * - bias_n
-     - 12 mirror_pair_n for MB, M0, Ibleed1, the reference and the minimum load
+     - 12 mirror_pair_n, M1 and M2 in each, in two rows
      - 559 um2
+   * - bias_n
+     - 11 mirror_pair_n for MB, M0, Ibleed1, the reference and the minimum load, in two rows
+     - 512 um2
    * - third
-     - 31 third_finger (M6 in the middle of the M7 fingers), two short_nmos and the clamp_stack
+     - 31 third_finger (M6 in the middle of the M7 fingers), two short_nmos and the clamp_stack, in three rows
      - 168 um2
    * - load
-     - 16 mirror_pair_p, M3 and M4 in each, in three rows
-     - 793 um2
+     - 12 mirror_pair_p, M3 and M4 in each, in two rows
+     - 594 um2
    * - bias_p
      - 3 mirror_pair_p for the pb reference, Ibleed2 and the clamp's pull-up
      - 149 um2
    * - second
-     - 18 short_pmos, M5 and the clamp's three switches
-     - 140 um2
+     - 27 short_pmos, M5 and the clamp's three switches, in two rows
+     - 210 um2
    * - divider
-     - 10 rppd_unit, R1 and R2 interleaved in one row
-     - 422 um2
+     - 15 rppd_unit, R1 and R2 interleaved in one row
+     - 633 um2
    * - zero capacitor
-     - 12 cmim_unit in three rows of four
-     - 5393 um2
+     - 2 cmim_unit in one row
+     - 899 um2
    * - ldo_core
-     - the outline, 112.6 um by 338.5 um
-     - 38111 um2
+     - the outline, 104.3 um by 268.3 um
+     - 27982 um2
 
-The outline is 95% of the 0.04 mm2 that the specification allows. The pass array takes 14% of it and the zero capacitor another 14%. Most of the rest is the channels, the wide wiring of the ground and the space right of the shorter rows.
+The outline is 70% of the 0.04 mm2 that the specification allows. The pass array takes 16% of it and the zero capacitor 3%. Most of the rest is the channels, the wide wiring of the ground and the space right of the shorter rows. An array of an odd number of rows ends in a gate rail of its own, whose join to the collector is drawn no wider than the rail, since a wider join comes within 0.18 um of the first finger's source strip.
 
 Building the layout
 -------------------
