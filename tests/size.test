@@ -12,7 +12,7 @@ proc designVariant {name edits} {
     set text [read $channel]
     close $channel
     append text "\n# Fixed for the test\n"
-    foreach {key value} {m8_fingers 10 k 40 pair_units 12 tail_units 8 bleed1_units 8 bleed2_units 4 minload_units 2
+    foreach {key value} {m8_fingers 10 k 30 pair_units 12 tail_units 8 bleed1_units 8 bleed2_units 2 minload_units 2
             mp_fingers 240 divider_scale 3 cz_units 2} {
         append text "choice $key $value\n"
     }
@@ -118,7 +118,7 @@ test size-6.2 "a fixed design with a 78 kOhm divider and no minimum load is refu
 } -match glob -result "1 {*refused (row vout_high): MP's off current at ff, 125 C is 5.48 uA*}"
 
 test size-6.3 "a fixed design with a 60 um M7 of 2 um fingers is refused for its leakage" -body {
-    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n" "choice k 40\n" "choice k 30\n"}]
+    set design [designVariant leaky_m7 {"choice m6_width 0.75 um\n" "choice m6_width 2 um\n"}]
     ladexRun size -design $design -out [makeDirectory leaky_out]
 } -match glob -result "1 {*refused (row vout_high): M7 leaks*}"
 
@@ -165,19 +165,19 @@ test size-7.3 "a design file without a target fails" -body {
 } -match glob -result "1 {*gives no value for 'pm_min'}"
 
 test size-7.4 "a design file with a word for a number fails" -body {
-    ladexRun size -design [designVariant word {"choice k 40\n" "choice k forty\n"}]
-} -match glob -result "1 {*choice k is 'forty', not a number}"
+    ladexRun size -design [designVariant word {"choice k 30\n" "choice k thirty\n"}]
+} -match glob -result "1 {*choice k is 'thirty', not a number}"
 
 test size-7.5 "a design file with a fraction for a count fails" -body {
     ladexRun size -design [designVariant fraction {"choice m8_fingers 10\n" "choice m8_fingers 6.5\n"}]
 } -match glob -result "1 {*choice m8_fingers is '6.5', not a whole number}"
 
 test size-7.6 "a design file that gives a name twice fails" -body {
-    ladexRun size -design [designVariant twice {"choice k 40\n" "choice k 40\nchoice k 24\n"}]
+    ladexRun size -design [designVariant twice {"choice k 30\n" "choice k 30\nchoice k 24\n"}]
 } -match glob -result "1 {*choice k is given twice}"
 
 test size-7.7 "a design file with an unknown name fails" -body {
-    ladexRun size -design [designVariant unknown {"choice k 40\n" "choice k 40\nchoice m9_fingers 4\n"}]
+    ladexRun size -design [designVariant unknown {"choice k 30\n" "choice k 30\nchoice m9_fingers 4\n"}]
 } -match glob -result "1 {*unknown choice 'm9_fingers'}"
 
 test size-7.8 "a design file that fixes a device outside its range fails" -body {
@@ -228,7 +228,7 @@ foreach {old new message} {
 }
 
 test size-9.20 "a count given with a unit is refused" -body {
-    designRead count_unit {"choice k 20\n" "choice k 20 um\n"}
+    designRead count_unit {"choice k 30\n" "choice k 30 um\n"}
 } -match glob -result {1 {DESIGN line *: choice k is a count or a ratio and takes no unit, not 'um'}}
 
 test size-9.21 "a current of 1e-15 A, just above zero, is read" -body {
