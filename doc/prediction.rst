@@ -109,39 +109,51 @@ The shapes inside the leaf cells count as well. Each cell of a row has a model o
 
 The kit's device models lengthen each gate overlap by 9 nm in the nMOS and 8.85 nm in the pMOS while ``pre_layout`` is 1, their default, as an allowance for the wiring, and the extracted netlist sets it to 0. Once the wiring is in the model, each MOS therefore drops that overlap, about 0.14 to 0.16 fF per um of width on each side, read from the kit's parameters at the corner. The wiring of the nets between the divider's units is left out, since the model merges those units, and ``ladex predict`` names those nets.
 
-The table compares the estimate of each net's capacitance to all other nets with the sum of Magic's capacitors on the same net in ``build/extracted/ldo_core.spice``. Tests wiring-2.1 to wiring-2.5 of ``make test`` print it, on the build of commit a16eed4.
+The table compares the estimate of each net's capacitance to all other nets with the sum of Magic's capacitors on the same net in ``build/extracted/ldo_core.spice``. Tests wiring-2.1 to wiring-2.5 of ``make test`` print it. The first figures are from the build of commit a16eed4, the design with MP of 300 fingers, and the second from the build of commit 63add6e, the design that the search chose with the wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - estimate
-     - Magic
-     - difference
+     - estimate, a16eed4
+     - Magic, a16eed4
+     - estimate, 63add6e
+     - Magic, 63add6e
+     - difference, 63add6e
    * - v1
      - 234.4 fF
      - 226.8 fF
-     - +3.4%
+     - 207.7 fF
+     - 201.4 fF
+     - +3.1%
    * - x3
      - 217.6 fF
      - 215.2 fF
-     - +1.1%
+     - 163.7 fF
+     - 162.1 fF
+     - +1.0%
    * - n2
      - 149.1 fF
      - 145.4 fF
-     - +2.5%
+     - 186.0 fF
+     - 180.6 fF
+     - +3.0%
    * - vg
      - 346.9 fF
      - 370.4 fF
-     - -6.3%
+     - 322.2 fF
+     - 342.2 fF
+     - -5.8%
    * - FB
      - 46.9 fF
      - 45.5 fF
-     - +3.0%
+     - 20.6 fF
+     - 19.4 fF
+     - +6.3%
 
-Test wiring-3.1 predicts the phase margin at ff_m40, no load and 10 mOhm with the wiring, 49.1 degrees, against 52.70 degrees of the extracted loop bench in the sign-off values. It misses its 2 degrees and is listed in ``tests/misses.txt``. The estimate is not what is missing. The loop bench on the reduced extraction with its VSS resistors set to 0.1 mOhm gives 49.03 degrees (``signoff sim signoff/ldo.toml loop --schematic -D netlists=FOLDER --corner ff --at temp=-40 --at iload=0 --at esr=10m --samples 0``, with FOLDER holding that edited copy as ``ldo_core.spice``), so the ground network's resistance adds the 3.6 degrees that the model does not hold. The same command on a copy that keeps the resistors but holds the estimate between the nets in place of Magic's capacitors gives 52.66 degrees.
+Test wiring-3.1 predicts the phase margin at ff_m40, no load and 10 mOhm with the wiring and compares it with the extracted loop bench in the sign-off values. On the build of commit a16eed4 it gave 49.1 degrees against 52.70, and on that of commit 63add6e 69.10 against 72.27. It misses its 2 degrees and is listed in ``tests/misses.txt``. At 10 mA the gap is larger, 53.3 against 65.14 degrees on the later build. The estimate is not what is missing, since it holds Magic's capacitances closely. Magic links some pieces of VSS only through the well, by resistances of 1e11 to 3e13 Ohm, and the loop bench on the reduced extraction with those links set to 1 mOhm gives the model's figure (the results page, The search with the wiring and the mismatch). The same bench on a copy that keeps Magic's resistors but holds the estimate between the nets in place of Magic's capacitors gave 52.66 degrees on the earlier build, the extraction's figure. Whether the model lacks a resistance of the ground network or the extraction holds a doubtful link is open, and the search takes the model's lower figure.
 
-``ladex check`` still runs its benches on the schematic, so its errors of the extended form now include the wiring and the devices as laid out. The errors below were taken before the wiring joined the model.
+``ladex check`` runs its benches on the schematic, so it holds the schematic form to its goals and prints the extended form's errors, which include the wiring and the devices as laid out, without a goal.
 
 One estimate takes about 2 s the first time a process weighs the leaf cells, and about 0.14 s for a design whose rows it has met, on one core. A design with one changed count takes 0.16 to 0.5 s, since only the tiles that changed are weighed again. The plan alone takes about 20 ms in its wiring mode, against about 60 ms when it draws every finger.
 
@@ -320,94 +332,82 @@ The threshold spreads come from the spread run of ``ladex size``. It measures th
    * - ``spreads``
      - each mirror's sigma of the relative current error
 
-The bias diode MB feeds the tail, the minimum load and the reference branch, so those mirrors count their output units alone. The table gives the parts at ff_m40, no load and 10 mOhm for the current design.
+The bias diode MB feeds the tail, the minimum load and the reference branch, so those mirrors count their output units alone. The first table gives the parts at ff_m40, no load and 10 mOhm for the design with MP of 300 fingers on commit 81ebfc0, without the wiring, and for the design that the search chose with the wiring on commit 63add6e, with its own wiring. Test mismatch-1.1 printed both.
 
 .. list-table::
    :header-rows: 1
 
    * - mirror
      - devices
-     - units
-     - spread
-     - slope
-     - part
+     - part, MP of 300 and M8 of 6, K of 30
+     - part, MP of 240 and M8 of 10, K of 30
    * - pass
      - MP to M8
-     - 300 and 6 fingers
-     - 2.23%
-     - +36.6 degrees
      - 0.82 degrees
+     - 0.30 degrees
    * - third
      - M6 to M7
-     - 1 and 30 fingers
-     - 16.2%
-     - -16.2 degrees
      - 2.62 degrees
+     - 1.14 degrees
    * - tail
      - M0 off MB
-     - 8 units
-     - 1.59%
-     - +13.4 degrees
      - 0.21 degrees
+     - 0.19 degrees
    * - bleed2
      - MBP to MBL2
-     - 2 and 2 units
-     - 1.36%
-     - -5.5 degrees
      - 0.08 degrees
+     - 0.02 degrees
    * - reference
      - MBN off MB, which sets Ibleed2 through MBP
-     - 2 units
-     - 3.03%
-     - -5.2 degrees
      - 0.16 degrees
+     - 0.04 degrees
    * - minload
      - MBV off MB
-     - 8 units
-     - 1.48%
-     - +4.0 degrees
      - 0.06 degrees
+     - 0.03 degrees
    * - sum of squares
      -
-     -
-     -
-     -
      - 2.76 degrees
+     - 1.19 degrees
 
-The single finger of M6 makes the third-stage mirror the largest part by far. More current in M8 raises gm8 and the pole at vg, which gains margin. More current in M7 against M6 leaves M6 less, which raises the second stage's gain and lowers the pole at n2, and loses margin. Four further mirrors are left out. MB's own share is 0.09 degrees at ff_m40, a figure that moves with the step, since the tables' linear interpolation bends the margin near this point. Ibleed1 off MB gives 0.06 degrees at ff_m40 and 0.16 degrees at ss_m40, the load mirror M3 and M4 0.03 degrees, and the input pair, whose offset moves VOUT, 0.04 degrees. Test mismatch-1.2 adds all four for one call and holds the change of the sigma under 2%. It is 0.09% at ff_m40 and 0.21% at ss_m40.
+The single finger of M6 makes the third-stage mirror the largest part in both designs. More current in M8 raises gm8 and the pole at vg, which gains margin. More current in M7 against M6 leaves M6 less, which raises the second stage's gain and lowers the pole at n2, and loses margin. The later design's larger M8 and gain margin make the margin far less sensitive to either. Four further mirrors are left out: MB's own share, Ibleed1 off MB, the load mirror M3 and M4, and the input pair, whose offset moves VOUT. Test mismatch-1.2 adds all four for one call and holds the change of the sigma under 2%. On the earlier design it was 0.09% at ff_m40 and 0.21% at ss_m40. On the later design MB's own share grows to 0.36 degrees, and the four raise the sigma by 5.4% at ff_m40 and 7.1% at ss_m40, so the case is listed as a miss.
 
-The table compares the prediction with the samples of pm_mismatch from the CI sign-off run (``make signoff`` in ``.ci/run``) on a clean clone of commit a16eed4, on the extracted netlists. Test mismatch-1.1 prints it and holds the prediction at ff within 30% of the samples. The tables hold no tt at -40 C, so the prediction at tt_27 stands beside tt's samples for information only.
+The table compares the prediction with the samples of pm_mismatch from the sign-off runs on the extracted netlists, the CI run on a clean clone of commit a16eed4 for the earlier design and ``make signoff`` on the build of commit 63add6e for the later one. Test mismatch-1.1 prints it and holds the prediction at ff within 30% of the samples. The tables hold no tt at -40 C, so the prediction at tt_27 stands beside tt's samples for information only.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - predicted sigma
-     - sigma of the 30 samples
-     - least sample
-     - difference
+     - earlier design, predicted
+     - earlier design, samples
+     - later design, predicted
+     - later design, samples
+     - later design, difference
    * - ff, -40 C
-     - 2.76 degrees at ff_m40
+     - 2.76 degrees
      - 3.82 degrees
-     - 45.41 degrees
-     - -28%
+     - 1.19 degrees
+     - 0.96 degrees
+     - +24%
    * - ss, -40 C
-     - 2.74 degrees at ss_m40
+     - 2.74 degrees
      - 3.90 degrees
-     - 49.53 degrees
-     - -30%
+     - 1.11 degrees
+     - 0.88 degrees
+     - +26%
    * - tt, -40 C
-     - none, 1.67 degrees at tt_27
+     - 1.67 degrees at tt_27
      - 3.84 degrees
-     - 47.67 degrees
+     - 0.44 degrees at tt_27
+     - 0.90 degrees
      -
 
-The extended form has no wiring yet, and the samples on the extracted netlists spread much more than those on the schematic. On the schematic the nominal margin at ff, -40 C is 55.62 degrees against 55.82 predicted, and 100 samples of ``signoff sim signoff/ldo.toml loop --schematic --corner ff --samples 100 --at temp=-40 --at iload=0 --at esr=10m`` spread by 2.15 degrees, so there the prediction lies 28% high. On the extracted netlists the nominal margin falls to 52.70 degrees and the samples spread by 3.82 degrees. Tests mismatch-1.1 and mismatch-1.2 printed the predicted figures of this section on commit 81ebfc0.
+The earlier design's prediction had no wiring and lay 28% under the extracted samples, while on the schematic it lay 28% over them (2.15 degrees in 100 samples of ``signoff sim signoff/ldo.toml loop --schematic --corner ff --samples 100 --at temp=-40 --at iload=0 --at esr=10m``). With the wiring, the later design's prediction lies 24% over the extracted samples at ff. The least sample of the later design, 69.94 degrees, sits 2.3 degrees under its nominal 72.27, so the budget of three predicted sigmas holds with room.
 
 Faults predicted
 ----------------
 
-You predict a faulted design by applying its patch to a copy of the project and running ``ladex predict`` there on the project's sizing and tables. In the copy you run ``patch -p1 < tests/faults/diode_half.patch``, or ``cz_open.patch``, and then ``tclsh ladex/ladex predict -sizing SIZING -gmid TABLES -out FILE``, with SIZING the project's ``build/ldo/sizing.tcl`` and TABLES its ``build/gmid``. The patch changes the sizing reader, so the prediction sees the fault as the netlist and the layout do. The table gives the extended form from such runs at the item where each entry's row is worst without the fault, beside the same item of ``make predict``. The sign-off's fault entries simulate each fault on the faulted layout, and the sign-off results give their figures.
+You predict a faulted design by applying its patch to a copy of the project and running ``ladex predict`` there on the project's sizing and tables. In the copy you run ``patch -p1 < tests/faults/diode_half.patch``, or ``cz_open.patch``, and then ``tclsh ladex/ladex predict -sizing SIZING -gmid TABLES -out FILE``, with SIZING the project's ``build/ldo/sizing.tcl`` and TABLES its ``build/gmid``. The patch changes the sizing reader, so the prediction sees the fault as the netlist and the layout do. The table gives the extended form from such runs at the item where each entry's row is worst without the fault, beside the same item of ``make predict``, for the design with MP of 300 fingers and M8 of 6 and before the wiring joined the model. These runs were not made again for the design of commit 63add6e, whose fault entries the sign-off run simulates. The sign-off's fault entries simulate each fault on the faulted layout, and the sign-off results give their figures.
 
 .. list-table::
    :header-rows: 1
