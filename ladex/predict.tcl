@@ -161,19 +161,26 @@ proc ::ladex::predict::extendedPoint {compiled cload esr frequency} {
 # Solve the rejection alone at one frequency, with the closed-loop matrix
 # Give the closed-loop gain from VDD to VOUT as a real and imaginary pair.
 proc ::ladex::predict::psrPoint {compiled cload esr frequency} {
-    dict with compiled {}
     set omega [expr {2 * acos(-1) * $frequency}]
-    set out [dict get $index VOUT]
+    lassign [closedMatrix $compiled $cload $esr $omega] matrixRe matrixIm
+    set side [list [dict get $compiled psrG] [lmap value [dict get $compiled psrC] {expr {$omega * $value}}]]
+    set h [lindex [::ladex::linear::solve $matrixRe $matrixIm [list $side]] 0]
+    set out [dict get $compiled index VOUT]
+    return [list [lindex $h 0 $out] [lindex $h 1 $out]]
+}
+
+# Give the closed loop's matrix at one frequency, with the output capacitor and its ESR at VOUT
+proc ::ladex::predict::closedMatrix {compiled cload esr omega} {
+    set out [dict get $compiled index VOUT]
     set x [expr {$omega * $cload * $esr}]
-    set matrixRe $closedG
+    set matrixRe [dict get $compiled closedG]
     set matrixIm {}
-    foreach row $closedC {
+    foreach row [dict get $compiled closedC] {
         lappend matrixIm [lmap value $row {expr {$omega * $value}}]
     }
     lset matrixRe $out $out [expr {[lindex $matrixRe $out $out] + $omega * $cload * $x / (1 + $x * $x)}]
     lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $omega * $cload / (1 + $x * $x)}]
-    set h [lindex [::ladex::linear::solve $matrixRe $matrixIm [list [list $psrG [lmap value $psrC {expr {$omega * $value}}]]]] 0]
-    return [list [lindex $h 0 $out] [lindex $h 1 $out]]
+    return [list $matrixRe $matrixIm]
 }
 
 # Give the right-hand side of 1 A driven into FB
@@ -201,19 +208,10 @@ proc ::ladex::predict::loopGain {compiled omega voltage current} {
 
 # Solve the loop gain T alone at one frequency, with the closed-loop matrix
 proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
-    dict with compiled {}
     set omega [expr {2 * acos(-1) * $frequency}]
-    set out [dict get $index VOUT]
-    set x [expr {$omega * $cload * $esr}]
-    set matrixRe $closedG
-    set matrixIm {}
-    foreach row $closedC {
-        lappend matrixIm [lmap value $row {expr {$omega * $value}}]
-    }
-    lset matrixRe $out $out [expr {[lindex $matrixRe $out $out] + $omega * $cload * $x / (1 + $x * $x)}]
-    lset matrixIm $out $out [expr {[lindex $matrixIm $out $out] + $omega * $cload / (1 + $x * $x)}]
-    lassign [::ladex::linear::solve $matrixRe $matrixIm \
-        [list [list $loopG [lmap value $loopC {expr {$omega * $value}}]] [injection $index]]] voltage current
+    lassign [closedMatrix $compiled $cload $esr $omega] matrixRe matrixIm
+    set side [list [dict get $compiled loopG] [lmap value [dict get $compiled loopC] {expr {$omega * $value}}]]
+    lassign [::ladex::linear::solve $matrixRe $matrixIm [list $side [injection [dict get $compiled index]]]] voltage current
     return [loopGain $compiled $omega $voltage $current]
 }
 

@@ -429,20 +429,30 @@ proc ::ladex::search::before {a b} {
         }
         return [expr {[dict get $a score] < [dict get $b score]}]
     }
+    set keys [expr {$tierA == 1 ? {rejection} : {rejection pm iq area}}]
+    set deciding [decidingKey $a $b $keys]
+    if {$deciding eq ""} {return 0}
+    lassign $deciding key valueA valueB
+    return [expr {$key in {rejection pm} ? $valueA > $valueB : $valueA < $valueB}]
+}
+
+# Give the first key on which two candidates differ by more than its tie, with both values
+# Count the rejection only up to the aim. Give nothing when every key ties.
+proc ::ladex::search::decidingKey {a b keys} {
     variable ties
     set aim [dict get [dict get $a design] rejection_aim]
-    set keys [expr {$tierA == 1 ? {rejection high} : {rejection high pm high iq low area low}}]
-    foreach {key sense} $keys {
+    foreach key $keys {
         set valueA [lindex [dict get $a $key] 0]
         set valueB [lindex [dict get $b $key] 0]
         if {$key eq "rejection"} {
             set valueA [expr {min($valueA, $aim)}]
             set valueB [expr {min($valueB, $aim)}]
         }
-        if {abs($valueA - $valueB) <= [dict get $ties $key]} continue
-        return [expr {$sense eq "high" ? $valueA > $valueB : $valueA < $valueB}]
+        if {abs($valueA - $valueB) > [dict get $ties $key]} {
+            return [list $key $valueA $valueB]
+        }
     }
-    return 0
+    return ""
 }
 
 # Give a candidate's tier: 0 scored in full and within budget, 1 ranked out, 2 refused
@@ -813,28 +823,21 @@ proc ::ladex::search::stopReason {chosen other {where checked}} {
     if {[dict get $other bound] eq "rank" && ![dict exists $other pm]} {
         return [format "rank (a rejection of %.2f dB)" [dict get $other rejection]]
     }
-    set higher [before $other $chosen]
-    variable ties
-    set aim [dict get $chosen design rejection_aim]
-    foreach {key sense unit scale} {rejection high dB 1 pm high degrees 1 iq low uA 1e6 area low um2 1} {
-        set mine [lindex [dict get $chosen $key] 0]
-        set theirs [lindex [dict get $other $key] 0]
-        if {$key eq "rejection"} {
-            set mine [expr {min($mine, $aim)}]
-            set theirs [expr {min($theirs, $aim)}]
-        }
-        if {abs($mine - $theirs) <= [dict get $ties $key]} continue
-        set figures [format "%s %.4g %s against %.4g" $key [expr {$theirs * $scale}] $unit [expr {$mine * $scale}]]
-        if {!$higher} {
-            return "rank ($figures)"
-        }
-        switch -- $where {
-            checked {return "the check at every item, though it ranks higher ($figures)"}
-            ranked {return "nothing here, as it ranks higher ($figures); the search ranked it out against an earlier best"}
-            default {return "nothing, as it would rank higher ($figures)"}
-        }
+    set deciding [decidingKey $other $chosen {rejection pm iq area}]
+    if {$deciding eq ""} {
+        return "rank (a tie on every key)"
     }
-    return "rank (a tie on every key)"
+    lassign $deciding key theirs mine
+    lassign [dict get {rejection {dB 1} pm {degrees 1} iq {uA 1e6} area {um2 1}} $key] unit scale
+    set figures [format "%s %.4g %s against %.4g" $key [expr {$theirs * $scale}] $unit [expr {$mine * $scale}]]
+    if {![before $other $chosen]} {
+        return "rank ($figures)"
+    }
+    switch -- $where {
+        checked {return "the check at every item, though it ranks higher ($figures)"}
+        ranked {return "nothing here, as it ranks higher ($figures); the search ranked it out against an earlier best"}
+        default {return "nothing, as it would rank higher ($figures)"}
+    }
 }
 
 # Format the search's part of the report
