@@ -76,7 +76,9 @@ proc ::ladex::check::parse {text} {
         set item [list [setOf $corner [dict get $parameters temp]] \
             [format %g [dict get $parameters iload]] [format %g [dict get $parameters esr]]]
         foreach pair [split $rest ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+            # Take plain decimals only, since Tcl reads nan and inf as numbers too
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
+                    || ![regexp {^[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$} $value]} {
                 error "cannot read '[string trim $pair]' in '$line'"
             }
             dict set result $item $bench $name $value

@@ -238,4 +238,9 @@ test predict-4.10 "a margin 10 degrees low in the schematic form misses the goal
     list $status [regexp {the schematic form misses its goal at 40 items} $output]
 } -result {0 1}
 
+test predict-4.11 "a simulation figure of nan fails" -body {
+    set edit {apply {{lines} {lset lines 2 [string map {pm_deg=90.0 pm_deg=nan} [lindex $lines 2]]; set lines}}}
+    checkRun [madeUpPrediction p.tsv] [madeUpResults not_a_number.txt $edit]
+} -match glob -result "1 {*cannot read 'pm_deg=nan' in *}"
+
 cleanupTests
