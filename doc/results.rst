@@ -91,7 +91,7 @@ Every binding row holds after extraction. The nominal margin keeps 19.2 degrees 
 
 The rejection at DC fell by 2.3 dB, and the stretch row psr_dc_paper is missed by 2.04 dB. The sizing predicted 44.97 dB there, and the extraction gives 1.0 dB less. The start-up row at ss is not measured. With the bias late, VOUT rises from 8 mV at 20 us at about 36 mV a microsecond, so it reaches 0.96 V at 47.6 us and has not settled within 10 mV by the end of the 50 us window, where the earlier design settled. The smaller MP and the smaller currents of the third stage slow the output's rise. ``signoff/pending`` lists both stretch rows.
 
-The margin that the search weighs lies under the extraction's. With the wiring, the extended form gives 69.1 degrees at ff, -40 C, no load and 10 mOhm, against 72.27 in the extraction, and 53.3 degrees at 10 mA, against 65.14. Magic's capacitances are not the cause, since the estimate matches them within 6.3% on the five nets of the prediction notes and within a few percent on the pairs between them. Magic links some pieces of VSS only through the well, by resistances of 1.6e11 to 3.2e13 Ohm, 220 of them in this extraction. On the earlier design's successor with K of 40, setting those links to 1 mOhm in the reduced extraction gave 53.70 degrees at ff, -40 C and 10 mA, the model's figure, while setting them to 3 kOhm, one square of the well by the kit's extraction rules, left 69.16 degrees, the extraction's figure. Setting every other resistor of VSS to 1 mOhm changed nothing that mattered, and so did a resistance put in the model between M6, M7 or the bias branches and VSS. The runs were ``signoff sim signoff/ldo.toml loop`` at that item, with ``-D core_extracted=FILE`` naming the edited copy of ``build/reduced/ldo_core.spice``. The edited copies are not kept in the tree. Which of the two readings holds on silicon is open. The search takes the model's, which holds the design to less gain than the extraction would allow and costs the rejection at DC. ``signoff/pending`` lists this under ``ladex:size``.
+The margin that the search weighs lies under the extraction's. With the wiring, the extended form gives 69.1 degrees at ff, -40 C, no load and 10 mOhm, against 72.27 in the extraction, and 53.3 degrees at 10 mA, against 65.14. Magic's capacitances are not the cause, since the estimate matches them within 6.3% on the five nets of the prediction notes and within a few percent on the pairs between them. Magic links some pieces of VSS only through the well, by resistances of 1.6e11 to 3.2e13 Ohm, 220 of them in this extraction. On the design that the search chose before the gain margin joined its budgets (K of 40, Ibleed2 of 4 units), setting those links to 1 mOhm in the reduced extraction gave 53.70 degrees at ff, -40 C and 10 mA, the model's figure, while setting them to 3 kOhm, one square of the well by the kit's extraction rules, left 69.16 degrees, the extraction's figure. Setting the resistors of the laid-in pass array or of VOUT to a small value left about 67 degrees, and a resistance of up to 50 Ohm put in the model between VSS and M7, M6 and M7 together, M0 or the bias branches moved the model's margin by 2.7 degrees at most. The runs were ``signoff sim signoff/ldo.toml loop`` at that item, with ``-D core_extracted=FILE`` naming the edited copy of ``build/reduced/ldo_core.spice``. The edited copies are not kept in the tree. Which of the two readings holds on silicon is open. The search takes the model's, which holds the design to less gain than the extraction would allow and costs the rejection at DC. ``signoff/pending`` lists this under ``ladex:size``.
 
 Designs that reach the 49 dB aim
 --------------------------------
