@@ -192,53 +192,53 @@ The schematic form is to stay within 2 dB of the loop gain at DC, 5 degrees of p
 Errors of the current design
 ----------------------------
 
-The table gives the worst error of each figure over the 40 items, from the ``make check`` step of ``.ci/run`` on a clean clone of commit cbfec4d, on the design that ``ladex size`` chose from ``designs/ldo.tcl``. The loop bench and the extended form both read the loop gain from the two injections.
+The table gives the worst error of each figure over the 40 items, from the ``make check`` step of ``.ci/run`` on a clean clone of commit b456fd6, on the design that ``ladex size`` chose from ``designs/ldo.tcl``. The loop bench and the model both read the loop gain from the two injections.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - extended form
+     - schematic form
      - item
-     - paper's form
+     - extended form, with the wiring
      - item
    * - loop gain at DC
-     - -1.70 dB
+     - -2.29 dB, misses 2 dB
      - ff_125, no load
-     - +51.1 dB
+     - -2.29 dB
      - ff_125, no load
    * - unity-gain frequency
-     - -16.3%
-     - ff_125, no load
-     - +13600%
-     - ff_125, no load
+     - -21.9%
+     - ff_125, no load, 100 mOhm
+     - -21.9%
+     - ff_125, no load, 100 mOhm
    * - phase margin
-     - +1.02 degrees
-     - ss_125, no load
-     - -60.9 degrees
-     - ff_125, no load
+     - +0.56 degrees
+     - ff_m40, no load
+     - -15.3 degrees
+     - ss_m40, 10 mA, 100 mOhm
    * - rejection at DC
-     - +0.69 dB
+     - +2.65 dB
      - ff_125, no load
-     - +108.8 dB
+     - +2.65 dB
      - ff_125, no load
    * - rejection at 1 MHz
-     - +0.72 dB
-     - ff_125, 1 mA
-     - -33.0 dB
-     - ff_125, 100 uA
+     - +0.58 dB
+     - ss_125, no load, 100 mOhm
+     - -8.97 dB
+     - ss_m40, no load, 100 mOhm
    * - rejection at 2 MHz
-     - +0.61 dB
-     - ff_125, 1 mA
-     - -29.1 dB
-     - ff_125, 100 uA
+     - -0.65 dB
+     - ff_m40, 10 mA, 100 mOhm
+     - -7.36 dB
+     - ss_m40, 10 mA
    * - rejection at 10 MHz
-     - +0.57 dB
-     - ff_125, 1 mA
-     - -14.9 dB
-     - ss_m40, no load
+     - +0.62 dB
+     - ff_125, 100 uA, 100 mOhm
+     - +4.42 dB
+     - tt_27, no load, 100 mOhm
 
-The extended form meets its goals at every item. Its largest misses lie at ff_125 and no load, where MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most. At ss_125, 10 mA and 10 mOhm, the item of the hardest row, the extended form is within 0.05 dB of the loop gain and of the rejection at DC and 1 MHz, and within 0.34 dB at 10 MHz, while the paper's form puts the rejection at DC at 154 dB against 47.1 dB simulated.
+The schematic form meets its goals except the loop gain at DC at ff_125 and no load, where it reads 2.29 dB low at both ESR values. There MP carries only the divider and minimum-load current in deep weak inversion and M7 leaks a good part of its current, so small errors of the tables in that region move the gain most, and this design's smaller minimum load puts MP deeper there than the earlier design's, which missed by 1.70 dB. ``signoff/pending`` holds the miss under ``ladex:check``. The extended form's errors against the schematic benches are the wiring's own effect, up to 15.3 degrees of margin and 9 dB of rejection near 1 MHz, and carry no goal.
 
 The second design at the null of G_ol
 -------------------------------------
