@@ -217,17 +217,10 @@ proc ::ladex::predict::loopPoint {compiled cload esr frequency} {
 
 # Find the first crossover of the loop gain, its phase margin and its gain margin
 # Step at a few points a decade from 1 Hz, unwrapping the phase, and home in
-# on the crossing in log frequency. Halve a step while the phase moves more
-# than 45 degrees over it, since a step past a sharp pair of poles would
-# unwrap onto the wrong turn. The full sweep of ladex predict and the loop
-# bench remain the reference for a loop with several crossings.
+# on the crossing in log frequency. The full sweep of ladex predict and the
+# loop bench remain the reference for a loop with several crossings.
 proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
-    set degree [expr {180.0 / acos(-1)}]
-    set reading {{compiled cload esr log} {
-        set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
-        list [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}] [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / acos(-1)}]
-    }}
-    lassign [apply $reading $compiled $cload $esr 0.0] gain phase
+    lassign [gainPhase $compiled $cload $esr 0.0] gain phase
     if {$gain <= 0} {
         error "the loop gain is under 0 dB at 1 Hz"
     }
@@ -235,21 +228,13 @@ proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
     set step [expr {1.0 / $perDecade}]
     while {[lindex $previous 0] < 8.0 - 1e-9} {
         lassign $previous log lastGain lastPhase
-        set next [expr {min(8.0, $log + $step)}]
-        for {set depth 0} {1} {incr depth} {
-            lassign [apply $reading $compiled $cload $esr $next] gain phase
-            set phase [expr {$phase - 360.0 * round(($phase - $lastPhase) / 360.0)}]
-            if {abs($phase - $lastPhase) <= 45.0 || $depth >= 10} break
-            set next [expr {$log + ($next - $log) / 2.0}]
-        }
+        lassign [nextStep $compiled $cload $esr $previous $step] next gain phase
         if {$lastGain > 0 && $gain <= 0} {
             set function [list apply {{compiled cload esr log} {
-                set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
-                expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}
+                lindex [::ladex::predict::gainPhase $compiled $cload $esr $log] 0
             }} $compiled $cload $esr]
             set crossing [::ladex::gmid::root $function $log $next 1e-4]
-            set t [loopPoint $compiled $cload $esr [expr {10.0 ** $crossing}]]
-            set at [expr {atan2([lindex $t 1], [lindex $t 0]) * $degree}]
+            set at [lindex [gainPhase $compiled $cload $esr $crossing] 1]
             set at [expr {$at - 360.0 * round(($at - $lastPhase) / 360.0)}]
 
             # Refuse a crossing whose phase has risen above zero, which a
@@ -259,7 +244,7 @@ proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
                     [expr {10.0 ** $crossing}] $at]
             }
             set result [dict create ugf_hz [expr {10.0 ** $crossing}] pm_deg [expr {180.0 + $at}]]
-            set gm [gainMargin $compiled $cload $esr [list $crossing 0.0 $at] $step $reading]
+            set gm [gainMargin $compiled $cload $esr [list $crossing 0.0 $at] $step]
             if {$gm ne ""} {dict set result gm_db $gm}
             return $result
         }
@@ -272,29 +257,43 @@ proc ::ladex::predict::margin {compiled cload esr {perDecade 2}} {
 # Step on from the crossover as the margin does and give the loss there, or
 # nothing when the phase stays above -180 degrees up to 100 MHz, as the
 # loop bench reads it.
-proc ::ladex::predict::gainMargin {compiled cload esr previous step reading} {
+proc ::ladex::predict::gainMargin {compiled cload esr previous step} {
     while {[lindex $previous 0] < 8.0 - 1e-9} {
         lassign $previous log lastGain lastPhase
-        set next [expr {min(8.0, $log + $step)}]
-        for {set depth 0} {1} {incr depth} {
-            lassign [apply $reading $compiled $cload $esr $next] gain phase
-            set phase [expr {$phase - 360.0 * round(($phase - $lastPhase) / 360.0)}]
-            if {abs($phase - $lastPhase) <= 45.0 || $depth >= 10} break
-            set next [expr {$log + ($next - $log) / 2.0}]
-        }
+        lassign [nextStep $compiled $cload $esr $previous $step] next gain phase
         if {$lastPhase > -180.0 && $phase <= -180.0} {
             set function [list apply {{compiled cload esr reference log} {
-                set t [::ladex::predict::loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
-                set phase [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / acos(-1)}]
+                set phase [lindex [::ladex::predict::gainPhase $compiled $cload $esr $log] 1]
                 expr {$phase - 360.0 * round(($phase - $reference) / 360.0) + 180.0}
             }} $compiled $cload $esr $lastPhase]
             set at [::ladex::gmid::root $function $log $next 1e-4]
-            set t [loopPoint $compiled $cload $esr [expr {10.0 ** $at}]]
-            return [expr {-20 * log10(hypot([lindex $t 0], [lindex $t 1]))}]
+            return [expr {-[lindex [gainPhase $compiled $cload $esr $at] 0]}]
         }
         set previous [list $next $gain $phase]
     }
     return ""
+}
+
+# Take one step up in log frequency from a point of gain and unwrapped phase
+# Halve the step while the phase moves more than 45 degrees over it, since a
+# step past a sharp pair of poles would unwrap onto the wrong turn. Give the
+# new log frequency, gain and phase.
+proc ::ladex::predict::nextStep {compiled cload esr previous step} {
+    lassign $previous log lastGain lastPhase
+    set next [expr {min(8.0, $log + $step)}]
+    for {set depth 0} {1} {incr depth} {
+        lassign [gainPhase $compiled $cload $esr $next] gain phase
+        set phase [expr {$phase - 360.0 * round(($phase - $lastPhase) / 360.0)}]
+        if {abs($phase - $lastPhase) <= 45.0 || $depth >= 10} break
+        set next [expr {$log + ($next - $log) / 2.0}]
+    }
+    return [list $next $gain $phase]
+}
+
+# Give the loop gain in dB and its phase in degrees at a log frequency
+proc ::ladex::predict::gainPhase {compiled cload esr log} {
+    set t [loopPoint $compiled $cload $esr [expr {10.0 ** $log}]]
+    return [list [expr {20 * log10(hypot([lindex $t 0], [lindex $t 1]))}] [expr {atan2([lindex $t 1], [lindex $t 0]) * 180.0 / acos(-1)}]]
 }
 
 # Complex helpers on real and imaginary pairs
