@@ -39,18 +39,19 @@ You run the whole job from the project's root with
 
 It draws the leaf cells, builds the gm/ID tables, sizes the regulator, writes its netlists, tiles the layout of its core and of the whole regulator, extracts them, predicts its loop gain and supply rejection, runs `signoff run signoff/ldo.toml` and checks the prediction against the benches. Each step is also a target of its own, so you can rerun one alone. It builds the layouts and the reduced extractions from source, and every row of the sign-off runs on the extracted netlists.
 
-CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the time of each step at its end. `make times` prints the times that make's steps have written into `build/times.txt` in your own tree. One run of `.ci/run` on a clean clone of commit cbfec4d, with an empty HOME and pinned to two cores with `taskset`, took 33.4 minutes. Its steps took these times, which it printed at its end.
+CI runs `bash .ci/run`, which runs `make all` and `make test` and prints the time of each step at its end. `make times` prints the times that make's steps have written into `build/times.txt` in your own tree. One run of `.ci/run` on a clean clone of commit 2553b79, with an empty HOME and pinned to two cores with `taskset`, took 31.3 minutes. Its steps took these times, which it printed at its end.
 
 | step | time |
 |---|---|
-| gm/ID tables | 132 s |
-| sizing, netlists, layout, extraction and prediction | 40 s |
-| sign-off rows, pm_mismatch included | 982 s |
-| sign-off fault entries | 521 s |
-| sign-off in all | 1,504 s |
-| check of the prediction against the benches | 205 s |
-| sizing and prediction of the second design | 25 s |
-| `make test` | 98 s |
+| gm/ID tables | 154 s |
+| sizing, with the search of about 1,960 candidates | 114 s |
+| netlists, layout, extraction and prediction | 41 s |
+| sign-off rows, pm_mismatch included | 717 s |
+| sign-off fault entries | 386 s |
+| sign-off in all | 1,104 s |
+| check of the prediction against the benches | 135 s |
+| sizing and prediction of the second design | 81 s |
+| `make test` | 249 s |
 
 | target | step |
 |---|---|
