@@ -174,7 +174,7 @@ The transient benches keep their windows at 50 us or less with a largest step of
 
 ## Sign-off
 
-Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes about 25 minutes on two cores (see Running), and its report is `build/signoff/ldo/report.json`. The sign-off results give the worst figure of every row with its item, for the chosen design and for the earlier design with fixed counts, on the schematic and after extraction.
+Sign-off is `signoff run signoff/ldo.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and such a build is not released. A whole run takes about 18 minutes on two cores (see Running), and its report is `build/signoff/ldo/report.json`. The sign-off results give the worst figure of every row with its item, for the design that the search chose with the wiring and for the earlier designs, on the schematic and after extraction.
 
 `signoff/ldo.toml` includes `signoff/ldo.limits.toml`, a byte copy of the locked specification. You never edit the copy. `signoff lock` tells you whether it still equals the locked file.
 
