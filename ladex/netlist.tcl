@@ -25,16 +25,7 @@ proc ::ladex::netlist::readSizing {path} {
     if {![file exists $path]} {
         error "no sizing file $path: run ladex size first"
     }
-    set reader [interp create -safe]
-    set status [catch {
-        $reader invokehidden source $path
-        $reader eval {list [array get design] [array get sizing]}
-    } result]
-    interp delete $reader
-    if {$status} {
-        error "$path does not read as a sizing file: $result"
-    }
-    lassign $result design sizing
+    lassign [sourceSafe $path {list [array get design] [array get sizing]} "a sizing file"] design sizing
     foreach key $::ladex::size::netlistKeys {
         if {![dict exists $design $key]} {
             error "$path gives no design($key)"
@@ -46,6 +37,20 @@ proc ::ladex::netlist::readSizing {path} {
         error "$path gives no sizing(second,m5_fingers)"
     }
     return [list $design $sizing]
+}
+
+# Source a file of set commands in a safe interpreter and give what a script reads from it
+proc ::ladex::netlist::sourceSafe {path script kind} {
+    set reader [interp create -safe]
+    set status [catch {
+        $reader invokehidden source $path
+        $reader eval $script
+    } result]
+    interp delete $reader
+    if {$status} {
+        error "$path does not read as $kind: $result"
+    }
+    return $result
 }
 
 # Check that every value of one array of a sizing file is a number of its kind

@@ -465,6 +465,22 @@ proc ::ladex::wiring::weigh {pieces floor} {
     return [array get caps]
 }
 
+# Give the fringe of an edge to a conductor over the open stretches that it faces
+# Spread the fringe sideways as 2/pi atan(d / gap) and give a net and its
+# capacitance for every open stretch that the conductor covers.
+proc ::ladex::wiring::facing {open near far gap weight net} {
+    set result {}
+    foreach interval $open {
+        lassign $interval e f
+        set m [expr {max($e, $near)}]
+        set n [expr {min($f, $far)}]
+        if {$n > $m + 1e-9} {
+            lappend result $net [expr {$weight * (atan($n / $gap) - atan($m / $gap))}]
+        }
+    }
+    return $result
+}
+
 # Weigh one side of a piece
 # A side is its axis (x for a vertical edge), its position, its span along
 # the edge and its outward sign. Take the pieces around it with their ranks,
@@ -601,14 +617,7 @@ proc ::ladex::wiring::edge {tables piece rank side around floor} {
                     set g [dict get $tables gap $layer $other]
                     if {$otherNet ne $net} {
                         set fringe [dict get $tables fringe $layer $other]
-                        foreach interval $open {
-                            lassign $interval e f
-                            set m [expr {max($e, $near)}]
-                            set n [expr {min($f, $far)}]
-                            if {$n > $m + 1e-9} {
-                                lappend result $otherNet [expr {$length * $fringe * $scale * (atan($n / $g) - atan($m / $g))}]
-                            }
-                        }
+                        lappend result {*}[facing $open $near $far $g [expr {$length * $fringe * $scale}] $otherNet]
                     }
                     set open [subtractInterval $open $near $far]
                 }
@@ -621,14 +630,7 @@ proc ::ladex::wiring::edge {tables piece rank side around floor} {
             set tail $floor
             foreach item $wells {
                 lassign $item r wellNet near far
-                foreach interval $open {
-                    lassign $interval e f
-                    set m [expr {max($e, $near)}]
-                    set n [expr {min($f, $far)}]
-                    if {$n > $m + 1e-9} {
-                        lappend result $wellNet [expr {$length * $floorFringe * $scale * (atan($n / $floorGap) - atan($m / $floorGap))}]
-                    }
-                }
+                lappend result {*}[facing $open $near $far $floorGap [expr {$length * $floorFringe * $scale}] $wellNet]
                 set open [subtractInterval $open $near $far]
                 if {$near <= $reach && $far >= $reach - 1e-9} {set tail $wellNet}
             }
@@ -1213,16 +1215,7 @@ proc ::ladex::wiring::readFile {path} {
     if {![file exists $path]} {
         error "no wiring estimate $path: run ladex size first"
     }
-    set reader [interp create -safe]
-    set status [catch {
-        $reader invokehidden source $path
-        $reader eval {list [array get wiring] [set outline]}
-    } result]
-    interp delete $reader
-    if {$status} {
-        error "$path does not read as a wiring estimate: $result"
-    }
-    lassign $result pairs outline
+    lassign [::ladex::netlist::sourceSafe $path {list [array get wiring] [set outline]} "a wiring estimate"] pairs outline
     if {[llength $outline] != 4 || [llength [lmap value $outline {if {[string is double -strict $value]} {set value} else continue}]] != 4} {
         error "$path gives outline = '$outline', not four coordinates"
     }
