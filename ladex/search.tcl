@@ -214,6 +214,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
         refuse rejection_min [format "refused (row psr_1m): the rejection at ss, 125 C and full load is %.2f dB, less than %g dB" \
             $rejection $rejection_min] $rejection $rejection_min "ss_125 at full load"
     }
+
     # Rejection near the top of the band, at 2 MHz and at 10 MHz at the same item, both ESR values
     # Screen the band at its top decade, where the rejection falls, and
     # leave its whole sweep to the candidates that come first.
@@ -251,7 +252,7 @@ proc ::ladex::search::ladder {values tables units spreads candidate resultName} 
             [expr {$offset * 1e3}] [expr {$offset_max * 1e3}]] $offset $offset_max tt_27
     }
 
-    # Quiescent current and the clamp at every corner set
+    # Quiescent current and the clamp at the screened corner sets
     set unbiased [once unbiased {} {step clamp {::ladex::size::clampOff $design $tables}}]
     set quiescent [::ladex::size::quiescentPoints $design $tables $units $second $quiescentSets]
     set iq ""
