@@ -84,6 +84,21 @@ The regulator
 
 Magic writes the LEF with every layer obstructed except the pins. The committed ``lef/ldo.lef`` is a copy of the built one, and the sign-off compares the two on every run. After a change to the layout you copy ``build/lef/ldo.lef`` over it.
 
+``ladex access`` reads a LEF view and the kit's technology LEF, and looks for a free path from each pin to the outline. It grows every obstruction and every other pin by the layer's least spacing and half its least width, so that what stays free is where a wire's centre line may run, and it lets a path change layer wherever both layers are free. It prints where each pin's path leaves the outline, and fails when a pin has none. ``make test`` runs it on ``build/lef/ldo.lef``.
+
+.. list-table:: Options of ``ladex access``
+   :header-rows: 1
+
+   * - option
+     - default
+     - what it gives
+   * - ``-lef FILE``
+     - ``build/lef/ldo.lef``
+     - the view to check
+   * - ``-tech FILE``
+     - the kit's ``sg13g2_tech.lef``
+     - the layer stack, with each routing layer's width and spacing
+
 The pass array
 --------------
 

@@ -21,3 +21,4 @@ package ifneeded ladex::extraction 1.0 [list source [file join $dir extraction.t
 package ifneeded ladex::output 1.0 [list source [file join $dir output.tcl]]
 package ifneeded ladex::null 1.0 [list source [file join $dir null.tcl]]
 package ifneeded ladex::wiring 1.0 [list source [file join $dir wiring.tcl]]
+package ifneeded ladex::access 1.0 [list source [file join $dir access.tcl]]
