@@ -266,6 +266,11 @@ These findings came up while the repairs above were made, in runs of the project
      - minor
      - None. The report names every neighbour that the screen ranked out and that ranks higher.
      - The sizing report, What stops each count one step further.
+   * - P11
+     - The LEF walled VSS, VREF and IBIAS in with obstructions.
+     - serious
+     - Stubs bring the three to the left edge.
+     - Test access-5.1, ``ladex access`` on the built LEF.
 
 Findings of the reviews of the comparator and the DAC
 -----------------------------------------------------

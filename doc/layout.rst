@@ -53,7 +53,7 @@ The outline is 70% of the 0.04 mm2 that the specification allows. The pass array
 Building the layout
 -------------------
 
-You run ``make layout``. It runs ``ladex layout``, which runs two Magic scripts. ``layout/tile_core.tcl`` reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``layout/tile_top.tcl`` places the core in ``ldo``, joins FB to EAIN and writes ``build/layout/ldo.mag``, ``build/gds/ldo.gds`` and the LEF view ``build/lef/ldo.lef``. Both scripts write into a scratch folder, and ``ladex layout`` moves the views to these names only when both succeeded, ``ldo_core.mag`` last, since make takes it as the target. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
+You run ``make layout``. It runs ``ladex layout``, which runs two Magic scripts. ``layout/tile_core.tcl`` reads ``build/ldo/layout.tcl`` and writes ``build/layout/ldo_core.mag`` and ``build/gds/ldo_core.gds``. ``layout/tile_top.tcl`` places the core in ``ldo``, joins FB to EAIN, brings the ports to the outline and writes ``build/layout/ldo.mag``, ``build/gds/ldo.gds`` and the LEF view ``build/lef/ldo.lef``. Both scripts write into a scratch folder, and ``ladex layout`` moves the views to these names only when both succeeded, ``ldo_core.mag`` last, since make takes it as the target. ``ladex netlist`` writes ``layout.tcl`` with every count the tiling needs, so a new sizing gives a new layout with no edit. The floor plan itself is computed in ``ladex/floorplan.tcl``, which the netlist writer shares, so that the dummies of the mirror pairs in the netlist are the ones the layout draws. ``make picture`` writes ``doc/ldo_core.png`` from the GDS with ``layout/picture.py``.
 
 .. list-table:: Options of ``ladex layout``
    :header-rows: 1
@@ -70,19 +70,28 @@ The tiling refuses a parameter file with a missing count or one that is no whole
 The regulator
 -------------
 
-``ldo`` holds the core and a TopMetal1 strap from the lowest end of the EAIN spine to the lowest end of the FB spine, which runs over the other spines where no TopMetal1 lies. Its ports are labelled in the top cell over the core's own.
+``ldo`` holds the core, a TopMetal1 strap from the lowest end of the EAIN spine to the lowest end of the FB spine, and the stubs that bring the ports to the outline. The strap runs over the other spines where no TopMetal1 lies. VDD and VOUT are labelled over the core's own ports, at the left ends of the two TopMetal2 buses. VREF and IBIAS each run their lowest Metal4 track on to the left edge, under the spines to their left. VSS leaves on a TopMetal1 stub 6 um high, which lies over the ground's spine one TopMetal1 spacing above the strap and joins the spine through an array of TopVia1. The ground takes TopMetal1 rather than Metal4 because each of the ground's tracks joins its spine through a single via4.
 
 .. list-table:: Ports of ldo
    :header-rows: 1
 
    * - port
      - layer
-   * - VDD, VOUT
+     - where
+   * - VDD
      - TopMetal2
-   * - VSS, VREF, IBIAS
-     - Metal5
+     - left edge, at the left end of the VDD bus
+   * - VOUT
+     - TopMetal2
+     - bottom edge, at the left end of the VOUT bus
+   * - VSS
+     - TopMetal1
+     - left edge, on the stub over the ground's spine
+   * - VREF, IBIAS
+     - Metal4
+     - left edge, on the net's lowest track
 
-Magic writes the LEF with every layer obstructed except the pins. The committed ``lef/ldo.lef`` is a copy of the built one, and the sign-off compares the two on every run. After a change to the layout you copy ``build/lef/ldo.lef`` over it.
+Magic writes the LEF with ``lef write -hide``, which obstructs each layer over the extent of its metal and leaves a ring of one spacing around each pin. Every pin touches the outline, so a router reaches it from outside on the pin's own layer. The committed ``lef/ldo.lef`` is a copy of the built one, and the sign-off compares the two on every run. After a change to the layout you copy ``build/lef/ldo.lef`` over it.
 
 ``ladex access`` reads a LEF view and the kit's technology LEF, and looks for a free path from each pin to the outline. It grows every obstruction and every other pin by the layer's least spacing and half its least width, so that what stays free is where a wire's centre line may run, and it lets a path change layer wherever both layers are free. It prints where each pin's path leaves the outline, and fails when a pin has none. ``make test`` runs it on ``build/lef/ldo.lef``.
 

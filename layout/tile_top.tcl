@@ -82,7 +82,40 @@ rect metal6 [expr {$riser - 0.82}] [expr {$low - 0.82}] [expr {$riser + 0.82}] [
 rect metal6 [expr {$riser - 0.82}] [expr {$fy - 0.82}] [expr {$fx + 0.82}] [expr {$fy + 0.82}]
 say "strapped FB to EAIN"
 
-# Label the ports over the core's own
+# Bring VREF and IBIAS out to the left edge
+# Run the lowest Metal4 track of each on to the left edge, under the spines
+# left of it, where no Metal4 lies. The core's labels sit on the spines'
+# lowest ends, inside the obstructions that the LEF draws over the core.
+set left [lindex [dict get $ports VDD] 1]
+foreach name {VREF IBIAS} {
+    lassign [dict get $ports $name] layer x0 y0 x1 y1
+    set centre [expr {($x0 + $x1) / 2.0}]
+    set track [expr {$y0 + 0.15}]
+    set half [expr {[::ladex::floorplan::width $name] / 2.0}]
+    rect metal4 $left [expr {$track - $half}] $centre [expr {$track + $half}]
+    dict set ports $name [list metal4 $left [expr {$track - $half}] [expr {$left + 1.0}] [expr {$track + $half}]]
+}
+
+# Bring VSS out to the left edge on TopMetal1
+# Lay the stub over the spine one TopMetal1 spacing above the strap and join
+# it through an array of TopVia1, so that the ground current does not pass
+# the single via4 that joins each of the ground's tracks to its spine.
+lassign [dict get $ports VSS] layer x0 y0 x1 y1
+set sx [expr {($x0 + $x1) / 2.0}]
+set spineHalf [expr {[::ladex::floorplan::spineWidth VSS] / 2.0}]
+set s0 [expr {$ey + 0.82 + 1.64}]
+set s1 [expr {$s0 + 6.0}]
+
+# Reach 0.1 um past the spine, since TopMetal1 must enclose each cut by 0.42 um
+set right [expr {$sx + $spineHalf + 0.1}]
+if {$right > $riser - 0.82 - 1.64} {refuse "the ground's stub would come within 1.64 um of the strap's riser"}
+if {$s0 < $y0 + 0.15 - $spineHalf} {refuse "the ground's stub would start below the ground's spine"}
+rect metal6 $left $s0 $right $s1
+rect via5 [expr {$sx - $spineHalf + 0.1}] [expr {$s0 + 0.42}] [expr {$sx + $spineHalf - 0.1}] [expr {$s1 - 0.42}]
+dict set ports VSS [list metal6 $left $s0 [expr {$left + 2.0}] $s1]
+say "brought VSS, VREF and IBIAS out to the left edge"
+
+# Label the ports
 set index 1
 foreach name {VDD VSS VREF IBIAS VOUT} {
     lassign [dict get $ports $name] layer x0 y0 x1 y1

@@ -182,7 +182,7 @@ The sign-off also plants two faults, each a patch in `tests/faults/` that says i
 
 ## Layout of the core
 
-`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `ladex access` looks in that view for a free path from each pin to the outline past the obstructions, and `make test` runs it. Both scripts write into a scratch folder, and `ladex layout` moves the views into `build/` only when both succeeded, so a failed tiling leaves the old layout and prints Magic's reason. `make extraction` extracts both cells with resistance and reduces the pass array's part of the network, so that every row runs on the extracted netlists within the time of CI. The layout guide shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance, and the size and run times of the full and the reduced extraction.
+`ladex layout` runs `layout/tile_core.tcl` in Magic, which tiles `ldo_core` from the counts in `build/ldo/layout.tcl`. The core holds the pass array with M8 at its centre, the mirror pairs with their dummies, the rows of single fingers, the divider and the zero capacitor, wired on Metal3 to Metal5 and fed through TopMetal buses. `layout/tile_top.tcl` then places the core in `ldo`, joins FB to EAIN, brings VSS, VREF and IBIAS out to the left edge and writes `build/lef/ldo.lef`, which must equal the committed `lef/ldo.lef`. `ladex access` looks in that view for a free path from each pin to the outline past the obstructions, and `make test` runs it. Both scripts write into a scratch folder, and `ladex layout` moves the views into `build/` only when both succeeded, so a failed tiling leaves the old layout and prints Magic's reason. `make extraction` extracts both cells with resistance and reduces the pass array's part of the network, so that every row runs on the extracted netlists within the time of CI. The layout guide shows the floor plan and gives the blocks' areas, the estimate of the 10 mA path's resistance, and the size and run times of the full and the reduced extraction.
 
 ## Open items
 
