@@ -6,7 +6,7 @@ This page gives the worst figure of every row of the specification as the whole 
 The search with the wiring and the mismatch
 -------------------------------------------
 
-The search now weighs each candidate's wiring from its floor plan, the spread of its phase margin under mismatch and its gain margin, and holds the area on the floor plan's outline (the sizing notes). It chose a smaller design with far more margin and less rejection at DC. The table gives the worst figure of each row after extraction before and after this change. Before is the whole sign-off run of ``.ci/run`` on a clean clone of commit a16eed4, with MP of 300 fingers, M8 of 6, K of 30, a pair of 16 units, CZ of 12 units and a minimum load of 8 units. After is the whole sign-off run of ``make signoff`` on the build of commit 63add6e, with MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, a tail of 8 units, Ibleed1 of 8 units, Ibleed2 of 2 units, a minimum load of 2 units, a divider of 3 units a step and CZ of 2 units.
+The search now weighs each candidate's wiring from its floor plan, the spread of its phase margin under mismatch and its gain margin, and holds the area on the floor plan's outline (the sizing notes). It chose a smaller design with far more margin and less rejection at DC. The table gives the worst figure of each row after extraction before and after this change. Before is the whole sign-off run of ``.ci/run`` on a clean clone of commit a16eed4, with MP of 300 fingers, M8 of 6, K of 30, a pair of 16 units, CZ of 12 units and a minimum load of 8 units. After is the whole sign-off run of ``make signoff`` on the build of commit 846ac7a, with MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, a tail of 8 units, Ibleed1 of 8 units, Ibleed2 of 2 units, a minimum load of 2 units, a divider of 3 units a step and CZ of 2 units.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - vout_low
      - 0.98 V or more
      - 0.99682 V
-     - 0.99383 V
+     - 0.99379 V
      - ss, -40 C, sample 18
    * - vout_high
      - 1.02 V or less
@@ -34,12 +34,12 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - psr_1m
      - 40 dB or more
      - 46.27 dB
-     - 43.96 dB
+     - 43.90 dB
      - ss, 125 C, 10 mA, 10 mOhm
    * - psr_10m
      - 30 dB or more
      - 41.58 dB
-     - 43.57 dB
+     - 43.56 dB
      - ff, -40 C, 10 mA, 100 mOhm
    * - pm
      - 45 degrees or more
@@ -54,7 +54,7 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - undershoot
      - 30 mV or less
      - 6.99 mV
-     - 8.81 mV
+     - 8.83 mV
      - ff, 125 C, 10 mOhm
    * - vout_nobias
      - 0.1 V or less
@@ -64,17 +64,17 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - psr_dc_paper, stretch
      - 46 dB or more
      - 46.27 dB
-     - 43.96 dB, missed
+     - 43.90 dB, missed
      - ss, 125 C, 10 mA, 10 mOhm
    * - psr_2m_paper, stretch
      - 49 dB or more
      - 49.84 dB
-     - 55.63 dB
+     - 55.64 dB
      - ss, 125 C, 10 mA, 100 mOhm
    * - psr_10m_paper, stretch
      - 38 dB or more
      - 41.58 dB
-     - 43.57 dB
+     - 43.56 dB
      - ff, -40 C, 10 mA, 100 mOhm
    * - startup_peak, stretch
      - 1.05 V or less
@@ -84,12 +84,12 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - line_step, stretch
      - 10 mV or less
      - 0.305 mV
-     - 0.390 mV
+     - 0.392 mV
      - ss, 10 mA
 
 Every binding row holds after extraction. The nominal margin keeps 19.2 degrees over the row and 14.2 over the design's budget of 50 degrees, and every mismatch sample keeps 24.9 degrees, where the earlier design kept 7.7 and 0.4. The 30 samples of pm_mismatch at ff spread by 0.96 degrees, where the earlier design's spread by 3.82. The least gain margin that the loop bench read over the pm and pm_mismatch runs is 13.0 dB, against 3.6 dB for the design that the search chose before the gain margin joined its budgets.
 
-The rejection at DC fell by 2.3 dB, and the stretch row psr_dc_paper is missed by 2.04 dB. The sizing predicted 44.97 dB there, and the extraction gives 1.0 dB less. The start-up row at ss is not measured. With the bias late, VOUT rises from 8 mV at 20 us at about 36 mV a microsecond, so it reaches 0.96 V at 47.6 us and has not settled within 10 mV by the end of the 50 us window, where the earlier design settled. The smaller MP and the smaller currents of the third stage slow the output's rise. ``signoff/pending`` lists both stretch rows.
+The rejection at DC fell by 2.4 dB, and the stretch row psr_dc_paper is missed by 2.10 dB. The sizing predicted 44.97 dB there, and the extraction gives 1.07 dB less. The start-up row at ss is not measured. With the bias late, VOUT rises from 8 mV at 20 us at about 36 mV a microsecond, so it reaches 0.96 V at 47.5 us and has not settled within 10 mV by the end of the 50 us window, where the earlier design settled. The smaller MP and the smaller currents of the third stage slow the output's rise. ``signoff/pending`` lists both stretch rows.
 
 The margin that the search weighs lies under the extraction's. With the wiring, the extended form gives 69.1 degrees at ff, -40 C, no load and 10 mOhm, against 72.27 in the extraction, and 53.3 degrees at 10 mA, against 65.14. Magic's capacitances are not the cause, since the estimate matches them within 6.3% on the five nets of the prediction notes and within a few percent on the pairs between them. Magic links some pieces of VSS only through the well, by resistances of 1.6e11 to 3.2e13 Ohm, 220 of them in this extraction. On the design that the search chose before the gain margin joined its budgets (K of 40, Ibleed2 of 4 units), setting those links to 1 mOhm in the reduced extraction gave 53.70 degrees at ff, -40 C and 10 mA, the model's figure, while setting them to 3 kOhm, one square of the well by the kit's extraction rules, left 69.16 degrees, the extraction's figure. Setting the resistors of the laid-in pass array or of VOUT to a small value left about 67 degrees, and a resistance of up to 50 Ohm put in the model between VSS and M7, M6 and M7 together, M0 or the bias branches moved the model's margin by 2.7 degrees at most. The runs were ``signoff sim signoff/ldo.toml loop`` at that item, with ``-D core_extracted=FILE`` naming the edited copy of ``build/reduced/ldo_core.spice``. The edited copies are not kept in the tree. Which of the two readings holds on silicon is open. The search takes the model's, which holds the design to less gain than the extraction would allow and costs the rejection at DC. ``signoff/pending`` lists this under ``ladex:size``.
 
@@ -114,7 +114,7 @@ No design that holds every budget reaches the aim of 49 dB at ss, 125 C and 10 m
      - 49.05 dB
      - pm, 37.24 degrees with the wiring at ff_m40, no load and 10 mOhm against 50
 
-Each of them is predicted, not laid out. The best figure reached after extraction stays the chosen design's 43.96 dB, which ``signoff/pending`` prints.
+Each of them is predicted, not laid out. The best figure reached after extraction stays the chosen design's 43.90 dB, which ``signoff/pending`` prints.
 
 The two runs
 ------------
