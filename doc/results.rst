@@ -87,7 +87,7 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
      - 0.392 mV
      - ss, 10 mA
 
-Every binding row holds after extraction. The nominal margin keeps 19.2 degrees over the row and 14.2 over the design's budget of 50 degrees, and every mismatch sample keeps 24.9 degrees, where the earlier design kept 7.7 and 0.4. The 30 samples of pm_mismatch at ff spread by 0.96 degrees, where the earlier design's spread by 3.82. The least gain margin that the loop bench read over the pm and pm_mismatch runs is 13.0 dB, against 3.6 dB for the design that the search chose before the gain margin joined its budgets.
+Every binding row holds after extraction with VDD at 1.2 V. At 1.14 V and 125 C the rejection at 10 mA falls under 40 dB (``signoff/pending``). The nominal margin keeps 19.2 degrees over the row and 14.2 over the design's budget of 50 degrees, and every mismatch sample keeps 24.9 degrees, where the earlier design kept 7.7 and 0.4. The 30 samples of pm_mismatch at ff spread by 0.96 degrees, where the earlier design's spread by 3.82. The least gain margin that the loop bench read over the pm and pm_mismatch runs is 13.0 dB, against 3.6 dB for the design that the search chose before the gain margin joined its budgets.
 
 The rejection at DC fell by 2.4 dB, and the stretch row psr_dc_paper is missed by 2.10 dB. The sizing predicted 44.97 dB there, and the extraction gives 1.07 dB less. The start-up row at ss is not measured. With the bias late, VOUT rises from 8 mV at 20 us at about 36 mV a microsecond, so it reaches 0.96 V at 47.5 us and has not settled within 10 mV by the end of the 50 us window, where the earlier design settled. The smaller MP and the smaller currents of the third stage slow the output's rise. ``signoff/pending`` lists both stretch rows.
 
