@@ -84,7 +84,7 @@ say "strapped FB to EAIN"
 
 # Bring VREF and IBIAS out to the left edge
 # Run the lowest Metal4 track of each on to the left edge, under the spines
-# left of it, where no Metal4 lies. The core's labels sit on the spines'
+# to its left, where no Metal4 lies. The core's labels sit on the spines'
 # lowest ends, inside the obstructions that the LEF draws over the core.
 set left [lindex [dict get $ports VDD] 1]
 foreach name {VREF IBIAS} {

@@ -14,8 +14,6 @@ proc accessCase {name} {
     }]
 }
 
-# A wire of Metal5 needs 0.20 um and 0.21 um of spacing each side, so a
-# channel passes a wire from 0.62 um up.
 test access-1.1 "the least spacing of a layer is read in either order of SPACING and its table" -body {
     lmap layer [::ladex::access::readTech [file join $cases tech.lef]] {
         if {[dict get $layer type] ne "ROUTING"} continue
@@ -47,6 +45,8 @@ test access-2.1 "a pin in a 0.21 um ring fails and a pin on the outline passes" 
     accessCase walled
 } -result {{A walled} {B {bottom Metal4}}}
 
+# A wire of Metal5 needs 0.20 um and 0.21 um of spacing each side, so a
+# channel passes a wire from 0.62 um up.
 test access-2.2 "a channel of 0.63 um passes a wire to the edge" -body {
     accessCase gap
 } -result {{A {left Metal5}} {B {bottom Metal4}}}
