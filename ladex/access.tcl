@@ -119,6 +119,38 @@ proc ::ladex::access::tokens {text} {
     return $tokens
 }
 
+# Take the next token, refusing the end of the file
+proc ::ladex::access::take {tokens atName path} {
+    upvar 1 $atName at
+    if {$at >= [llength $tokens]} {error "$path: the file ends inside a statement or block"}
+    set token [lindex $tokens $at]
+    incr at
+    return $token
+}
+
+# Take the words up to the semicolon
+proc ::ladex::access::statement {tokens atName path} {
+    upvar 1 $atName at
+    set words {}
+    while 1 {
+        if {$at >= [llength $tokens]} {error "$path: the file ends inside a statement"}
+        lassign [lindex $tokens $at] word
+        incr at
+        if {$word eq ";"} {return $words}
+        lappend words $word
+    }
+}
+
+# Check that words are numbers
+proc ::ladex::access::numbers {words path line what} {
+    foreach word $words {
+        if {![string is double -strict $word]} {
+            error "$path line $line: $what has '$word', not a number"
+        }
+    }
+    return $words
+}
+
 # Read a macro LEF
 # Return a dict of the macro's name, outline {x0 y0 x1 y1}, pins (name to a
 # list of {layer x0 y0 x1 y1}) and obstructions (a list of the same).
@@ -130,78 +162,46 @@ proc ::ladex::access::readMacro {path} {
     set macro ""
     set ended 0
 
-    # Take the next token, refusing the end of the file
-    set next [list apply {{tokens atName path} {
-        upvar 1 $atName at
-        if {$at >= [llength $tokens]} {error "$path: the file ends inside a statement or block"}
-        set token [lindex $tokens $at]
-        incr at
-        return $token
-    }}]
-
-    # Take the words up to the semicolon
-    set statement [list apply {{tokens atName path} {
-        upvar 1 $atName at
-        set words {}
-        while 1 {
-            if {$at >= [llength $tokens]} {error "$path: the file ends inside a statement"}
-            lassign [lindex $tokens $at] word
-            incr at
-            if {$word eq ";"} {return $words}
-            lappend words $word
-        }
-    }}]
-
-    # Check that words are numbers
-    set numbers [list apply {{words path line what} {
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                error "$path line $line: $what has '$word', not a number"
-            }
-        }
-        return $words
-    }}]
-
     while {$at < $count} {
-        lassign [{*}$next $tokens at $path] word line
+        lassign [take $tokens at $path] word line
         if {$ended} {error "$path line $line: '$word' after END LIBRARY"}
         if {$word in [dict get $skipped library]} {
-            {*}$statement $tokens at $path
+            statement $tokens at $path
         } elseif {$word eq "MACRO"} {
             if {$macro ne ""} {error "$path line $line: a second MACRO, and the check reads one"}
-            lassign [{*}$next $tokens at $path] name
+            lassign [take $tokens at $path] name
             set macro [dict create name $name origin {0 0} size "" pins {} obstructions {}]
             set inMacro 1
             while {$inMacro} {
-                lassign [{*}$next $tokens at $path] word line
+                lassign [take $tokens at $path] word line
                 if {$word in [dict get $skipped macro]} {
-                    {*}$statement $tokens at $path
+                    statement $tokens at $path
                 } elseif {$word eq "ORIGIN"} {
-                    set words [{*}$statement $tokens at $path]
+                    set words [statement $tokens at $path]
                     if {[llength $words] != 2} {error "$path line $line: ORIGIN takes two numbers"}
-                    dict set macro origin [{*}$numbers $words $path $line ORIGIN]
+                    dict set macro origin [numbers $words $path $line ORIGIN]
                 } elseif {$word eq "SIZE"} {
-                    set words [{*}$statement $tokens at $path]
+                    set words [statement $tokens at $path]
                     if {[llength $words] != 3 || [lindex $words 1] ne "BY"} {
                         error "$path line $line: SIZE takes a width BY a height"
                     }
-                    set size [{*}$numbers [lreplace $words 1 1] $path $line SIZE]
+                    set size [numbers [lreplace $words 1 1] $path $line SIZE]
                     if {[lindex $size 0] <= 0 || [lindex $size 1] <= 0} {error "$path line $line: SIZE is not positive"}
                     dict set macro size $size
                 } elseif {$word eq "PIN"} {
-                    lassign [{*}$next $tokens at $path] pin
+                    lassign [take $tokens at $path] pin
                     if {[dict exists $macro pins $pin]} {error "$path line $line: pin $pin twice"}
                     set shapes {}
                     while 1 {
-                        lassign [{*}$next $tokens at $path] word line
+                        lassign [take $tokens at $path] word line
                         if {$word eq "END"} {
-                            lassign [{*}$next $tokens at $path] name
+                            lassign [take $tokens at $path] name
                             if {$name ne $pin} {error "$path line $line: END $name closes pin $pin"}
                             break
                         } elseif {$word eq "PORT"} {
                             lappend shapes {*}[geometry $tokens at $path $line port]
                         } elseif {$word in [dict get $skipped pin] || [string match ANTENNA* $word]} {
-                            {*}$statement $tokens at $path
+                            statement $tokens at $path
                         } else {
                             error "$path line $line: '$word' in pin $pin is not read"
                         }
@@ -211,7 +211,7 @@ proc ::ladex::access::readMacro {path} {
                 } elseif {$word eq "OBS"} {
                     dict lappend macro obstructions {*}[geometry $tokens at $path $line obs]
                 } elseif {$word eq "END"} {
-                    lassign [{*}$next $tokens at $path] name
+                    lassign [take $tokens at $path] name
                     if {$name ne [dict get $macro name]} {error "$path line $line: END $name closes macro [dict get $macro name]"}
                     set inMacro 0
                 } else {
@@ -219,7 +219,7 @@ proc ::ladex::access::readMacro {path} {
                 }
             }
         } elseif {$word eq "END"} {
-            lassign [{*}$next $tokens at $path] name
+            lassign [take $tokens at $path] name
             if {$name ne "LIBRARY"} {error "$path line $line: END $name outside a block"}
             set ended 1
         } else {
@@ -254,18 +254,8 @@ proc ::ladex::access::geometry {tokens atName path line block} {
     set start $line
     while 1 {
         if {$at >= [llength $tokens]} {error "$path: the $block block of line $start has no END"}
-        lassign [lindex $tokens $at] word line
-        incr at
-        set words {}
-        if {$word ne "END"} {
-            while 1 {
-                if {$at >= [llength $tokens]} {error "$path: the file ends inside a statement"}
-                lassign [lindex $tokens $at] part
-                incr at
-                if {$part eq ";"} break
-                lappend words $part
-            }
-        }
+        lassign [take $tokens at $path] word line
+        set words [expr {$word eq "END" ? {} : [statement $tokens at $path]}]
         switch -- $word {
             END {return $shapes}
             LAYER {
@@ -276,10 +266,7 @@ proc ::ladex::access::geometry {tokens atName path line block} {
                 if {$layer eq ""} {error "$path line $line: RECT before any LAYER"}
                 if {[lindex $words 0] eq "MASK"} {set words [lrange $words 2 end]}
                 if {[llength $words] != 4} {error "$path line $line: RECT takes four numbers"}
-                foreach word $words {
-                    if {![string is double -strict $word]} {error "$path line $line: RECT has '$word', not a number"}
-                }
-                lassign $words x0 y0 x1 y1
+                lassign [numbers $words $path $line RECT] x0 y0 x1 y1
                 lappend shapes [list $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
             }
             WIDTH - CLASS {}
