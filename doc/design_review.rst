@@ -112,7 +112,7 @@ Findings of the second review
      - Metal between MP's drains and the divider's tap acts as ESR inside the loop and moves the crossover at ff, -40 C and 10 mA far up.
      - serious
      - R1 senses VOUT at the VOUT pin on a wire of its own, and the 10 mA path has at most 0.5 Ohm.
-     - The tiling of ``ldo_core`` runs R1's VOUT on a Metal5 spine that joins the VOUT bus under the pin, and the layout guide estimates the path at about 0.28 Ohm from sheet and via resistances. The reduced extraction keeps Magic's network on VOUT and on the divider's nets, and the pm row runs on it in every sign-off run (the sign-off results).
+     - The tiling of ``ldo_core`` runs R1's VOUT on a Metal5 spine that joins the VOUT bus under the pin, and the layout guide estimates the path at about 0.29 Ohm from sheet and via resistances. The reduced extraction keeps Magic's network on VOUT and on the divider's nets, and the pm row runs on it in every sign-off run (the sign-off results).
    * - 18
      - A full resistance extraction of the pass array does not fit the CI time, yet dropping the straps' resistance hides a large drop in the least rejection up to 100 MHz.
      - serious
@@ -271,6 +271,11 @@ These findings came up while the repairs above were made, in runs of the project
      - serious
      - Stubs bring the three to the left edge.
      - Test access-5.1, ``ladex access`` on the built LEF.
+   * - P12
+     - Two TopMetal2 buses 12 um wide and 2.5 um apart break TM2.bR, a recommended rule of the kit that asks 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck measures the rule shielded and does not flag them.
+     - serious
+     - The buses stand 5 um apart.
+     - Test layout-4.1 measures the space unshielded in the GDS of ``ldo`` and ``ldo_core``, and layout-4.2 to layout-4.6 hold the measurement at its limits.
 
 Findings of the reviews of the comparator and the DAC
 -----------------------------------------------------

@@ -113,7 +113,7 @@ The pass array
 
 The array holds MP and M8 as one grid of pass fingers. ``ladex netlist`` chooses its rows as the squarest grid that divides the fingers evenly and lets M8 sit symmetrically, and writes it as ``mp_rows``. M8 sits in the middle row as one block centred on the vertical centre line, or, with an even number of rows, half in each of the two middle rows. Every other row is flipped, so that each pair of rows shares its gate rail and each pair of pairs its source rail and well.
 
-Each finger's source strip is tied by via1 and via2 to a Metal3 band of VDD, and each drain strip to a band of VOUT, one band of each in every row. An M8 finger takes a short Metal1 link from its drain to the gate rail instead. Twenty-one vertical straps, alternately VDD and VOUT, stack Metal4, Metal5 and TopMetal1 over the array and carry the bands to the TopMetal2 buses below it. The gate rails join on a Metal2 collector at the array's left edge, which reaches vg's track in the channel above the array.
+Each finger's source strip is tied by via1 and via2 to a Metal3 band of VDD, and each drain strip to a band of VOUT, one band of each in every row. An M8 finger takes a short Metal1 link from its drain to the gate rail instead. Twenty-one vertical straps, alternately VDD and VOUT, stack Metal4, Metal5 and TopMetal1 over the array and carry the bands to the TopMetal2 buses below it. The two buses stand 5 um apart, the space that TopMetal2 needs beside a line wider than 5 um over a run of more than 50 um (TM2.bR). The kit's deck does not flag a smaller space between these buses, so test layout-4.1 of ``make test`` measures the space in the GDS of both cells. The gate rails join on a Metal2 collector at the array's left edge, which reaches vg's track in the channel above the array.
 
 The 10 mA path
 --------------
@@ -140,9 +140,9 @@ The table gives the estimate of the resistance from the VDD pin through MP to th
      - 20
      - 22
    * - strap lead
-     - TopMetal1 alone from the array down to the bus, 22 um for VOUT past the VDD bus
+     - TopMetal1 alone from the array down to the bus, 25 um for VOUT past the VDD bus
      - 2
-     - 20
+     - 23
    * - via3, via4 and TopVia1
      - 25, 25 and 4.5 cuts at each crossing of a strap and a row
      - 18
@@ -158,9 +158,9 @@ The table gives the estimate of the resistance from the VDD pin through MP to th
    * - total
      -
      - 138
-     - 144
+     - 147
 
-The whole path is therefore about 0.28 Ohm, under the budget of 0.5 Ohm for the 10 mA path. The estimate is rough. It adds the far end of each bus to the top of the straps, so the average finger sees less.
+The whole path is therefore about 0.29 Ohm, under the budget of 0.5 Ohm for the 10 mA path. The estimate is rough. It adds the far end of each bus to the top of the straps, so the average finger sees less.
 
 R1 senses VOUT on a wire of its own. Its Metal5 spine joins the VOUT bus at the bus's left end, under the VOUT pin, and no current of MP flows in it.
 

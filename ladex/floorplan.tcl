@@ -35,7 +35,10 @@ namespace eval ::ladex::floorplan {
     variable strapWidth 2.0
     variable strapPitch 3.64
     variable busHeight 12.0
-    variable busGap 2.5
+
+    # Keep the two buses 5 um apart, the space that TopMetal2 needs beside a
+    # line wider than 5 um over a run of more than 50 um (TM2.bR)
+    variable busGap 5.0
 
     # Skip the drawing commands while the plan only measures its outline
     variable measuring 0

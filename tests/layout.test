@@ -139,4 +139,96 @@ test layout-3.1 "the drawn outline of ldo_core equals the floor plan's measure a
     list $equal [expr {$area <= $budget}]
 } -result {1 1}
 
+# Space beside wide TopMetal2
+# Measure the space of TopMetal2 beside a line wider than the kit's TM2_bR_w
+# over a run of more than TM2_bR_cr, with the values of its rule table.
+# Measure unshielded. The kit's deck measures shielded, where a line's own edge
+# hides its wide part from the line that faces it, and so it passes two 12 um
+# buses 2.5 um apart.
+# Return the least space under TM2_bR in um, or none.
+proc wideSpace {gds cell} {
+    if {![file exists $gds]} {error "no layout $gds: run make layout first"}
+    lassign [::ladex::kit::where] kit root
+    set rules [file join $root $kit libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set script {import sys, json, klayout.db as db
+gds, name, table = sys.argv[1:4]
+values = json.load(open(table))["drc_rules"]
+for key in ("TM2_bR", "TM2_bR_w", "TM2_bR_cr"):
+    if key not in values:
+        sys.exit("the kit's rule table has no %s" % key)
+layout = db.Layout()
+layout.read(gds)
+if not layout.has_cell(name):
+    sys.exit("no cell %s in %s" % (name, gds))
+units = lambda um: int(round(um / layout.dbu))
+metal = db.Region(layout.cell(name).begin_shapes_rec(layout.layer(134, 0))).merged()
+half = units(values["TM2_bR_w"] / 2.0)
+wide = metal.sized(-half).sized(half)
+pairs = metal.separation_check(wide, units(values["TM2_bR"]), False, db.Metrics.Euclidian, None,
+                               units(values["TM2_bR_cr"]) + 1, None, False)
+spaces = [pair.distance() * layout.dbu for pair in pairs.each()]
+print("%.3f" % min(spaces) if spaces else "none")}
+    return [exec $python -c $script $gds $cell $rules]
+}
+
+# Write a GDS of TopMetal2 rectangles given in um
+proc topMetalLines {name rectangles} {
+    set gds [file join [makeDirectory lines_$name] lines.gds]
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("lines")
+numbers = [float(word) for word in sys.argv[2:]]
+for i in range(0, len(numbers), 4):
+    cell.shapes(layout.layer(134, 0)).insert(db.DBox(*numbers[i:i + 4]))
+layout.write(sys.argv[1])}
+    exec $python -c $script $gds {*}[concat {*}$rectangles]
+    return $gds
+}
+
+# Measure two lines 80 um long at the given space and widths
+proc facingLines {name space {lower 12.0} {upper 12.0} {shift 0.0}} {
+    set top [expr {$lower + $space}]
+    set gds [topMetalLines $name [list [list 0 0 80 $lower] [list $shift $top [expr {$shift + 80}] [expr {$top + $upper}]]]]
+    return [wideSpace $gds lines]
+}
+
+test layout-4.1 "the TopMetal2 of ldo and ldo_core keeps the wide-line space" -body {
+    set found {}
+    foreach cell {ldo ldo_core} {
+        set measured [wideSpace [file join $::ladex::root build gds $cell.gds] $cell]
+        puts "  $cell: $measured"
+        lappend found $measured
+    }
+    set found
+} -result {none none}
+
+test layout-4.2 "lines 12 um wide are found at 4.99 um and pass at 5.00 um" -body {
+    list [facingLines space_short 4.99] [facingLines space_held 5.0]
+} -result {4.990 none}
+
+test layout-4.3 "a run of 50.01 um is found and one of 50.00 um passes" -body {
+    list [facingLines run_long 2.5 12.0 12.0 29.99] [facingLines run_held 2.5 12.0 12.0 30.0]
+} -result {2.500 none}
+
+test layout-4.4 "a line of 5.01 um beside a narrow one is found and one of 5.00 um passes" -body {
+    list [facingLines wide_lower 2.5 5.01 2.0] [facingLines wide_upper 2.5 2.0 5.01] [facingLines wide_held 2.5 5.0 2.0]
+} -result {2.500 2.500 none}
+
+test layout-4.5 "the least of two spaces is given in either order" -body {
+    set first [topMetalLines least_first {{0 0 80 12} {0 15 80 27} {0 31 80 43}}]
+    set second [topMetalLines least_second {{0 0 80 12} {0 16 80 28} {0 31 80 43}}]
+    list [wideSpace $first lines] [wideSpace $second lines]
+} -result {3.000 3.000}
+
+test layout-4.6 "a missing layout, a missing cell and a file that is no GDS are refused" -body {
+    set gds [topMetalLines missing_cell {{0 0 80 12}}]
+    set garbled [makeFile "not a layout" garbled.gds [makeDirectory lines_garbled]]
+    list [catch {wideSpace [file join [makeDirectory lines_nothing] nothing.gds] lines} first] $first \
+        [catch {wideSpace $gds ldo} second] [string match "*no cell ldo in*" $second] \
+        [catch {wideSpace $garbled lines}]
+} -match glob -result {1 {no layout *nothing.gds: run make layout first} 1 1 1}
+
 cleanupTests
