@@ -9,7 +9,7 @@ The floor plan
 .. image:: ldo_core.png
    :alt: ldo_core as tiled from the sizing of designs/ldo.tcl
 
-From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the pass array with M8 at its centre, the rows of the amplifier, the divider and the block of the zero capacitor. The signal nets run on Metal5 spines at the left edge, and each row has a channel of Metal4 tracks above it. The picture and the table come from ``make layout`` and ``make picture`` on the build of commit 63add6e, with the design that ``ladex size`` chose from ``designs/ldo.tcl`` (MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, CZ of 2 units).
+From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the pass array with M8 at its centre, the rows of the amplifier, the divider and the block of the zero capacitor. The signal nets run on Metal5 spines at the left edge, and each row has a channel of Metal4 tracks above it. The picture and the table come from ``make layout`` and ``make picture`` on the build of commit 697f73b, with the design that ``ladex size`` chose from ``designs/ldo.tcl`` (MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, CZ of 2 units).
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -45,10 +45,10 @@ From the bottom, the core holds the two TopMetal2 buses of the 10 mA path, the p
      - 2 cmim_unit in one row
      - 899 um2
    * - ldo_core
-     - the outline, 104.3 um by 268.3 um
-     - 27982 um2
+     - the outline, 104.3 um by 270.8 um
+     - 28242 um2
 
-The outline is 70% of the 0.04 mm2 that the specification allows. The pass array takes 16% of it and the zero capacitor 3%. Most of the rest is the channels, the wide wiring of the ground and the space right of the shorter rows. An array of an odd number of rows ends in a gate rail of its own, whose join to the collector is drawn no wider than the rail, since a wider join comes within 0.18 um of the first finger's source strip.
+The outline is 71% of the 0.04 mm2 that the specification allows. The pass array takes 15% of it and the zero capacitor 3%. Most of the rest is the channels, the wide wiring of the ground and the space right of the shorter rows. An array of an odd number of rows ends in a gate rail of its own, whose join to the collector is drawn no wider than the rail, since a wider join comes within 0.18 um of the first finger's source strip.
 
 Building the layout
 -------------------

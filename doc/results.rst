@@ -6,7 +6,7 @@ This page gives the worst figure of every row of the specification as the whole 
 The search with the wiring and the mismatch
 -------------------------------------------
 
-The search now weighs each candidate's wiring from its floor plan, the spread of its phase margin under mismatch and its gain margin, and holds the area on the floor plan's outline (the sizing notes). It chose a smaller design with far more margin and less rejection at DC. The table gives the worst figure of each row after extraction before and after this change. Before is the whole sign-off run of ``.ci/run`` on a clean clone of commit a16eed4, with MP of 300 fingers, M8 of 6, K of 30, a pair of 16 units, CZ of 12 units and a minimum load of 8 units. After is the whole sign-off run of ``make signoff`` on the build of commit 846ac7a, with MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, a tail of 8 units, Ibleed1 of 8 units, Ibleed2 of 2 units, a minimum load of 2 units, a divider of 3 units a step and CZ of 2 units.
+The search now weighs each candidate's wiring from its floor plan, the spread of its phase margin under mismatch and its gain margin, and holds the area on the floor plan's outline (the sizing notes). It chose a smaller design with far more margin and less rejection at DC. The table gives the worst figure of each row after extraction before and after this change. Before is the whole sign-off run of ``.ci/run`` on a clean clone of commit a16eed4, with MP of 300 fingers, M8 of 6, K of 30, a pair of 16 units, CZ of 12 units and a minimum load of 8 units. After is the whole sign-off run of ``make signoff`` on the build of commit 697f73b, with MP of 240 fingers, M8 of 10, K of 30, a pair of 12 units, a tail of 8 units, Ibleed1 of 8 units, Ibleed2 of 2 units, a minimum load of 2 units, a divider of 3 units a step and CZ of 2 units.
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +19,13 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
    * - vout_low
      - 0.98 V or more
      - 0.99682 V
-     - 0.99379 V
-     - ss, -40 C, sample 18
+     - 0.99622 V
+     - ss, -40 C, sample 7
    * - vout_high
      - 1.02 V or less
      - 1.01112 V
-     - 1.01270 V
-     - ff, 125 C, sample 13
+     - 1.01203 V
+     - ff, 125 C, sample 6
    * - iq
      - 80 uA or less
      - 52.76 uA
@@ -50,7 +50,7 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
      - 45 degrees or more
      - 45.41 degrees
      - 69.94 degrees
-     - ff, -40 C, no load, 10 mOhm, sample 11
+     - ff, -40 C, no load, 10 mOhm, sample 13
    * - undershoot
      - 30 mV or less
      - 6.99 mV
@@ -87,7 +87,7 @@ The search now weighs each candidate's wiring from its floor plan, the spread of
      - 0.392 mV
      - ss, 10 mA
 
-Every binding row holds after extraction with VDD at 1.2 V. At 1.14 V and 125 C the rejection at 10 mA falls under 40 dB (``signoff/pending``). The nominal margin keeps 19.2 degrees over the row and 14.2 over the design's budget of 50 degrees, and every mismatch sample keeps 24.9 degrees, where the earlier design kept 7.7 and 0.4. The 30 samples of pm_mismatch at ff spread by 0.96 degrees, where the earlier design's spread by 3.82. The least gain margin that the loop bench read over the pm and pm_mismatch runs is 13.0 dB, against 3.6 dB for the design that the search chose before the gain margin joined its budgets.
+Every binding row holds after extraction with VDD at 1.2 V. At 1.14 V and 125 C the rejection at 10 mA falls under 40 dB (``signoff/pending``). The nominal margin keeps 19.2 degrees over the row and 14.2 over the design's budget of 50 degrees, and every mismatch sample keeps 24.9 degrees, where the earlier design kept 7.7 and 0.4. The 30 samples of pm_mismatch at ff spread by 1.11 degrees, where the earlier design's spread by 3.82. The least gain margin that the loop bench read over the pm and pm_mismatch runs is 12.5 dB, against 3.6 dB for the design that the search chose before the gain margin joined its budgets.
 
 The rejection at DC fell by 2.4 dB, and the stretch row psr_dc_paper is missed by 2.10 dB. The sizing predicted 44.97 dB there, and the extraction gives 1.07 dB less. The start-up row at ss is not measured. With the bias late, VOUT rises from 8 mV at 20 us at about 36 mV a microsecond, so it reaches 0.96 V at 47.5 us and has not settled within 10 mV by the end of the 50 us window, where the earlier design settled. The smaller MP and the smaller currents of the third stage slow the output's rise. ``signoff/pending`` lists both stretch rows.
 
