@@ -111,19 +111,24 @@ test layout-2.5 "R1 units spread among R2 units keep both chains in order" -body
     lmap unit $row {list [dict get $unit A] [dict get $unit B]}
 } -result {{FB r2_1} {VOUT r1_1} {r2_1 r2_2} {r1_1 FB} {r2_2 VSS}}
 
+# Run a Python script with the klayout module
+proc klayoutPython {script args} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    return [exec $python -c $script {*}$args]
+}
+
 # The built layout's outline
 # Read the bounding box of every shape of ldo_core in its GDS with KLayout,
 # and the outline that the floor plan measures for the search from the same
 # layout parameters.
 proc drawnOutline {gds} {
     if {![file exists $gds]} {error "no layout $gds: run make layout first"}
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set script {import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 box = layout.cell("ldo_core").dbbox()
 print("%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))}
-    return [exec $python -c $script $gds]
+    return [klayoutPython $script $gds]
 }
 
 test layout-3.1 "the drawn outline of ldo_core equals the floor plan's measure and holds the area budget" -body {
@@ -150,7 +155,6 @@ proc wideSpace {gds cell} {
     if {![file exists $gds]} {error "no layout $gds: run make layout first"}
     lassign [::ladex::kit::where] kit root
     set rules [file join $root $kit libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set script {import sys, json, klayout.db as db
 gds, name, table = sys.argv[1:4]
 values = json.load(open(table))["drc_rules"]
@@ -169,13 +173,12 @@ pairs = metal.separation_check(wide, units(values["TM2_bR"]), False, db.Metrics.
                                units(values["TM2_bR_cr"]) + 1, None, False)
 spaces = [pair.distance() * layout.dbu for pair in pairs.each()]
 print("%.3f" % min(spaces) if spaces else "none")}
-    return [exec $python -c $script $gds $cell $rules]
+    return [klayoutPython $script $gds $cell $rules]
 }
 
 # Write a GDS of TopMetal2 rectangles given in um
 proc topMetalLines {name rectangles} {
     set gds [file join [makeDirectory lines_$name] lines.gds]
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set script {import sys, klayout.db as db
 layout = db.Layout()
 layout.dbu = 0.001
@@ -184,7 +187,7 @@ numbers = [float(word) for word in sys.argv[2:]]
 for i in range(0, len(numbers), 4):
     cell.shapes(layout.layer(134, 0)).insert(db.DBox(*numbers[i:i + 4]))
 layout.write(sys.argv[1])}
-    exec $python -c $script $gds {*}[concat {*}$rectangles]
+    klayoutPython $script $gds {*}[concat {*}$rectangles]
     return $gds
 }
 
